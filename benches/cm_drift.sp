@@ -1,0 +1,25 @@
+* ============================================================================
+* cm_drift.sp  output common mode over 32 samples, mid-scale input
+* ============================================================================
+
+.param tramp=100n trst=250n tclk=200n
+.param vcm=0.40
+.include harness.inc
+
+vinp   inp_src  0  {vcm}
+vinn   inn_src  0  {vcm}
+
+.option method=gear reltol=1e-4
+.save v(outp) v(outn) v(hold) v(valid)
+.tran 0.2n {(2.5 + 2*35)*tclk + 20n}
+
+.control
+run
+let outc = (v(outp) + v(outn)) / 2
+let strobe = v(hold)
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata common.dat outc strobe
+.endc
+.end

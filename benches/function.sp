@@ -1,0 +1,39 @@
+* ============================================================================
+* function.sp  differential gain over five input levels
+* ============================================================================
+* Levels change just after hold falls, one sample each, from the fourth amplify
+* phase after reset. The held difference is read at each falling hold edge.
+
+.param tramp=100n trst=250n tclk=200n
+.param vcm=0.40
+.include harness.inc
+
+* Levels of the difference: -0.2 -0.1 0 0.1 0.2 V, each settled in track
+vinp   inp_src  0  pwl(0 {vcm}
++ 1310n {vcm} 1320n {vcm-0.10}
++ 1710n {vcm-0.10} 1720n {vcm-0.05}
++ 2110n {vcm-0.05} 2120n {vcm}
++ 2510n {vcm} 2520n {vcm+0.05}
++ 2910n {vcm+0.05} 2920n {vcm+0.10})
+vinn   inn_src  0  pwl(0 {vcm}
++ 1310n {vcm} 1320n {vcm+0.10}
++ 1710n {vcm+0.10} 1720n {vcm+0.05}
++ 2110n {vcm+0.05} 2120n {vcm}
++ 2510n {vcm} 2520n {vcm-0.05}
++ 2910n {vcm-0.05} 2920n {vcm-0.10})
+
+.option method=gear reltol=1e-4
+.save v(inp_src) v(inn_src) v(outp) v(outn) v(hold)
+.tran 0.2n 3350n
+
+.control
+run
+let vin = v(inp_src) - v(inn_src)
+let outd = v(outp) - v(outn)
+let strobe = v(hold)
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata gain.dat vin outd strobe
+.endc
+.end

@@ -1,0 +1,31 @@
+* ============================================================================
+* harness.inc  whole-circuit testbench around the top cell
+* ============================================================================
+* The deck sets tramp (supply ramp), trst (reset release) and tclk, and
+* drives inp_src and inn_src. Rising clock edges fall at (k + 1/2) tclk.
+
+xdut   inp  inn  outp  outn  clk  rst_n  ibias  hold  holdb  valid  vdd  0  ermsha
+
+* Supply and bias
+vsup   vdd      0  pwl(0 0 {tramp} {vdd})
+iib    ibias    0  10u
+
+* Clock and reset through their drivers
+vclk   clk_src  0  pulse(0 {vdd} {tclk/2} 0.5n 0.5n {tclk/2-0.5n} {tclk})
+rclk   clk_src  clk  50
+vrst   rst_src  0  pwl(0 0 {trst} 0 {trst+1n} {vdd})
+rrst   rst_src  rst_n  1k
+
+* Column source, 500 ohm per side
+rsp    inp_src  inp  500
+rsn    inn_src  inn  500
+
+* Next stage, 1.0 pF per side with its far plate switched to 0.26 V
+vref   vref  0  0.26
+xclp   outp  farp  cap_cmim  w=25.8u  l=25.8u
+xcln   outn  farn  cap_cmim  w=25.8u  l=25.8u
+xlhp   farp  hold   vref  0  sg13_lv_nmos  w=2u  l=0.13u
+xlbp   farp  holdb  vref  0  sg13_lv_nmos  w=2u  l=0.13u
+xlhn   farn  hold   vref  0  sg13_lv_nmos  w=2u  l=0.13u
+xlbn   farn  holdb  vref  0  sg13_lv_nmos  w=2u  l=0.13u
+cvl    valid  0  20f

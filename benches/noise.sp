@@ -1,0 +1,46 @@
+* ============================================================================
+* noise.sp  input-referred noise, track and amplify estimate
+* ============================================================================
+* ngspice has no periodic noise analysis, so this is an estimate from two
+* .noise runs. Track: the charge frozen on each summing node when phr
+* falls, referred to the input by Cs, so that the switches' kT/C on the
+* whole node (Cs + Cf + Cx + Cp) is counted. Amplify: the differential
+* output noise held by the next stage, over the gain of two.
+
+.param track=1 injp=0 injn=0 vcm=0.40
+.param cu=0.45p cp=0.15p
+.include ac_harness.inc
+.option reltol=1e-4
+
+* Sampled charge over Cs, each side
+bqp    qp  0  v = (1 + (4*cu + cp)/(4*cu))*v(sp) - v(tp) - 0.75*v(outp) - 0.25*v(outn)
+bqn    qn  0  v = (1 + (4*cu + cp)/(4*cu))*v(sn) - v(tn) - 0.75*v(outn) - 0.25*v(outp)
+
+.control
+* track
+op
+noise v(qp,qn) vinp dec 20 1k 10g
+setplot noise2
+let track_uv = onoise_total * 1e6
+setplot const
+
+* amplify
+alterparam track=0
+reset
+op
+let outp_op = v(outp)
+let outn_op = v(outn)
+print outp_op outn_op
+if (outp_op < 0.43) | (outp_op > 0.88) | (outn_op < 0.43) | (outn_op > 0.88)
+  echo "error: amplify output operating point outside 0.43 to 0.88 V"
+end
+noise v(outp,outn) vinp dec 20 1k 10g
+setplot noise4
+let amplify_uv = onoise_total * 1e6 / 2
+
+let boltzmann = 1.380649e-23
+let ktc_uv = sqrt(2 * boltzmann * (273.15 + temper) * (8*0.45e-12 + 0.15e-12)) / 1.8e-12 * 1e6
+let noise_uvrms = sqrt(noise2.track_uv^2 + amplify_uv^2)
+print noise2.track_uv amplify_uv ktc_uv noise_uvrms
+.endc
+.end

@@ -1,0 +1,24 @@
+* ============================================================================
+* offset.sp  differential output offset, one mismatch sample
+* ============================================================================
+* Zero differential input at the common mode. The held difference of the
+* fifth sample is the offset, signed.
+
+.param tramp=100n trst=250n tclk=200n
+.param vcm=0.40
+.include harness.inc
+
+vinp   inp_src  0  {vcm}
+vinn   inn_src  0  {vcm}
+
+.option method=gear reltol=1e-4
+.save v(outp) v(outn) v(hold)
+.tran 0.2n {(2.5 + 2*4)*tclk + 20n}
+
+.control
+run
+meas tran held find v(outp,outn) when v(hold)=0.6 fall=5
+let offset_mv = held * 1000
+print offset_mv
+.endc
+.end

@@ -1,0 +1,36 @@
+* ============================================================================
+* settle.sp  held-output error after a full-scale step
+* ============================================================================
+* Samples 4 and 5 take the negative and positive full-scale inputs. The
+* same sequence is run again with tclk 20 times longer, which is the
+* reference for both track and amplify settling.
+
+.param tramp=100n trst={1.25*tclk} tclk=200n
+.param vcm=0.40 vpk=0.10
+.include harness.inc
+
+vinp   inp_src  0  pwl(0 {vcm} {6.55*tclk} {vcm} {6.55*tclk+2n} {vcm-vpk} {8.55*tclk} {vcm-vpk} {8.55*tclk+2n} {vcm+vpk})
+vinn   inn_src  0  pwl(0 {vcm} {6.55*tclk} {vcm} {6.55*tclk+2n} {vcm+vpk} {8.55*tclk} {vcm+vpk} {8.55*tclk+2n} {vcm-vpk})
+
+.option method=gear reltol=1e-4
+.save v(outp) v(outn) v(hold)
+.tran 0.2n {10.6*tclk}
+
+.control
+run
+meas tran fast_neg find v(outp,outn) when v(hold)=0.6 fall=4
+meas tran fast_pos find v(outp,outn) when v(hold)=0.6 fall=5
+
+alterparam tclk=4u
+reset
+run
+meas tran slow_neg find v(outp,outn) when v(hold)=0.6 fall=4
+meas tran slow_pos find v(outp,outn) when v(hold)=0.6 fall=5
+
+let error_neg = abs(fast_neg - slow_neg) * 1000
+let error_pos = abs(fast_pos - slow_pos) * 1000
+let error_mv = (error_neg + error_pos + abs(error_neg - error_pos)) / 2
+print fast_neg slow_neg fast_pos slow_pos
+print error_mv
+.endc
+.end

@@ -1,0 +1,29 @@
+* ============================================================================
+* sfdr.sp  64-sample coherent SFDR and rail scan
+* ============================================================================
+* Full-scale input at 29/64 of fs. The first three samples are warm-up, the
+* next 64 form the record. Every switch terminal is written for the scan.
+
+.param tramp=100n trst=250n tclk=200n
+.param vcm=0.40 vpk=0.10 fin=1.1328125meg
+.include harness.inc
+
+vinp   inp_src  0  sin({vcm} {vpk} {fin})
+vinn   inn_src  0  sin({vcm} {-vpk} {fin})
+
+.option method=gear reltol=1e-4
+.save v(outp) v(outn) v(hold) v(vdd) v(xdut.xtrp.mid) v(xdut.tp) v(xdut.xtrn.mid) v(xdut.tn) v(xdut.xamp.sp) v(xdut.xamp.sn) v(outp) v(outn) v(xdut.vx) v(farp) v(farn)
+.tran 0.2n 26950n
+
+.control
+run
+let outd = v(outp) - v(outn)
+let strobe = v(hold)
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata samples.dat outd strobe
+let vss = 0 * v(vdd)
+wrdata rails.dat v(vdd) vss v(xdut.xtrp.mid) v(xdut.tp) v(xdut.xtrn.mid) v(xdut.tn) v(xdut.xamp.sp) v(xdut.xamp.sn) v(outp) v(outn) v(xdut.vx) v(farp) v(farn)
+.endc
+.end

@@ -1,0 +1,26 @@
+* ============================================================================
+* startup.sp  first valid sample after a 10 us supply ramp
+* ============================================================================
+* Reset is released 50 ns after the ramp ends. The first sample taken with
+* valid high is compared with the tenth, at a half-scale input.
+
+.param tramp=10u trst={tramp+50n} tclk=200n
+.param vcm=0.40 vd=0.10
+.include harness.inc
+
+vinp   inp_src  0  {vcm+vd/2}
+vinn   inn_src  0  {vcm-vd/2}
+
+.option method=gear reltol=1e-4
+.save v(outp) v(outn) v(hold) v(valid)
+.tran 0.2n 16.5u
+
+.control
+run
+meas tran valid_at when v(valid)=0.6 rise=1
+meas tran first find v(outp,outn) when v(hold)=0.6 fall=1 td=$&valid_at
+meas tran tenth find v(outp,outn) when v(hold)=0.6 fall=10 td=$&valid_at
+let first_valid_error_mv = abs(first - tenth) * 1000
+print valid_at first tenth first_valid_error_mv
+.endc
+.end
