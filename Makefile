@@ -5,7 +5,6 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/ermsha.toml
-LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 export PDK ?= ihp-sg13g2
 export TMPDIR ?= /tmp
@@ -18,16 +17,7 @@ build: seq gmid
 # Generated files
 # ----------------------------------------------------------------------------
 
-seq: build/seq/ermsha_seq.sp
-
-# Yosys does not expand environment variables, so the kit path is put in here.
-build/seq/ermsha_seq.v: rtl/ermsha_seq.sv synth/ermsha_seq.ys
-	@mkdir -p build/seq
-	sed 's|/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib|$(LIBERTY)|' synth/ermsha_seq.ys > build/seq/ermsha_seq.ys
-	yosys -q -l build/seq/yosys.log -s build/seq/ermsha_seq.ys
-
-build/seq/ermsha_seq.sp: build/seq/ermsha_seq.v ermsha/gates.py
-	$(PYTHON) -m ermsha.gates $< $@
+include synth/Makefile.inc
 
 gmid: build/gmid/summary.txt
 

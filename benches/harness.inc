@@ -4,6 +4,8 @@
 * The deck sets tramp (supply ramp), trst (reset release) and tclk, and
 * drives inp_src and inn_src. Rising clock edges fall at (k + 1/2) tclk.
 
+.include ../spice/ermsha.sp
+
 xdut   inp  inn  outp  outn  clk  rst_n  ibias  hold  holdb  valid  vdd  0  ermsha
 
 * Supply and bias

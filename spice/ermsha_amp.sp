@@ -31,9 +31,9 @@ xcfp2  sp    outp  cap_cmim  w=17.3u  l=17.3u  mm_ok=1
 xcfp3  sp    outp  cap_cmim  w=17.3u  l=17.3u  mm_ok=1
 xcxp1  sp    outn  cap_cmim  w=17.3u  l=17.3u  mm_ok=1   $ Cx = Cu, Cs/(Cf + Cx) = 1 for the common mode
 
-xsrp   outp  phr   sp    vss  sg13_lv_nmos  w=3.6u  l=0.13u  ng=2   $ Sr, near 400 ohm at ss_hot, pole of the reset loop above 200 MHz
-xsap   sp    phr   vx    vss  sg13_lv_nmos  w=4.4u  l=0.13u  ng=2   $ Sa, betar = W(Sr)/(W(Sr) + W(Sa)) = 3.6/8 = 0.45
-xsdp   sp    phrb  sp    vss  sg13_lv_nmos  w=4u    l=0.13u  ng=2   $ dummy, half of Sr + Sa channel charge at sp
+xsrp   outp  phr   sp    vss  sg13_lv_nmos  w=0.45u l=0.13u  ng=1   $ Sr, near 3.3 k: limits the current that the reset dumps into vx
+xsap   sp    phr   vx    vss  sg13_lv_nmos  w=0.55u l=0.13u  ng=1   $ Sa, betar = W(Sr)/(W(Sr) + W(Sa)) = 0.45
+xsdp   sp    phrb  sp    vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1   $ dummy, half of Sr + Sa channel charge at sp
 
 * ----------------------------------------------------------------------------
 * Side n
@@ -47,9 +47,9 @@ xcfn2  sn    outn  cap_cmim  w=17.3u  l=17.3u  mm_ok=1
 xcfn3  sn    outn  cap_cmim  w=17.3u  l=17.3u  mm_ok=1
 xcxn1  sn    outp  cap_cmim  w=17.3u  l=17.3u  mm_ok=1
 
-xsrn   outn  phr   sn    vss  sg13_lv_nmos  w=3.6u  l=0.13u  ng=2
-xsan   sn    phr   vx    vss  sg13_lv_nmos  w=4.4u  l=0.13u  ng=2
-xsdn   sn    phrb  sn    vss  sg13_lv_nmos  w=4u    l=0.13u  ng=2
+xsrn   outn  phr   sn    vss  sg13_lv_nmos  w=0.45u l=0.13u  ng=1
+xsan   sn    phr   vx    vss  sg13_lv_nmos  w=0.55u l=0.13u  ng=1
+xsdn   sn    phrb  sn    vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads

@@ -1,0 +1,53 @@
+* ============================================================================
+* ermsha_opamp.sp  single-ended two-stage opamp
+* ============================================================================
+* Folded cascode with a PMOS input pair, common-source output stage and
+* cascode (Ahuja) compensation into the folding node on the output side.
+* Every bias voltage is derived from the 10 uA reference sunk at ib.
+
+.subckt ermsha_opamp inm inp out ib vdd vss
+
+* ----------------------------------------------------------------------------
+* Bias branches, 40 uA with the reference
+* ----------------------------------------------------------------------------
+xmnib  ib    ib    vss   vss   sg13_lv_nmos  w=2.4u  l=4u    m=2      $ 10 uA reference diode, same unit and gm/ID 8.5 as the sinks
+xmnbp  vbp   ib    vss   vss   sg13_lv_nmos  w=2.4u  l=4u    m=2      $ 10 uA into the PMOS diode
+xmpbp  vbp   vbp   vdd   vdd   sg13_lv_pmos  w=10u   l=0.8u  m=2      $ PMOS reference, gm/ID 15 so the tail and load keep 0.2 V at ss
+xmpcn  vcn   vbp   vdd   vdd   sg13_lv_pmos  w=10u   l=0.8u  m=1      $ 5 uA for the NMOS cascode bias
+xmncn  vcn   vcn   vss   vss   sg13_lv_nmos  w=0.6u  l=2u             $ strong-inversion diode, folding nodes 40 to 60 mV above the sinks' vdsat
+xmncp  vcp   ib    vss   vss   sg13_lv_nmos  w=2.4u  l=4u    m=1      $ 5 uA for the PMOS cascode bias
+xmpcp  vcp   vcp   vdd   vdd   sg13_lv_pmos  w=1.4u  l=2u             $ strong-inversion diode, load Vsd 50 to 60 mV above its vdsat
+xmnbo  vbo   ib    vss   vss   sg13_lv_nmos  w=2.4u  l=4u    m=2      $ 10 uA for the output load diode
+xmpbo  vbo   vbo   vdd   vdd   sg13_lv_pmos  w=8u    l=0.5u  m=1      $ output load diode of its own: 1/gm 6 k on 1.3 pF of gate, so the Cgd kick of the swing is gone in tens of ns
+
+* ----------------------------------------------------------------------------
+* Input pair and tail
+* ----------------------------------------------------------------------------
+xmptl  tail  vbp   vdd   vdd   sg13_lv_pmos  w=10u   l=0.8u  m=28     $ 140 uA tail, gm/ID 15, Vsd 0.31 V left at ss_cold 1.08 V
+xmpim  fd    inm   tail  tail  sg13_lv_pmos  w=84u   l=0.4u  ng=8     $ gm/ID 16, gm 1.2 mS, Vsg 0.51 V at ss_cold, 0.54 mV sigma of the pair
+xmpip  fx    inp   tail  tail  sg13_lv_pmos  w=84u   l=0.4u  ng=8     $ wells tied to the tail, so the pair has no body effect
+
+* ----------------------------------------------------------------------------
+* Folding sinks and NMOS cascodes
+* ----------------------------------------------------------------------------
+xmnsd  fd    ib    vss   vss   sg13_lv_nmos  w=2.4u  l=4u    m=29     $ whole tail current, gm/ID 8.5 keeps its noise near a third of the pair
+xmnsx  fx    ib    vss   vss   sg13_lv_nmos  w=2.4u  l=4u    m=29     $ L = 4u for output resistance and 0.33 mV offset share
+xmncd  y     vcn   fd    vss   sg13_lv_nmos  w=72u   l=1.2u  ng=8     $ gm/ID 18, vdsat 0.13 V, L from gain against folding-node capacitance
+xmncx  x     vcn   fx    vss   sg13_lv_nmos  w=72u   l=1.2u  ng=8     $ fx is the low-impedance node that takes Cc
+
+* ----------------------------------------------------------------------------
+* Cascoded PMOS mirror load
+* ----------------------------------------------------------------------------
+xmpcd  y     vcp   pd    vdd   sg13_lv_pmos  w=96u   l=0.8u  ng=12    $ gm/ID 14, vdsat 0.15 V, wider costs phase through the x node
+xmpcx  x     vcp   px    vdd   sg13_lv_pmos  w=96u   l=0.8u  ng=12
+xmpld  pd    y     vdd   vdd   sg13_lv_pmos  w=64u   l=1.5u  ng=8     $ gm/ID 9, noise 0.37 of the pair, 0.17 mV offset share
+xmplx  px    y     vdd   vdd   sg13_lv_pmos  w=64u   l=1.5u  ng=8     $ Vsg 0.6 V leaves y 0.2 V over the folding node at ss
+
+* ----------------------------------------------------------------------------
+* Output stage and compensation
+* ----------------------------------------------------------------------------
+xmno   out   x     vss   vss   sg13_lv_nmos  w=20u   l=0.8u  ng=4     $ 270 to 300 uA, gm/ID 7 sets x near 0.55 V for both cascodes
+xmpo   out   vbo   vdd   vdd   sg13_lv_pmos  w=8u    l=0.5u  m=30     $ 300 uA, 30 x the vbo diode, gm/ID 14, 0.2 V Vsd at 0.88 V out and 1.08 V
+xcc    out   fx    cap_cmim  w=46.2u  l=46.2u                         $ Cc = 3.2 pF
+
+.ends ermsha_opamp

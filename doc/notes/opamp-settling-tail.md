@@ -1,0 +1,22 @@
+# Opamp settling tail from the output load gate
+
+## 1 Failure
+
+With capacitive feedback (beta 0.24) and a 0.2 V output step, the output overshot by 2.8 mV and then crept back with a time constant near 80 ns. Settling to 0.4 mV took 247 ns at tt, longer than the amplify phase.
+
+## 2 Cause
+
+The output PMOS load (w=20u l=1.6u m=60) shared its gate node vbp with the tail and the PMOS bias diode. The output step couples into vbp through the load's Cgd, about 5 mV for a 0.2 V step. The vbp diode (10 uA) recharges about 10 pF of gate in roughly 60 ns, so the output current carries an error that decays inside the settling window, where the loop gain is only about 6. Decoupling the NMOS cascode bias vcn or the PMOS cascode bias vcp did not move the settling time, while an ideal quiet bias on the output gate alone brought it to 83 ns.
+
+## 3 Fix
+
+The output load gate is fed from vbp through a 180 kohm rhigh resistor (xrbo). Together with the load's own Cgs the kick now decays in about 2 us, so within one sample it acts as a static output current error that the loop removes with its full DC gain. No DC current flows in the resistor. The table below gives the settling time from benches/blocks/opamp_cl.sp after the fix.
+
+| Corner  | Settling to 0.4 mV | Overshoot |
+|---------|--------------------|-----------|
+| tt      | 82 ns              | 0.54 mV   |
+| ss_cold | 79 ns              | 0.44 mV   |
+| ss_hot  | 105 ns             | 0.47 mV   |
+| ff_cold | 132 ns             | 0.41 mV   |
+
+The overshoot still sits at the 0.4 mV band at ff_cold and ss_hot, which stretches those two figures.
