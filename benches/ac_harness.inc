@@ -29,7 +29,7 @@ vhold  hold      0  {(1-track)*vdd}
 vholdb holdb     0  {track*vdd}
 
 * Column source, noiseless, since the source is excluded
-vinp   inp_src  0  {vcm}
+vinp   inp_src  0  dc {vcm}  ac {acin}
 vinn   inn_src  0  {vcm}
 rsp    inp_src  inp  500  noisy=0
 rsn    inn_src  inn  500  noisy=0

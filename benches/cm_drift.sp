@@ -11,7 +11,7 @@ vinn   inn_src  0  {vcm}
 
 .option method=gear reltol=1e-4
 .save v(outp) v(outn) v(hold) v(valid)
-.tran 0.2n {(2.5 + 2*35)*tclk + 20n}
+.tran 1n {(2.5 + 2*35)*tclk + 20n} 0 4n
 
 .control
 run

@@ -7,7 +7,7 @@
 * whole node (Cs + Cf + Cx + Cp) is counted. Amplify: the differential
 * output noise held by the next stage, over the gain of two.
 
-.param track=1 injp=0 injn=0 vcm=0.40
+.param track=1 injp=0 injn=0 vcm=0.40 acin=1
 .param cu=0.45p cp=0.15p
 .include ac_harness.inc
 .option reltol=1e-4
@@ -15,14 +15,17 @@
 * Sampled charge over Cs, each side
 bqp    qp  0  v = (1 + (4*cu + cp)/(4*cu))*v(sp) - v(tp) - 0.75*v(outp) - 0.25*v(outn)
 bqn    qn  0  v = (1 + (4*cu + cp)/(4*cu))*v(sn) - v(tn) - 0.75*v(outn) - 0.25*v(outp)
+btemp  tc  0  v = temper
 
 .control
 * track
 op
+let kelvin = 273.15 + v(tc)
+set kelvin = "$&kelvin"
 noise v(qp,qn) vinp dec 20 1k 10g
 setplot noise2
-let track_uv = onoise_total * 1e6
-setplot const
+let track = onoise_total * 1e6
+set track = "$&track"
 
 * amplify
 alterparam track=0
@@ -36,11 +39,14 @@ if (outp_op < 0.43) | (outp_op > 0.88) | (outn_op < 0.43) | (outn_op > 0.88)
 end
 noise v(outp,outn) vinp dec 20 1k 10g
 setplot noise4
-let amplify_uv = onoise_total * 1e6 / 2
+let amplify = onoise_total * 1e6 / 2
+set amplify = "$&amplify"
 
-let boltzmann = 1.380649e-23
-let ktc_uv = sqrt(2 * boltzmann * (273.15 + temper) * (8*0.45e-12 + 0.15e-12)) / 1.8e-12 * 1e6
-let noise_uvrms = sqrt(noise2.track_uv^2 + amplify_uv^2)
-print noise2.track_uv amplify_uv ktc_uv noise_uvrms
+* Terms, and kT/C of the whole summing node for comparison with track
+let track_uv = $track
+let amplify_uv = $amplify
+let ktc_node_uv = sqrt(2 * 1.380649e-23 * $kelvin * (8*0.45e-12 + 0.15e-12)) / 1.8e-12 * 1e6
+let noise_uvrms = sqrt(track_uv^2 + amplify_uv^2)
+print track_uv amplify_uv ktc_node_uv noise_uvrms
 .endc
 .end

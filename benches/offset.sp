@@ -13,11 +13,12 @@ vinn   inn_src  0  {vcm}
 
 .option method=gear reltol=1e-4
 .save v(outp) v(outn) v(hold)
-.tran 0.2n {(2.5 + 2*4)*tclk + 20n}
+.tran 1n {(2.5 + 2*4)*tclk + 20n} 0 4n
 
 .control
 run
-meas tran held find v(outp,outn) when v(hold)=0.6 fall=5
+let outd = v(outp) - v(outn)
+meas tran held find outd when v(hold)=0.6 fall=5
 let offset_mv = held * 1000
 print offset_mv
 .endc

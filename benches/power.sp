@@ -11,7 +11,7 @@ vinn   inn_src  0  sin({vcm} {-vpk} {fin})
 
 .option method=gear reltol=1e-4
 .save v(vdd) i(vsup)
-.tran 0.2n {(1.5 + 2*8)*tclk}
+.tran 1n {(1.5 + 2*8)*tclk} 0 4n
 
 .control
 run

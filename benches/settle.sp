@@ -14,18 +14,20 @@ vinn   inn_src  0  pwl(0 {vcm} {6.55*tclk} {vcm} {6.55*tclk+2n} {vcm+vpk} {8.55*
 
 .option method=gear reltol=1e-4
 .save v(outp) v(outn) v(hold)
-.tran 0.2n {10.6*tclk}
+.tran {tclk/1000} {10.6*tclk} 0 {tclk/1000}
 
 .control
 run
-meas tran fast_neg find v(outp,outn) when v(hold)=0.6 fall=4
-meas tran fast_pos find v(outp,outn) when v(hold)=0.6 fall=5
+let outd = v(outp) - v(outn)
+meas tran fast_neg find outd when v(hold)=0.6 fall=4
+meas tran fast_pos find outd when v(hold)=0.6 fall=5
 
 alterparam tclk=4u
 reset
 run
-meas tran slow_neg find v(outp,outn) when v(hold)=0.6 fall=4
-meas tran slow_pos find v(outp,outn) when v(hold)=0.6 fall=5
+let outd = v(outp) - v(outn)
+meas tran slow_neg find outd when v(hold)=0.6 fall=4
+meas tran slow_pos find outd when v(hold)=0.6 fall=5
 
 let error_neg = abs(fast_neg - slow_neg) * 1000
 let error_pos = abs(fast_pos - slow_pos) * 1000

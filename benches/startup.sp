@@ -13,13 +13,14 @@ vinn   inn_src  0  {vcm-vd/2}
 
 .option method=gear reltol=1e-4
 .save v(outp) v(outn) v(hold) v(valid)
-.tran 0.2n 16.5u
+.tran 1n 16.5u 0 4n
 
 .control
 run
+let outd = v(outp) - v(outn)
 meas tran valid_at when v(valid)=0.6 rise=1
-meas tran first find v(outp,outn) when v(hold)=0.6 fall=1 td=$&valid_at
-meas tran tenth find v(outp,outn) when v(hold)=0.6 fall=10 td=$&valid_at
+meas tran first find outd when v(hold)=0.6 fall=1 td=$&valid_at
+meas tran tenth find outd when v(hold)=0.6 fall=10 td=$&valid_at
 let first_valid_error_mv = abs(first - tenth) * 1000
 print valid_at first tenth first_valid_error_mv
 .endc

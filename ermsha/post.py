@@ -38,6 +38,14 @@ def _held(table: waves.Waveforms, skip: int) -> np.ndarray:
 # sfdr and rail excursion
 # ----------------------------------------------------------------------------
 
+def _powered(vdd: np.ndarray) -> np.ndarray:
+    final = float(vdd[-1])
+    if final <= 0.0:
+        raise ValueError("vdd never rises above 0 V")
+    up = np.flatnonzero(vdd >= 0.99 * final)
+    return np.arange(vdd.size) >= up[0]
+
+
 def spectral_figures(folder: Path, skip: int, record: int, signal_bin: int) -> list[str]:
     samples = waves.read(folder / "samples.dat", columns=("outd", "strobe"))
     moments = _held(samples, skip)
@@ -54,8 +62,12 @@ def spectral_figures(folder: Path, skip: int, record: int, signal_bin: int) -> l
 
     supply = waves.read(folder / "rails.dat", columns=("vdd", "vss"))
     fixed = {supply.scale, supply.column_name("vdd"), supply.column_name("vss")}
-    nodes = {name: supply[name] for name in supply if name not in fixed}
-    worst = rails.rail_excursion(supply.time, nodes, supply["vdd"], supply["vss"])
+    # The column inputs are applied before the supply ramps, so the scan
+    # starts once vdd is within 1 % of its final value.
+    powered = _powered(supply["vdd"])
+    nodes = {name: supply[name][powered] for name in supply if name not in fixed}
+    worst = rails.rail_excursion(supply.time[powered], nodes, supply["vdd"][powered],
+                                 supply["vss"][powered])
 
     # a clean circuit prints 0.001 mV, never 0 or its negative margin
     excursion_mv = max(1000.0 * worst.volts, RAIL_FLOOR_MV)

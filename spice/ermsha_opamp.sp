@@ -14,11 +14,11 @@ xmnib  ib    ib    vss   vss   sg13_lv_nmos  w=2.4u  l=4u    m=2      $ 10 uA re
 xmnbp  vbp   ib    vss   vss   sg13_lv_nmos  w=2.4u  l=4u    m=2      $ 10 uA into the PMOS diode
 xmpbp  vbp   vbp   vdd   vdd   sg13_lv_pmos  w=10u   l=0.8u  m=2      $ PMOS reference, gm/ID 15 so the tail and load keep 0.2 V at ss
 xmpcn  vcn   vbp   vdd   vdd   sg13_lv_pmos  w=10u   l=0.8u  m=1      $ 5 uA for the NMOS cascode bias
-xmncn  vcn   vcn   vss   vss   sg13_lv_nmos  w=0.6u  l=2u             $ strong-inversion diode, folding nodes 40 to 60 mV above the sinks' vdsat
+xmncn  vcn   vcn   vss   vss   sg13_lv_nmos  w=1.6u  l=2u             $ strong-inversion diode, fx near 0.29 V, sinks keep 60 mV over vdsat
 xmncp  vcp   ib    vss   vss   sg13_lv_nmos  w=2.4u  l=4u    m=1      $ 5 uA for the PMOS cascode bias
 xmpcp  vcp   vcp   vdd   vdd   sg13_lv_pmos  w=1.4u  l=2u             $ strong-inversion diode, load Vsd 50 to 60 mV above its vdsat
 xmnbo  vbo   ib    vss   vss   sg13_lv_nmos  w=2.4u  l=4u    m=2      $ 10 uA for the output load diode
-xmpbo  vbo   vbo   vdd   vdd   sg13_lv_pmos  w=8u    l=0.5u  m=1      $ output load diode of its own: 1/gm 6 k on 1.3 pF of gate, so the Cgd kick of the swing is gone in tens of ns
+xmpbo  vbo   vbo   vdd   vdd   sg13_lv_pmos  w=13u   l=0.8u  m=1      $ output load diode of its own: 1/gm 6 k on 2.5 pF of gate, so the Cgd kick of the swing is gone in about 15 ns
 
 * ----------------------------------------------------------------------------
 * Input pair and tail
@@ -32,8 +32,8 @@ xmpip  fx    inp   tail  tail  sg13_lv_pmos  w=84u   l=0.4u  ng=8     $ wells ti
 * ----------------------------------------------------------------------------
 xmnsd  fd    ib    vss   vss   sg13_lv_nmos  w=2.4u  l=4u    m=29     $ whole tail current, gm/ID 8.5 keeps its noise near a third of the pair
 xmnsx  fx    ib    vss   vss   sg13_lv_nmos  w=2.4u  l=4u    m=29     $ L = 4u for output resistance and 0.33 mV offset share
-xmncd  y     vcn   fd    vss   sg13_lv_nmos  w=72u   l=1.2u  ng=8     $ gm/ID 18, vdsat 0.13 V, L from gain against folding-node capacitance
-xmncx  x     vcn   fx    vss   sg13_lv_nmos  w=72u   l=1.2u  ng=8     $ fx is the low-impedance node that takes Cc
+xmncd  y     vcn   fd    vss   sg13_lv_nmos  w=576u  l=1.2u  ng=16    $ gm/ID 24, wide so that fd and fx stay low impedance against Cc
+xmncx  x     vcn   fx    vss   sg13_lv_nmos  w=576u  l=1.2u  ng=16    $ the sink and pair noise at fx then takes the cascode, not Cc to the output
 
 * ----------------------------------------------------------------------------
 * Cascoded PMOS mirror load
@@ -47,7 +47,7 @@ xmplx  px    y     vdd   vdd   sg13_lv_pmos  w=64u   l=1.5u  ng=8     $ Vsg 0.6 
 * Output stage and compensation
 * ----------------------------------------------------------------------------
 xmno   out   x     vss   vss   sg13_lv_nmos  w=20u   l=0.8u  ng=4     $ 270 to 300 uA, gm/ID 7 sets x near 0.55 V for both cascodes
-xmpo   out   vbo   vdd   vdd   sg13_lv_pmos  w=8u    l=0.5u  m=30     $ 300 uA, 30 x the vbo diode, gm/ID 14, 0.2 V Vsd at 0.88 V out and 1.08 V
-xcc    out   fx    cap_cmim  w=46.2u  l=46.2u                         $ Cc = 3.2 pF
+xmpo   out   vbo   vdd   vdd   sg13_lv_pmos  w=13u   l=0.8u  m=30     $ 300 uA, 30 x the vbo diode, gm/ID 14, 0.2 V Vsd at 0.88 V out and 1.08 V, L for gain at 0.88 V
+xcc    out   fx    cap_cmim  w=56.6u  l=56.6u                         $ Cc = 4.8 pF, in-band noise and 11 tau of settling in amplify
 
 .ends ermsha_opamp

@@ -92,13 +92,21 @@ def test_post_clean_circuit_prints_floor(tmp_path, run_post):
     assert figures(result.stdout)["rail_excursion_mv"] == 0.001
 
 
-def test_post_ramping_supply(tmp_path, run_post):
-    supply = np.linspace(0.0, VDD, TIME.size)
+def test_post_skips_the_supply_ramp(tmp_path, run_post):
+    supply = np.minimum(np.linspace(0.0, 5 * VDD, TIME.size), VDD)
     write_case(tmp_path, {"vdd": supply, "vss": node(0.0), "sw": node(0.6)})
     result = run_post("sfdr", "--skip", "3")
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout)["rail_excursion_mv"] == pytest.approx(600.0)
-    assert result.stdout.splitlines()[-1] == "worst rail node: sw at 0 s"
+    assert figures(result.stdout)["rail_excursion_mv"] == 0.001
+
+
+def test_post_counts_an_excursion_after_the_ramp(tmp_path, run_post):
+    supply = np.minimum(np.linspace(0.0, 5 * VDD, TIME.size), VDD)
+    write_case(tmp_path, {"vdd": supply, "vss": node(0.0), "sw": HIGH, "sw_low": LOW})
+    result = run_post("sfdr", "--skip", "3")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["rail_excursion_mv"] == pytest.approx(30.0)
+    assert result.stdout.splitlines()[-1] == f"worst rail node: sw at {TIME[40]:.6g} s"
 
 
 @pytest.mark.parametrize("columns", [

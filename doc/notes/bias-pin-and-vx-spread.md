@@ -11,7 +11,7 @@ The ibias pin is the gate of a PMOS diode (w=10u l=3u) and sits at vdd minus Vsg
 | ss_hot  | 0.425 V |
 | ff_cold | 0.755 V |
 
-The pin exceeds 0.7 V by 55 mV at ff_cold. It can only come inside the window if the limit is relaxed or the pin is moved to an NMOS input, which would reverse the current direction.
+The pin exceeds 0.7 V by 55 mV at ff_cold. An NMOS input would bring it inside the window, but it reverses the current direction of the port, so the pin stays a PMOS diode for now and the miss is listed.
 
 ## 2 vx follows the rppd sheet resistance
 

@@ -20,3 +20,6 @@ The following changes were made:
 - output PMOS at L = 1.6 um and a lower current density, output NMOS at w=20u (gm/ID 7)
 
 The worst DC gain is now 75.2 dB at ss_hot with the output at 0.88 V, so the margin to the specification is small. More gain would need a longer output PMOS or a class-AB output stage.
+
+The output PMOS was later moved to w=13u l=0.8u m=30 with a diode of its own, to fix the start-up of its gate (opamp-output-bias-startup.md). With that change the DC gain at ss_hot and 0.88 V is 72.2 dB, from benches/blocks/opamp_ol.sp, so the gain aim is missed there by 2.8 dB. The SFDR row at ss_hot judges whether that matters.
+

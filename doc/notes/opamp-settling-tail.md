@@ -20,3 +20,7 @@ The output load gate is fed from vbp through a 180 kohm rhigh resistor (xrbo). T
 | ff_cold | 132 ns             | 0.41 mV   |
 
 The overshoot still sits at the 0.4 mV band at ff_cold and ss_hot, which stretches those two figures.
+
+## 4 Later change
+
+The series resistor started the output stage several microseconds late after power-up (opamp-output-bias-startup.md), so it was removed. The output PMOS now has a diode of its own whose gate recovers from the kick in about 15 ns, well inside the amplify phase. The settling row judges the remaining tail.

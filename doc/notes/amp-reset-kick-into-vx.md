@@ -1,0 +1,13 @@
+# Reset switches dumping charge into vx
+
+## 1 Failure
+
+The first whole-circuit run at tt gave a gain of 1.873 against 1.98 to 2.02. At the start of each reset vx jumped from 0.26 V to 0.48 V and fell to 0.18 V before amplify, and the outputs entered amplify from 0.13 V instead of vx.
+
+## 2 Cause
+
+Sr and Sa were sized near 400 ohm to put the reset-loop pole above 200 MHz. When phr rises the outputs still hold 0.46 to 0.86 V, and the divider Sr + Sa then drives about 0.5 mA per side into vx until the opamps pull the outputs down. The vx follower can only sink its 30 uA bias, so the 2 pF decoupling took the whole charge.
+
+## 3 Fix
+
+Sr and Sa were made about 3.3 k and 2.7 k (w=0.45u and 0.55u), which keeps betar at 0.45 and limits the current into vx to about 60 uA per side. The kick on vx is now +50 mV and -25 mV and has settled long before the sampling edge. The reset-loop margin stays at 77 deg at tt (pm bench), because the opamp crossover in reset is near 15 MHz. The gain is 1.998 at tt from `signoff sim signoff/ermsha.toml function --corner tt`.
