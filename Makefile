@@ -9,7 +9,7 @@ CONFIG  := signoff/ermsha.toml
 export PDK ?= ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: build gmid seq test sim signoff blocks clean
+.PHONY: build gmid seq test sim signoff plots clean
 
 build: seq gmid
 
@@ -37,6 +37,12 @@ sim: seq
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
+
+# The datasheet plots are committed, so they name the run that made them.
+plots: seq
+	$(SIGNOFF) sim $(CONFIG) sfdr --corner tt
+	$(PYTHON) -m ermsha.plots build/signoff/ermsha.sim.sfdr/spec/sfdr/tt doc/img \
+		--label "signoff sim sfdr, tt"
 
 clean:
 	rm -rf build

@@ -23,7 +23,7 @@ vinn   inn_src  0  pwl(0 {vcm}
 + 2910n {vcm-0.05} 2920n {vcm-0.10})
 
 .option method=gear reltol=1e-4
-.save v(inp_src) v(inn_src) v(outp) v(outn) v(hold)
+.save v(inp_src) v(inn_src) v(outp) v(outn) v(hold) v(xdut.tp)
 .tran 0.2n 3350n
 
 .control
@@ -35,5 +35,11 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 wrdata gain.dat vin outd strobe
+
+* Top-plate leakage in amplify, at the last sample (inp_src at 0.5 V)
+meas tran top_held find v(xdut.tp) when v(hold)=0.6 fall=8
+meas tran source_held find v(inp_src) when v(hold)=0.6 fall=8
+let leakage_pct = 100 * top_held / source_held
+print leakage_pct
 .endc
 .end

@@ -21,6 +21,8 @@ run
 let outd = v(outp) - v(outn)
 meas tran fast_neg find outd when v(hold)=0.6 fall=4
 meas tran fast_pos find outd when v(hold)=0.6 fall=5
+set fast_neg = "$&fast_neg"
+set fast_pos = "$&fast_pos"
 
 alterparam tclk=4u
 reset
@@ -29,10 +31,9 @@ let outd = v(outp) - v(outn)
 meas tran slow_neg find outd when v(hold)=0.6 fall=4
 meas tran slow_pos find outd when v(hold)=0.6 fall=5
 
-let error_neg = abs(fast_neg - slow_neg) * 1000
-let error_pos = abs(fast_pos - slow_pos) * 1000
+let error_neg = abs($fast_neg - slow_neg) * 1000
+let error_pos = abs($fast_pos - slow_pos) * 1000
 let error_mv = (error_neg + error_pos + abs(error_neg - error_pos)) / 2
-print fast_neg slow_neg fast_pos slow_pos
-print error_mv
+print error_neg error_pos error_mv
 .endc
 .end

@@ -1,9 +1,9 @@
 * ============================================================================
 * ermsha_bias.sp  opamp reference currents and the vx buffer
 * ============================================================================
-* vx is the drop of the mirrored input current on an rppd resistor, copied
-* by a regulated NMOS follower whose 1/gm and decoupling capacitor take the
-* charge kicks of the summing-node switches.
+* vx is a fixed fraction of the supply, copied by a regulated NMOS follower
+* whose 1/gm and decoupling capacitor take the charge kicks of the
+* summing-node switches.
 
 .subckt ermsha_bias ibias ibp ibn vx vdd vss
 
@@ -13,13 +13,16 @@
 xmpin  ibias  ibias  vdd    vdd    sg13_lv_pmos  w=10u    l=3u          $ strong inversion, Vsg 0.6 V puts the pin near 0.6 V at tt
 xmpbp  ibp    ibias  vdd    vdd    sg13_lv_pmos  w=10u    l=3u          $ 10 uA into one opamp's ib diode near 0.45 V
 xmpbn  ibn    ibias  vdd    vdd    sg13_lv_pmos  w=10u    l=3u          $ 10 uA into the other opamp
-xmprf  vref   ibias  vdd    vdd    sg13_lv_pmos  w=10u    l=3u          $ 10 uA reference for vx
 xmptl  tail   ibias  vdd    vdd    sg13_lv_pmos  w=5u     l=3u          $ 5 uA tail of the error amplifier
 
 * ----------------------------------------------------------------------------
-* Reference drop
+* Reference divider
 * ----------------------------------------------------------------------------
-xrref  vref   vss    vss    rppd   w=1u     l=101u                      $ 26 kohm, 10 uA x R = 0.26 V
+* vx follows the supply at 0.217 vdd. The top output of the swing then keeps
+* the same Vsd over the output PMOS at every supply, and the ratio of two
+* rhigh resistors does not move with the resistor corner.
+xrtop  vdd    vref   vss    rhigh  w=1u     l=66.2u                     $ 94 kohm, 10 uA at 1.2 V
+xrbot  vref   vss    vss    rhigh  w=1u     l=18.2u                     $ 26 kohm, vref = 0.26 V at 1.2 V
 
 * ----------------------------------------------------------------------------
 * Error amplifier and follower

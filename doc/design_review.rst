@@ -1,0 +1,137 @@
+=============================
+ermsha plan review and cases
+=============================
+
+1 Review of the plan
+====================
+
+The plan was reviewed before design by reviewers who had no part in it. They
+worked concrete cases through it and reported only faults that they could
+show. The table below keeps each fault, its severity, the fix now in the
+design and the bench or run that covers it. Figures are schematic, from
+``signoff sim signoff/ermsha.toml BENCH --corner tt`` unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Noise with a noise factor near 3 and bcs capacitors at ff, 85 C came
+       to 185 uV against 180 uV with the first capacitor sizes.
+     - Serious
+     - Cs = 1.8 pF (Cu = 0.45 pF), nf = 3 in the budget, Cc raised to
+       4.8 pF and the NMOS cascodes widened (doc/attempts/noise.md).
+     - noise row at every corner at 85 C, printing track_uv, amplify_uv and
+       ktc_node_uv. The row is not met yet (206.6 uV at tt).
+   * - R2
+     - The summing node dips when pha rises, because S2 empties the top
+       plate faster than the opamp follows. With vx at 0.22 V sp reached
+       -40 to -65 mV.
+     - Serious
+     - vx = 0.26 V, S2 split into a weak device on pha and a strong one on
+       pha_late (4.2 ns later at tt), hold rising before pha.
+     - rail_excursion row at every corner, scanning sp, sn, both top plates,
+       both R1-R2 joints, the outputs, vx and the load's far plates. The run
+       at ff_cold with vx at its lowest is not built yet.
+   * - R3
+     - Offsets reach the output with weight 1/betar, and the frozen reset
+       noise with weight abs(Csum/(Cf - Cx) - 1/betar)/2. betar = 0.4 put the
+       offset at the limit, betar = 0.8 the noise above it.
+     - Serious
+     - betar = 0.45 from the width ratio of Sr and Sa, and an opamp pair
+       sized for 9 mV of 3 sigma between the two opamps.
+     - pm bench prints betar (0.446 at tt). offset row, 30 fixed-seed
+       samples: 9.07 mV at 3 sigma.
+   * - R4
+     - A near-minimum S1 of 4 to 5 kohm at ss_hot leaks about 1 % of the
+       input and gives a gain of 1.977.
+     - Serious
+     - S1 and S2b of w=10u l=0.13u (92 ohm at ss_hot), R1 = R2 = 2.5 kohm,
+       leakage near 0.12 %.
+     - function row at every corner, with the top-plate leakage printed by
+       the function bench.
+   * - R5
+     - With both load switches on hold, the far plate of the next stage
+       floats when hold falls and follows the output to -0.34 V.
+     - Serious
+     - The second load switch runs on holdb, which ermsha brings out, so the
+       far plate sits at 0.26 V in both phases.
+     - rail_excursion row (the far plates farp and farn are scanned), pm_reset
+       with the load in place.
+   * - R6
+     - In amplify the summing nodes have no DC path, so .op can settle an
+       output at a rail and still converge.
+     - Serious
+     - The .ac and .noise decks give each summing node a DC path through
+       1 GH and a 0.40 V shift, and fail when an output's operating point
+       lies outside 0.43 to 0.88 V.
+     - pm and noise benches print outp_op and outn_op (0.661 V at tt).
+   * - R7
+     - With vx in its tolerance the outputs span 0.42 to 0.88 V at 1.08 V,
+       wider than the range over which the gain was required.
+     - Minor
+     - 75 dB over 0.43 to 0.88 V required of the opamp.
+     - benches/blocks/opamp_ol.sp, run by hand at the four corners: 72.2 dB
+       at ss_hot and 0.88 V, a miss of the aim (doc/notes/opamp-gain-headroom.md).
+       The sfdr row judges its effect.
+   * - R8
+     - The settling time constant carried a stray 2 pi.
+     - Minor
+     - tau = Cc/(beta gm1).
+     - settling row at every corner.
+   * - R9
+     - At -20 C the wcs rhigh sheet rises, and the track time constant with
+       it.
+     - Minor
+     - R1 = R2 = 2.5 kohm, 14.7 ns at ss_cold, 12 time constants in track.
+     - settling row, whose reference stretches both phases 20 times.
+   * - R10
+     - Whole-circuit runs at four corners could exceed the time of CI.
+     - Minor
+     - Each bench simulates only the samples that its row needs, and the
+       long decks use a 4 ns step limit where 0.4 mV is not at stake.
+     - CPU time of the 68-sample sfdr run, recorded in the README.
+
+2 Second review of the plan
+===========================
+
+Two more cases were found by reading the plan. Each was checked against the
+design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - When phr falls, Sr and Sa freeze kT/C of the whole summing node,
+       kT(Cs + Cf + Cx + Cp), not kT/Cs. At ff, 85 C with bcs capacitors the
+       missing part is 82 uV, and a budget of kT/Cs would let a circuit at
+       179 uV pass with about 197 uV.
+     - Serious
+     - The noise bench does not add a kT/Cs term. Its track term is the
+       .noise of the charge on each summing node, Csum v(s) - Cs v(tp) -
+       Cf v(out) - Cx v(out'), over Cs, which holds the switches' noise on
+       every capacitor of the node.
+     - noise row. The bench prints ktc_node_uv, the kT/C of the whole node
+       (107 uV at tt, 85 C), beside the measured track term (124 uV).
+   * - S2
+     - The rows hold on the extracted core, but every bench simulates the
+       schematic. 10 fF of extra coupling from each output to the other
+       side's summing node moves Cf - Cx from 0.90 to 0.89 pF and the gain
+       to 2.022.
+     - Serious
+     - A second configuration of kind analog for ermsha_amp, whose
+       whole-circuit benches use the extracted core with its wiring
+       capacitance and hold the same function and specification rows.
+     - Not built yet, because the core is not drawn. It stands in
+       signoff/pending.
