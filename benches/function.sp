@@ -36,10 +36,12 @@ set wr_vecnames
 set numdgt=12
 wrdata gain.dat vin outd strobe
 
-* Top-plate leakage in amplify, at the last sample (inp_src at 0.5 V)
-meas tran top_held find v(xdut.tp) when v(hold)=0.6 fall=8
-meas tran source_held find v(inp_src) when v(hold)=0.6 fall=8
-let leakage_pct = 100 * top_held / source_held
+* Top-plate leakage in amplify, from the samples at inp_src = 0.3 and 0.5 V
+meas tran top_low find v(xdut.tp) when v(hold)=0.6 fall=4
+meas tran top_high find v(xdut.tp) when v(hold)=0.6 fall=8
+meas tran source_low find v(inp_src) when v(hold)=0.6 fall=4
+meas tran source_high find v(inp_src) when v(hold)=0.6 fall=8
+let leakage_pct = 100 * (top_high - top_low) / (source_high - source_low)
 print leakage_pct
 .endc
 .end

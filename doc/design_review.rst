@@ -76,7 +76,7 @@ design and the bench or run that covers it. Figures are schematic, from
        wider than the range over which the gain was required.
      - Minor
      - 75 dB over 0.43 to 0.88 V required of the opamp.
-     - benches/blocks/opamp_ol.sp, run by hand at the four corners: 72.2 dB
+     - benches/blocks/opamp_ol.sp, run outside sign-off at the four corners: 72.2 dB
        at ss_hot and 0.88 V, a miss of the aim (doc/notes/opamp-gain-headroom.md).
        The sfdr row judges its effect.
    * - R8

@@ -1,11 +1,8 @@
 * ============================================================================
 * ermsha_amp.sp  opamp-reset amplifier core, both sides
 * ============================================================================
-* Reset (phr): each opamp sits in feedback divided by Sr and Sa, so its output
-* rests near vx instead of being switched off. Amplify: the top plates are
-* pulled to vss outside this cell and the charge of Cs moves onto Cf and Cx.
-* Every capacitor unit is its own instance with mm_ok=1, so that the offset
-* run draws capacitor mismatch unit by unit.
+* Every capacitor unit is its own instance with mm_ok=1, because the kit
+* draws no cap_cmim mismatch otherwise and copies made with m share a draw.
 
 .subckt ermsha_amp tp tn outp outn vx ibp ibn phr phrb vdd vss
 

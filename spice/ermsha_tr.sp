@@ -1,9 +1,6 @@
 * ============================================================================
 * ermsha_tr.sp  two-section R-MOSFET track-and-reset, one side
 * ============================================================================
-* Track: in follows to tp through R1 and R2. Amplify: S1 and S2 pull both
-* sections to vss, so the top plate of Cs is reset without a series switch.
-
 .subckt ermsha_tr in tp pha pha_late vss
 
 * Sections

@@ -25,3 +25,7 @@ vx is 10 uA times a 26 kohm rppd resistor, so with an ideal input current it mov
 | ff_cold | 234.8 mV    | 261.6 mV              |
 
 With an ideal input current vx spreads by -27 to +29 mV, outside the 15 mV aim. With a tracking input current it stays within 3 mV.
+
+## 3 Later change
+
+The I x R reference for vx was replaced by a supply divider, because the high vx at ss_hot cost settling (vx-follows-supply.md). The spread of section 2 no longer applies.
