@@ -38,11 +38,12 @@ sim: seq
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
 
-# The datasheet plots are committed, so they name the run that made them.
-plots: seq
-	$(SIGNOFF) sim $(CONFIG) sfdr --corner tt
-	$(PYTHON) -m ermsha.plots build/signoff/ermsha.sim.sfdr/spec/sfdr/tt doc/img \
-		--label "signoff sim sfdr, tt"
+# The datasheet plots are committed, so they name the run that made them:
+# the tt run of the sfdr bench in the last whole sign-off.
+PLOT_RUN := build/signoff/ermsha/spec/sfdr/tt
+
+plots:
+	$(PYTHON) -m ermsha.plots $(PLOT_RUN) doc/img --label "signoff run signoff/ermsha.toml, tt"
 
 clean:
 	rm -rf build

@@ -42,11 +42,12 @@ setplot noise4
 let amplify = onoise_total * 1e6 / 2
 set amplify = "$&amplify"
 
-* Terms, and kT/C of the whole summing node for comparison with track
+* Terms, and kT/C of the whole summing node with nominal capacitors
 let track_uv = $track
 let amplify_uv = $amplify
 let ktc_node_uv = sqrt(2 * 1.380649e-23 * $kelvin * (8*0.45e-12 + 0.15e-12)) / 1.8e-12 * 1e6
 let noise_uvrms = sqrt(track_uv^2 + amplify_uv^2)
-print track_uv amplify_uv ktc_node_uv noise_uvrms
+let node_ktc_ratio = track_uv / ktc_node_uv
+print track_uv amplify_uv ktc_node_uv node_ktc_ratio noise_uvrms
 .endc
 .end

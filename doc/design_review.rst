@@ -27,17 +27,19 @@ design and the bench or run that covers it. Figures are schematic, from
      - Cs = 1.8 pF (Cu = 0.45 pF), nf = 3 in the budget, Cc raised to
        4.8 pF and the NMOS cascodes widened (doc/attempts/noise.md).
      - noise row at every corner at 85 C, printing track_uv, amplify_uv and
-       ktc_node_uv. The row is not met yet (206.6 uV at tt).
+       ktc_node_uv. The row is not met yet (206.6 uV at tt, 218.6 uV at ff_cold).
    * - R2
      - The summing node dips when pha rises, because S2 empties the top
        plate faster than the opamp follows. With vx at 0.22 V sp reached
        -40 to -65 mV.
      - Serious
-     - vx = 0.26 V, S2 split into a weak device on pha and a strong one on
-       pha_late (4.2 ns later at tt), hold rising before pha.
+     - vx = 0.217 vdd (0.233 to 0.283 V, doc/notes/vx-follows-supply.md),
+       S2 split into a weak device on pha and a strong one on pha_late
+       (4.2 ns later at tt), hold rising before pha.
      - rail_excursion row at every corner, scanning sp, sn, both top plates,
-       both R1-R2 joints, the outputs, vx and the load's far plates. The run
-       at ff_cold with vx at its lowest is not built yet.
+       both R1-R2 joints, the outputs, vx and the load's far plates: 20.9 mV
+       at ff_cold, 1.2 mV at ss_cold. The run at ff_cold with vx at its
+       lowest is not built yet.
    * - R3
      - Offsets reach the output with weight 1/betar, and the frozen reset
        noise with weight abs(Csum/(Cf - Cx) - 1/betar)/2. betar = 0.4 put the
@@ -46,15 +48,14 @@ design and the bench or run that covers it. Figures are schematic, from
      - betar = 0.45 from the width ratio of Sr and Sa, and an opamp pair
        sized for 9 mV of 3 sigma between the two opamps.
      - pm bench prints betar (0.446 at tt). offset row, 30 fixed-seed
-       samples: 9.07 mV at 3 sigma.
+       samples: -7.4 mV at 3 sigma.
    * - R4
      - A near-minimum S1 of 4 to 5 kohm at ss_hot leaks about 1 % of the
        input and gives a gain of 1.977.
      - Serious
-     - S1 and S2b of w=10u l=0.13u (92 ohm at ss_hot), R1 = R2 = 2.5 kohm,
-       leakage near 0.12 %.
+     - S1 and S2b of w=10u l=0.13u (92 ohm at ss_hot), R1 = R2 = 2.5 kohm.
      - function row at every corner, with the top-plate leakage printed by
-       the function bench.
+       the function bench: 0.084 % at ss_hot, gain 1.9993.
    * - R5
      - With both load switches on hold, the far plate of the next stage
        floats when hold falls and follows the output to -0.34 V.
@@ -70,7 +71,7 @@ design and the bench or run that covers it. Figures are schematic, from
      - The .ac and .noise decks give each summing node a DC path through
        1 GH and a 0.40 V shift, and fail when an output's operating point
        lies outside 0.43 to 0.88 V.
-     - pm and noise benches print outp_op and outn_op (0.661 V at tt).
+     - pm and noise benches print outp_op and outn_op (0.662 V at tt).
    * - R7
      - With vx in its tolerance the outputs span 0.42 to 0.88 V at 1.08 V,
        wider than the range over which the gain was required.
@@ -122,8 +123,10 @@ design as built.
        .noise of the charge on each summing node, Csum v(s) - Cs v(tp) -
        Cf v(out) - Cx v(out'), over Cs, which holds the switches' noise on
        every capacitor of the node.
-     - noise row. The bench prints ktc_node_uv, the kT/C of the whole node
-       (107 uV at tt, 85 C), beside the measured track term (124 uV).
+     - noise row, and the project's own row noise_node_ktc, which requires
+       the track term to be at least ktc_node_uv, the kT/C of the whole node
+       with nominal capacitors (107 uV at 85 C). At tt the track term is
+       123.8 uV, a ratio of 1.157.
    * - S2
      - The rows hold on the extracted core, but every bench simulates the
        schematic. 10 fF of extra coupling from each output to the other

@@ -18,7 +18,28 @@ ermsha is a 1.2 V pseudo-differential sample-and-hold amplifier in IHP SG13G2 fo
 
 Each figure below is from the schematic (every block at transistor level, the sequencer as sg13g2 cells), from the run named in the last column. A row holds at every corner unless the table says otherwise. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives), ss_hot (1.08 V, 85 C, wcs) and ff_cold (1.32 V, -20 C, bcs). Nothing has been drawn or extracted yet, so no figure is from a layout.
 
-RESULTS_TABLE
+The table below gives each row's limit, its worst figure with the corner where it occurs, and the figure at tt. All figures are from `signoff run signoff/ermsha.toml` (the whole sign-off, 20 minutes of simulation on 8 cores).
+
+| Row | Limit | Worst (corner) | tt | Status |
+|---|---|---|---|---|
+| Differential gain, typical corner | 1.98 to 2.02 | 1.9995 (tt) | 1.9995 | met, schematic |
+| Differential gain, every corner | 1.98 to 2.02 | 1.9991 (ff_cold) | 1.9995 | met, schematic |
+| SFDR, 1.1328125 MHz, 64 samples | at least 66 dBc | 90.8 dBc (ss_hot) | 97.9 dBc | met, schematic |
+| SFDR at typical, stretch | at least 74 dBc | | 97.9 dBc | met, schematic |
+| Switch terminal beyond a rail | at most 50 mV | 20.9 mV (ff_cold) | 4.3 mV | met, schematic |
+| Settling error after a full-scale step | at most 0.4 mV | 0.27 mV (ss_hot) | 0.21 mV | met, schematic |
+| Input-referred noise at 85 C | at most 180 uVrms | 218.6 uVrms (ff_cold) | 206.6 uVrms | not met, schematic estimate |
+| Noise, stretch | at most 130 uVrms | 218.6 uVrms (ff_cold) | 206.6 uVrms | not met, schematic estimate |
+| Phase margin in amplify | at least 55 deg | 88.1 deg (ff_cold) | 89.8 deg | met, schematic |
+| Phase margin in reset | at least 45 deg | 73.8 deg (ff_cold) | 76.6 deg | met, schematic |
+| Output common-mode drift, 32 samples | at most 10 mV | 0.0023 mV (tt) | 0.0023 mV | met, schematic |
+| Differential output offset, 3 sigma | within 30 mV | -7.4 mV (30 samples at tt) | -7.4 mV | met, schematic |
+| Power at 1.2 V, 27 C | at most 1.8 mW | | 1.615 mW | met, schematic |
+| First valid sample after a supply ramp | at most 1 mV | 0.0007 mV (ff_cold) | 0.0001 mV | met, schematic |
+| Model SFDR and agreement | 66 dBc, 3 dB | | | not built |
+| Sequencer bench, reset test, flow | 0 failures, 0 unknowns, no negative slack or violation | | | not built |
+
+The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. The three attempts on it are in doc/attempts/noise.md.
 
 ## 3 Set-up and use
 
@@ -29,7 +50,7 @@ The project needs ngspice 45, Yosys with read_slang, GNU make, Python 3.11 with 
 | `make sim` | synthesises the sequencer, then runs the whole circuit at tt through the function and sfdr benches and prints their figures |
 | `make test` | runs the pytest suite of the measurements and the gate-netlist converter |
 
-Other targets are `make build` (every generated file: the sequencer's gate netlist and its SPICE form, the gm/ID tables in build/gmid), `make signoff` (the whole sign-off), `make plots` (the datasheet plots from a tt sfdr run) and `make gmid`.
+Other targets are `make build` (every generated file: the sequencer's gate netlist and its SPICE form, the gm/ID tables in build/gmid), `make signoff` (the whole sign-off), `make plots` (the datasheet plots, from the tt sfdr run of the last `make signoff`) and `make gmid`.
 
 ## 4 Sign-off
 
@@ -37,7 +58,7 @@ Other targets are `make build` (every generated file: the sequencer's gate netli
 
 ## 5 Run time
 
-RUN_TIME
+One 68-sample whole-circuit run at tt (the sfdr bench, 27.0 us of simulated time with every block at transistor level and the sequencer as sg13g2 cells) took 900 s of CPU time on one thread, measured with `time ngspice -b` on the deck that `signoff run` wrote. The whole sign-off took 20 minutes on 8 cores (`signoff run signoff/ermsha.toml`, spec 1180 s), and the whole of CI took CI_TIME.
 
 ## 6 Layout of the repository
 

@@ -52,7 +52,23 @@ The blocks are hand-written SPICE subcircuits, sized from the gm/ID tables that 
 
 ## 5 Performance
 
-PERFORMANCE_TABLE
+The table below gives the figures of each row at each corner, all from the schematic, from `signoff run signoff/ermsha.toml`. The noise row runs every corner at 85 C.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| gain | 1.98 to 2.02 | 1.9995 | 1.9995 | 1.9993 | 1.9991 |
+| top-plate leakage in amplify (%) | | 0.050 | 0.041 | 0.084 | 0.045 |
+| SFDR (dBc) | at least 66 | 97.9 | 97.6 | 90.8 | 92.9 |
+| rail excursion (mV) | at most 50 | 4.3 | 1.2 | 0.1 | 20.9 |
+| settling error (mV) | at most 0.4 | 0.21 | 0.12 | 0.27 | 0.08 |
+| noise at 85 C (uVrms) | at most 180 | 206.6 | 197.4 | 197.4 | 218.6 |
+| phase margin in amplify (deg) | at least 55 | 89.8 | 90.8 | 90.7 | 88.1 |
+| phase margin in reset (deg) | at least 45 | 76.6 | 86.6 | 81.9 | 73.8 |
+| betar | | 0.446 | 0.442 | 0.443 | 0.448 |
+| common-mode drift (mV) | at most 10 | 0.0023 | 0.0005 | 0.0013 | 0.0015 |
+| first valid sample error (mV) | at most 1 | 0.0001 | 0.0000 | 0.0000 | 0.0007 |
+
+At tt the power is 1.615 mW against 1.8 mW, and the differential output offset of 30 fixed-seed mismatch samples is -7.4 mV at 3 sigma against 30 mV. The noise row is not met (doc/attempts/noise.md).
 
 The plots below are from a tt run of the sfdr bench, made by `make plots`.
 
