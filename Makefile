@@ -28,7 +28,9 @@ build/gmid/summary.txt: ermsha/gmid.py
 # Tests and runs
 # ----------------------------------------------------------------------------
 
+# A fresh machine has numpy but no pytest.
 test:
+	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest==9.2.0 numpy
 	$(PYTHON) -m pytest -q tests
 
 sim: seq

@@ -58,7 +58,7 @@ Other targets are `make build` (every generated file: the sequencer's gate netli
 
 ## 5 Run time
 
-One 68-sample whole-circuit run at tt (the sfdr bench, 27.0 us of simulated time with every block at transistor level and the sequencer as sg13g2 cells) took 900 s of CPU time on one thread, measured with `time ngspice -b` on the deck that `signoff run` wrote. The whole sign-off took 20 minutes on 8 cores (`signoff run signoff/ermsha.toml`, spec 1180 s), and the whole of CI took CI_TIME.
+One 68-sample whole-circuit run at tt (the sfdr bench, 27.0 us of simulated time with every block at transistor level and the sequencer as sg13g2 cells) took 948 s of CPU time on one thread, measured with `time ngspice -b` on the deck that `signoff run` wrote. The whole sign-off took 20 minutes on 8 cores (`signoff run signoff/ermsha.toml`, spec 1180 s). The whole of CI (`bash .ci/run` in a fresh clone, with an empty HOME) took 1280 s on the same 8 cores, of which the sign-off was 1269 s.
 
 ## 6 Layout of the repository
 
