@@ -28,7 +28,7 @@ xcfp2  sp    outp  cap_cmim  w=17.3u  l=17.3u  mm_ok=1
 xcfp3  sp    outp  cap_cmim  w=17.3u  l=17.3u  mm_ok=1
 xcxp1  sp    outn  cap_cmim  w=17.3u  l=17.3u  mm_ok=1   $ Cx = Cu, Cs/(Cf + Cx) = 1 for the common mode
 
-xsrp   outp  phr   sp    vss  sg13_lv_nmos  w=0.45u l=0.13u  ng=1   $ Sr, near 3.3 k: limits the current that the reset dumps into vx
+xsrp   outp  phr   sp    vss  sg13_lv_nmos  w=0.45u l=0.13u  ng=1   $ Sr, 3.0 k at tt: limits the current that the reset dumps into vx
 xsap   sp    phr   vx    vss  sg13_lv_nmos  w=0.55u l=0.13u  ng=1   $ Sa, betar = W(Sr)/(W(Sr) + W(Sa)) = 0.45
 xsdp   sp    phrb  sp    vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1   $ dummy, half of Sr + Sa channel charge at sp
 

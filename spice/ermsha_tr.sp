@@ -9,7 +9,7 @@ xr2   mid  tp   vss  rhigh         w=1u    l=1.6u               $ same as R1, le
 
 * Reset switches
 xs1   mid  pha       vss  vss  sg13_lv_nmos  w=10u  l=0.13u  ng=4  $ 92 ohm at ss_hot, leakage 0.12 % with S2b
-xs2a  tp   pha       vss  vss  sg13_lv_nmos  w=0.6u l=0.13u  ng=1  $ weak, near 1.5 k at tt: tp falls over 5 ns, limits sp dip
+xs2a  tp   pha       vss  vss  sg13_lv_nmos  w=0.6u l=0.13u  ng=1  $ weak, 1.2 k at tt: tp falls over 5 ns, limits sp dip
 xs2b  tp   pha_late  vss  vss  sg13_lv_nmos  w=10u  l=0.13u  ng=4  $ strong, 92 ohm at ss_hot once tp is low
 
 * Estimated wire loads

@@ -85,8 +85,7 @@ The technique comes from the 0.9 V, 5 MS/s two-stage algorithmic ADC in 0.18 um 
 | MDAC with a reference capacitor of Cs/8 | plain gain of two, Cs = 4 Cu, Cf = 3 Cu, Cx = Cu | a sample-and-hold needs no reference injection, so no 1:8 capacitor spread and no calibration of it |
 | opamp input common mode of 112.5 mV (vdd/8) | vx = 0.217 vdd, 0.26 V at 1.2 V | keeps the summing node above vss when the top plates fall, and leaves headroom for the PMOS pair at 1.08 V |
 | one reset switch per top plate | S2 split into a weak device on pha and a strong one on pha_late | the top plate falls over about 5 ns, which limits the summing-node dip |
-| reset-phase switch added for phase margin | betar = 0.45 set by the width ratio of Sr and Sa | betar weighs both the opamp offset and the frozen noise, so it is a design number |
-| Sr and Sa small in resistance | about 3.3 k and 2.7 k | limits the charge that each reset dumps into vx |
+| reset-phase switch added for phase margin | betar = 0.45 set by the width ratio of Sr and Sa (3.0 k and 2.4 k at tt) | betar weighs both the opamp offset and the frozen noise, so it is a design number, and the switches are kept near 3 k to limit the charge that each reset dumps into vx |
 | 30 MHz clock, six cycles per conversion | 5 MHz clock divided by two | one sample and one hold per two clock periods |
 | cascode compensation into the folding node | the same, with wide NMOS cascodes and Cc = 4.8 pF | the folding node must stay low in impedance against Cc, or its noise reaches the output above the loop bandwidth |
 | background radix calibration | none in this block | the calibrated cyclic ADC is later work |

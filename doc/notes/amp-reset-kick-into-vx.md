@@ -10,4 +10,4 @@ Sr and Sa were sized near 400 ohm to put the reset-loop pole above 200 MHz. When
 
 ## 3 Fix
 
-Sr and Sa were made about 3.3 k and 2.7 k (w=0.45u and 0.55u), which keeps betar at 0.45 and limits the current into vx to about 60 uA per side. The kick on vx is now +50 mV and -25 mV and has settled long before the sampling edge. The reset-loop margin stays at 77 deg at tt (pm bench), because the opamp crossover in reset is near 15 MHz. The gain is 1.998 at tt from `signoff sim signoff/ermsha.toml function --corner tt`.
+Sr and Sa were made 3.0 k and 2.4 k at tt (w=0.45u and 0.55u), which keeps betar at 0.45 and limits the current into vx to about 60 uA per side. The kick on vx is now +50 mV and -25 mV and has settled long before the sampling edge. The reset-loop margin stays at 77 deg at tt (pm bench), because the opamp crossover in reset is near 15 MHz. The gain is 1.998 at tt from `signoff sim signoff/ermsha.toml function --corner tt`.
