@@ -8,8 +8,9 @@ ermsha plan review and cases
 The plan was reviewed before design by reviewers who had no part in it. They
 worked concrete cases through it and reported only faults that they could
 show. The table below keeps each fault, its severity, the fix now in the
-design and the bench or run that covers it. Figures are schematic, from
-``signoff sim signoff/ermsha.toml BENCH --corner tt`` unless a corner is named.
+design and the bench or run that covers it. Figures are schematic. Row
+figures are from ``signoff run signoff/ermsha.toml``, at tt unless a corner is
+named, and block figures from the block bench that the entry names.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +36,8 @@ design and the bench or run that covers it. Figures are schematic, from
      - Serious
      - vx = 0.217 vdd (0.233 to 0.283 V, doc/notes/vx-follows-supply.md),
        S2 split into a weak device on pha and a strong one on pha_late
-       (4.2 ns later at tt), hold rising before pha.
+       (4.2 ns later at tt in benches/blocks/phases.sp), hold
+       rising before pha.
      - rail_excursion row at every corner, scanning sp, sn, both top plates,
        both R1-R2 joints, the outputs, vx and the load's far plates: 20.9 mV
        at ff_cold, 1.2 mV at ss_cold. The run at ff_cold with vx at its
@@ -53,7 +55,8 @@ design and the bench or run that covers it. Figures are schematic, from
      - A near-minimum S1 of 4 to 5 kohm at ss_hot leaks about 1 % of the
        input and gives a gain of 1.977.
      - Serious
-     - S1 and S2b of w=10u l=0.13u (92 ohm at ss_hot), R1 = R2 = 2.5 kohm.
+     - S1 and S2b of w=10u l=0.13u (91 ohm at ss_hot from
+       benches/blocks/switches.sp), R1 = R2 = 2.5 kohm.
      - function row at every corner, with the top-plate leakage printed by
        the function bench: 0.084 % at ss_hot, gain 1.9993.
    * - R5

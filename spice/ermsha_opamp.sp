@@ -23,14 +23,14 @@ xmpbo  vbo   vbo   vdd   vdd   sg13_lv_pmos  w=13u   l=0.8u  m=1      $ output l
 * ----------------------------------------------------------------------------
 * Input pair and tail
 * ----------------------------------------------------------------------------
-xmptl  tail  vbp   vdd   vdd   sg13_lv_pmos  w=10u   l=0.8u  m=28     $ 140 uA tail, gm/ID 15, Vsd 0.31 V left at ss_cold 1.08 V
+xmptl  tail  vbp   vdd   vdd   sg13_lv_pmos  w=10u   l=0.8u  m=28     $ 140 uA tail, gm/ID 15, Vsd near 0.3 V left at ss_cold 1.08 V
 xmpim  fd    inm   tail  tail  sg13_lv_pmos  w=84u   l=0.4u  ng=8     $ gm/ID 16, gm 1.2 mS, Vsg 0.51 V at ss_cold, 0.54 mV sigma of the pair
 xmpip  fx    inp   tail  tail  sg13_lv_pmos  w=84u   l=0.4u  ng=8     $ wells tied to the tail, so the pair has no body effect
 
 * ----------------------------------------------------------------------------
 * Folding sinks and NMOS cascodes
 * ----------------------------------------------------------------------------
-xmnsd  fd    ib    vss   vss   sg13_lv_nmos  w=2.4u  l=4u    m=29     $ whole tail current, gm/ID 8.5 keeps its noise near a third of the pair
+xmnsd  fd    ib    vss   vss   sg13_lv_nmos  w=2.4u  l=4u    m=29     $ whole tail current at gm/ID 8.5, gm near that of one input device, so an equal noise share
 xmnsx  fx    ib    vss   vss   sg13_lv_nmos  w=2.4u  l=4u    m=29     $ L = 4u for output resistance and 0.33 mV offset share
 xmncd  y     vcn   fd    vss   sg13_lv_nmos  w=576u  l=1.2u  ng=16    $ gm/ID 24, wide so that fd and fx stay low impedance against Cc
 xmncx  x     vcn   fx    vss   sg13_lv_nmos  w=576u  l=1.2u  ng=16    $ the sink and pair noise at fx then takes the cascode, not Cc to the output
@@ -40,14 +40,14 @@ xmncx  x     vcn   fx    vss   sg13_lv_nmos  w=576u  l=1.2u  ng=16    $ the sink
 * ----------------------------------------------------------------------------
 xmpcd  y     vcp   pd    vdd   sg13_lv_pmos  w=96u   l=0.8u  ng=12    $ gm/ID 14, vdsat 0.15 V, wider costs phase through the x node
 xmpcx  x     vcp   px    vdd   sg13_lv_pmos  w=96u   l=0.8u  ng=12
-xmpld  pd    y     vdd   vdd   sg13_lv_pmos  w=64u   l=1.5u  ng=8     $ gm/ID 9, noise 0.37 of the pair, 0.17 mV offset share
+xmpld  pd    y     vdd   vdd   sg13_lv_pmos  w=64u   l=1.5u  ng=8     $ gm/ID 9, noise 0.56 of one input device, 0.17 mV offset share
 xmplx  px    y     vdd   vdd   sg13_lv_pmos  w=64u   l=1.5u  ng=8     $ Vsg 0.6 V leaves y 0.2 V over the folding node at ss
 
 * ----------------------------------------------------------------------------
 * Output stage and compensation
 * ----------------------------------------------------------------------------
 xmno   out   x     vss   vss   sg13_lv_nmos  w=20u   l=0.8u  ng=4     $ 270 to 300 uA, gm/ID 7 sets x near 0.55 V for both cascodes
-xmpo   out   vbo   vdd   vdd   sg13_lv_pmos  w=13u   l=0.8u  m=30     $ 300 uA, 30 x the vbo diode, gm/ID 14, 0.2 V Vsd at 0.88 V out and 1.08 V, L for gain at 0.88 V
+xmpo   out   vbo   vdd   vdd   sg13_lv_pmos  w=13u   l=0.8u  m=30     $ 300 uA, 30 x the vbo diode, gm/ID 14, 0.25 V Vsd at the top of the swing at 1.08 V, L for gain there
 xcc    out   fx    cap_cmim  w=56.6u  l=56.6u                         $ Cc = 4.8 pF, in-band noise and 11 tau of settling in amplify
 
 .ends ermsha_opamp

@@ -39,18 +39,6 @@ vcon   phcon 0     pulse(0 1 200n 0.1n 0.1n 190n 400n)
 .model swk sw vt=0.5 vh=0 ron=20 roff=1e12
 
 * ----------------------------------------------------------------------------
-* Input current tracking the rppd sheet (a bandgap over rppd)
-* ----------------------------------------------------------------------------
-xtrk   ibt  ibpt  ibnt  vxt  vddt  0  ermsha_bias
-vsupt  vddt 0     {vdd}
-vtr    tr   0     0.26
-xrtr   tr   trm   0  rppd  w=1u  l=101u
-vmtr   trm  0     0
-ftr    ibt  0     vmtr  1
-xdpt   ibpt ibpt  0  0  sg13_lv_nmos  w=2.4u  l=4u  m=2
-xdnt   ibnt ibnt  0  0  sg13_lv_nmos  w=2.4u  l=4u  m=2
-
-* ----------------------------------------------------------------------------
 * Supply ramp of 10 us
 * ----------------------------------------------------------------------------
 xrmp   ibr  ibpr  ibnr  vxr  vddr  0  ermsha_bias
@@ -75,8 +63,8 @@ let ibp_ua = i(vmp) * 1e6
 let ibn_ua = i(vmn) * 1e6
 let supply_ua = -i(vsup) * 1e6
 let vx_mv = v(vx) * 1000
-let vx_tracking_mv = v(vxt) * 1000
-echo "vx $&vx_mv mV, with a tracking input current $&vx_tracking_mv mV"
+let vx_supply = v(vx) / v(vdd)
+echo "vx $&vx_mv mV, $&vx_supply of vdd"
 echo "ibp $&ibp_ua uA, ibn $&ibn_ua uA, pin $&pin V, supply $&supply_ua uA"
 if (pin < 0.4) | (pin > 0.7)
   echo "error: ibias pin outside 0.4 to 0.7 V"

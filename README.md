@@ -66,7 +66,7 @@ One 68-sample whole-circuit run at tt (the sfdr bench, 27.0 us of simulated time
 |---|---|
 | spice/ | one hand-written subcircuit per block, and the top cell ermsha.sp |
 | rtl/, synth/ | the sequencer in SystemVerilog and its Yosys script |
-| benches/ | the sign-off benches (plain ngspice decks) and block benches in benches/blocks |
+| benches/ | the sign-off benches (plain ngspice decks) and block benches in benches/blocks, run from a folder build/work/NAME |
 | ermsha/ | the measurements (SFDR, rail scan, gain, drift), the gm/ID sweep, the gate-netlist converter and the plot script |
 | tests/ | pytest suite, with its own inputs in tests/cases |
 | signoff/ | the configuration, the locked limits and the pending list |

@@ -17,7 +17,7 @@ The top cell `ermsha` (spice/ermsha.sp) has the following ports.
 | outp, outn | output | held difference at a gain of 2, common mode vx + 0.40 V |
 | clk | input | 5 MHz, 50 % duty, 0.5 ns edges |
 | rst_n | input | asynchronous reset, active low |
-| ibias | input | 10 uA sunk by the user, pin at 0.42 to 0.76 V |
+| ibias | input | 10 uA sunk by the user, pin at 0.42 to 0.76 V over the corners (benches/blocks/bias.sp) |
 | hold, holdb | output | non-overlapping phases for the next stage, hold falls first |
 | valid | output | high from the fourth amplify phase after reset |
 
@@ -43,7 +43,7 @@ The blocks are hand-written SPICE subcircuits, sized from the gm/ID tables that 
 
 | Block | File | Main sizes |
 |---|---|---|
-| Track-and-reset | spice/ermsha_tr.sp | R1 = R2 = 2.5 kohm rhigh, S1 and S2b w=10u (92 ohm at ss_hot), S2a w=0.6u |
+| Track-and-reset | spice/ermsha_tr.sp | R1 = R2 = 2.5 kohm rhigh, S1 and S2b w=10u (91 ohm at ss_hot), S2a w=0.6u (1.2 k at tt), on-resistances from benches/blocks/switches.sp |
 | Amplifier core | spice/ermsha_amp.sp | 16 units of cap_cmim 17.3 x 17.3 um, Sr w=0.45u, Sa w=0.55u, dummies w=0.5u |
 | Opamp | spice/ermsha_opamp.sp | PMOS pair 84u/0.4u at 140 uA, sinks at L = 4 um, NMOS cascodes 576u/1.2u, output stage 300 uA, Cc = 4.8 pF to the NMOS cascode source |
 | Bias | spice/ermsha_bias.sp | 10 uA to each opamp, vx = 0.217 vdd from an rhigh divider, regulated follower with 2 pF |
@@ -85,7 +85,7 @@ The technique comes from the 0.9 V, 5 MS/s two-stage algorithmic ADC in 0.18 um 
 | MDAC with a reference capacitor of Cs/8 | plain gain of two, Cs = 4 Cu, Cf = 3 Cu, Cx = Cu | a sample-and-hold needs no reference injection, so no 1:8 capacitor spread and no calibration of it |
 | opamp input common mode of 112.5 mV (vdd/8) | vx = 0.217 vdd, 0.26 V at 1.2 V | keeps the summing node above vss when the top plates fall, and leaves headroom for the PMOS pair at 1.08 V |
 | one reset switch per top plate | S2 split into a weak device on pha and a strong one on pha_late | the top plate falls over about 5 ns, which limits the summing-node dip |
-| reset-phase switch added for phase margin | betar = 0.45 set by the width ratio of Sr and Sa (3.0 k and 2.4 k at tt) | betar weighs both the opamp offset and the frozen noise, so it is a design number, and the switches are kept near 3 k to limit the charge that each reset dumps into vx |
+| reset-phase switch added for phase margin | betar = 0.45 set by the width ratio of Sr and Sa (3.0 k and 2.4 k at tt in benches/blocks/switches.sp) | betar weighs both the opamp offset and the frozen noise, so it is a design number, and the switches are kept near 3 k to limit the charge that each reset dumps into vx |
 | 30 MHz clock, six cycles per conversion | 5 MHz clock divided by two | one sample and one hold per two clock periods |
 | cascode compensation into the folding node | the same, with wide NMOS cascodes and Cc = 4.8 pF | the folding node must stay low in impedance against Cc, or its noise reaches the output above the loop bandwidth |
 | background radix calibration | none in this block | the calibrated cyclic ADC is later work |

@@ -2,7 +2,7 @@
 
 ## 1 Failure
 
-The first whole-circuit run at tt gave a gain of 1.873 against 1.98 to 2.02. At the start of each reset vx jumped from 0.26 V to 0.48 V and fell to 0.18 V before amplify, and the outputs entered amplify from 0.13 V instead of vx.
+The first whole-circuit run at tt (`signoff sim signoff/ermsha.toml function --corner tt`) gave a gain of 1.873 against 1.98 to 2.02. At the start of each reset vx jumped from 0.26 V to 0.48 V and fell to 0.18 V before amplify, and the outputs entered amplify from 0.13 V instead of vx.
 
 ## 2 Cause
 
@@ -10,4 +10,4 @@ Sr and Sa were sized near 400 ohm to put the reset-loop pole above 200 MHz. When
 
 ## 3 Fix
 
-Sr and Sa were made 3.0 k and 2.4 k at tt (w=0.45u and 0.55u), which keeps betar at 0.45 and limits the current into vx to about 60 uA per side. The kick on vx is now +50 mV and -25 mV and has settled long before the sampling edge. The reset-loop margin stays at 77 deg at tt (pm bench), because the opamp crossover in reset is near 15 MHz. The gain is 1.998 at tt from `signoff sim signoff/ermsha.toml function --corner tt`.
+Sr and Sa were made 3.0 k and 2.4 k at tt (w=0.45u and 0.55u, benches/blocks/switches.sp), which keeps betar at 0.45 and limits the current into vx to about 60 uA per side. In the waveforms of the same function run the kick on vx became +50 mV and -25 mV, settled long before the sampling edge, and the gain became 1.998. The reset-loop margin stays at 76.6 deg at tt (`signoff run signoff/ermsha.toml`, pm bench), because the opamp crossover in reset is near 15 MHz.

@@ -2,7 +2,7 @@
 
 ## 1 Failure
 
-In the whole circuit the outputs ramped at about 5 V/us in amplify, ten times slower than the output stage allows, and reached their final value only at the end of the phase.
+In the whole circuit (`signoff sim signoff/ermsha.toml function --corner tt`) the outputs ramped at about 5 V/us in amplify, ten times slower than the output stage allows, and reached their final value only at the end of the phase.
 
 ## 2 Cause
 
@@ -10,4 +10,4 @@ The gate of the output PMOS (about 10 pF of Cgs) was fed from vbp through 180 ko
 
 ## 3 Fix
 
-The output PMOS (w=13u l=0.8u m=30) now has its own 10 uA diode and no series resistor. Its gate settles within tens of nanoseconds of any kick, at power-up as well as after each output swing. The output rises within about 40 ns of the start of amplify at tt.
+The output PMOS (w=13u l=0.8u m=30) now has its own 10 uA diode and no series resistor. Its gate settles within tens of nanoseconds of any kick, at power-up as well as after each output swing. The settling error at the end of amplify is now 0.21 mV at tt and 0.27 mV at ss_hot, and the first valid sample after a 10 us supply ramp is within 0.0007 mV of the tenth (`signoff run signoff/ermsha.toml`).

@@ -2,7 +2,7 @@
 
 ## 1 Failure
 
-The settle bench gave 0.56 mV at ss_hot against 0.4 mV, while tt gave 0.21 mV. The positive full-scale sample settled slowly near its top, and the upper output reached 0.89 V.
+The settle bench gave 0.56 mV at ss_hot against 0.4 mV (`signoff sim signoff/ermsha.toml settle --corner ss_hot`), while tt gave 0.21 mV. The positive full-scale sample settled slowly near its top, and the upper output reached 0.89 V.
 
 ## 2 Cause
 
@@ -10,7 +10,7 @@ vx was 10 uA times an rppd resistor. With wcs resistors it rose to 0.29 V, so th
 
 ## 3 Fix
 
-vx is now 0.217 vdd from a divider of two rhigh resistors, copied by the same regulated follower. The ratio does not move with the resistor corner, and the top of the swing keeps the same Vsd at every supply. The table below gives vx from an operating point of the bias block alone.
+vx is now 0.217 vdd from a divider of two rhigh resistors, copied by the same regulated follower. The ratio does not move with the resistor corner, and the top of the swing keeps the same Vsd at every supply. The table below gives vx from benches/blocks/bias.sp at each corner.
 
 | Corner  | vx      |
 |---------|---------|
@@ -19,4 +19,4 @@ vx is now 0.217 vdd from a divider of two rhigh resistors, copied by the same re
 | ss_hot  | 240 mV  |
 | ff_cold | 283 mV  |
 
-The settle bench now gives 0.27 mV at ss_hot and 0.21 mV at tt (`signoff sim signoff/ermsha.toml settle --corner ss_hot`). The plan asked for vx = 0.26 V within 15 mV, which this does not meet. The lower vx at 1.08 V deepens the summing-node dip at the slow corners, which the rail scan of the sfdr bench watches.
+The settle bench now gives 0.27 mV at ss_hot and 0.21 mV at tt, and the rail scan 1.2 mV at ss_cold (`signoff run signoff/ermsha.toml`). The plan asked for vx = 0.26 V within 15 mV, which this does not meet. The lower vx at 1.08 V deepens the summing-node dip at the slow corners, which the rail scan of the sfdr bench watches.
