@@ -5,6 +5,7 @@
 * drives inp_src and inn_src. Rising clock edges fall at (k + 1/2) tclk.
 
 .include ../spice/ermsha.sp
+.include ../spice/ermsha_amp.sp
 
 xdut   inp  inn  outp  outn  clk  rst_n  ibias  hold  holdb  valid  vdd  0  ermsha
 

@@ -4,7 +4,7 @@
 * Run from a folder build/work/<name>, which the include paths assume. The
 * other corners rewrite the corner lines. Each switch carries 1 mV at the
 * source voltage it sees in the circuit, and the sizes are those of
-* ermsha_tr.sp and ermsha_amp.sp.
+* ermsha_tr.sp and ermsha_amp_net.sp.
 
 * Corner
 .param vdd=1.20

@@ -44,7 +44,7 @@ The blocks are hand-written SPICE subcircuits, sized from the gm/ID tables that 
 | Block | File | Main sizes |
 |---|---|---|
 | Track-and-reset | spice/ermsha_tr.sp | R1 = R2 = 2.5 kohm rhigh, S1 and S2b w=10u (91 ohm at ss_hot), S2a w=0.6u (1.2 k at tt), on-resistances from benches/blocks/switches.sp |
-| Amplifier core | spice/ermsha_amp.sp | 16 units of cap_cmim 17.3 x 17.3 um, Sr w=0.45u, Sa w=0.55u, dummies w=0.5u |
+| Amplifier core | spice/ermsha_amp.sp, spice/ermsha_amp_net.sp | 16 units of cap_cmim 17.3 x 17.3 um, Sr w=0.45u, Sa w=0.55u, dummies w=0.5u |
 | Opamp | spice/ermsha_opamp.sp | PMOS pair 84u/0.4u at 140 uA, sinks at L = 4 um, NMOS cascodes 576u/1.2u, output stage 300 uA, Cc = 4.8 pF to the NMOS cascode source |
 | Bias | spice/ermsha_bias.sp | 10 uA to each opamp, vx = 0.217 vdd from an rhigh divider, regulated follower with 2 pF |
 | Phases | spice/ermsha_phases.sp | inverter chains in sg13_lv devices, long-channel delay stages for the gaps |
