@@ -8,7 +8,7 @@
 * output noise held by the next stage, over the gain of two.
 
 .param track=1 injp=0 injn=0 vcm=0.40 acin=1
-.param cu=0.45p cp=0.15p
+.param cu=0.6p cp=0.15p
 .include ac_harness.inc
 .option reltol=1e-4
 
@@ -45,7 +45,7 @@ set amplify = "$&amplify"
 * Terms, and kT/C of the whole summing node with nominal capacitors
 let track_uv = $track
 let amplify_uv = $amplify
-let ktc_node_uv = sqrt(2 * 1.380649e-23 * $kelvin * (8*0.45e-12 + 0.15e-12)) / 1.8e-12 * 1e6
+let ktc_node_uv = sqrt(2 * 1.380649e-23 * $kelvin * (8*0.6e-12 + 0.15e-12)) / 2.4e-12 * 1e6
 let noise_uvrms = sqrt(track_uv^2 + amplify_uv^2)
 let node_ktc_ratio = track_uv / ktc_node_uv
 print track_uv amplify_uv ktc_node_uv node_ktc_ratio noise_uvrms

@@ -11,14 +11,14 @@
 * ----------------------------------------------------------------------------
 * Side p
 * ----------------------------------------------------------------------------
-xcsp1  sp    tp    cap_cmim  w=17.3u  l=17.3u  mm_ok=1   $ Cs = 4 Cu = 1.8 pF, kT/C 48 uV per side at 85 C
-xcsp2  sp    tp    cap_cmim  w=17.3u  l=17.3u  mm_ok=1
-xcsp3  sp    tp    cap_cmim  w=17.3u  l=17.3u  mm_ok=1
-xcsp4  sp    tp    cap_cmim  w=17.3u  l=17.3u  mm_ok=1
-xcfp1  sp    outp  cap_cmim  w=17.3u  l=17.3u  mm_ok=1   $ Cf = 3 Cu, Cs/(Cf - Cx) = 2
-xcfp2  sp    outp  cap_cmim  w=17.3u  l=17.3u  mm_ok=1
-xcfp3  sp    outp  cap_cmim  w=17.3u  l=17.3u  mm_ok=1
-xcxp1  sp    outn  cap_cmim  w=17.3u  l=17.3u  mm_ok=1   $ Cx = Cu, Cs/(Cf + Cx) = 1 for the common mode
+xcsp1  sp    tp    cap_cmim  w=20u    l=20u    mm_ok=1   $ Cs = 4 Cu = 2.4 pF, Cu = 0.6 pF for the kT/C of the whole node
+xcsp2  sp    tp    cap_cmim  w=20u    l=20u    mm_ok=1
+xcsp3  sp    tp    cap_cmim  w=20u    l=20u    mm_ok=1
+xcsp4  sp    tp    cap_cmim  w=20u    l=20u    mm_ok=1
+xcfp1  sp    outp  cap_cmim  w=20u    l=20u    mm_ok=1   $ Cf = 3 Cu, Cs/(Cf - Cx) = 2
+xcfp2  sp    outp  cap_cmim  w=20u    l=20u    mm_ok=1
+xcfp3  sp    outp  cap_cmim  w=20u    l=20u    mm_ok=1
+xcxp1  sp    outn  cap_cmim  w=20u    l=20u    mm_ok=1   $ Cx = Cu, Cs/(Cf + Cx) = 1 for the common mode
 
 xsrp   outp  phr   sp    vss  sg13_lv_nmos  w=0.45u l=0.13u  ng=1   $ Sr, 3.0 k at tt: limits the current that the reset dumps into vx
 xsap   sp    phr   vx    vss  sg13_lv_nmos  w=0.55u l=0.13u  ng=1   $ Sa, betar = W(Sr)/(W(Sr) + W(Sa)) = 0.45
@@ -27,28 +27,17 @@ xsdp   sp    phrb  sp    vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1   $ dummy, hal
 * ----------------------------------------------------------------------------
 * Side n
 * ----------------------------------------------------------------------------
-xcsn1  sn    tn    cap_cmim  w=17.3u  l=17.3u  mm_ok=1
-xcsn2  sn    tn    cap_cmim  w=17.3u  l=17.3u  mm_ok=1
-xcsn3  sn    tn    cap_cmim  w=17.3u  l=17.3u  mm_ok=1
-xcsn4  sn    tn    cap_cmim  w=17.3u  l=17.3u  mm_ok=1
-xcfn1  sn    outn  cap_cmim  w=17.3u  l=17.3u  mm_ok=1
-xcfn2  sn    outn  cap_cmim  w=17.3u  l=17.3u  mm_ok=1
-xcfn3  sn    outn  cap_cmim  w=17.3u  l=17.3u  mm_ok=1
-xcxn1  sn    outp  cap_cmim  w=17.3u  l=17.3u  mm_ok=1
+xcsn1  sn    tn    cap_cmim  w=20u    l=20u    mm_ok=1
+xcsn2  sn    tn    cap_cmim  w=20u    l=20u    mm_ok=1
+xcsn3  sn    tn    cap_cmim  w=20u    l=20u    mm_ok=1
+xcsn4  sn    tn    cap_cmim  w=20u    l=20u    mm_ok=1
+xcfn1  sn    outn  cap_cmim  w=20u    l=20u    mm_ok=1
+xcfn2  sn    outn  cap_cmim  w=20u    l=20u    mm_ok=1
+xcfn3  sn    outn  cap_cmim  w=20u    l=20u    mm_ok=1
+xcxn1  sn    outp  cap_cmim  w=20u    l=20u    mm_ok=1
 
 xsrn   outn  phr   sn    vss  sg13_lv_nmos  w=0.45u l=0.13u  ng=1
 xsan   sn    phr   vx    vss  sg13_lv_nmos  w=0.55u l=0.13u  ng=1
 xsdn   sn    phrb  sn    vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
-
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-xwsp   sp    vss   cparasitic  c=60f    $ summing node route, array top plates to the opamp gate
-xwsn   sn    vss   cparasitic  c=60f
-xwtp   tp    vss   cparasitic  c=40f    $ Cs bottom plates, 4 units
-xwtn   tn    vss   cparasitic  c=40f
-xwop   outp  vss   cparasitic  c=60f    $ output route, Cf and Cx bottom plates
-xwon   outn  vss   cparasitic  c=60f
-xwx    vx    vss   cparasitic  c=30f
 
 .ends ermsha_amp_net

@@ -23,31 +23,31 @@ xmpbo  vbo   vbo   vdd   vdd   sg13_lv_pmos  w=13u   l=0.8u  m=1      $ output l
 * ----------------------------------------------------------------------------
 * Input pair and tail
 * ----------------------------------------------------------------------------
-xmptl  tail  vbp   vdd   vdd   sg13_lv_pmos  w=10u   l=0.8u  m=28     $ 140 uA tail, gm/ID 15, Vsd near 0.3 V left at ss_cold 1.08 V
-xmpim  fd    inm   tail  tail  sg13_lv_pmos  w=84u   l=0.4u  ng=8     $ gm/ID 16, gm 1.2 mS, Vsg 0.51 V at ss_cold, 0.54 mV sigma of the pair
-xmpip  fx    inp   tail  tail  sg13_lv_pmos  w=84u   l=0.4u  ng=8     $ wells tied to the tail, so the pair has no body effect
+xmptl  tail  vbp   vdd   vdd   sg13_lv_pmos  w=10u   l=0.8u  m=44     $ 236 uA tail at tt, gm/ID 15, Vsd near 0.3 V left at ss_cold 1.08 V
+xmpim  fd    inm   tail  tail  sg13_lv_pmos  w=240u  l=0.4u  ng=20    $ gm/ID 19, gm 2.3 mS, wide for gm1 at little current, Cc grows with it
+xmpip  fx    inp   tail  tail  sg13_lv_pmos  w=240u  l=0.4u  ng=20    $ wells tied to the tail, so the pair has no body effect
 
 * ----------------------------------------------------------------------------
 * Folding sinks and NMOS cascodes
 * ----------------------------------------------------------------------------
-xmnsd  fd    ib    vss   vss   sg13_lv_nmos  w=2.4u  l=4u    m=29     $ whole tail current at gm/ID 8.5, gm near that of one input device, so an equal noise share
-xmnsx  fx    ib    vss   vss   sg13_lv_nmos  w=2.4u  l=4u    m=29     $ L = 4u for output resistance and 0.33 mV offset share
-xmncd  y     vcn   fd    vss   sg13_lv_nmos  w=576u  l=1.2u  ng=16    $ gm/ID 24, wide so that fd and fx stay low impedance against Cc
-xmncx  x     vcn   fx    vss   sg13_lv_nmos  w=576u  l=1.2u  ng=16    $ the sink and pair noise at fx then takes the cascode, not Cc to the output
+xmnsd  fd    ib    vss   vss   sg13_lv_nmos  w=2.4u  l=4u    m=40     $ 192 uA at gm/ID 8.5, the pair current plus 74 uA for the cascode
+xmnsx  fx    ib    vss   vss   sg13_lv_nmos  w=2.4u  l=4u    m=40     $ L = 4u for output resistance and offset share
+xmncd  y     vcn   fd    vss   sg13_lv_nmos  w=900u  l=0.8u  ng=24    $ 74 uA at gm/ID 30, low impedance at fx against the 7.3 pF of Cc
+xmncx  x     vcn   fx    vss   sg13_lv_nmos  w=900u  l=0.8u  ng=24    $ the sink and pair noise at fx then takes the cascode, not Cc to the output
 
 * ----------------------------------------------------------------------------
 * Cascoded PMOS mirror load
 * ----------------------------------------------------------------------------
-xmpcd  y     vcp   pd    vdd   sg13_lv_pmos  w=96u   l=0.8u  ng=12    $ gm/ID 14, vdsat 0.15 V, wider costs phase through the x node
-xmpcx  x     vcp   px    vdd   sg13_lv_pmos  w=96u   l=0.8u  ng=12
-xmpld  pd    y     vdd   vdd   sg13_lv_pmos  w=64u   l=1.5u  ng=8     $ gm/ID 9, noise 0.56 of one input device, 0.17 mV offset share
-xmplx  px    y     vdd   vdd   sg13_lv_pmos  w=64u   l=1.5u  ng=8     $ Vsg 0.6 V leaves y 0.2 V over the folding node at ss
+xmpcd  y     vcp   pd    vdd   sg13_lv_pmos  w=132u  l=0.8u  ng=16    $ gm/ID 15, vdsat 0.15 V, wider costs phase through the x node
+xmpcx  x     vcp   px    vdd   sg13_lv_pmos  w=132u  l=0.8u  ng=16
+xmpld  pd    y     vdd   vdd   sg13_lv_pmos  w=88u   l=1.5u  ng=11    $ gm/ID 10 at 74 uA, a longer L costs more phase than it saves noise
+xmplx  px    y     vdd   vdd   sg13_lv_pmos  w=88u   l=1.5u  ng=11    $ Vsg 0.6 V leaves y 0.2 V over the folding node at ss
 
 * ----------------------------------------------------------------------------
 * Output stage and compensation
 * ----------------------------------------------------------------------------
-xmno   out   x     vss   vss   sg13_lv_nmos  w=20u   l=0.8u  ng=4     $ 270 to 300 uA, gm/ID 7 sets x near 0.55 V for both cascodes
-xmpo   out   vbo   vdd   vdd   sg13_lv_pmos  w=13u   l=0.8u  m=30     $ 300 uA, 30 x the vbo diode, gm/ID 14, 0.25 V Vsd at the top of the swing at 1.08 V, L for gain there
-xcc    out   fx    cap_cmim  w=56.6u  l=56.6u                         $ Cc = 4.8 pF, in-band noise and 11 tau of settling in amplify
+xmno   out   x     vss   vss   sg13_lv_nmos  w=16.8u l=0.8u  ng=4     $ 266 uA at tt, gm/ID 7 sets x near 0.52 V for both cascodes
+xmpo   out   vbo   vdd   vdd   sg13_lv_pmos  w=13u   l=0.8u  m=25     $ 25 x the vbo diode, gm/ID 13, current for the rising slew onto Cc, 0.25 V Vsd at the top of the swing at 1.08 V
+xcc    out   fx    cap_cmim  w=69.7u  l=69.7u                          $ Cc = 7.3 pF, in-band noise kT/(beta Cc), bandwidth gm1/Cc for 0.4 mV at ss_hot
 
 .ends ermsha_opamp
