@@ -20,9 +20,9 @@ xcfp2  sp    outp  cap_cmim  w=20u    l=20u    mm_ok=1
 xcfp3  sp    outp  cap_cmim  w=20u    l=20u    mm_ok=1
 xcxp1  sp    outn  cap_cmim  w=20u    l=20u    mm_ok=1   $ Cx = Cu, Cs/(Cf + Cx) = 1 for the common mode
 
-xsrp   outp  phr   sp    vss  sg13_lv_nmos  w=0.45u l=0.13u  ng=1   $ Sr, 3.0 k at tt: limits the current that the reset dumps into vx
-xsap   sp    phr   vx    vss  sg13_lv_nmos  w=0.55u l=0.13u  ng=1   $ Sa, betar = W(Sr)/(W(Sr) + W(Sa)) = 0.45
-xsdp   sp    phrb  sp    vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1   $ dummy, half of Sr + Sa channel charge at sp
+xsrp   outp  phr   sp    vss  sg13_lv_nmos  w=0.68u l=0.13u  ng=1   $ Sr, 1.9 k at tt, 3.6 k at ss_hot: resets the summing node within the phase, limits the kick into vx
+xsap   sp    phr   vx    vss  sg13_lv_nmos  w=0.82u l=0.13u  ng=1   $ Sa, betar = W(Sr)/(W(Sr) + W(Sa)) = 0.45
+xsdp   sp    phrb  sp    vss  sg13_lv_nmos  w=0.75u l=0.13u  ng=1   $ dummy, half of Sr + Sa channel charge at sp
 
 * ----------------------------------------------------------------------------
 * Side n
@@ -36,8 +36,8 @@ xcfn2  sn    outn  cap_cmim  w=20u    l=20u    mm_ok=1
 xcfn3  sn    outn  cap_cmim  w=20u    l=20u    mm_ok=1
 xcxn1  sn    outp  cap_cmim  w=20u    l=20u    mm_ok=1
 
-xsrn   outn  phr   sn    vss  sg13_lv_nmos  w=0.45u l=0.13u  ng=1
-xsan   sn    phr   vx    vss  sg13_lv_nmos  w=0.55u l=0.13u  ng=1
-xsdn   sn    phrb  sn    vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+xsrn   outn  phr   sn    vss  sg13_lv_nmos  w=0.68u l=0.13u  ng=1
+xsan   sn    phr   vx    vss  sg13_lv_nmos  w=0.82u l=0.13u  ng=1
+xsdn   sn    phrb  sn    vss  sg13_lv_nmos  w=0.75u l=0.13u  ng=1
 
 .ends ermsha_amp_net

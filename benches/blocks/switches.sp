@@ -21,9 +21,9 @@ vd1    d1   0  1m
 xs2a   d2   g  0  0  sg13_lv_nmos  w=0.6u  l=0.13u  ng=1
 vd2    d2   0  1m
 * Sr and Sa, near vx
-xsr    d3   g  x  0  sg13_lv_nmos  w=0.45u l=0.13u  ng=1
+xsr    d3   g  x  0  sg13_lv_nmos  w=0.68u l=0.13u  ng=1
 vd3    d3   x  1m
-xsa    d4   g  x  0  sg13_lv_nmos  w=0.55u l=0.13u  ng=1
+xsa    d4   g  x  0  sg13_lv_nmos  w=0.82u l=0.13u  ng=1
 vd4    d4   x  1m
 
 .control
