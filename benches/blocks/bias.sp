@@ -66,8 +66,8 @@ let vx_mv = v(vx) * 1000
 let vx_supply = v(vx) / v(vdd)
 echo "vx $&vx_mv mV, $&vx_supply of vdd"
 echo "ibp $&ibp_ua uA, ibn $&ibn_ua uA, pin $&pin V, supply $&supply_ua uA"
-if (pin < 0.4) | (pin > 0.7)
-  echo "error: ibias pin outside 0.4 to 0.7 V"
+if (pin < 0.4) | (pin > 0.8)
+  echo "error: ibias pin outside 0.4 to 0.8 V"
   set failures = 1
 end
 

@@ -1,6 +1,6 @@
 # Attempts on the noise row
 
-The row is the differential input-referred noise at 85 C from `benches/noise.sp`, at most 180 uVrms at every corner. It is met since the redesign of Section 3, with 167.3 uVrms at ff_cold, the worst corner (`signoff sim signoff/ermsha.toml noise --corner tt,ss_cold,ss_hot,ff_cold`).
+The row is the differential input-referred noise at 85 C from `benches/noise.sp`, at most 180 uVrms at every corner. It is met since the redesign of Section 3, with 171.0 uVrms at ff_cold, the worst corner, on the schematic (`signoff sim signoff/ermsha.toml noise --schematic --corner tt,ss_hot,ff_cold`).
 
 ## 1 First cut
 
@@ -60,17 +60,24 @@ Attempts 4 to 7 were run on copies of the decks that `signoff sim signoff/ermsha
 | 6 | tail 280 uA and sinks 210 uA, so each cascode keeps 70 uA, otherwise as 5 | 108.0 | 145.1 | 180.8 | 7.54 MHz | 1.319 mA |
 | 7 | tail 260 uA, sinks 230 uA (100 uA in each cascode), NMOS cascodes w=900u l=0.8u, output stage 120 uA, Cc 8.9 pF, Cu 0.6 pF | 109.5 | 126.6 | 167.4 | 7.42 MHz | 1.332 mA |
 
-Attempt 7 is in the design. Attempt 6 shows the trap of the plan's review (a cascode starved of current lets the fx noise through Cc), and attempt 4e the same from the other side. A shorter cascode (l=0.8u instead of 1.2u) at the same gm/ID gave the same noise with 45 % of the gate area, which keeps the x node light. The mirror load stays at L = 1.5 um, because a longer one lost 14 degrees of margin for less than 3 % of noise.
+Attempt 7 met the noise row but failed the settling row, 3.59 mV at ss_hot against 0.4 mV (`signoff sim signoff/ermsha.toml settle --corner ss_hot`). Its output stage could not slew the outputs up onto the larger Cc, and the larger units slowed the reset of the summing nodes through Sr and Sa (doc/notes/settling-after-noise-redesign.md). Attempts 8 to 10 trade some of the noise margin for settling within the power row. The settling figure is the larger error of the two steps of the settle bench at ss_hot. For attempts 8 and 9 it comes from copies of its deck with the fast run alone, against the slow run of attempt 7, and for attempt 10 from `signoff sim signoff/ermsha.toml settle --schematic --corner ss_hot`.
+
+| Attempt | Change from attempt 7 | noise_uvrms at ff_cold | bandwidth at ss_hot | settling at ss_hot | supply |
+|---------|-----------------------|------------------------|---------------------|--------------------|--------|
+| 8 | output stage 240 uA, tail 250 uA, sinks 215 uA, Cc 8.0 pF | 169.9 | 7.95 MHz | 0.44 mV | 1.542 mA |
+| 9 | pair w=240u (gm/ID 19), tail 220 uA, sinks 200 uA, Cc 7.3 pF, output stage 270 uA | 170.9 | 8.98 MHz | 0.22 mV | 1.549 mA |
+| 10 | as 9 with the output stage at 266 uA (1.794 mW at tt was too close to the power row), Sr and Sa 1.5 times wider | 171.0 | 9.11 MHz | 0.19 mV | 1.505 mA |
+
+Attempt 10 is in the design. A wider pair was the cheapest lever, because it raises gm1 at the same current and so allows the same noise with a smaller Cc. A wider output PMOS at the same current made the settling worse, through the larger kick of its Cgd into vbo.
 
 ## 4 Result
 
-The figures below are from `signoff sim signoff/ermsha.toml noise --corner tt,ss_cold,ss_hot,ff_cold` on the redesigned netlists. The noise row runs every corner at 85 C, so ss_cold and ss_hot coincide.
+The figures below are from `signoff sim signoff/ermsha.toml noise --schematic --corner tt,ss_hot,ff_cold` on the netlists of attempt 10. The noise row runs every corner at 85 C, so ss_cold equals ss_hot.
 
 | Corner (at 85 C) | track_uv | amplify_uv | noise_uvrms |
 |------------------|----------|------------|-------------|
-| tt | 103.0 | 118.8 | 157.3 |
-| ss_cold | 97.0 | 114.1 | 149.8 |
-| ss_hot | 97.0 | 114.1 | 149.8 |
-| ff_cold | 109.4 | 126.6 | 167.3 |
+| tt | 102.6 | 122.6 | 159.9 |
+| ss_hot | 97.3 | 116.7 | 151.9 |
+| ff_cold | 108.6 | 132.1 | 171.0 |
 
 The stretch row of 130 uVrms is not met. The estimate still adds the two phases as if they were uncorrelated, although below the sample rate the opamp noise frozen in reset returns in amplify with the other sign.

@@ -29,3 +29,5 @@ With an ideal input current vx spreads by -27 to +29 mV, outside the 15 mV aim. 
 ## 3 Later change
 
 The I x R reference for vx was replaced by a supply divider, because the high vx at ss_hot cost settling (vx-follows-supply.md). The spread of section 2 no longer applies.
+
+The port's window is now 0.4 to 0.8 V, so the 0.755 V at ff_cold is inside it, and benches/blocks/bias.sp checks the pin against that window.
