@@ -11,13 +11,14 @@ export TMPDIR ?= /tmp
 
 .PHONY: build gmid seq test sim signoff plots clean
 
-build: seq gmid
+build: seq gmid layout
 
 # ----------------------------------------------------------------------------
 # Generated files
 # ----------------------------------------------------------------------------
 
 include synth/Makefile.inc
+include layout/Makefile.inc
 
 gmid: build/gmid/summary.txt
 
@@ -33,7 +34,7 @@ test:
 	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest==9.2.0 numpy
 	$(PYTHON) -m pytest -q tests
 
-sim: seq
+sim: seq layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 	$(SIGNOFF) sim $(CONFIG) sfdr --corner tt
 
@@ -45,6 +46,7 @@ signoff: build
 PLOT_RUN := build/signoff/ermsha/spec/sfdr/tt
 
 plots:
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) -m ermsha.plots $(PLOT_RUN) doc/img --label "signoff run signoff/ermsha.toml, tt"
 
 clean:

@@ -141,3 +141,85 @@ design as built.
        capacitance and hold the same function and specification rows.
      - Not built yet, because the core is not drawn. It stands in
        signoff/pending.
+
+3 Review of the revised plan
+============================
+
+The revised plan (noise redesign, the core drawn as two leaves and their
+assembly, the model's comparison, the planted faults and the CPU time) was
+reviewed with the first cut's netlists, benches and results. The table below
+keeps each fault, its severity, the fix now in the design and the run that
+covers it. D1 to D3 concern the behavioural model, which is not built yet, and
+their coverage is that of the model's rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The transistors are silent in transient. A model that adds the 180 uV
+       of the noise row to a 64-sample record puts its largest noise bin near
+       67 dBc, about 25 dB from the transistors, so the model's SFDR would
+       hang on its seed and never agree.
+     - Serious
+     - The model's noise can be switched off, and every SFDR comparison runs
+       without it. The SNDR records run with it.
+     - model_agreement and model_sfdr, with the setting printed. Not built
+       yet: both rows stand in signoff/pending until the model exists.
+   * - D2
+     - A slip that the model follows moves the model and the transistors
+       alike, so model_agreement cannot see it. S1 at a tenth of its width
+       leaks 0.82 % at ss_hot and leaves the gain at 1.985.
+     - Serious
+     - The model bench prints the block parameters that it takes, rows of
+       the project's own bound them (opamp DC gain of at least 70 dB,
+       leakage of at most 0.3 % at ss_hot), and the model's fault is aimed
+       at one of them.
+     - The model's fault entry. Not built yet (fault-circuit-model in
+       signoff/pending).
+   * - D3
+     - A second 64-sample transistor record for the model, the faults'
+       reruns and the extracted core would bring the sign-off near 8.7
+       CPU-hours.
+     - Serious
+     - The model's comparison runs on the sfdr bench's own record. The long
+       decks have explicit step limits, each checked at tt against its
+       figure, and the drawn leaves are drawn with few, wide fingers, so that
+       their extraction stays cheap to simulate.
+     - The CPU time of the sign-off, recorded in the README. The model's
+       share is not built yet.
+   * - D4
+     - In the models configuration the assembly is simulated from its
+       schematic, so any route between the array and the opamps would carry
+       no capacitance in any row.
+     - Serious
+     - The assembly is made by abutment, so the leaf extractions hold nearly
+       all of its wiring. Its own wiring capacitance is printed in the
+       datasheet, and signoff/ermsha_amp.toml runs the function and settle
+       benches on the extraction of the whole core.
+     - function_core and the project's row settling_core in
+       signoff/ermsha_amp.toml, at every corner.
+   * - D5
+     - Sinks at 1.3 times the pair current leave each NMOS cascode 21 uA,
+       whose 1/gm then exceeds the impedance of Cc at 30 MHz and lets more
+       folding-node noise reach the output. A driven inverter output would
+       carry 0.24 to 2 mA over the corners.
+     - Serious
+     - Each NMOS cascode keeps 74 uA at tt (doc/attempts/noise.md, attempt
+       6 shows the trap). The output stage stays a PMOS current source, and
+       the lower non-dominant pole was judged against pm_reset.
+     - noise, power and pm_reset rows, and the supply current of
+       benches/blocks/opamp_ol.sp at every corner (652 to 712 uA per opamp).
+   * - D6
+     - With 4, 3 and 1 units per side, Cf and Cx cannot share the centroid of
+       an even array.
+     - Minor
+     - Cs of both sides is placed in common centroid, and Cf and Cx of the
+       two sides are mirrored about the array's axis, in a 6 x 6 array with
+       a ring of dummy units.
+     - layout/README.md, the layout plot and Section 4 of the datasheet.
