@@ -9,9 +9,9 @@ CONFIG  := signoff/ermsha.toml
 export PDK ?= ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: build gmid seq test sim signoff plots clean
+.PHONY: build gmid seq extract test sim signoff plots clean
 
-build: seq gmid layout
+build: seq gmid layout extract
 
 # ----------------------------------------------------------------------------
 # Generated files
@@ -19,6 +19,17 @@ build: seq gmid layout
 
 include synth/Makefile.inc
 include layout/Makefile.inc
+
+# The sign-off simulates the drawn cells from these extractions, in which
+# parallel fingers are merged into one device each.
+EXTRACTED := build/merged/ermsha_opamp.spice build/merged/ermsha_amp_net.spice build/merged/ermsha_amp.spice
+
+extract: $(EXTRACTED)
+
+$(EXTRACTED) &: $(LAYOUT_GDS) ermsha/merge.py
+	$(SIGNOFF) extract --out build/extract/leaves -D opamp_netlist= -D net_netlist= $(CONFIG) ermsha_opamp ermsha_amp_net
+	$(SIGNOFF) extract --out build/extract/core -D core_netlist= signoff/ermsha_amp.toml ermsha_amp
+	$(PYTHON) -m ermsha.merge build/extracted build/merged ermsha_opamp ermsha_amp_net ermsha_amp
 
 gmid: build/gmid/summary.txt
 
@@ -34,7 +45,7 @@ test:
 	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest==9.2.0 numpy
 	$(PYTHON) -m pytest -q tests
 
-sim: seq layout
+sim: seq extract
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 	$(SIGNOFF) sim $(CONFIG) sfdr --corner tt
 
