@@ -16,7 +16,7 @@ The three cells are listed below with the sizes that `make layout` prints.
 
 ## 2 Devices
 
-Each MOS device is drawn as one or more multi-finger PCells (chunks), and Magic extracts one transistor per finger. The schematic's finger width is kept for every device whose current is set by a mirror, because the kit's models depend on the finger's width. In an ngspice operating point of the kit's models at tt and 27 C, an NMOS of 24 um at L = 4 um carries 53 % more current per um than one of 2.4 um (Vgs 0.43 V, Vds 0.3 V), and the current per um of a PMOS finger at L = 0.8 um falls steeply above about 15 um (by 30 % at 20 um and by 98 % at 44 um, Vsg 0.45 V, Vsd 0.3 V). A sink drawn with wider fingers than its reference would therefore not copy the schematic's current.
+Each MOS device is drawn as one or more multi-finger PCells (chunks), and Magic extracts one transistor per finger. `make extract` merges the parallel fingers of each device into one instance with m (ermsha/merge.py), and the sign-off simulates that netlist, which signoff compares with the schematic before it is used. The schematic's finger width is kept for every device whose current is set by a mirror, because the kit's models depend on the finger's width. In an ngspice operating point of the kit's models at tt and 27 C, an NMOS of 24 um at L = 4 um carries 53 % more current per um than one of 2.4 um (Vgs 0.43 V, Vds 0.3 V), and the current per um of a PMOS finger at L = 0.8 um falls steeply above about 15 um (by 30 % at 20 um and by 98 % at 44 um, Vsg 0.45 V, Vsd 0.3 V). A sink drawn with wider fingers than its reference would therefore not copy the schematic's current.
 
 The devices below are drawn with fewer, wider fingers than the schematic has. Their currents are set by the rest of the circuit, so the wider fingers only move a gate-source voltage.
 
@@ -78,5 +78,5 @@ The simulated figures are from the runs named in the table below.
 | Figure | Value | Run |
 |---|---|---|
 | function.gain | 1.99925 | `signoff sim signoff/ermsha_amp.toml function --corner tt -j 1` |
-| CPU time of that run | 448 s | the same run, user and system time |
+| CPU time of that run | 448 s with a transistor per finger, 148 s with the fingers merged | the same run, user and system time |
 | settle.error_mv | 0.136 mV | `signoff sim signoff/ermsha_amp.toml settle --corner ss_hot -j 1` |
