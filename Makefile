@@ -9,7 +9,7 @@ CONFIG  := signoff/ermsha.toml
 export PDK ?= ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: build gmid seq extract test sim signoff plots clean
+.PHONY: build gmid seq extract test sim signoff crossings plots clean
 
 build: seq gmid layout extract
 
@@ -51,6 +51,10 @@ sim: seq extract
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
+
+# Crossings of the specification's ranges, outside CI (doc/crossings.md)
+crossings: seq extract
+	$(PYTHON) -m ermsha.crossings -j 2
 
 # The datasheet plots are committed, so they name the run that made them:
 # the tt run of the sfdr bench in the last whole sign-off.

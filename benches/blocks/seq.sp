@@ -2,12 +2,13 @@
 * seq.sp  sequencer gate netlist at transistor level
 * ============================================================================
 * Run from a folder build/work/<name>, which the include paths assume, after
-* make seq. The other corners rewrite the three corner lines.
+* make seq. The other corners rewrite the corner lines.
 
 * Corner
 .param vdd=1.20
 .temp 27
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../../../build/seq/ermsha_seq.sp

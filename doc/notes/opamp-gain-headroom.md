@@ -24,4 +24,4 @@ The worst DC gain is now 75.2 dB at ss_hot with the output at 0.88 V, so the mar
 The output PMOS was later moved to w=13u l=0.8u m=30 with a diode of its own, to fix the start-up of its gate (opamp-output-bias-startup.md). With that change the DC gain at ss_hot and 0.88 V is 72.2 dB, from benches/blocks/opamp_ol.sp, so the gain aim is missed there by 2.8 dB. The SFDR row at ss_hot judges whether that matters.
 
 
-After the noise redesign (doc/attempts/noise.md) the worst DC gain is 74.5 dB at ss_hot with the output at 0.88 V, and at least 80.9 dB at the other corners over 0.43 to 0.88 V (benches/blocks/opamp_ol.sp, run outside sign-off at the four corners). The architecture now asks for at least 70 dB over the output range, which is met at every corner.
+After the noise redesign (doc/attempts/noise.md) the worst DC gain is 74.5 dB at ss_hot with the output at 0.88 V, and at least 80.9 dB at the other corners over 0.43 to 0.88 V (benches/blocks/opamp_ol.sp, run outside sign-off at the four corners). The architecture now asks for at least 70 dB over the output range, which is met at every corner. At the crossings the lowest figure is 74.1 dB at ff_hot_low (ff, 1.08 V, 85 C) with the output at 0.88 V, where fast devices at the bottom of the supply have the least headroom (doc/crossings.md).
