@@ -12,9 +12,13 @@
 vinp   inp_src  0  pwl(0 {vcm} {6.55*tclk} {vcm} {6.55*tclk+2n} {vcm-vpk} {8.55*tclk} {vcm-vpk} {8.55*tclk+2n} {vcm+vpk})
 vinn   inn_src  0  pwl(0 {vcm} {6.55*tclk} {vcm} {6.55*tclk+2n} {vcm+vpk} {8.55*tclk} {vcm+vpk} {8.55*tclk+2n} {vcm-vpk})
 
+* A 1 ns step limit moves the held values of the fast run by about 60 uV, so
+* it keeps 0.2 ns. The slow reference has settled long before each edge and
+* takes 40 ns.
+.param tlimit=0.2n
 .option method=gear reltol=1e-4
 .save v(outp) v(outn) v(hold)
-.tran {tclk/1000} {10.6*tclk} 0 {tclk/1000}
+.tran {tclk/1000} {10.6*tclk} 0 {tlimit}
 
 .control
 run
@@ -25,6 +29,7 @@ set fast_neg = "$&fast_neg"
 set fast_pos = "$&fast_pos"
 
 alterparam tclk=4u
+alterparam tlimit=40n
 reset
 run
 let outd = v(outp) - v(outn)

@@ -72,6 +72,48 @@ def test_output_tied_to_input_gets_a_buffer():
 
 
 # ----------------------------------------------------------------------------
+# Wire loads
+# ----------------------------------------------------------------------------
+
+def wires(text):
+    lines = body(gates.convert(text, CELLS, source="case.v", wire_load=gates.KIT_WIRE_LOAD))
+    return {line[1]: line[3:] for line in lines if line[0].startswith("xwire_")}
+
+
+def test_wire_length_follows_the_fanout_table():
+    table = gates.KIT_WIRE_LOAD
+    assert gates.wire_length(1, table) == pytest.approx(6.43)
+    assert gates.wire_length(3, table) == pytest.approx(22.495)
+    assert gates.wire_length(20, table) == pytest.approx(146.8)
+    assert gates.wire_length(22, table) == pytest.approx(146.8 + 2 * 7.387)
+
+
+def test_every_signal_net_gets_a_wire_load():
+    text = netlist("wire n;\n  sg13g2_inv_1 u (.A(a), .Y(n));\n"
+                   "  sg13g2_inv_1 v (.A(n), .Y(y));\n  sg13g2_inv_1 w (.A(n), .Y());")
+    loads = wires(text)
+    assert loads["n"] == ["cparasitic", "c=1.446f"]
+    assert loads["a"] == ["cparasitic", "c=0.643f"]
+    assert loads["y"] == ["cparasitic", "c=0.643f"]
+    assert set(loads) == {"a", "n", "y"}
+
+
+def test_wire_loads_are_left_out_by_default():
+    assert "cparasitic" not in convert(netlist("sg13g2_inv_1 u (.A(a), .Y(y));"))
+
+
+def test_command_line_adds_wire_loads(tmp_path):
+    source = tmp_path / "case.v"
+    source.write_text(netlist("sg13g2_inv_1 u (.A(a), .Y(y));"))
+    output = tmp_path / "case.sp"
+    arguments = ["--cells", str(CASES / "seq_cells.spice"), str(source), str(output)]
+    assert gates.main(arguments) == 0
+    assert "xwire_y y vss cparasitic c=0.643f" in " ".join(output.read_text().split())
+    assert gates.main(["--no-wire-load"] + arguments) == 0
+    assert "cparasitic" not in output.read_text()
+
+
+# ----------------------------------------------------------------------------
 # Faults
 # ----------------------------------------------------------------------------
 
