@@ -23,5 +23,10 @@ meas tran first find outd when v(hold)=0.6 fall=1 td=$&valid_at
 meas tran tenth find outd when v(hold)=0.6 fall=10 td=$&valid_at
 let first_valid_error_mv = abs(first - tenth) * 1000
 print valid_at first tenth first_valid_error_mv
+
+* A dead output gives equal samples too, so the tenth must hold 0.2 V (2 vd)
+if abs(tenth - 0.2) > 0.01
+  echo "error: tenth held sample $&tenth V, not twice the input"
+end
 .endc
 .end
