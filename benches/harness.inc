@@ -4,10 +4,21 @@
 * The deck sets tramp (supply ramp), trst (reset release) and tclk, and
 * drives inp_src and inn_src. Rising clock edges fall at (k + 1/2) tclk.
 
+* Every block is included here, so that a configuration that lists only the
+* drawn core still finds the others. signoff drops these copies of the cells
+* that a configuration lists.
 .include ../spice/ermsha.sp
 .include ../spice/ermsha_amp.sp
+.include ../spice/ermsha_tr.sp
+.include ../spice/ermsha_bias.sp
+.include ../spice/ermsha_phases.sp
+.include ../build/seq/ermsha_seq.sp
 
 xdut   inp  inn  outp  outn  clk  rst_n  ibias  hold  holdb  valid  vdd  0  ermsha
+
+* A femtofarad on every node carries the runs over the rare Newton failure
+* in the sequencer's flip-flops (doc/notes/sequencer-timestep-stops.md).
+.option cshunt=1e-15
 
 * Supply and bias
 vsup   vdd      0  pwl(0 0 {tramp} {vdd})
