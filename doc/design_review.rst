@@ -25,10 +25,13 @@ named, and block figures from the block bench that the entry names.
      - Noise with a noise factor near 3 and bcs capacitors at ff, 85 C came
        to 185 uV against 180 uV with the first capacitor sizes.
      - Serious
-     - Cs = 1.8 pF (Cu = 0.45 pF), nf = 3 in the budget, Cc raised to
-       4.8 pF and the NMOS cascodes widened (doc/attempts/noise.md).
+     - Cs = 1.8 pF (Cu = 0.45 pF) and nf = 3 in the budget. The first cut
+       missed the row, and the redesign (doc/attempts/noise.md) took Cu to
+       0.6 pF, scaled the first stage and Cc with each other and widened the
+       pair.
      - noise row at every corner at 85 C, printing track_uv, amplify_uv and
-       ktc_node_uv. The row is not met yet (206.6 uV at tt, 218.6 uV at ff_cold).
+       ktc_node_uv. Met: 169.4 uV at ff_cold and 158.8 uV at tt on the
+       extracted leaves (`bash .ci/run`).
    * - R2
      - The summing node dips when pha rises, because S2 empties the top
        plate faster than the opamp follows. With vx at 0.22 V sp reached
@@ -40,8 +43,9 @@ named, and block figures from the block bench that the entry names.
        rising before pha.
      - rail_excursion row at every corner, scanning sp, sn, both top plates,
        both R1-R2 joints, the outputs, vx and the load's far plates: 20.9 mV
-       at ff_cold, 1.2 mV at ss_cold. The run at ff_cold with vx at its
-       lowest is not built yet.
+       at ff_cold, 1.2 mV at ss_cold. The rail scan at ff, -20 C and 1.08 V,
+       where vx is at its lowest (233 mV), gives 6.4 mV at a top plate, with
+       both summing nodes 39.5 mV or more above vss (doc/crossings.md).
    * - R3
      - Offsets reach the output with weight 1/betar, and the frozen reset
        noise with weight abs(Csum/(Cf - Cx) - 1/betar)/2. betar = 0.4 put the
@@ -49,8 +53,8 @@ named, and block figures from the block bench that the entry names.
      - Serious
      - betar = 0.45 from the width ratio of Sr and Sa, and an opamp pair
        sized for 9 mV of 3 sigma between the two opamps.
-     - pm bench prints betar (0.446 at tt). offset row, 30 fixed-seed
-       samples: -7.4 mV at 3 sigma.
+     - pm bench prints betar (0.447 at tt). offset row, 30 fixed-seed
+       samples: 4.5 mV at 3 sigma (`bash .ci/run`).
    * - R4
      - A near-minimum S1 of 4 to 5 kohm at ss_hot leaks about 1 % of the
        input and gives a gain of 1.977.
@@ -58,7 +62,7 @@ named, and block figures from the block bench that the entry names.
      - S1 and S2b of w=10u l=0.13u (91 ohm at ss_hot from
        benches/blocks/switches.sp), R1 = R2 = 2.5 kohm.
      - function row at every corner, with the top-plate leakage printed by
-       the function bench: 0.084 % at ss_hot, gain 1.9993.
+       the function bench: 0.084 % at ss_hot, gain 1.9986 (`bash .ci/run`).
    * - R5
      - With both load switches on hold, the far plate of the next stage
        floats when hold falls and follows the output to -0.34 V.
@@ -79,10 +83,12 @@ named, and block figures from the block bench that the entry names.
      - With vx in its tolerance the outputs span 0.42 to 0.88 V at 1.08 V,
        wider than the range over which the gain was required.
      - Minor
-     - 75 dB over 0.43 to 0.88 V required of the opamp.
-     - benches/blocks/opamp_ol.sp, run outside sign-off at the four corners: 72.2 dB
-       at ss_hot and 0.88 V, a miss of the aim (doc/notes/opamp-gain-headroom.md).
-       The sfdr row judges its effect.
+     - 75 dB over 0.43 to 0.88 V required of the opamp, revised to 70 dB
+       in the plan after the first cut.
+     - benches/blocks/opamp_ol.sp, run outside sign-off at the four corners:
+       74.5 dB at ss_hot and 0.88 V after the noise redesign, and 74.1 dB
+       at the ff_hot_low crossing (doc/notes/opamp-gain-headroom.md). The
+       sfdr row judges its effect.
    * - R8
      - The settling time constant carried a stray 2 pi.
      - Minor
@@ -99,7 +105,9 @@ named, and block figures from the block bench that the entry names.
      - Minor
      - Each bench simulates only the samples that its row needs, and the
        long decks use a 4 ns step limit where 0.4 mV is not at stake.
-     - CPU time of the 68-sample sfdr run, recorded in the README.
+     - CPU time of the whole sign-off and of each bench, recorded in the
+       README. It is over the 3 CPU-hours of the revised plan and stands in
+       signoff/pending.
 
 2 Second review of the plan
 ===========================
@@ -128,8 +136,8 @@ design as built.
        every capacitor of the node.
      - noise row, and the project's own row noise_node_ktc, which requires
        the track term to be at least ktc_node_uv, the kT/C of the whole node
-       with nominal capacitors (107 uV at 85 C). At tt the track term is
-       123.8 uV, a ratio of 1.157.
+       with nominal capacitors (92 uV at 85 C with Cu = 0.6 pF). At tt the
+       track term is 101.3 uV, a ratio of 1.098 (`bash .ci/run`).
    * - S2
      - The rows hold on the extracted core, but every bench simulates the
        schematic. 10 fF of extra coupling from each output to the other
@@ -139,8 +147,10 @@ design as built.
      - A second configuration of kind analog for ermsha_amp, whose
        whole-circuit benches use the extracted core with its wiring
        capacitance and hold the same function and specification rows.
-     - Not built yet, because the core is not drawn. It stands in
-       signoff/pending.
+     - signoff/ermsha_amp.toml, of kind analog, holds function_core and
+       the project's row settling_core on the extraction of the whole drawn
+       core at every corner, and signoff/ermsha.toml simulates every row on
+       the extractions of the two leaves.
 
 3 Review of the revised plan
 ============================
@@ -189,10 +199,12 @@ their coverage is that of the model's rows.
      - Serious
      - The model's comparison runs on the sfdr bench's own record. The long
        decks have explicit step limits, each checked at tt against its
-       figure, and the drawn leaves are drawn with few, wide fingers, so that
-       their extraction stays cheap to simulate.
-     - The CPU time of the sign-off, recorded in the README. The model's
-       share is not built yet.
+       figure. The extractions of the drawn cells are simulated with their
+       parallel fingers merged into one device each (make extract), which
+       brought the extracted function run from 448 s to 148 s at tt.
+     - The CPU time of the sign-off, recorded in the README: over 3
+       CPU-hours without the model yet, listed in signoff/pending. The
+       model's share is not built yet.
    * - D4
      - In the models configuration the assembly is simulated from its
        schematic, so any route between the array and the opamps would carry

@@ -80,4 +80,6 @@ The figures below are from `signoff sim signoff/ermsha.toml noise --schematic --
 | ss_hot | 97.3 | 116.7 | 151.9 |
 | ff_cold | 108.6 | 132.1 | 171.0 |
 
+The whole sign-off, with the two drawn leaves simulated from their extractions, gives 169.4 uVrms at ff_cold, 158.8 uVrms at tt and 151.0 uVrms at ss_cold and ss_hot (`bash .ci/run` in a fresh clone).
+
 The stretch row of 130 uVrms is not met. The estimate still adds the two phases as if they were uncorrelated, although below the sample rate the opamp noise frozen in reset returns in amplify with the other sign.

@@ -105,4 +105,4 @@ The whole-circuit sign-off of the redesigned circuit (`bash .ci/run` in a fresh 
 
 benches/harness.inc then set cshunt to 1 fF for every whole-circuit deck, and the next sign-off in a fresh clone stopped the same way in the startup bench at tt, at 10.9 us. Its deck was rerun by hand. It stopped again with 1 fF and with 1 fF and gmin at 1e-10, and ran through with 3 fF (0.0042 mV) and with 10 fF (0.0001 mV). Offset sample 20 gave -1.73854 mV with 10 fF, 3.8 uV from its figure with 1 fF.
 
-benches/harness.inc now sets cshunt to 10 fF. Every analog node of the circuit carries hundreds of femtofarads, so 10 fF is a small part of it. At tt it moved the gain from 1.9992 to 1.9993 and the settling error from 0.134 to 0.146 mV (`signoff sim signoff/ermsha.toml function settle --corner tt`). The stop is rare and random, so the runs above show that a larger node charge helps, not that the rate is zero. The step limits of section 4 stay as they are, because raising them would need a stop rate shown to be zero over many runs at 1 ns.
+benches/harness.inc now sets cshunt to 10 fF. Every analog node of the circuit carries hundreds of femtofarads, so 10 fF is a small part of it. At tt it moved the gain from 1.9992 to 1.9993 and the settling error from 0.134 to 0.146 mV (`signoff sim signoff/ermsha.toml function settle --corner tt`). The stop is rare and random, so the runs above show that a larger node charge helps, not that the rate is zero. The shunt costs time: against the sign-off with 1 fF, the runs of the whole sign-off in a fresh clone took 12 % longer for sfdr, 20 % for offset and 41 % for cm_drift, and the whole of CI took 3.94 CPU-hours instead of 3.14. The step limits of section 4 stay as they are, because raising them would need a stop rate shown to be zero over many runs at 1 ns.
