@@ -11,3 +11,7 @@ Sr and Sa were sized near 400 ohm to put the reset-loop pole above 200 MHz. When
 ## 3 Fix
 
 Sr and Sa were made 3.0 k and 2.4 k at tt (w=0.45u and 0.55u, benches/blocks/switches.sp), which keeps betar at 0.45 and limits the current into vx to about 60 uA per side. In the waveforms of the same function run the kick on vx became +50 mV and -25 mV, settled long before the sampling edge, and the gain became 1.998. The reset-loop margin stays at 76.6 deg at tt (`signoff run signoff/ermsha.toml`, pm bench), because the opamp crossover in reset is near 15 MHz.
+
+## 4 Later change
+
+With the 0.6 pF units of the noise redesign the summing node did not reset within the phase, so Sr and Sa were made 1.5 times wider (1.9 k and 1.6 k at tt, doc/notes/settling-after-noise-redesign.md). betar stays at 0.447, and the function and rail rows of `bash .ci/run` hold at every corner with the larger kick.
