@@ -9,7 +9,7 @@ CONFIG  := signoff/ermsha.toml
 export PDK ?= ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: build gmid seq extract test sim signoff crossings plots clean
+.PHONY: build gmid seq extract test sim signoff crossings model-params model-sfdr model-sndr logic plots clean
 
 build: seq gmid layout extract
 
@@ -19,6 +19,7 @@ build: seq gmid layout extract
 
 include synth/Makefile.inc
 include layout/Makefile.inc
+include flow/Makefile.inc
 
 # The sign-off simulates the drawn cells from these extractions, in which
 # parallel fingers are merged into one device each.
@@ -56,13 +57,31 @@ signoff: build
 crossings: seq extract
 	$(PYTHON) -m ermsha.crossings -j 2
 
+# Long model records at one corner's parameters, outside CI
+CORNER    ?= tt
+MODEL_RUN := build/model/$(CORNER)
+
+model-params: seq extract
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out $(MODEL_RUN)
+
+model-sfdr: model-params
+	$(PYTHON) -m ermsha.model record $(MODEL_RUN)/spec/model/$(CORNER) --samples 4096
+
+model-sndr: model-params
+	$(PYTHON) -m ermsha.model record $(MODEL_RUN)/spec/model/$(CORNER) --samples 4096 --noise
+
+logic:
+	SIGNOFF_DIR=build/logic $(PYTHON) -m ermsha.logic
+
 # The datasheet plots are committed, so they name the run that made them:
-# the tt run of the sfdr bench in the last whole sign-off.
-PLOT_RUN := build/signoff/ermsha/spec/sfdr/tt
+# the tt runs of the sfdr and model benches and the ff_cold run of the noise
+# bench in the last whole sign-off.
+PLOT_RUN := build/signoff/ermsha/spec
 
 plots:
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
-	$(PYTHON) -m ermsha.plots $(PLOT_RUN) doc/img --label "signoff run signoff/ermsha.toml, tt"
+	$(PYTHON) -m ermsha.plots $(PLOT_RUN)/sfdr/tt doc/img --label "signoff run signoff/ermsha.toml" \
+		--step $(PLOT_RUN)/model/tt --noise $(PLOT_RUN)/noise/ff_cold_temp_85
 
 clean:
 	rm -rf build

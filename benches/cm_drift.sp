@@ -9,7 +9,9 @@
 vinp   inp_src  0  {vcm}
 vinn   inn_src  0  {vcm}
 
-.option method=gear reltol=1e-4
+* reltol 1e-3 halves the run and moves the drift by less than 0.05 mV
+* (doc/notes/sequencer-timestep-stops.md, section 6).
+.option method=gear reltol=1e-3
 .save v(outp) v(outn) v(hold) v(valid)
 .tran 1n {(2.5 + 2*35)*tclk + 20n} 0 4n
 

@@ -24,7 +24,7 @@ vinn   inn_src  0  pwl(0 {vcm}
 
 .option method=gear reltol=1e-4
 .save v(inp_src) v(inn_src) v(outp) v(outn) v(hold) v(xdut.tp)
-.tran 0.2n 3350n
+.tran 1n 3350n
 
 .control
 run

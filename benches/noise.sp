@@ -23,6 +23,10 @@ op
 let kelvin = 273.15 + v(tc)
 set kelvin = "$&kelvin"
 noise v(qp,qn) vinp dec 20 1k 10g
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_track.dat onoise_spectrum
 setplot noise2
 let track = onoise_total * 1e6
 set track = "$&track"
@@ -38,6 +42,8 @@ if (outp_op < 0.43) | (outp_op > 0.88) | (outn_op < 0.43) | (outn_op > 0.88)
   echo "error: amplify output operating point outside 0.43 to 0.88 V"
 end
 noise v(outp,outn) vinp dec 20 1k 10g
+setplot noise3
+wrdata noise_amplify.dat onoise_spectrum
 setplot noise4
 let amplify = onoise_total * 1e6 / 2
 set amplify = "$&amplify"

@@ -12,11 +12,11 @@
 vinp   inp_src  0  pwl(0 {vcm} {6.55*tclk} {vcm} {6.55*tclk+2n} {vcm-vpk} {8.55*tclk} {vcm-vpk} {8.55*tclk+2n} {vcm+vpk})
 vinn   inn_src  0  pwl(0 {vcm} {6.55*tclk} {vcm} {6.55*tclk+2n} {vcm+vpk} {8.55*tclk} {vcm+vpk} {8.55*tclk+2n} {vcm-vpk})
 
-* A 1 ns step limit moves the held values of the fast run by about 60 uV, so
-* it keeps 0.2 ns. The slow reference has settled long before each edge and
-* takes 40 ns.
-.param tlimit=0.2n
-.option method=gear reltol=1e-4
+* At reltol=1e-5 the error of the fast run is the same within 2 uV at step
+* limits of 0.2, 1 and 2 ns. The slow reference has settled long before each
+* edge and takes 40 ns.
+.param tlimit=2n
+.option method=gear reltol=1e-5
 .save v(outp) v(outn) v(hold)
 .tran {tclk/1000} {10.6*tclk} 0 {tlimit}
 

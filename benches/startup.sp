@@ -11,7 +11,9 @@
 vinp   inp_src  0  {vcm+vd/2}
 vinn   inn_src  0  {vcm-vd/2}
 
-.option method=gear reltol=1e-4
+* reltol 1e-3 halves the run and moves the first-sample error by less than
+* 0.1 mV (doc/notes/sequencer-timestep-stops.md, section 6).
+.option method=gear reltol=1e-3
 .save v(outp) v(outn) v(hold) v(valid)
 .tran 1n 16.5u 0 4n
 

@@ -159,8 +159,7 @@ The revised plan (noise redesign, the core drawn as two leaves and their
 assembly, the model's comparison, the planted faults and the CPU time) was
 reviewed with the first cut's netlists, benches and results. The table below
 keeps each fault, its severity, the fix now in the design and the run that
-covers it. D1 to D3 concern the behavioural model, which is not built yet, and
-their coverage is that of the model's rows.
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -179,8 +178,10 @@ their coverage is that of the model's rows.
      - Serious
      - The model's noise can be switched off, and every SFDR comparison runs
        without it. The SNDR records run with it.
-     - model_agreement and model_sfdr, with the setting printed. Not built
-       yet: both rows stand in signoff/pending until the model exists.
+     - The model bench (model_sfdr) and the sfdr bench (model_agreement)
+       both print model_noise = 0 beside their figures, at every corner of
+       `signoff run signoff/ermsha.toml`. `make model-sndr` runs the long
+       record with the noise on.
    * - D2
      - A slip that the model follows moves the model and the transistors
        alike, so model_agreement cannot see it. S1 at a tenth of its width
@@ -190,8 +191,11 @@ their coverage is that of the model's rows.
        the project's own bound them (opamp DC gain of at least 70 dB,
        leakage of at most 0.3 % at ss_hot), and the model's fault is aimed
        at one of them.
-     - The model's fault entry. Not built yet (fault-circuit-model in
-       signoff/pending).
+     - The rows model_opamp_gain and model_leakage of signoff/ermsha.toml at
+       every corner, and the fault tests/faults/tr_s1_tenth_width.patch,
+       which the leakage row catches (0.65 % at ss_hot,
+       `signoff sim signoff/ermsha.toml model --corner ss_hot` on a patched
+       copy).
    * - D3
      - A second 64-sample transistor record for the model, the faults'
        reruns and the extracted core would bring the sign-off near 8.7
@@ -202,9 +206,10 @@ their coverage is that of the model's rows.
        figure. The extractions of the drawn cells are simulated with their
        parallel fingers merged into one device each (make extract), which
        brought the extracted function run from 448 s to 148 s at tt.
-     - The CPU time of the sign-off, recorded in the README: over 3
-       CPU-hours without the model yet, listed in signoff/pending. The
-       model's share is not built yet.
+     - The CPU time of `bash .ci/run`, recorded in the README. The sfdr
+       bench runs its transistor record once and then the model's block
+       decks (about 40 s a corner), and the model fault reruns only the
+       block decks.
    * - D4
      - In the models configuration the assembly is simulated from its
        schematic, so any route between the array and the opamps would carry

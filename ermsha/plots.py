@@ -1,5 +1,5 @@
 # ============================================================================
-# ermsha/plots.py  datasheet plots from an sfdr run folder
+# ermsha/plots.py  datasheet plots from sign-off run folders
 # ============================================================================
 
 import argparse
@@ -51,14 +51,58 @@ def plot_output(pyplot, table, moments, held, title, path):
     figure.savefig(path, dpi=90, metadata=GENERATED)
 
 
+def plot_settling(pyplot, table, title, path):
+    """Both outputs through the second amplify phase of the model's step deck."""
+    half = 0.5 * float(np.max(table["amp"]))
+    start = sfdr.edge_times(table.time, table["pha"], half, "rising")[-1]
+    end = sfdr.edge_times(table.time, table["hold"], half, "falling")[-1]
+    window = (table.time >= start - 5e-9) & (table.time <= end)
+    difference = table["outp"] - table["outn"]
+    final = float(np.interp(end, table.time, difference))
+    figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(6, 4.4), sharex=True)
+    since = (table.time[window] - start) * 1e9
+    upper.plot(since, table["outp"][window], linewidth=1, label="outp")
+    upper.plot(since, table["outn"][window], linewidth=1, label="outn")
+    upper.set_ylabel("V")
+    upper.legend(fontsize=8)
+    upper.set_title(title, fontsize=9)
+    lower.semilogy(since, np.maximum(np.abs(difference[window] - final), 1e-7) * 1e3,
+                   linewidth=1)
+    lower.axhline(0.4, color="gray", linestyle="--", linewidth=0.8)
+    lower.set_ylabel("|difference - held| (mV)")
+    lower.set_xlabel("time after pha rises (ns)")
+    for axis in (upper, lower):
+        axis.grid(True, alpha=0.4)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90, metadata=GENERATED)
+
+
+def plot_noise(pyplot, track, amplify, title, path):
+    figure, axis = pyplot.subplots(figsize=(6, 3.2))
+    axis.loglog(track.time, track["onoise_spectrum"] * 1e9, linewidth=1,
+                label="track, frozen charge over Cs")
+    axis.loglog(amplify.time, amplify["onoise_spectrum"] / 2 * 1e9, linewidth=1,
+                label="amplify, output over the gain")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("nV/rtHz, input-referred")
+    axis.set_title(title, fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90, metadata=GENERATED)
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m ermsha.plots")
     parser.add_argument("run", type=Path, help="sfdr run folder holding samples.dat")
     parser.add_argument("out", type=Path)
     parser.add_argument("--label", required=True, help="the run that made the data")
+    parser.add_argument("--corner", default="tt", help="corner of the sfdr and step runs")
     parser.add_argument("--skip", type=int, default=3)
     parser.add_argument("--record", type=int, default=64)
     parser.add_argument("--bin", type=int, default=29)
+    parser.add_argument("--step", type=Path, help="model run folder holding amp_step.dat")
+    parser.add_argument("--noise", type=Path, help="noise run folder holding its spectra")
     arguments = parser.parse_args(argv)
 
     import matplotlib
@@ -70,10 +114,18 @@ def main(argv=None) -> int:
     arguments.out.mkdir(parents=True, exist_ok=True)
     figure_sfdr = sfdr.sfdr_dbc(held, arguments.bin)
     plot_spectrum(pyplot, held, arguments.bin,
-                  f"Held output, 64 samples, SFDR {figure_sfdr:.1f} dBc ({arguments.label})",
+                  f"Held output, 64 samples, SFDR {figure_sfdr:.1f} dBc ({arguments.label}, {arguments.corner})",
                   arguments.out / "spectrum.png")
-    plot_output(pyplot, table, moments, held, f"Differential output ({arguments.label})",
+    plot_output(pyplot, table, moments, held, f"Differential output ({arguments.label}, {arguments.corner})",
                 arguments.out / "output.png")
+    if arguments.step:
+        plot_settling(pyplot, waves.read(arguments.step / "amp_step.dat"),
+                      f"Full-scale step in amplify ({arguments.label}, {arguments.corner})",
+                      arguments.out / "settling.png")
+    if arguments.noise:
+        plot_noise(pyplot, waves.read(arguments.noise / "noise_track.dat", scale="frequency"),
+                   waves.read(arguments.noise / "noise_amplify.dat", scale="frequency"),
+                   f"Noise spectra ({arguments.label}, {arguments.noise.name})", arguments.out / "noise.png")
     return 0
 
 

@@ -155,6 +155,14 @@ def harmonic_dbc(samples, signal_bin: int, order: int) -> float:
     return _relative_db(spectrum[harmonic], fundamental)
 
 
+def sndr_db(samples, signal_bin: int) -> float:
+    """Fundamental power over the power of every other bin but DC, in dB."""
+    spectrum = power_spectrum(samples, signal_bin)
+    fundamental = _fundamental(spectrum, int(signal_bin))
+    rest = float(np.sum(spectrum[1:])) - fundamental
+    return -_relative_db(rest, fundamental)
+
+
 def fundamental_amplitude(samples, signal_bin: int) -> float:
     """Peak amplitude of the fundamental, in the record's unit."""
     spectrum = power_spectrum(samples, signal_bin)

@@ -1,0 +1,499 @@
+# ============================================================================
+# ermsha/model.py  block decks, model parameters and model records
+# ============================================================================
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ermsha import post, sfdr, waves
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+MODEL_SOURCES = [ROOT / "rtl" / "ermsha_seq.sv", ROOT / "model" / "ermsha_model.sv",
+                 ROOT / "model" / "ermsha_record_tb.sv"]
+
+BOLTZMANN = 1.380649e-23
+NOISE_FACTOR = 3.0
+OUTPUT_RANGE = (0.43, 0.88)
+INPUT_RANGE = (0.30, 0.50)
+RECORD_SKIP = 3
+SIGNAL_BIN = 29
+SAMPLE_RATE = 2.5e6
+
+
+class ModelError(RuntimeError):
+    """A block deck, a parameter or a record that cannot be used."""
+
+
+# ----------------------------------------------------------------------------
+# Decks through the sign-off's header and netlist
+# ----------------------------------------------------------------------------
+
+def _defined_cells(path: Path) -> set[str]:
+    text = path.read_text()
+    return {match.lower() for match in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+
+
+def compose(deck: Path, header: Path, netlist: Path, listed: set[str],
+            params: dict[str, str] | None = None) -> str:
+    """The deck with the corner header and cell netlists ahead of its body.
+
+    Included .inc files are inlined. An included netlist whose cells are all
+    in the sign-off netlist is dropped, as signoff drops a deck's own copies.
+    """
+    lines = deck.read_text().splitlines()
+    body = [f".include {header}", f".include {netlist}"]
+    for name, value in (params or {}).items():
+        body.append(f".param {name}={value}")
+    body += _expand(lines[1:], deck.parent, listed)
+    return "\n".join([lines[0]] + body) + "\n"
+
+
+def _expand(lines: list[str], folder: Path, listed: set[str]) -> list[str]:
+    out = []
+    for line in lines:
+        match = re.match(r"^\s*\.include\s+(\S+)", line, re.I)
+        if not match:
+            out.append(line)
+            continue
+        path = (folder / match.group(1).strip("'\"")).resolve()
+        if not path.exists():
+            raise ModelError(f"{folder}: included file {path} is missing")
+        if path.suffix == ".inc":
+            out += _expand(path.read_text().splitlines(), path.parent, listed)
+            continue
+        cells = _defined_cells(path)
+        if cells and cells <= listed:
+            continue
+        out.append(f".include {path}")
+    return out
+
+
+def spiceinit(folder: Path) -> None:
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        model = kit / "osdi" / name
+        if not model.exists():
+            raise ModelError(f"kit model {model} is missing")
+        lines.append(f"osdi {model}")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+# A log line that voids a run
+_FAILURE = re.compile(r"\berror\b|timestep too small|singular matrix|no such vector|"
+                      r"simulation\(s\) aborted|cannot find", re.I)
+
+
+def run_deck(name: str, text: str, folder: Path, timeout: int) -> str:
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise ModelError(f"{name}: ngspice ran over {timeout} s") from error
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise ModelError(f"{name}: ngspice exited with {result.returncode} (see {name}.log)")
+    for line in log.splitlines():
+        if _FAILURE.search(line) and "warning" not in line.lower():
+            raise ModelError(f"{name}: {line.strip()}")
+    return log
+
+
+def echoed(log: str, name: str) -> float:
+    match = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M)
+    if not match:
+        raise ModelError(f"the log has no value of {name}")
+    value = float(match[-1])
+    if not math.isfinite(value):
+        raise ModelError(f"{name} is not finite")
+    return value
+
+
+# ----------------------------------------------------------------------------
+# Parameters from the block decks
+# ----------------------------------------------------------------------------
+
+def opamp_transfer(table: waves.Waveforms, vdd: float) -> tuple[np.ndarray, np.ndarray, float]:
+    """Output levels, the input difference that holds each, and the least gain in range."""
+    u = table["u"]
+    vo = table["vo"]
+    keep = (vo > 0.15) & (vo < vdd - 0.08)
+    u, vo = u[keep], vo[keep]
+    if u.size < 20:
+        raise ModelError("the opamp sweep holds fewer than 20 points inside the output swing")
+    order = np.argsort(vo)
+    u, vo = u[order], vo[order]
+    if np.any(np.diff(vo) <= 0) or np.any(np.diff(u) <= 0):
+        raise ModelError("the opamp DC transfer is not monotonic")
+    gain = np.gradient(vo, u)
+    inside = (vo >= OUTPUT_RANGE[0]) & (vo <= OUTPUT_RANGE[1])
+    if not inside.any() or vo[0] > OUTPUT_RANGE[0] or vo[-1] < OUTPUT_RANGE[1]:
+        raise ModelError("the opamp sweep does not span the output range")
+    least = float(np.min(gain[inside]))
+    grid = np.linspace(vo[0], vo[-1], 241)
+    return grid, np.interp(grid, vo, u), 20.0 * math.log10(least)
+
+
+def _crossing(time: np.ndarray, signal: np.ndarray, level: float, after: float,
+              rising: bool) -> float:
+    above = signal > level
+    edges = np.flatnonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))
+    edges = edges[time[edges] >= after]
+    if edges.size == 0:
+        raise ModelError(f"no {'rising' if rising else 'falling'} crossing after {after:g} s")
+    k = edges[0]
+    return float(time[k] + (level - signal[k]) * (time[k + 1] - time[k])
+                 / (signal[k + 1] - signal[k]))
+
+
+def step_parameters(table: waves.Waveforms, vdd: float, beta: float) -> dict[str, object]:
+    """Phase delays, the top plate's fall, slew rates and unity-gain frequency."""
+    time = table.time
+    half = 0.5 * vdd
+    amp_rise = _crossing(time, table["amp"], half, 500e-9, True)
+    amp_fall = _crossing(time, table["amp"], half, amp_rise + 1e-9, False)
+    edges = {
+        "t_phr_fall": _crossing(time, table["phr"], half, amp_rise, False) - amp_rise,
+        "t_hold_rise": _crossing(time, table["hold"], half, amp_rise, True) - amp_rise,
+        "t_pha_rise": _crossing(time, table["pha"], half, amp_rise, True) - amp_rise,
+        "t_late_rise": _crossing(time, table["pha_late"], half, amp_rise, True) - amp_rise,
+        "t_hold_fall": _crossing(time, table["hold"], half, amp_fall, False) - amp_fall,
+        "t_pha_fall": _crossing(time, table["pha"], half, amp_fall, False) - amp_fall,
+        "t_phr_rise": _crossing(time, table["phr"], half, amp_fall, True) - amp_fall,
+    }
+    start = amp_rise + edges["t_pha_rise"]
+    end = amp_fall + edges["t_hold_fall"]
+    phr_rise = amp_fall + edges["t_phr_rise"]
+
+    # Normalised fall of both top plates over the first 40 ns of amplify
+    moments = start + np.arange(0.0, 40.0001e-9, 0.25e-9)
+    shape = np.zeros(moments.size)
+    for name in ("tp", "tn"):
+        top = np.interp(moments, time, table[name])
+        first, last = top[0], float(np.interp(end, time, table[name]))
+        shape += 0.5 * (top - last) / (first - last)
+    shape = np.clip(shape, 0.0, 1.0)
+
+    # Slew up in amplify, slew down when reset starts
+    window = (time > start) & (time < end)
+    slope = np.gradient(table["outp"], time)
+    slew_up = float(np.max(slope[window]))
+    reset = (time > phr_rise) & (time < phr_rise + 60e-9)
+    slew_down = float(-np.min(slope[reset])) if reset.any() else slew_up
+
+    # Difference settling between 10 mV and 1 mV of its final value
+    difference = table["outp"] - table["outn"]
+    final = float(np.interp(end, time, difference))
+    error = np.abs(difference - final)
+    late = window & (time < end - 5e-9)
+    t_late = time[late]
+    error_late = error[late]
+    try:
+        t10 = t_late[np.flatnonzero(error_late > 10e-3)[-1]]
+        t1 = t_late[np.flatnonzero(error_late > 1e-3)[-1]]
+    except IndexError as failure:
+        raise ModelError("the difference never exceeds 10 mV in amplify") from failure
+    tau = (t1 - t10) / math.log(10.0)
+    if tau <= 0:
+        raise ModelError("no settling time constant in the step")
+    wu = 1.0 / (beta * tau)
+
+    result = {name: value * 1e9 for name, value in edges.items()}
+    result.update({
+        "slew_up": slew_up, "slew_down": slew_down, "wu": wu, "tau_difference": tau,
+        "top_time": (moments - start) * 1e9, "top_shape": shape,
+    })
+    return result
+
+
+def leakage_parameters(table: waves.Waveforms) -> dict[str, float]:
+    level = table["level"]
+    leak = table["leak"]
+    inside = (level >= INPUT_RANGE[0] - 1e-9) & (level <= INPUT_RANGE[1] + 1e-9)
+    if inside.sum() < 3:
+        raise ModelError("the leakage sweep does not span the input range")
+    slope, intercept = np.polyfit(level[inside], leak[inside], 1)
+    middle = 0.5 * (INPUT_RANGE[0] + INPUT_RANGE[1])
+    return {"leakage_pct": 100.0 * float(np.max(np.abs(leak[inside]))),
+            "leak_at_mid": float(intercept + slope * middle), "leak_slope": float(slope),
+            "leak_mid_level": middle}
+
+
+def compensation_size(netlist: Path) -> tuple[str, str]:
+    """Width and length of the opamp's largest cap_cmim, its Cc."""
+    text = netlist.read_text()
+    section = re.search(r"^\s*\.subckt\s+ermsha_opamp\b.*?^\s*\.ends", text, re.M | re.S | re.I)
+    if not section:
+        raise ModelError(f"{netlist} has no ermsha_opamp")
+    best = None
+    for line in section.group(0).splitlines():
+        if "cap_cmim" not in line.lower():
+            continue
+        w = re.search(r"\bw=(\S+)", line)
+        l = re.search(r"\bl=(\S+)", line)
+        if not (w and l):
+            continue
+        area = _number(w.group(1)) * _number(l.group(1))
+        if best is None or area > best[0]:
+            best = (area, w.group(1), l.group(1))
+    if best is None:
+        raise ModelError("the opamp has no cap_cmim")
+    return best[1], best[2]
+
+
+def _number(text: str) -> float:
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.match(r"^([-+0-9.eE]+)([fpnum]?)", text)
+    if not match:
+        raise ModelError(f"cannot read the number {text}")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def noise_estimate(caps: dict[str, float], betar: float, temp: float) -> float:
+    """Input-referred difference noise from the budget's terms, in V rms."""
+    kt = BOLTZMANN * (temp + 273.15)
+    cs, cf, cx, csum, cc = caps["cs"], caps["cf"], caps["cx"], caps["csum"], caps["cc"]
+    beta = (cf - cx) / csum
+    gain = cs / (cf - cx)
+    weight = abs(csum / (cf - cx) - 1.0 / betar) / 2.0
+    track = kt * csum / cs**2
+    frozen = 4.0 / 3.0 * NOISE_FACTOR * betar * kt / cc * weight**2
+    amplify = 4.0 / 3.0 * NOISE_FACTOR * kt / (beta * cc) / gain**2
+    return math.sqrt(2.0 * (track + frozen + amplify))
+
+
+def block_parameters(folder: Path, header: Path, netlist: Path, vdd: float, temp: float,
+                     timeout: int = 1200) -> tuple[dict, list[str]]:
+    """Run the block decks and gather the model's parameters."""
+    spiceinit(folder)
+    listed = _defined_cells(netlist)
+    cc_w, cc_l = compensation_size(netlist)
+
+    log = run_deck("caps", compose(DECKS / "caps.sp", header, netlist, listed,
+                                   {"cc_w": cc_w, "cc_l": cc_l}), folder, timeout)
+    caps = {"csum": echoed(log, "cap_sum"), "cs": echoed(log, "cap_s"),
+            "cf": echoed(log, "cap_f"), "cx": echoed(log, "cap_x"), "cc": echoed(log, "cap_c")}
+    caps["cp"] = caps["csum"] - caps["cs"] - caps["cf"] - caps["cx"]
+    betar = echoed(log, "reset_betar")
+    if caps["cp"] <= 0 or caps["cf"] <= caps["cx"]:
+        raise ModelError("the summing-node capacitances are not plausible")
+    beta = (caps["cf"] - caps["cx"]) / caps["csum"]
+
+    log = run_deck("opamp_dc", compose(DECKS / "opamp_dc.sp", header, netlist, listed),
+                   folder, timeout)
+    vx = echoed(log, "opamp_vx")
+    levels, inputs, gain_db = opamp_transfer(waves.read(folder / "opamp_dc.dat", ("u", "vo"),
+                                                         scale="v-sweep"), vdd)
+
+    log = run_deck("tr_leak", compose(DECKS / "tr_leak.sp", header, netlist, listed),
+                   folder, timeout)
+    lag = np.array([[float(a), float(b)] for a, b in
+                    re.findall(r"^track_lag (\S+) (\S+)", log, re.M)])
+    if lag.shape[0] < 5 or not np.all(lag[:, 1] > 0):
+        raise ModelError("the track lag sweep is missing or not positive")
+    leakage = leakage_parameters(waves.read(folder / "tr_reset.dat", ("level", "leak"),
+                                            scale="v-sweep"))
+
+    run_deck("amp_step", compose(DECKS / "amp_step.sp", header, netlist, listed), folder,
+             timeout)
+    step = step_parameters(waves.read(folder / "amp_step.dat"), vdd, beta)
+    if not 0.2 < betar < 0.8:
+        raise ModelError(f"reset divider {betar:.3f} outside 0.2 to 0.8")
+
+    params = {
+        "vx": vx, "betar": betar, "cs": caps["cs"], "cf": caps["cf"], "cx": caps["cx"],
+        "cp": caps["cp"],
+        "noise_rms": noise_estimate(caps, betar, temp),
+        "wu": step["wu"], "slew_up": step["slew_up"], "slew_down": step["slew_down"],
+    }
+    for name in ("leak_at_mid", "leak_slope", "leak_mid_level"):
+        params[name] = leakage[name]
+    for name in ("t_phr_fall", "t_hold_rise", "t_pha_rise", "t_late_rise", "t_hold_fall",
+                 "t_pha_fall", "t_phr_rise"):
+        params[name] = step[name]
+
+    lines = [f"{name} {value:.10g}" for name, value in params.items()]
+    lines += [f"opamp_point {vo:.10g} {u:.10g}" for vo, u in zip(levels, inputs)]
+    lines += [f"top_point {t:.6g} {g:.8g}" for t, g in zip(step["top_time"], step["top_shape"])]
+    lines += [f"lag_point {level:.6g} {tau * 1e9:.10g}" for level, tau in lag]
+    (folder / "model.params").write_text("\n".join(lines) + "\n")
+
+    printed = [
+        f"opamp_gain_db = {gain_db:.3f}",
+        f"leakage_pct = {leakage['leakage_pct']:.5f}",
+        f"vx_v = {vx:.5f}",
+        f"betar = {betar:.4f}",
+        f"cs_pf = {caps['cs'] * 1e12:.5f}",
+        f"cf_pf = {caps['cf'] * 1e12:.5f}",
+        f"cx_pf = {caps['cx'] * 1e12:.5f}",
+        f"cp_pf = {caps['cp'] * 1e12:.5f}",
+        f"cc_pf = {caps['cc'] * 1e12:.5f}",
+        f"gain_ratio = {caps['cs'] / (caps['cf'] - caps['cx']):.6f}",
+        f"tau_track_ns = {float(np.interp(0.4, lag[:, 0], lag[:, 1])) * 1e9:.4f}",
+        f"tau_difference_ns = {step['tau_difference'] * 1e9:.4f}",
+        f"unity_gain_mhz = {step['wu'] / (2 * math.pi) / 1e6:.3f}",
+        f"slew_up_v_per_us = {step['slew_up'] * 1e-6:.4f}",
+        f"slew_down_v_per_us = {step['slew_down'] * 1e-6:.4f}",
+        f"amplify_ns = {200 - step['t_pha_rise'] + step['t_hold_fall']:.3f}",
+        f"model_noise_uvrms = {params['noise_rms'] * 1e6:.2f}",
+    ]
+    return params, printed
+
+
+# ----------------------------------------------------------------------------
+# Model records in Icarus
+# ----------------------------------------------------------------------------
+
+def build_model(folder: Path) -> Path:
+    for source in MODEL_SOURCES:
+        if not source.exists():
+            raise ModelError(f"{source} is missing")
+    binary = folder / "ermsha_model.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-s", "ermsha_record_tb", "-o", str(binary)]
+                            + [str(source) for source in MODEL_SOURCES],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError("iverilog: " + " ".join(result.stderr.split())[:400])
+    return binary
+
+
+def run_record(folder: Path, samples: int, noise: bool, seed: int = 1,
+               signal_bin: int = SIGNAL_BIN, record_length: int = 64,
+               timeout: int = 3600) -> np.ndarray:
+    """Held differences of a coherent record, the warm-up included."""
+    if not (folder / "model.params").exists():
+        raise ModelError(f"{folder} has no model.params")
+    binary = build_model(folder)
+    record = folder / f"record_{samples}_{'noise' if noise else 'clean'}.dat"
+    result = subprocess.run(["vvp", "-n", str(binary), f"+samples={samples}",
+                             f"+noise={int(noise)}", f"+seed={seed}", f"+record={record.name}",
+                             f"+fin={SAMPLE_RATE * signal_bin / record_length:.9e}"],
+                            cwd=folder, capture_output=True, text=True, timeout=timeout)
+    (folder / "vvp.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "error" in result.stdout.lower() or "fatal" in result.stdout.lower():
+        raise ModelError("vvp: " + " ".join((result.stdout + result.stderr).split())[-400:])
+    data = np.loadtxt(record, ndmin=2)
+    if data.shape[0] != samples:
+        raise ModelError(f"the record holds {data.shape[0]} of {samples} samples")
+    return data[:, 1] - data[:, 2]
+
+
+def record_figures(held: np.ndarray, record: int, signal_bin: int) -> dict[str, float]:
+    samples = held[RECORD_SKIP:RECORD_SKIP + record]
+    return {"sfdr_dbc": sfdr.sfdr_dbc(samples, signal_bin),
+            "hd3_dbc": sfdr.harmonic_dbc(samples, signal_bin, 3),
+            "sndr_db": sfdr.sndr_db(samples, signal_bin)}
+
+
+# ----------------------------------------------------------------------------
+# Commands
+# ----------------------------------------------------------------------------
+
+def _signoff_environment() -> tuple[Path, Path, Path, float, float]:
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        raise ModelError(f"the sign-off environment is incomplete ({error})") from error
+    for path in (header, netlist):
+        if not path.exists():
+            raise ModelError(f"{path} is missing")
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder, header, netlist, vdd, temp
+
+
+def command_model() -> list[str]:
+    folder, header, netlist, vdd, temp = _signoff_environment()
+    _, printed = block_parameters(folder, header, netlist, vdd, temp)
+    held = run_record(folder, RECORD_SKIP + 64, noise=False)
+    figures = record_figures(held, 64, SIGNAL_BIN)
+    return printed + ["model_noise = 0", f"sfdr_dbc = {figures['sfdr_dbc']:.3f}",
+                      f"hd3_dbc = {figures['hd3_dbc']:.3f}"]
+
+
+def command_sfdr(deck: Path, timeout: int) -> list[str]:
+    folder, header, netlist, vdd, temp = _signoff_environment()
+    spiceinit(folder)
+    listed = _defined_cells(netlist)
+
+    # Transistor record and its rail scan
+    run_deck("sfdr", compose(deck, header, netlist, listed), folder, timeout)
+    transistor = post.spectral_figures(folder, RECORD_SKIP, 64, SIGNAL_BIN)
+    transistor_sfdr = float(re.search(r"^sfdr_dbc = (\S+)", "\n".join(transistor), re.M)[1])
+
+    # Model on the same record, from this corner's block decks
+    _, printed = block_parameters(folder, header, netlist, vdd, temp)
+    model = record_figures(run_record(folder, RECORD_SKIP + 64, noise=False), 64, SIGNAL_BIN)
+    return transistor + [
+        "model_noise = 0",
+        f"model_sfdr_dbc = {model['sfdr_dbc']:.3f}",
+        f"model_hd3_dbc = {model['hd3_dbc']:.3f}",
+        f"model_error_db = {abs(model['sfdr_dbc'] - transistor_sfdr):.3f}",
+    ] + [line for line in printed if line.startswith(("opamp_gain_db", "leakage_pct"))]
+
+
+def command_record(folder: Path, samples: int, noise: bool, seed: int) -> list[str]:
+    bin_ = _coherent_bin(samples)
+    held = run_record(folder, RECORD_SKIP + samples, noise=noise, seed=seed, signal_bin=bin_,
+                      record_length=samples)
+    figures = record_figures(held, samples, bin_)
+    return [f"samples = {samples}", f"signal_bin = {bin_}", f"noise = {int(noise)}",
+            f"sfdr_dbc = {figures['sfdr_dbc']:.3f}", f"hd3_dbc = {figures['hd3_dbc']:.3f}",
+            f"sndr_db = {figures['sndr_db']:.3f}"]
+
+
+def _coherent_bin(samples: int) -> int:
+    """The bin of the 1.1328125 MHz input, 29/64 of the sampling rate, in a longer record."""
+    bin_ = round(SIGNAL_BIN * samples / 64)
+    if bin_ % 2 == 0:
+        bin_ += 1
+    return bin_
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m ermsha.model")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("bench")
+    sfdr_parser = commands.add_parser("sfdr")
+    sfdr_parser.add_argument("--deck", default="benches/sfdr.sp")
+    sfdr_parser.add_argument("--timeout", type=int, default=3000)
+    record = commands.add_parser("record")
+    record.add_argument("folder", type=Path)
+    record.add_argument("--samples", type=int, default=4096)
+    record.add_argument("--noise", action="store_true")
+    record.add_argument("--seed", type=int, default=1)
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.command == "bench":
+            lines = command_model()
+        elif arguments.command == "sfdr":
+            lines = command_sfdr(ROOT / arguments.deck, arguments.timeout)
+        else:
+            lines = command_record(arguments.folder, arguments.samples, arguments.noise,
+                                   arguments.seed)
+    except (ModelError, ValueError, OSError, subprocess.SubprocessError) as error:
+        print(f"ermsha.model: {' '.join(str(error).split())}", file=sys.stderr)
+        return 1
+
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -105,4 +105,106 @@ The whole-circuit sign-off of the redesigned circuit (`bash .ci/run` in a fresh 
 
 benches/harness.inc then set cshunt to 1 fF for every whole-circuit deck, and the next sign-off in a fresh clone stopped the same way in the startup bench at tt, at 10.9 us. Its deck was rerun by hand. It stopped again with 1 fF and with 1 fF and gmin at 1e-10, and ran through with 3 fF (0.0042 mV) and with 10 fF (0.0001 mV). Offset sample 20 gave -1.73854 mV with 10 fF, 3.8 uV from its figure with 1 fF.
 
-benches/harness.inc now sets cshunt to 10 fF. Every analog node of the circuit carries hundreds of femtofarads, so 10 fF is a small part of it. At tt it moved the gain from 1.9992 to 1.9993 and the settling error from 0.134 to 0.146 mV (`signoff sim signoff/ermsha.toml function settle --corner tt`). The stop is rare and random, so the runs above show that a larger node charge helps, not that the rate is zero. The shunt costs time: against the sign-off with 1 fF, the runs of the whole sign-off in a fresh clone took 12 % longer for sfdr, 20 % for offset and 41 % for cm_drift, and the whole of CI took 3.94 CPU-hours instead of 3.14. The step limits of section 4 stay as they are, because raising them would need a stop rate shown to be zero over many runs at 1 ns.
+benches/harness.inc now sets cshunt to 10 fF. Every analog node of the circuit carries hundreds of femtofarads, so 10 fF is a small part of it. At tt it moved the gain from 1.9992 to 1.9993 and the settling error from 0.134 to 0.146 mV (`signoff sim signoff/ermsha.toml function settle --corner tt`). The stop is rare and random, so the runs above show that a larger node charge helps, not that the rate is zero. The shunt costs time: against the sign-off with 1 fF, the runs of the whole sign-off in a fresh clone took 12 % longer for sfdr, 20 % for offset and 41 % for cm_drift, and the whole of CI took 3.94 CPU-hours instead of 3.14. The step limits of section 4 were kept at first, because raising them needed many runs at 1 ns without a stop. Section 6 gives those runs.
+
+## 6 Step limits with the node shunt
+
+With the 10 fF shunt of section 5 the two sign-off configurations took 14,099 s of CPU in CI, over the plan's 3 CPU-hours. The step limits of section 4 were therefore measured again with the shunt in place, for the four decks whose accuracy allows a longer step or a looser tolerance (offset, function, cm_drift and startup). The sfdr deck was run at tt only, for its figures.
+
+Each run below is a copy of the committed deck with only the named .tran or .option line changed and ngspice's rusage printed at the end. The copies were run by `signoff sim CONFIG BENCH --corner CORNER` with a configuration that equals signoff/ermsha.toml (or signoff/ermsha_amp.toml, marked "core") in its cells, extractions, [spice] options and seeds, and differs only in the path of the deck. The harness, including the shunt, is the committed one. The machine ran other simulations at the same time, and the same deck took from 31 to 64 s of analysis time in different runs, so the transient Newton iterations, which do not depend on the load, are given as the measure of cost. The sign-off times in section 6.5 are the times of the last CI scaled by the ratio of iterations.
+
+### 6.1 Offset
+
+The 30 fixed-seed mismatch samples of the sign-off were run at tt at 1 ns and at 2 ns (`--samples 30`), and samples 1 to 5 at 0.2 ns (`--samples 5`). The table below gives the figures.
+
+| Limit | Runs | Stopped | Samples 1 to 5 (mV) | 3 sigma of 30 | Iterations per run | Analysis time per run |
+|---|---|---|---|---|---|---|
+| 0.2 ns | 5 | 0 | 1.43282, 0.38536, 2.58762, -1.11244, -0.12281 | | 36617 | 90 to 109 s |
+| 1 ns | 30 | 0 | 1.43380, 0.38222, 2.58774, -1.11136, -0.12160 | 4.5048 mV | 21435 | 40 to 72 s |
+| 2 ns | 30 | 0 | 1.43017, 0.38099, 2.58799, -1.11609, -0.12277 | 4.5043 mV | 19464 | 31 to 64 s |
+
+Against 0.2 ns the first five samples moved by at most 3.1 uV at 1 ns and 4.4 uV at 2 ns, which agrees with section 4 and is under a thousandth of the 3 sigma figure. A limit of 2 ns takes 9 % fewer iterations than 1 ns, because most of the steps are taken at the clock edges. The offset deck now uses 1 ns. It gives almost all of the saving and keeps the step through each clock edge, where all but one of the stops of section 2 occurred, at the limit that the function deck uses too. Samples 1 and 2 at 1 ns with reltol 1e-5 gave 1.43400 and 0.38300 mV with 37358 and 37079 iterations, as many as at 0.2 ns, so a tighter tolerance is no way to save time here.
+
+### 6.2 Function
+
+The function deck was run at each corner at 0.2, 0.5 and 1 ns, once in each configuration. The table below gives the gain (ermsha.toml, then core) and the top-plate leakage of ermsha.toml.
+
+| Corner | Limit | Gain | Leakage | Iterations | Stopped |
+|---|---|---|---|---|---|
+| tt | 0.2 ns | 1.99931, 1.99932 | 0.0500 % | 57328 | 0 of 2 |
+| tt | 0.5 ns | 1.99936, 1.99935 | 0.0499 % | 39876 | 0 of 2 |
+| tt | 1 ns | 1.99938, 1.99938 | 0.0496 % | 33836 | 0 of 2 |
+| ss_cold | 0.2 ns | 1.99931, 1.99931 | 0.0399 % | 58307 | 0 of 2 |
+| ss_cold | 0.5 ns | 1.99926, 1.99926 | 0.0401 % | 40999 | 0 of 2 |
+| ss_cold | 1 ns | 1.99929, 1.99929 | 0.0400 % | 35648 | 0 of 2 |
+| ss_hot | 0.2 ns | 1.99886, 1.99887 | 0.0834 % | 56176 | 0 of 2 |
+| ss_hot | 0.5 ns | 1.99821, 1.99821 | 0.0834 % | 38848 | 0 of 2 |
+| ss_hot | 1 ns | 1.99823, 1.99822 | 0.0833 % | 33266 | 0 of 2 |
+| ff_cold | 0.2 ns | 1.99931, 1.99931 | 0.0462 % | 59140 | 0 of 2 |
+| ff_cold | 0.5 ns | 1.99934, 1.99933 | 0.0469 % | 41269 | 0 of 2 |
+| ff_cold | 1 ns | 1.99933, 1.99933 | 0.0470 % | 34858 | 0 of 2 |
+
+The largest move of the gain is 6.5e-4 at ss_hot, where 0.5 and 1 ns agree and 0.2 ns differs. It is 3 % of the distance to the 1.98 limit. At 1 ns the deck takes 0.59 of the iterations at 0.2 ns in both configurations, and at 0.5 ns 0.70. At tt, 1 ns with reltol 1e-5 gave 1.99932 with 59112 iterations, more than at 0.2 ns and 1e-4. The function deck now uses 1 ns.
+
+### 6.3 Common-mode drift and startup
+
+Both decks keep their 4 ns limit, and their tolerance was raised from reltol 1e-4 to 1e-3 in the deck's own .option line. Because the output step hardly changes the sequence of steps when the limit is given (0.9 ns gave the same figures and nearly the same iterations as 1 ns), the further runs at 1e-3 used step limits of 3.7 and 4.3 ns, on either side of the deck's 4 ns, to give each run its own sequence. The table below gives the figures.
+
+| Corner | Drift, 1e-4 | Drift, 1e-3 at 4, 3.7, 4.3 ns | First-sample error, 1e-4 | First-sample error, 1e-3 at 4, 3.7, 4.3 ns |
+|---|---|---|---|---|
+| tt | 0.0070 mV | 0.0285, 0.0050, 0.0101 mV | 0.0001 mV | 0.0144, 0.0838, 0.0834 mV |
+| ss_cold | 0.0014 mV | 0.0328, 0.0315, 0.0315 mV | 0.0000 mV | 0.0046, 0.0038, 0.0011 mV |
+| ss_hot | 0.0018 mV | 0.0025, 0.0044, 0.0038 mV | 0.0107 mV | 0.0010, 0.0010, 0.0009 mV |
+| ff_cold | 0.0042 mV | 0.0434, 0.0455, 0.0380 mV | 0.0004 mV | 0.0330, 0.0383, 0.0331 mV |
+
+The cost and the stops of the same runs are given in the table below. The runs with the 0.9 ns output step (tt and ss_cold) are counted apart, because they repeated the 1 ns runs almost step for step.
+
+| Deck | reltol | Runs | Stopped | Iterations per run | Analysis time per run |
+|---|---|---|---|---|---|
+| cm_drift | 1e-4 | 4 | 0 | 129206 | 299 to 351 s |
+| cm_drift | 1e-3 | 12, and 2 at 0.9 ns output step | 0 | 63726 | 129 to 193 s |
+| startup | 1e-4 | 4 | 0 | 76984 | 169 to 221 s |
+| startup | 1e-3 | 12, and 2 at 0.9 ns output step | 0 | 40271 | 71 to 120 s |
+
+At reltol 1e-3 the drift rose to at most 0.046 mV, 0.5 % of its 10 mV limit, and the first-sample error to at most 0.084 mV, 8 % of its 1 mV limit. At 1e-3 both figures follow the solver's tolerance more than the circuit, since they change with the step limit at the same corner. A failed start gives errors of millivolts, so the startup row keeps its meaning. Both decks take about half the iterations. Both decks now use reltol 1e-3.
+
+### 6.4 SFDR at tt
+
+The sfdr deck was run at tt at 0.1 and 0.2 ns with reltol 1e-4, unchanged otherwise, for the comparison with the behavioural model, and once at 1 ns with reltol 1e-5. The table below gives its figures from `python3 -m ermsha.post sfdr --skip 3 --record 64 --bin 29` and the amplitudes of the fundamental and of harmonics 3 and 5 from the same 64 held samples.
+
+| Limit | SFDR | Largest spur | Fundamental | Harmonic 3 | Harmonic 5 | Rail excursion | Iterations | Analysis time |
+|---|---|---|---|---|---|---|---|---|
+| 0.2 ns | 94.148 dBc | harmonic 5 | 398.1237 mV | 1.172 uV, -110.62 dBc | 7.810 uV, -94.15 dBc | 4.432 mV | 457163 | 1182 s |
+| 0.1 ns | 78.621 dBc | harmonic 3 | 398.3454 mV | 46.690 uV, -78.62 dBc | 4.264 uV, -99.41 dBc | 4.441 mV | 713882 | 1609 s |
+| 1 ns, reltol 1e-5 | 109.756 dBc | harmonic 3 | 398.1208 mV | 1.295 uV, -109.76 dBc | 0.230 uV, -124.78 dBc | 4.428 mV | 481189 | 1355 s |
+
+At reltol 1e-4, halving the limit raised the third harmonic from 1.2 to 46.7 uV and the fundamental by 222 uV, and lowered the SFDR by 15.5 dB to 78.6 dBc. That is still above the 66 dBc limit and the 74 dBc stretch. The figure at 0.2 ns and 1e-4, the setting of the sign-off in which these runs were made, is therefore not converged in the step limit. At reltol 1e-5 and 1 ns the third harmonic was 1.3 uV, the fifth 0.23 uV and the SFDR 109.8 dBc, with the fundamental within 3 uV of the 0.2 ns run. Against that run, the fifth harmonic at 0.2 ns and the third at 0.1 ns are errors of the 1e-4 tolerance on the held samples, as doc/notes/held-sample-tolerance-floor.md found on the block decks. None of the three runs stopped. A fourth run, at 0.2 ns and 1e-5, had not finished when signoff's 30-minute time-out ended it.
+
+### 6.5 Sign-off time
+
+The table below gives the CPU of each changed bench in the last CI and the estimate with the new settings. The function deck is run three times, by signoff/ermsha.toml, by signoff/ermsha_amp.toml on the extracted core and by the planted fault.
+
+| Bench | Runs | CPU in CI | Iterations, new over old | CPU estimated | Saving |
+|---|---|---|---|---|---|
+| offset, 1 ns | 30 | 2912 s | 0.585 | 1705 s | 1207 s |
+| function, 1 ns, ermsha.toml | 4 | 628 s | 0.596 | 374 s | 254 s |
+| function, 1 ns, ermsha_amp.toml | 4 | 802 s | 0.592 | 475 s | 327 s |
+| function, 1 ns, planted fault | 4 | about 630 s | 0.596 | 375 s | 255 s |
+| cm_drift, reltol 1e-3 | 4 | 1477 s | 0.493 | 728 s | 749 s |
+| startup, reltol 1e-3 | 4 | 816 s | 0.523 | 427 s | 389 s |
+| total | | 7265 s | | 4084 s | 3181 s |
+
+With the other benches as they ran in that CI, the whole sign-off would take about 10,900 s against 14,099 s, before the decks of the behavioural model are added. At 2 ns the offset deck would save a further 157 s, and at 0.5 ns the function deck would save 625 s in place of 836 s. The planted fault was run at 1 ns at tt and ss_hot, and gave a gain of 1.96566 and 1.95368 against the 1.98 limit, so it is still caught.
+
+The four decks now use the settings below.
+
+| Bench | Before | Now |
+|---|---|---|
+| offset | 0.2 ns, reltol 1e-4 | 1 ns, reltol 1e-4 |
+| function | 0.2 ns, reltol 1e-4 | 1 ns, reltol 1e-4 |
+| cm_drift | 4 ns, reltol 1e-4 | 4 ns, reltol 1e-3 |
+| startup | 4 ns, reltol 1e-4 | 4 ns, reltol 1e-3 |
+
+### 6.6 What the runs show
+
+None of the runs at the new settings stopped. This bounds the stop rate but does not show it to be zero. With no stop in N runs the rate per run is below 3/N at 95 % confidence, so below 10 % for the 30 offset samples at 1 ns, and below 4.4 % for all 68 runs at 1 ns or longer on the offset and function decks. Before the shunt, 8 of the 64 runs at 1 ns in section 2 stopped, on a mix of decks and corners. At that rate 68 runs would have passed without a stop with a probability of about 1e-4, so the shunt has lowered the rate by a large factor. A rate of 1 % would still stop one sign-off in four over the 30 offset samples. The rate at the new settings has not been measured beyond these runs.

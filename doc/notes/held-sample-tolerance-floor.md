@@ -1,0 +1,38 @@
+# Held samples limited by the solver tolerance
+
+## 1 Failure
+
+The first behavioural model gave 113.6 dBc of SFDR at tt from its block decks (`signoff sim signoff/ermsha.toml model --corner tt`), against 94.1 dBc for the transistors in the sign-off of the drawn core. The model follows the opamp's measured DC transfer, slewing, the top plate's fall and the leakage, so it was first taken to miss a mechanism.
+
+The analog path without the sequencer was then held at nine DC input levels from -0.1 to +0.1 V per side (benches/model/amp_step.sp with its inputs stepped, tt). A cubic fitted to the held difference of the second sample gave a third harmonic of -77.8 dBc for a full-scale sine, far above the model's. The residual of each side against a quadratic was 7 to 30 uV with no smooth shape, and its sign changed from one level to the next.
+
+## 2 Cause
+
+Every deck ran with `reltol=1e-4`. With outputs near 0.6 V, the solver accepts each time point within about 60 uV, and the held samples carry an error of that order that depends on the sequence of steps. In a 64-sample record such an error spreads over the bins and sets the largest spur near -94 dBc, whatever the circuit does. The same runs at five levels with only the tolerance and step limit changed give the table below (tt, user CPU per run).
+
+| reltol | Step limit | Residual of the difference (uV) | Third harmonic | CPU per run |
+|---|---|---|---|---|
+| 1e-4 | 0.1 ns | -29.9, 59.5, -0.9, -56.9, 28.3 | -78.3 dBc | 20 to 22 s |
+| 1e-5 | 0.1 ns | -1.0, 2.0, 0.0, -2.1, 1.0 | -107.4 dBc | 20 to 21 s |
+| 1e-5 | 0.5 ns | -0.3, 0.5, 0.0, -0.5, 0.3 | -119.2 dBc | 13 to 14 s |
+| 1e-5 | 1 ns | -0.4, 0.8, 0.0, -0.8, 0.4 | -115.4 dBc | 10 to 12 s |
+
+At `reltol=1e-5` the residual falls below 2 uV and no longer depends on the step limit, and the runs are no slower. The step limits of 0.2 ns that the sfdr, offset and function decks kept at `reltol=1e-4` (doc/notes/sequencer-timestep-stops.md, Section 4) were chasing this floor, because a shorter step only changed which errors the solver accepted.
+
+An alternating input was also tried to look for memory between samples, because the held difference at +0.1 V moved by 296 uV when the previous sample was at -0.1 V. That move is the leakage of the next sample's input, which the column source applies while amplify is still on, and the model's leakage term carries it.
+
+## 3 Fix
+
+The sfdr deck and the fast run of the settle deck now run at `reltol=1e-5` with a 2 ns step limit. For the sfdr deck at tt, copies of the deck that `signoff sim signoff/ermsha.toml sfdr --corner tt` wrote were run by hand with only these lines changed. The table below gives their figures and user CPU.
+
+| reltol | Step limit | SFDR | Third harmonic | CPU |
+|---|---|---|---|---|
+| 1e-4 | 0.2 ns | 94.1 dBc (fifth harmonic) | -110.6 dBc | 1182 s |
+| 1e-5 | 0.5 ns | 109.7 dBc | -109.7 dBc | 1147 s |
+| 1e-5 | 1 ns | 109.8 dBc | -109.8 dBc | 1036 s |
+| 1e-5 | 2 ns | 110.3 dBc | -110.3 dBc | 920 s |
+| 1e-6 | 1 ns | 112.5 dBc | -112.5 dBc | 2267 s |
+
+The held samples at `1e-5` and `1e-6` differ by 1.0 uV rms, so the record at `1e-5` still carries about a decibel or two of solver error at this level. The sign-off cannot afford `1e-6` at four corners within its 3 CPU-hours. The settle deck gave 0.1526 mV at tt and 0.1611 mV at ss_hot at step limits of 1 and 2 ns, and 0.1526 and 0.1631 mV at 0.2 ns.
+
+The decks whose rows have wide margins keep a looser tolerance, because at `1e-5` their runs take about twice as many time points at the clock edges (cm_drift 770 s against 370 s at tt). Their settings and figures are in doc/notes/sequencer-timestep-stops.md, Section 6.
