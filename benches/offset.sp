@@ -13,7 +13,7 @@ vinn   inn_src  0  {vcm}
 
 .option method=gear reltol=1e-4
 .save v(outp) v(outn) v(hold)
-.tran 1n {(2.5 + 2*4)*tclk + 20n}
+.tran 2n {(2.5 + 2*4)*tclk + 20n}
 
 .control
 run

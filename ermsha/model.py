@@ -218,6 +218,36 @@ def step_parameters(table: waves.Waveforms, vdd: float, beta: float) -> dict[str
     return result
 
 
+def step_offsets(tables: list[waves.Waveforms], levels: np.ndarray,
+                 inputs: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """Input difference at the end of the last amplify phase against its DC value.
+
+    Each run gives one point per side, at the output level that its input
+    sets. Equal levels of different runs are averaged. The model takes a cubic
+    through these points (step_cubic), so that its held transfer has no kinks.
+    """
+    points: dict[float, list[float]] = {}
+    for table in tables:
+        half = 0.5 * float(np.max(table["hold"]))
+        end = sfdr.edge_times(table.time, table["hold"], half, "falling")[-1] - 0.5e-9
+        vx = float(np.interp(end, table.time, table["vx"]))
+        for out, node in (("outp", "xamp.sp"), ("outn", "xamp.sn")):
+            vo = float(np.interp(end, table.time, table[out]))
+            u = vx - float(np.interp(end, table.time, table[node]))
+            points.setdefault(round(vo, 3), []).append(u - float(np.interp(vo, levels, inputs)))
+    if len(points) < 4:
+        raise ModelError("the closed-loop steps give fewer than four output levels")
+    grid = np.array(sorted(points))
+    return grid, np.array([np.mean(points[vo]) for vo in grid])
+
+
+def step_cubic(grid: np.ndarray, offsets: np.ndarray, middle: float) -> np.ndarray:
+    """Coefficients c0 to c3 of the cubic in vo - middle through the step offsets."""
+    if grid.size < 4:
+        raise ModelError("a cubic needs at least four output levels")
+    return np.polyfit(grid - middle, offsets, 3)[::-1]
+
+
 def leakage_parameters(table: waves.Waveforms) -> dict[str, float]:
     level = table["level"]
     leak = table["leak"]
@@ -309,6 +339,9 @@ def block_parameters(folder: Path, header: Path, netlist: Path, vdd: float, temp
     run_deck("amp_step", compose(DECKS / "amp_step.sp", header, netlist, listed), folder,
              timeout)
     step = step_parameters(waves.read(folder / "amp_step.dat"), vdd, beta)
+    step_levels, step_inputs = step_offsets(
+        [waves.read(folder / name) for name in
+         ("amp_step.dat", "amp_step_half.dat")], levels, inputs)
     if not 0.2 < betar < 0.8:
         raise ModelError(f"reset divider {betar:.3f} outside 0.2 to 0.8")
 
@@ -328,6 +361,10 @@ def block_parameters(folder: Path, header: Path, netlist: Path, vdd: float, temp
     lines += [f"opamp_point {vo:.10g} {u:.10g}" for vo, u in zip(levels, inputs)]
     lines += [f"top_point {t:.6g} {g:.8g}" for t, g in zip(step["top_time"], step["top_shape"])]
     lines += [f"lag_point {level:.6g} {tau * 1e9:.10g}" for level, tau in lag]
+    middle = float(np.mean(step_levels))
+    lines += [f"step_mid {middle:.6g}"]
+    lines += [f"step_c{k} {c:.8e}" for k, c in enumerate(step_cubic(step_levels, step_inputs,
+                                                                       middle))]
     (folder / "model.params").write_text("\n".join(lines) + "\n")
 
     printed = [
@@ -348,6 +385,7 @@ def block_parameters(folder: Path, header: Path, netlist: Path, vdd: float, temp
         f"slew_down_v_per_us = {step['slew_down'] * 1e-6:.4f}",
         f"amplify_ns = {200 - step['t_pha_rise'] + step['t_hold_fall']:.3f}",
         f"model_noise_uvrms = {params['noise_rms'] * 1e6:.2f}",
+        f"step_offset_span_uv = {(step_inputs.max() - step_inputs.min()) * 1e6:.3f}",
     ]
     return params, printed
 

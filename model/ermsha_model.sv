@@ -42,6 +42,10 @@ module ermsha_model #(
     real grid [3][TABLE], value [3][TABLE];
     int  points [3];
 
+    // Input difference left by the slow tail of a closed-loop step, a cubic
+    // in the output level about step_mid
+    real step_mid, step_c0, step_c1, step_c2, step_c3;
+
     initial begin : load
         int    file, status;
         string line, name;
@@ -78,6 +82,11 @@ module ermsha_model #(
             else if (name == "opamp_point") add_point(OPAMP, first, second);
             else if (name == "top_point") add_point(TOP, first, second);
             else if (name == "lag_point") add_point(LAG, first, second);
+            else if (name == "step_mid") step_mid = first;
+            else if (name == "step_c0") step_c0 = first;
+            else if (name == "step_c1") step_c1 = first;
+            else if (name == "step_c2") step_c2 = first;
+            else if (name == "step_c3") step_c3 = first;
             else $fatal(1, "model: unknown parameter %s", name);
         end
         $fclose(file);
@@ -111,6 +120,14 @@ module ermsha_model #(
     // Input difference vx - s that holds the output at vo
     function automatic real opamp_input(real vo);
         return on_grid(OPAMP, vo);
+    endfunction
+
+    // The opamp's slow tail leaves the input difference at the end of
+    // amplify off its DC value by this much
+    function automatic real step_offset(real vo);
+        real x;
+        x = vo - step_mid;
+        return step_c0 + x * (step_c1 + x * (step_c2 + x * step_c3));
     endfunction
 
     // Share of its step that the top plate has yet to fall, t ns after pha
@@ -195,9 +212,9 @@ module ermsha_model #(
     // Opamp: single pole with slewing
     // ------------------------------------------------------------------------
 
-    function automatic real slope(real u, real vo);
+    function automatic real slope(real u, real vo, bit amplifying);
         real linear;
-        linear = wu * (u - opamp_input(vo));
+        linear = wu * (u - opamp_input(vo) - (amplifying ? step_offset(vo) : 0.0));
         if (linear >= 0.0)
             return slew_up * $tanh(linear / slew_up);
         return slew_down * $tanh(linear / slew_down);
@@ -235,8 +252,8 @@ module ermsha_model #(
         t = 0.0;
         while (t < duration) begin
             dt = time_step(t, duration);
-            vp = vp + 1e-9 * dt * slope(-betar * (vp - vx), vp);
-            vn = vn + 1e-9 * dt * slope(-betar * (vn - vx), vn);
+            vp = vp + 1e-9 * dt * slope(-betar * (vp - vx), vp, 1'b0);
+            vn = vn + 1e-9 * dt * slope(-betar * (vn - vx), vn, 1'b0);
             t = t + dt;
         end
         start_p = vp;
@@ -301,8 +318,8 @@ module ermsha_model #(
             tn = top_end_n + (top_n - top_end_n) * top_remaining(t);
             sp = (charge_p + cs * tp + cf * vp + cx * vn) / csum;
             sn = (charge_n + cs * tn + cf * vn + cx * vp) / csum;
-            vp = vp + 1e-9 * dt * slope(vx - sp, vp);
-            vn = vn + 1e-9 * dt * slope(vx - sn, vn);
+            vp = vp + 1e-9 * dt * slope(vx - sp, vp, 1'b1);
+            vn = vn + 1e-9 * dt * slope(vx - sn, vn, 1'b1);
             t = t + dt;
         end
         settled_p = vp;

@@ -113,3 +113,15 @@ def test_sndr_of_a_sine_with_known_noise():
     record = 0.4 * np.sin(2 * np.pi * bin_ * k / size) + rng.normal(0, 100e-6, size)
     expected = 10 * math.log10(0.4**2 / 2 / 100e-6**2)
     assert sfdr.sndr_db(record, bin_) == pytest.approx(expected, abs=0.3)
+
+
+def test_step_cubic_goes_through_four_points():
+    grid = np.array([0.46, 0.56, 0.76, 0.86])
+    offsets = -12e-6 - 70e-6 * (grid - 0.66) + 30e-6 * (grid - 0.66) ** 3
+    c0, c1, c2, c3 = model.step_cubic(grid, offsets, 0.66)
+    assert c0 == pytest.approx(-12e-6, abs=1e-12)
+    assert c1 == pytest.approx(-70e-6, rel=1e-6)
+    assert c2 == pytest.approx(0.0, abs=1e-9)
+    assert c3 == pytest.approx(30e-6, rel=1e-6)
+    with pytest.raises(model.ModelError):
+        model.step_cubic(grid[:3], offsets[:3], 0.66)

@@ -2,8 +2,9 @@
 * amp_step.sp  closed-loop step of the analog path, no sequencer
 * ============================================================================
 * The blocks of the top cell but the sequencer, driven by an ideal amp from
-* the clock's edges. The inputs are held at a full-scale difference, so
-* every amplify phase is a full-scale step from the reset level.
+* the clock's edges. The inputs are held at a full-scale and a half-scale
+* difference in two runs, so that every amplify phase is a step from the
+* reset level to one of four output levels.
 
 .param tclk=200n vcm=0.40 level=0.10
 .include ../../spice/ermsha_amp.sp
@@ -38,14 +39,18 @@ xlhn   farn  hold   vref  0  sg13_lv_nmos  w=2u  l=0.13u
 xlbn   farn  holdb  vref  0  sg13_lv_nmos  w=2u  l=0.13u
 
 .option method=gear reltol=1e-5
-.save v(amp) v(phr) v(pha) v(pha_late) v(hold) v(outp) v(outn) v(tp) v(tn)
-.tran 0.1n {4*tclk + 30n} 0 0.5n
+.save v(amp) v(phr) v(pha) v(pha_late) v(hold) v(outp) v(outn) v(tp) v(tn) v(vx) v(xamp.sp) v(xamp.sn)
+.tran 0.1n {4*tclk + 30n} 0 1n
 
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
 run
-wrdata amp_step.dat v(amp) v(phr) v(pha) v(pha_late) v(hold) v(outp) v(outn) v(tp) v(tn)
+wrdata amp_step.dat v(amp) v(phr) v(pha) v(pha_late) v(hold) v(outp) v(outn) v(tp) v(tn) v(vx) v(xamp.sp) v(xamp.sn)
+alterparam level=0.05
+reset
+run
+wrdata amp_step_half.dat v(hold) v(outp) v(outn) v(vx) v(xamp.sp) v(xamp.sn)
 .endc
 .end

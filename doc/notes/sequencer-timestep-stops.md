@@ -123,7 +123,7 @@ The 30 fixed-seed mismatch samples of the sign-off were run at tt at 1 ns and at
 | 1 ns | 30 | 0 | 1.43380, 0.38222, 2.58774, -1.11136, -0.12160 | 4.5048 mV | 21435 | 40 to 72 s |
 | 2 ns | 30 | 0 | 1.43017, 0.38099, 2.58799, -1.11609, -0.12277 | 4.5043 mV | 19464 | 31 to 64 s |
 
-Against 0.2 ns the first five samples moved by at most 3.1 uV at 1 ns and 4.4 uV at 2 ns, which agrees with section 4 and is under a thousandth of the 3 sigma figure. A limit of 2 ns takes 9 % fewer iterations than 1 ns, because most of the steps are taken at the clock edges. The offset deck now uses 1 ns. It gives almost all of the saving and keeps the step through each clock edge, where all but one of the stops of section 2 occurred, at the limit that the function deck uses too. Samples 1 and 2 at 1 ns with reltol 1e-5 gave 1.43400 and 0.38300 mV with 37358 and 37079 iterations, as many as at 0.2 ns, so a tighter tolerance is no way to save time here.
+Against 0.2 ns the first five samples moved by at most 3.1 uV at 1 ns and 4.4 uV at 2 ns, which agrees with section 4 and is under a thousandth of the 3 sigma figure. A limit of 2 ns takes 9 % fewer iterations than 1 ns, because most of the steps are taken at the clock edges. The offset deck took 1 ns at first, which gives almost all of the saving and keeps the step through each clock edge, where all but one of the stops of section 2 occurred, at the limit that the function deck uses too. The model's block decks then brought the sign-off back to the 3 CPU-hours, so the offset deck now uses 2 ns, at which none of its 30 runs stopped either. Samples 1 and 2 at 1 ns with reltol 1e-5 gave 1.43400 and 0.38300 mV with 37358 and 37079 iterations, as many as at 0.2 ns, so a tighter tolerance is no way to save time here.
 
 ### 6.2 Function
 
@@ -200,7 +200,7 @@ The four decks now use the settings below.
 
 | Bench | Before | Now |
 |---|---|---|
-| offset | 0.2 ns, reltol 1e-4 | 1 ns, reltol 1e-4 |
+| offset | 0.2 ns, reltol 1e-4 | 2 ns, reltol 1e-4 |
 | function | 0.2 ns, reltol 1e-4 | 1 ns, reltol 1e-4 |
 | cm_drift | 4 ns, reltol 1e-4 | 4 ns, reltol 1e-3 |
 | startup | 4 ns, reltol 1e-4 | 4 ns, reltol 1e-3 |
