@@ -411,6 +411,7 @@ def run_record(folder: Path, samples: int, noise: bool, seed: int = 1,
                signal_bin: int = SIGNAL_BIN, record_length: int = 64,
                timeout: int = 3600) -> np.ndarray:
     """Held differences of a coherent record, the warm-up included."""
+    folder = folder.resolve()
     if not (folder / "model.params").exists():
         raise ModelError(f"{folder} has no model.params")
     binary = build_model(folder)

@@ -22,68 +22,93 @@ The table below gives each row's limit and its figure at every corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
-| Differential gain | 1.98 to 2.02 | 1.9993 | 1.9993 | 1.9989 | 1.9993 | leaves extracted |
-| Differential gain, core | 1.98 to 2.02 | 1.9993 | 1.9993 | 1.9989 | 1.9993 | core extracted |
-| SFDR (dBc) | at least 66 | 94.1 | 94.3 | 92.5 | 93.2 | leaves extracted |
-| Switch terminal beyond a rail (mV) | at most 50 | 4.4 | 10.9 | 2.2 | 13.5 | leaves extracted |
-| Settling error (mV) | at most 0.4 | 0.146 | 0.092 | 0.196 | 0.100 | leaves extracted |
-| Settling error, core (mV) | at most 0.4 | 0.154 | 0.092 | 0.195 | 0.100 | core extracted |
+| Differential gain | 1.98 to 2.02 | 1.9994 | 1.9993 | 1.9982 | 1.9993 | leaves extracted |
+| Differential gain, core | 1.98 to 2.02 | 1.9994 | 1.9993 | 1.9982 | 1.9993 | core extracted |
+| SFDR (dBc) | at least 66 | 110.3 | 93.7 | 86.3 | 101.3 | leaves extracted |
+| Switch terminal beyond a rail (mV) | at most 50 | 4.4 | 11.0 | 2.2 | 13.6 | leaves extracted |
+| Settling error (mV) | at most 0.4 | 0.153 | 0.090 | 0.161 | 0.117 | leaves extracted |
+| Settling error, core (mV) | at most 0.4 | 0.154 | 0.089 | 0.163 | 0.118 | core extracted |
 | Input-referred noise at 85 C (uVrms) | at most 180 | 158.8 | 151.0 | 151.0 | 169.4 | leaves extracted |
 | Track noise over node kT/C, at 85 C | at least 1 | 1.098 | 1.043 | 1.043 | 1.163 | leaves extracted |
 | Phase margin in amplify (deg) | at least 55 | 83.7 | 85.8 | 85.2 | 81.2 | leaves extracted |
 | Phase margin in reset (deg) | at least 45 | 69.4 | 83.3 | 74.9 | 66.7 | leaves extracted |
-| Output common-mode drift (mV) | at most 10 | 0.0070 | 0.0014 | 0.0018 | 0.0042 | leaves extracted |
-| First valid sample error (mV) | at most 1 | 0.0001 | 0.0000 | 0.0107 | 0.0004 | leaves extracted |
+| Output common-mode drift (mV) | at most 10 | 0.029 | 0.033 | 0.003 | 0.043 | leaves extracted |
+| First valid sample error (mV) | at most 1 | 0.014 | 0.005 | 0.001 | 0.033 | leaves extracted |
+| Model SFDR (dBc) | at least 66 | 127.4 | 95.3 | 91.4 | 105.4 | block decks |
+| Model against transistors (dB) | at most 3 | 17.0 | 1.6 | 5.0 | 4.2 | block decks |
+| Least opamp DC gain (dB) | at least 70 | 83.0 | 81.6 | 75.2 | 85.6 | leaves extracted |
+| Top-plate leakage (%) | at most 0.3 | 0.049 | 0.040 | 0.082 | 0.045 | schematic |
 
-At tt the power is 1.747 mW against 1.8 mW, and the differential output offset of 30 fixed-seed mismatch samples is 4.5 mV at 3 sigma against 30 mV. The stretch rows are printed and gate nothing: SFDR at tt is 94.1 dBc against 74 (met), and the noise is 169.4 uVrms at ff_cold against 130 (not met). The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis (doc/attempts/noise.md). The SFDR figure is not converged in the step limit of the sfdr deck: at tt it read 93.96 dBc at 0.1 ns and 98.94 dBc at 0.2 ns before the redesign (doc/notes/sequencer-timestep-stops.md), so the true figure is lower by several dB, still 20 dB above the row.
+At tt the power is 1.747 mW against 1.8 mW, and the differential output offset of 30 fixed-seed mismatch samples is 4.5 mV at 3 sigma against 30 mV. The sequencer's testbench and reset test in Icarus report no failure and no unknown output, and the routed sequencer has 1.820 ns of setup slack at the slow corner, 0.125 ns of hold slack at the fast corner, both with a 5 % derate, and no router violation. The stretch rows are printed and gate nothing: SFDR at tt is 110.3 dBc against 74 (met), and the noise is 169.4 uVrms at ff_cold against 130 (not met). The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis (doc/attempts/noise.md). The last two rows are the project's own bounds on the block figures that the model takes. The model's agreement with the transistors is not met at tt, ss_hot and ff_cold (doc/attempts/model_agreement.md).
 
-The drawn core passes DRC with zero errors and LVS against its schematic, with an area of 135,591 um2 and 4140 fF of extracted wiring capacitance. Both planted faults are caught: R2 of the track-and-reset network wired from the input fails the function row, and a Cx top plate on the other side's summing node fails LVS. The model, the sequencer's bench and flow, and their faults are not built yet and stand in signoff/pending.
+The SFDR figures come from a record at reltol=1e-5. The records of earlier sign-offs ran at 1e-4, whose solver error set their largest spur near 94 dBc at every corner (doc/notes/held-sample-tolerance-floor.md). At 1e-5 the third harmonic of each corner is its largest spur, and it is set by the opamp's slow settling tail at ss_hot and ss_cold.
+
+The drawn core passes DRC with zero errors and LVS against its schematic, with an area of 135,591 um2 and 4140 fF of extracted wiring capacitance. The four planted faults are caught: R2 of the track-and-reset network wired from the input fails the function row, S1 drawn at a tenth of its width fails the model's leakage row (0.65 % at ss_hot), valid one amplify phase early fails the logic testbench, and a Cx top plate on the other side's summing node fails LVS.
 
 ## 3 Set-up and use
 
-The project needs ngspice 45, Yosys with read_slang, GNU make, Python 3.11 with numpy, pytest and gdstk, a Python with the klayout module (`$PYTHON_EXE`, /opt/eda/bin/python3 by default) for the kit's PCells, the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk`), and the sign-off command `signoff`, which runs KLayout, Magic and netgen on the drawn core. `make plots` also needs matplotlib, which it installs when it is missing. Two commands from a fresh clone do all that is needed:
+The project needs ngspice 45, Yosys with read_slang, Icarus Verilog (`iverilog -g2012`), OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (`/opt/orfs/flow`, platform ihp-sg13g2), GNU make, Python 3.11 with numpy, pytest and gdstk, a Python with the klayout module (`$PYTHON_EXE`, /opt/eda/bin/python3 by default) for the kit's PCells, the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk`), and the sign-off command `signoff`, which runs KLayout, Magic and netgen on the drawn core. `make plots` also needs matplotlib, which it installs when it is missing. Two commands from a fresh clone do all that is needed:
 
 | Command | What it does |
 |---|---|
-| `make sim` | synthesises the sequencer, draws and extracts the core, then runs the whole circuit at tt through the function and sfdr benches and prints their figures (about 24 minutes) |
-| `make test` | runs the pytest suite of the measurements, the gate-netlist converter, the extraction merge, the noise breakdown and the crossings script |
+| `make sim` | synthesises the sequencer, draws and extracts the core, then runs the whole circuit at tt through the function and sfdr benches and prints their figures, the model's among them (about 20 minutes) |
+| `make test` | runs the pytest suite of the measurements, the gate-netlist converter, the extraction merge, the noise breakdown, the crossings script, the model's helpers and the logic runner |
 
-Other targets are `make build` (every generated file: the sequencer's gate netlist and its SPICE form, the gm/ID tables in build/gmid, the drawn core in build/gds and its extractions in build/merged), `make layout`, `make extract`, `make signoff` (the whole sign-off of both configurations), `make crossings` (the blocks at the crossings of the ranges, outside CI, doc/crossings.md), `make plots` (the datasheet plots, from the tt sfdr run of the last `make signoff`), `make layout-png` and `make gmid`.
+Other targets are listed below.
+
+| Target | What it does |
+|---|---|
+| `make build` | every generated file: the sequencer's gate netlist and its SPICE form, the gm/ID tables in build/gmid, the drawn core in build/gds and its extractions in build/merged |
+| `make layout`, `make extract`, `make layout-png` | the drawn core, its merged extractions and its plot |
+| `make signoff` | the whole sign-off of the models configuration |
+| `make model-sfdr CORNER=ss_hot`, `make model-sndr CORNER=ss_hot` | the model's block decks at one corner, then a 4096-sample record without or with noise (about 4 minutes) |
+| `make logic` | the sequencer's testbench and reset test in Icarus |
+| `make flow` | the sequencer through the OpenROAD flow, timed at the slow and fast corners (about 1 minute) |
+| `make crossings` | the blocks at the crossings of the specification's ranges, outside CI (doc/crossings.md) |
+| `make plots` | the datasheet plots, from the tt sfdr and model runs and the ff_cold noise run of the last `make signoff` |
+| `make gmid` | the gm/ID tables |
 
 ## 4 Sign-off
 
 `signoff` is the project's sign-off command, installed on the machine and not part of this repository. It has two configurations, and CI runs both. `signoff run signoff/ermsha.toml` (kind models, with the locked limits of signoff/ermsha.limits.toml) runs every bench at every corner and judges each figure, with the two drawn leaves ermsha_opamp and ermsha_amp_net simulated from their extractions. `signoff run signoff/ermsha_amp.toml` (kind analog, with signoff/ermsha_amp.limits.toml) checks the drawn core ermsha_amp for DRC and LVS and holds the function and settling rows on its extraction. `make extract` writes the extractions that both simulate, with the parallel fingers that Magic extracts one by one merged into one device each, and signoff compares them with the schematics before it uses them. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. A row or part that is not met or not built yet stands in signoff/pending with its figure and reason, and CI prints that list before the runs.
 
+Four benches are commands of the project's own. `python3 -m ermsha.model bench` (model) runs the model's block decks in benches/model through the corner's header and netlists, prints the parameters, and runs the model (model/ermsha_model.sv) on the 64-sample record. `python3 -m ermsha.model sfdr` (sfdr) runs the transistor record of benches/sfdr.sp the same way, then the same block decks and the model on the same record, and prints both. `python3 -m ermsha.logic` (logic) runs the Icarus testbench and reset test of benches/logic around rtl/ermsha_seq.sv and the model. `bash flow/run.sh` (flow) runs the stock OpenROAD flow on the sequencer and times the routed result at each corner. The routed result stays under build/ and is not committed, and the flow's own LVS is not run.
+
 ## 5 Run time
 
-The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME, timed by `/usr/bin/time -v`) took 3.94 CPU-hours (14177 s of user and system time) and 35:03.72 on 8 cores. The plan's budget is 3 CPU-hours, so the sign-off is over it by 31 %, which stands in signoff/pending as budget-cpu. On a machine with 2 cores the same run would take about 118 minutes. The table below gives each bench's share, summed over its runs. Each run is one ngspice thread, and its time is the time between the deck and the end of its log, with no core shared.
+The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME, timed by `/usr/bin/time -v`) took 2.77 CPU-hours (9963 s of user and system time) and 26:47.64 on 8 cores, within the plan's budget of 3 CPU-hours. On a machine with 2 cores the same run would take about 83 minutes. The table below gives each bench's share, summed over its runs. Each run is one ngspice thread, and its time is the time between the deck and the end of its log, with other runs on the other cores.
 
 | Configuration | Bench | Runs | Time (s) |
 |---|---|---|---|
-| signoff/ermsha.toml | sfdr | 4 | 4917 |
-| signoff/ermsha.toml | offset | 30 | 2912 |
-| signoff/ermsha.toml | cm_drift | 4 | 1477 |
-| signoff/ermsha_amp.toml | settle | 4 | 832 |
-| signoff/ermsha.toml | startup | 4 | 816 |
-| signoff/ermsha_amp.toml | function | 4 | 802 |
-| signoff/ermsha.toml | settle | 4 | 753 |
-| signoff/ermsha.toml | function | 4 | 628 |
-| signoff/ermsha.toml | power | 1 | 75 |
-| signoff/ermsha.toml | pm | 4 | 17 |
-| signoff/ermsha.toml | noise | 4 | 11 |
-| both | faults, DRC, LVS, extraction, build and tests | | 936 |
+| signoff/ermsha.toml | sfdr (transistor record, block decks and model) | 4 | 4612 |
+| signoff/ermsha.toml | offset | 30 | 1482 |
+| signoff/ermsha.toml | settle | 4 | 765 |
+| signoff/ermsha.toml | cm_drift | 4 | 677 |
+| signoff/ermsha_amp.toml | settle | 4 | 677 |
+| signoff/ermsha.toml | startup | 4 | 347 |
+| signoff/ermsha.toml | function | 4 | 290 |
+| signoff/ermsha_amp.toml | function | 4 | 272 |
+| signoff/ermsha.toml | model | 4 | 141 |
+| signoff/ermsha.toml | power | 1 | 82 |
+| signoff/ermsha.toml | flow | 1 | 64 |
+| signoff/ermsha.toml | pm, noise, logic | 9 | 32 |
+| both | faults, DRC, LVS, extraction, build and tests | | about 520 |
 
-The long decks keep a step limit of 0.2 ns (sfdr, offset, function and the fast run of settle) or 4 ns (cm_drift, power, startup), because the sequencer's flip-flops stop ngspice at 1 ns in a fraction of the runs (doc/notes/sequencer-timestep-stops.md). `make sim` takes about 24 minutes on one core, most of it the sfdr run.
+Each deck's step limit and solver tolerance are chosen for what its figure needs. The sfdr deck and the fast run of settle use reltol=1e-5 with a 2 ns step limit, because at 1e-4 the held samples carried a solver error of tens of microvolts (doc/notes/held-sample-tolerance-floor.md). function and offset use 1e-4 with 1 and 2 ns, and cm_drift and startup 1e-3 with 4 ns, whose solver error is a few percent of their limits at most (doc/notes/sequencer-timestep-stops.md, Section 6). Every whole-circuit deck carries 10 fF on each node, which carries the runs over a rare Newton failure in the sequencer's flip-flops. `make sim` takes about 20 minutes on one core, most of it the sfdr run.
 
 ## 6 Layout of the repository
+
+The folders of the repository are listed below.
 
 | Path | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit per block, and the top cell ermsha.sp |
 | rtl/, synth/ | the sequencer in SystemVerilog and its Yosys script |
+| model/ | the real-number model of the whole sample-and-hold, its record testbench and the nominal parameters of the logic testbench |
+| flow/ | the sequencer's OpenROAD flow settings, constraints and run script |
 | layout/ | the gdstk script of the drawn core, its PCell generator and its plot |
-| benches/ | the sign-off benches (plain ngspice decks) and block benches in benches/blocks, run from a folder build/work/NAME |
-| ermsha/ | the measurements (SFDR, rail scan, gain, drift), the gm/ID sweep, the gate-netlist converter, the extraction merge, the noise breakdown, the crossings script and the plot script |
+| benches/ | the sign-off benches (plain ngspice decks), the model's block decks in benches/model, the Icarus testbenches in benches/logic, and block benches in benches/blocks, run from a folder build/work/NAME |
+| ermsha/ | the measurements (SFDR, rail scan, gain, drift), the model's bench and records, the logic runner, the gm/ID sweep, the gate-netlist converter, the extraction merge, the noise breakdown, the crossings script and the plot script |
 | tests/ | pytest suite, with its own inputs in tests/cases and the planted faults in tests/faults |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, crossings, design notes and the attempts on rows |

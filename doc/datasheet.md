@@ -35,6 +35,8 @@ One sample takes two clock periods. The sequencer divides clk by two into `amp`,
 
 The sample is taken when phr falls, at the summing node, so its charge injection does not depend on the signal. When pha rises the top plates fall over about 5 ns and Cf dVo + Cx dVo' = -Cs dVtop on each side. This gives a differential gain of Cs/(Cf - Cx) = 2 and a common-mode gain of Cs/(Cf + Cx) = 1, with Cs = 4 Cu, Cf = 3 Cu and Cx = Cu (Cu = 0.6 pF). The outputs reset to vx in every cycle, so the output common mode cannot walk.
 
+The sequencer holds amp low while rst_n is low, and valid rises with the fourth amplify phase after rst_n is released. The held output is valid at each falling edge of hold once valid is high.
+
 In reset the opamp offset reaches the output with weight 1/betar. The frozen reset noise reaches the input with weight abs(Csum/(Cf - Cx) - 1/betar)/2, which is near one.
 
 ## 4 Blocks
@@ -48,7 +50,8 @@ The blocks are hand-written SPICE subcircuits, sized from the gm/ID tables that 
 | Opamp | spice/ermsha_opamp.sp | PMOS pair 240u/0.4u at 236 uA (gm/ID 19), sinks of 192 uA at L = 4 um, NMOS cascodes 900u/0.8u at 74 uA, output stage 266 uA, Cc = 7.3 pF to the NMOS cascode source, DC gain of 74.5 to 86 dB over the output range at the four corners (benches/blocks/opamp_ol.sp) |
 | Bias | spice/ermsha_bias.sp | 10 uA to each opamp, vx = 0.217 vdd from an rhigh divider, regulated follower with 2 pF |
 | Phases | spice/ermsha_phases.sp | inverter chains in sg13_lv devices, long-channel delay stages for the gaps |
-| Sequencer | rtl/ermsha_seq.sv | toggle flip-flop and a two-bit count, 11 sg13g2 cells |
+| Sequencer | rtl/ermsha_seq.sv | toggle flip-flop and a two-bit count, 11 sg13g2 cells in the SPICE netlist, 4 registers and 7 logic cells after the OpenROAD flow |
+| Model | model/ermsha_model.sv | real-number model of the whole sample-and-hold, parameters from the block decks in benches/model at each corner |
 
 ## 5 Layout
 
@@ -72,36 +75,131 @@ The plot below shows the assembly, drawn from build/gds/ermsha_amp.gds by `make 
 
 ## 6 Performance
 
-The table below gives the figures of each row at each corner, from `bash .ci/run` in a fresh clone. The rows of signoff/ermsha.toml simulate the two drawn leaves of the core from their extractions and the other blocks from their schematics, and the rows marked core simulate the whole drawn core from its extraction (signoff/ermsha_amp.toml). The noise row runs every corner at 85 C.
+The table below gives the figure of each row at each corner on three netlists and from the model. The leaves column is `bash .ci/run` in a fresh clone (signoff/ermsha.toml, with the two drawn leaves extracted and the other blocks from their schematics), the core column is the same CI (signoff/ermsha_amp.toml, the whole drawn core extracted), and the schematic column is `signoff sim signoff/ermsha.toml BENCH --schematic` on the same tree. The model column is the model without noise at the corner's block parameters, from the same CI. The noise row runs every corner at 85 C.
 
-| Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| differential gain | 1.98 to 2.02 | 1.9993 | 1.9993 | 1.9989 | 1.9993 |
-| differential gain, core | 1.98 to 2.02 | 1.9993 | 1.9993 | 1.9989 | 1.9993 |
-| sFDR (dBc) | at least 66 | 94.1 | 94.3 | 92.5 | 93.2 |
-| switch terminal beyond a rail (mV) | at most 50 | 4.4 | 10.9 | 2.2 | 13.5 |
-| settling error (mV) | at most 0.4 | 0.146 | 0.092 | 0.196 | 0.100 |
-| settling error, core (mV) | at most 0.4 | 0.154 | 0.092 | 0.195 | 0.100 |
-| input-referred noise at 85 C (uVrms) | at most 180 | 158.8 | 151.0 | 151.0 | 169.4 |
-| track noise over node kT/C, at 85 C | at least 1 | 1.098 | 1.043 | 1.043 | 1.163 |
-| phase margin in amplify (deg) | at least 55 | 83.7 | 85.8 | 85.2 | 81.2 |
-| phase margin in reset (deg) | at least 45 | 69.4 | 83.3 | 74.9 | 66.7 |
-| output common-mode drift (mV) | at most 10 | 0.0070 | 0.0014 | 0.0018 | 0.0042 |
-| first valid sample error (mV) | at most 1 | 0.0001 | 0.0000 | 0.0107 | 0.0004 |
-| top-plate leakage in amplify (%) | | 0.050 | 0.040 | 0.083 | 0.046 |
-| betar | | 0.447 | 0.444 | 0.445 | 0.449 |
-| track term of the noise (uV) | | 101.3 | 96.2 | 96.2 | 107.2 |
-| amplify term of the noise (uV) | | 122.3 | 116.4 | 116.4 | 131.2 |
+| Row | Limit | Corner | Schematic | Leaves extracted | Core extracted | Model |
+|---|---|---|---|---|---|---|
+| Differential gain | 1.98 to 2.02 | tt | 1.9994 | 1.9994 | 1.9994 |  |
+| Differential gain | 1.98 to 2.02 | ss_cold | 1.9993 | 1.9993 | 1.9993 |  |
+| Differential gain | 1.98 to 2.02 | ss_hot | 1.9985 | 1.9982 | 1.9982 |  |
+| Differential gain | 1.98 to 2.02 | ff_cold | 1.9993 | 1.9993 | 1.9993 |  |
+| SFDR (dBc) | at least 66 | tt | 121.4 | 110.3 |  | 127.4 |
+| SFDR (dBc) | at least 66 | ss_cold | 95.2 | 93.7 |  | 95.3 |
+| SFDR (dBc) | at least 66 | ss_hot | 87.0 | 86.3 |  | 91.4 |
+| SFDR (dBc) | at least 66 | ff_cold | 98.5 | 101.3 |  | 105.4 |
+| Switch terminal beyond a rail (mV) | at most 50 | tt | 4.6 | 4.4 |  |  |
+| Switch terminal beyond a rail (mV) | at most 50 | ss_cold | 12.3 | 11.0 |  |  |
+| Switch terminal beyond a rail (mV) | at most 50 | ss_hot | 2.4 | 2.2 |  |  |
+| Switch terminal beyond a rail (mV) | at most 50 | ff_cold | 13.5 | 13.6 |  |  |
+| Settling error (mV) | at most 0.4 | tt | 0.169 | 0.153 | 0.154 |  |
+| Settling error (mV) | at most 0.4 | ss_cold | 0.101 | 0.089 | 0.089 |  |
+| Settling error (mV) | at most 0.4 | ss_hot | 0.120 | 0.161 | 0.163 |  |
+| Settling error (mV) | at most 0.4 | ff_cold | 0.117 | 0.117 | 0.118 |  |
+| Noise at 85 C (uVrms) | at most 180 | tt | 159.9 | 158.8 |  | 115.4 |
+| Noise at 85 C (uVrms) | at most 180 | ss_cold | 151.9 | 151.0 |  | 100.8 |
+| Noise at 85 C (uVrms) | at most 180 | ss_hot | 151.9 | 151.0 |  | 119.9 |
+| Noise at 85 C (uVrms) | at most 180 | ff_cold | 171.0 | 169.4 |  | 112.0 |
+| Track noise over node kT/C | at least 1 | tt | 1.113 | 1.098 |  |  |
+| Track noise over node kT/C | at least 1 | ss_cold | 1.055 | 1.043 |  |  |
+| Track noise over node kT/C | at least 1 | ss_hot | 1.055 | 1.043 |  |  |
+| Track noise over node kT/C | at least 1 | ff_cold | 1.178 | 1.163 |  |  |
+| Phase margin, amplify (deg) | at least 55 | tt | 87.1 | 83.7 |  |  |
+| Phase margin, amplify (deg) | at least 55 | ss_cold | 89.0 | 85.8 |  |  |
+| Phase margin, amplify (deg) | at least 55 | ss_hot | 88.5 | 85.2 |  |  |
+| Phase margin, amplify (deg) | at least 55 | ff_cold | 84.9 | 81.2 |  |  |
+| Phase margin, reset (deg) | at least 45 | tt | 71.0 | 69.4 |  |  |
+| Phase margin, reset (deg) | at least 45 | ss_cold | 86.0 | 83.3 |  |  |
+| Phase margin, reset (deg) | at least 45 | ss_hot | 76.8 | 74.9 |  |  |
+| Phase margin, reset (deg) | at least 45 | ff_cold | 68.3 | 66.7 |  |  |
+| Common-mode drift (mV) | at most 10 | tt | 0.0520 | 0.0285 |  |  |
+| Common-mode drift (mV) | at most 10 | ss_cold | 0.0029 | 0.0328 |  |  |
+| Common-mode drift (mV) | at most 10 | ss_hot | 0.0022 | 0.0025 |  |  |
+| Common-mode drift (mV) | at most 10 | ff_cold | 0.0165 | 0.0434 |  |  |
+| First valid sample error (mV) | at most 1 | tt | 0.0335 | 0.0144 |  |  |
+| First valid sample error (mV) | at most 1 | ss_cold | 0.0000 | 0.0046 |  |  |
+| First valid sample error (mV) | at most 1 | ss_hot | 0.0001 | 0.0010 |  |  |
+| First valid sample error (mV) | at most 1 | ff_cold | 0.0584 | 0.0330 |  |  |
 
-At tt the power is 1.747 mW against 1.8 mW, and the differential output offset of 30 fixed-seed mismatch samples is 4.5 mV at 3 sigma against 30 mV. The opamp's DC gain over the output range of 0.43 to 0.88 V is 74.5 dB at worst (ss_hot, 0.88 V) at the four corners and 74.1 dB at the ff_hot_low crossing (benches/blocks/opamp_ol.sp, doc/crossings.md). The schematic of the redesigned circuit gave 171.0 uVrms of noise at ff_cold, and the extracted leaves give 169.4 uVrms, because the extraction's summing-node capacitance and couplings differ from the estimated wire loads.
+The model column holds the model's SFDR on the sfdr bench's own record at the corner's block parameters from the extracted leaves, and the model's noise, which is the budget estimate of Section 7 and not a .noise figure. On the schematic the model gives 114.3, 96.7, 91.3 and 102.4 dBc at tt, ss_cold, ss_hot and ff_cold, against 121.4, 95.2, 87.0 and 98.5 dBc for the transistors.
 
-The plots below are from the tt run of the sfdr bench in that sign-off, drawn by ermsha/plots.py, which `make plots` runs.
+At tt the power is 1.747 mW against 1.8 mW on the extracted leaves, and 1.743 mW on the schematic. The differential output offset of 30 fixed-seed mismatch samples is 4.5 mV on the extracted leaves and 4.9 mV on the schematic at 3 sigma against 30 mV. The opamp's DC gain over the output range of 0.43 to 0.88 V is 75.2 dB at worst (ss_hot) in the model bench, and 74.1 dB at the ff_hot_low crossing (benches/blocks/opamp_ol.sp, doc/crossings.md).
+
+The SFDR of every corner is set by its third harmonic. At ss_hot and ss_cold it comes from the opamp's slow settling tail (doc/notes/opamp-settling-tail.md), which leaves each output short of its final value by an amount that grows faster than the step. At tt the remaining third harmonic is about a microvolt, which is at the limit of the solver at reltol=1e-5 (doc/notes/held-sample-tolerance-floor.md).
+
+## 7 Behavioural model
+
+The model (model/ermsha_model.sv) is a real-number SystemVerilog module of the whole sample-and-hold, run in Icarus Verilog. It makes the phases from amp with the phase generator's measured delays and follows each sample through the equations of Section 3.
+
+| Phase | Equation |
+|---|---|
+| Track | each top plate follows its input through a first-order lag, whose time constant is read against the plate's level |
+| Sample | when phr falls, each summing node keeps Q = Cs (s - tp) + Cf (s - vo) + Cx (s - vo') + Cp s, with the outputs where reset left them |
+| Amplify | each output moves at dvo/dt = SR tanh(wu (u - u_dc(vo) - u_tail(vo)) / SR), where u = vx - s follows from Q with the top plate falling along its measured shape to the leakage e vin |
+| Reset | each output settles from its held level by the same law into divided feedback, u = -betar (vo - vx), with no tail term |
+| Noise | one seeded Gaussian per sample on the input difference, switched off in every SFDR comparison |
+
+u_dc is the opamp's DC transfer, and u_tail is a cubic in vo for the input difference that the slow settling tail leaves at the end of amplify (doc/attempts/model_agreement.md). SR is the slew rate, upward in amplify and downward in reset, and wu the unity-gain frequency, taken from the difference settling of the step with beta = (Cf - Cx)/Csum. The noise is sized from the budget's terms (kT/C of the whole summing node, and the frozen and amplify terms with nf = 3) with the measured capacitances. It is not the noise row's .noise figure, which benches do not share.
+
+The parameters come from four short decks (benches/model), which `python3 -m ermsha.model bench` runs through the corner's header and netlists, the extracted leaves among them. caps.sp reads Cs, Cf, Cx and Cp of the network at 1 MHz, betar in reset and Cc. opamp_dc.sp sweeps the opamp's input difference in 0.5 uV steps with its bias block. tr_leak.sp sweeps the leakage of the track-and-reset network against input level in amplify and its track lag at the input frequency. amp_step.sp runs the analog path without the sequencer, with an ideal amp, at a full-scale and a half-scale input for the phase delays, the top plate's fall, the slew rates, the settling and the tail. The table below gives the parameters at each corner, from the model bench of the CI in Section 6.
+
+| Parameter | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Least opamp DC gain, 0.43 to 0.88 V (dB) | 83.0 | 81.6 | 75.2 | 85.6 |
+| Top-plate leakage in amplify (%) | 0.049 | 0.040 | 0.082 | 0.045 |
+| vx (V) | 0.2591 | 0.2326 | 0.2396 | 0.2833 |
+| betar | 0.4474 | 0.4444 | 0.4455 | 0.4491 |
+| Cs (pF) | 2.421 | 2.661 | 2.662 | 2.181 |
+| Cf (pF) | 1.815 | 1.995 | 1.996 | 1.635 |
+| Cx (pF) | 0.605 | 0.665 | 0.666 | 0.545 |
+| Cp of the network (pF) | 0.103 | 0.103 | 0.104 | 0.103 |
+| Cc (pF) | 7.36 | 8.09 | 8.10 | 6.63 |
+| Cs/(Cf - Cx) | 2.00121 | 2.00110 | 2.00111 | 2.00134 |
+| Track lag at 0.4 V (ns) | 13.82 | 20.32 | 16.26 | 10.79 |
+| Difference settling, 10 to 1 mV (ns) | 7.82 | 9.12 | 11.29 | 21.28 |
+| Unity-gain frequency (MHz) | 83.2 | 71.2 | 57.5 | 30.6 |
+| Slew up (V/us) | 75.7 | 53.5 | 46.3 | 122.6 |
+| Slew down (V/us) | 30.5 | 21.2 | 23.9 | 40.7 |
+| Amplify, pha to hold falling (ns) | 198.3 | 197.9 | 197.5 | 198.8 |
+| Tail offset over the swing (uV) | 28.5 | 23.8 | 26.6 | 19.7 |
+| Model noise, budget terms (uVrms) | 115.4 | 100.8 | 119.9 | 112.0 |
+| Model SFDR, 64 samples (dBc) | 127.4 | 95.3 | 91.4 | 105.4 |
+
+The long records below were run by `make model-sfdr CORNER=X` and `make model-sndr CORNER=X` with the model of Section 6, 4096 samples at bin 1857 (1.1334 MHz) after three warm-up samples, without and with noise (seed 1). None failed. At tt the largest spur of the record without noise is not a harmonic, and its source was not traced. With noise, the SNDR follows the model's noise estimate of 100 to 120 uVrms.
+
+| Corner | SFDR, no noise | SNDR, with noise | Third harmonic |
+|---|---|---|---|
+| tt | 122.9 dBc | 61.8 dB | -127.4 dBc |
+| ss_cold | 95.3 dBc | 62.9 dB | -95.3 dBc |
+| ss_hot | 91.4 dBc | 61.4 dB | -91.4 dBc |
+| ff_cold | 105.4 dBc | 62.1 dB | -105.4 dBc |
+
+## 8 Curves
+
+The spectrum and the output are from the tt run of the sfdr bench in the CI of Section 6, the step from the tt run of the model bench in that CI, and the noise spectra from its ff_cold run at 85 C. ermsha/plots.py draws them (`make plots`). The layout plot is in Section 5.
 
 ![Held output spectrum](img/spectrum.png)
 
 ![Differential output](img/output.png)
 
-## 7 Changes from the 0.9 V original
+![Full-scale step in amplify](img/settling.png)
+
+![Noise spectra](img/noise.png)
+
+## 9 Sequencer
+
+The sequencer (rtl/ermsha_seq.sv) is simulated at transistor level from the kit's cell netlists in every whole-circuit bench. Its Icarus testbench (benches/logic/ermsha_logic_tb.sv) drives the model's phases from clk and rst_n, and checks the divide by two, valid on the fourth amplify phase after each of two resets, the order and complements of the phases, and each held difference against twice the input within 1 mV, with the model at its nominal parameters (model/nominal.params). The reset test (benches/logic/ermsha_reset_tb.sv) checks every output for x, z or NaN at 60 instants through two resets. The table below gives their figures and those of the OpenROAD flow (flow/run.sh), from the CI of Section 6.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Testbench failures | 0 | 0 |
+| Unknown outputs after reset | 0 | 0 |
+| Worst setup slack, slow corner (1.08 V, 125 C), 5 % derate | 1.820 ns | at least 0 |
+| Worst hold slack, fast corner (1.32 V, -40 C), 5 % derate | 0.125 ns | at least 0 |
+| Router violations | 0 | 0 |
+
+The flow places the sequencer on a 120 x 120 um die with 4 registers, 7 logic cells, 3 clock buffers and 5 repair buffers. amp must reach the phase generator within 3 ns of the rising clock edge, because the phase edges follow it, and valid has 20 ns. Both corners read the flow's single extraction, so the RC corner is covered only by the 5 % derate on nets.
+
+## 10 Changes from the 0.9 V original
 
 The technique comes from the 0.9 V, 5 MS/s two-stage algorithmic ADC in 0.18 um CMOS described in the reference journal paper, Sections III.A and III.B. The changes below follow from the different process, supply and function.
 
@@ -115,28 +213,40 @@ The technique comes from the 0.9 V, 5 MS/s two-stage algorithmic ADC in 0.18 um 
 | cascode compensation into the folding node | the same, with wide NMOS cascodes at 74 uA and Cc = 7.3 pF | the folding node must stay low in impedance against Cc, or its noise reaches the output above the loop bandwidth. Cc grows with gm1 to meet the noise row at the same bandwidth (doc/attempts/noise.md) |
 | background radix calibration | none in this block | the calibrated cyclic ADC is later work |
 
-## 8 Verification
+## 11 Verification
 
-Each row of the specification has a plain ngspice bench in benches/, run by `signoff run signoff/ermsha.toml` at tt, ss_cold, ss_hot and ff_cold, with the two drawn leaves of the core simulated from their extractions and the other blocks from their schematics. `signoff run signoff/ermsha_amp.toml` checks the drawn core for DRC and LVS and runs the function and settle benches on the extraction of the whole core. The whole-circuit benches drive the top cell through 500 ohm per side, with the clock through 50 ohm and its 0.5 ns edges, the 10 uA bias sink, and the next stage's 1.0 pF per side whose far plate is switched to 0.26 V on hold and on holdb. The benches are listed below.
+Each row of the specification has a bench in benches/, run by `signoff run signoff/ermsha.toml` at tt, ss_cold, ss_hot and ff_cold, with the two drawn leaves of the core simulated from their extractions and the other blocks from their schematics. `signoff run signoff/ermsha_amp.toml` checks the drawn core for DRC and LVS and runs the function and settle benches on the extraction of the whole core. The whole-circuit benches drive the top cell through 500 ohm per side, with the clock through 50 ohm and its 0.5 ns edges, the 10 uA bias sink, and the next stage's 1.0 pF per side whose far plate is switched to 0.26 V on hold and on holdb. The benches are listed below.
 
 | Bench | Figures | Method |
 |---|---|---|
 | function | gain, leakage_pct | five levels, one sample each, least-squares fit of the held difference |
-| sfdr | sfdr_dbc, rail_excursion_mv | 64 coherent samples at 29/64 of fs after three warm-up samples, and a scan of every switch terminal once the supply is up |
-| settle | error_mv | full-scale steps, against the same sequence with tclk 20 times longer |
+| sfdr (command) | sfdr_dbc, rail_excursion_mv, model_error_db | 64 coherent samples at 29/64 of fs after three warm-up samples at reltol=1e-5, a scan of every switch terminal once the supply is up, then the model on the same record |
+| settle | error_mv | full-scale steps, against the same sequence with tclk 20 times longer, at reltol=1e-5 |
 | noise | noise_uvrms | .noise of the charge frozen on each summing node in reset, plus the amplify-phase output noise over the gain, at 85 C |
 | pm | amplify_deg, reset_deg | both loops broken at the opamp gates, difference and common mode |
 | cm_drift | drift_mv | output common mode over 32 samples from the first valid one, mid-scale input |
 | offset | offset_mv | fifth held sample at zero input, 30 fixed-seed mismatch samples |
 | power | power_mw | average supply power over four samples after four |
 | startup | first_valid_error_mv | 10 us supply ramp, first valid sample against the tenth |
+| model (command) | sfdr_dbc, opamp_gain_db, leakage_pct and the parameters | the block decks and the model's 64-sample record without noise |
+| logic (command) | failures, unknown_outputs | the Icarus testbench and reset test |
+| flow (command) | setup_slack_ns, hold_slack_ns, route_violations | the stock OpenROAD flow, then each corner timed alone on the routed result |
 
-ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise figure is an estimate from two .noise runs. It adds the two phases as if they were uncorrelated, which overstates the opamp noise below the sample rate.
+The decks' step limits and tolerances are set by what their figures need: sfdr and settle at reltol=1e-5 with a 2 ns limit, function and offset at 1e-4 with 1 and 2 ns, cm_drift and startup at 1e-3 with 4 ns (doc/notes/held-sample-tolerance-floor.md, doc/notes/sequencer-timestep-stops.md). At 1e-3 the drift and first-sample figures carry up to 0.05 and 0.08 mV of solver error, against limits of 10 and 1 mV. ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise figure is an estimate from two .noise runs. It adds the two phases as if they were uncorrelated, which overstates the opamp noise below the sample rate.
 
-Two planted faults check that the sign-off sees a slip. tests/faults/tr_r2_from_input.patch wires R2 of the track-and-reset network from the column input, which the function row catches, and tests/faults/layout_cx_top_plate.patch puts each Cx top plate on the other side's summing node in the layout script, which LVS catches. The blocks were also run at the crossings of the specification's ranges, outside CI (doc/crossings.md).
+Four planted faults check that the sign-off sees a slip. Each is a patch that signoff applies to a copy.
 
-## 9 Open items
+| Fault | Slip | Caught by |
+|---|---|---|
+| tests/faults/tr_r2_from_input.patch | R2 of the track-and-reset network wired from the column input | function row |
+| tests/faults/tr_s1_tenth_width.patch | S1 drawn at a tenth of its width | the model's leakage row (0.65 % at ss_hot) |
+| tests/faults/layout_cx_top_plate.patch | each Cx top plate on the other side's summing node in the layout script | LVS of ermsha_amp |
+| tests/faults/seq_valid_early.patch | valid one amplify phase early | logic testbench |
 
-Every row and part that is not met or not built yet stands in signoff/pending with its figure. These are the behavioural model and its two rows, the sequencer's Icarus bench, reset test and OpenROAD flow with their rows, the model's fault and the logic fault, and the CPU time of the sign-off, which is over the plan's 3 CPU-hours. The attempts on a row are kept in doc/attempts, and each design failure met so far has a note in doc/notes.
+The blocks were also run at the crossings of the specification's ranges, outside CI (doc/crossings.md).
+
+## 12 Open items
+
+The model's agreement with the transistors is not met at tt, ss_hot and ff_cold, after eight recorded attempts (doc/attempts/model_agreement.md), and stands in signoff/pending with its figures. The stretch noise row (130 uVrms) is not met, with 169.4 uVrms at ff_cold. The sign-off took 2.77 CPU-hours in the CI of Section 6, within the plan's 3. Every design failure met so far has a note in doc/notes.
 
 The phase generator's longest delay after the amp edge is 9.4 ns at ss and 85 C, against the 8 ns that the plan states at ss_cold, where it is 7.45 ns (doc/crossings.md). The settling row holds there and covers its effect.

@@ -196,6 +196,8 @@ The table below gives the CPU of each changed bench in the last CI and the estim
 
 With the other benches as they ran in that CI, the whole sign-off would take about 10,900 s against 14,099 s, before the decks of the behavioural model are added. At 2 ns the offset deck would save a further 157 s, and at 0.5 ns the function deck would save 625 s in place of 836 s. The planted fault was run at 1 ns at tt and ss_hot, and gave a gain of 1.96566 and 1.95368 against the 1.98 limit, so it is still caught.
 
+With these settings, the model's decks and the sfdr and settle decks at reltol 1e-5 (doc/notes/held-sample-tolerance-floor.md), `bash .ci/run` in a fresh clone took 9963 s of CPU, and none of its runs stopped.
+
 The four decks now use the settings below.
 
 | Bench | Before | Now |
