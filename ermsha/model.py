@@ -193,7 +193,9 @@ def step_parameters(table: waves.Waveforms, vdd: float, beta: float) -> dict[str
     reset = (time > phr_rise) & (time < phr_rise + 60e-9)
     slew_down = float(-np.min(slope[reset])) if reset.any() else slew_up
 
-    # Difference settling between 10 mV and 1 mV of its final value
+    # Difference settling from 30 mV to 3 mV of its final value. The slow tail
+    # overshoots by up to about 1.2 mV, so a lower band would time the tail
+    # and not the opamp's main pole.
     difference = table["outp"] - table["outn"]
     final = float(np.interp(end, time, difference))
     error = np.abs(difference - final)
@@ -201,11 +203,11 @@ def step_parameters(table: waves.Waveforms, vdd: float, beta: float) -> dict[str
     t_late = time[late]
     error_late = error[late]
     try:
-        t10 = t_late[np.flatnonzero(error_late > 10e-3)[-1]]
-        t1 = t_late[np.flatnonzero(error_late > 1e-3)[-1]]
+        t30 = t_late[np.flatnonzero(error_late > 30e-3)[-1]]
+        t3 = t_late[np.flatnonzero(error_late > 3e-3)[-1]]
     except IndexError as failure:
-        raise ModelError("the difference never exceeds 10 mV in amplify") from failure
-    tau = (t1 - t10) / math.log(10.0)
+        raise ModelError("the difference never exceeds 30 mV in amplify") from failure
+    tau = (t3 - t30) / math.log(10.0)
     if tau <= 0:
         raise ModelError("no settling time constant in the step")
     wu = 1.0 / (beta * tau)
