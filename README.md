@@ -35,7 +35,7 @@ The table below gives each row's limit and its figure at every corner.
 | Output common-mode drift (mV) | at most 10 | 0.029 | 0.033 | 0.003 | 0.043 | leaves extracted |
 | First valid sample error (mV) | at most 1 | 0.014 | 0.005 | 0.001 | 0.033 | leaves extracted |
 | Model SFDR (dBc) | at least 66 | 127.4 | 95.3 | 91.4 | 105.4 | block decks |
-| Model against transistors (dB) | at most 3 | 17.0 | 1.6 | 5.0 | 4.2 | block decks |
+| Model against transistors (dB) | at most 3 | 17.0 | 1.6 | 5.0 | 4.1 | block decks |
 | Least opamp DC gain (dB) | at least 70 | 83.0 | 81.6 | 75.2 | 85.6 | leaves extracted |
 | Top-plate leakage (%) | at most 0.3 | 0.049 | 0.040 | 0.082 | 0.045 | schematic |
 

@@ -138,7 +138,7 @@ The model (model/ermsha_model.sv) is a real-number SystemVerilog module of the w
 | Reset | each output settles from its held level by the same law into divided feedback, u = -betar (vo - vx), with no tail term |
 | Noise | one seeded Gaussian per sample on the input difference, switched off in every SFDR comparison |
 
-u_dc is the opamp's DC transfer, and u_tail is a cubic in vo for the input difference that the slow settling tail leaves at the end of amplify (doc/attempts/model_agreement.md). SR is the slew rate, upward in amplify and downward in reset, and wu the unity-gain frequency, taken from the difference settling of the step with beta = (Cf - Cx)/Csum. The noise is sized from the budget's terms (kT/C of the whole summing node, and the frozen and amplify terms with nf = 3) with the measured capacitances. It is not the noise row's .noise figure, which benches do not share.
+u_dc is the opamp's DC transfer, and u_tail is a cubic in vo for the input difference that the slow settling tail leaves at the end of amplify (doc/attempts/model_agreement.md). SR is the slew rate, upward in amplify and downward in reset, and wu the unity-gain frequency, taken from the difference settling of the step between 30 and 3 mV of its final value, above the slow tail's overshoot of about 1 mV, with beta = (Cf - Cx)/Csum. The noise is sized from the budget's terms (kT/C of the whole summing node, and the frozen and amplify terms with nf = 3) with the measured capacitances. It is not the noise row's .noise figure, which benches do not share.
 
 The parameters come from four short decks (benches/model), which `python3 -m ermsha.model bench` runs through the corner's header and netlists, the extracted leaves among them. caps.sp reads Cs, Cf, Cx and Cp of the network at 1 MHz, betar in reset and Cc. opamp_dc.sp sweeps the opamp's input difference in 0.5 uV steps with its bias block. tr_leak.sp sweeps the leakage of the track-and-reset network against input level in amplify and its track lag at the input frequency. amp_step.sp runs the analog path without the sequencer, with an ideal amp, at a full-scale and a half-scale input for the phase delays, the top plate's fall, the slew rates, the settling and the tail. The table below gives the parameters at each corner, from the model bench of the CI in Section 6.
 
@@ -155,8 +155,8 @@ The parameters come from four short decks (benches/model), which `python3 -m erm
 | Cc (pF) | 7.36 | 8.09 | 8.10 | 6.63 |
 | Cs/(Cf - Cx) | 2.00121 | 2.00110 | 2.00111 | 2.00134 |
 | Track lag at 0.4 V (ns) | 13.82 | 20.32 | 16.26 | 10.79 |
-| Difference settling, 10 to 1 mV (ns) | 7.82 | 9.12 | 11.29 | 21.28 |
-| Unity-gain frequency (MHz) | 83.2 | 71.2 | 57.5 | 30.6 |
+| Difference settling, 30 to 3 mV (ns) | 10.04 | 11.11 | 13.86 | 7.75 |
+| Unity-gain frequency (MHz) | 64.8 | 58.5 | 46.8 | 84.1 |
 | Slew up (V/us) | 75.7 | 53.5 | 46.3 | 122.6 |
 | Slew down (V/us) | 30.5 | 21.2 | 23.9 | 40.7 |
 | Amplify, pha to hold falling (ns) | 198.3 | 197.9 | 197.5 | 198.8 |
@@ -164,7 +164,7 @@ The parameters come from four short decks (benches/model), which `python3 -m erm
 | Model noise, budget terms (uVrms) | 115.4 | 100.8 | 119.9 | 112.0 |
 | Model SFDR, 64 samples (dBc) | 127.4 | 95.3 | 91.4 | 105.4 |
 
-The long records below were run by `make model-sfdr CORNER=X` and `make model-sndr CORNER=X` with the model of Section 6, 4096 samples at bin 1857 (1.1334 MHz) after three warm-up samples, without and with noise (seed 1). None failed. At tt the largest spur of the record without noise is not a harmonic, and its source was not traced. With noise, the SNDR follows the model's noise estimate of 100 to 120 uVrms.
+The long records below were run by `make model-sfdr CORNER=X` and `make model-sndr CORNER=X` with the model of Section 6, 4096 samples at bin 1857 (1.1334 MHz) after three warm-up samples, without and with noise (seed 1). None failed. The records at tt, ss_cold and ss_hot were run before the settling fit moved from 10 to 1 mV to 30 to 3 mV, which changed the 64-sample model figures there by less than 0.001 dB, and the ff_cold records were run again after it with the same figures. At tt the largest spur of the record without noise is not a harmonic, and its source was not traced. With noise, the SNDR follows the model's noise estimate of 100 to 120 uVrms.
 
 | Corner | SFDR, no noise | SNDR, with noise | Third harmonic |
 |---|---|---|---|

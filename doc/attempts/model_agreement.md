@@ -28,7 +28,7 @@ The sign-off of attempt 4 (`bash .ci/run` in a fresh clone) gave the figures of 
 | ss_hot | 86.3 dBc | 103.1 dBc | 16.8 dB | 92.5 dBc | 6.2 dB | 91.4 dBc | 5.0 dB |
 | ff_cold | 101.3 dBc | 119.1 dBc | 17.8 dB | 107.6 dBc | 6.3 dB | 105.4 dBc | 4.2 dB |
 
-Attempt 7 interpolated the offsets of five output levels (three input levels, both sides) linearly, and attempt 8 fits a cubic through four levels (two input levels), so that the held transfer has no kinks. The model keeps attempt 8, and the sign-off of it (`bash .ci/run` in a fresh clone) gave the same figures as the table.
+Attempt 7 interpolated the offsets of five output levels (three input levels, both sides) linearly, and attempt 8 fits a cubic through four levels (two input levels), so that the held transfer has no kinks. The model keeps attempt 8, and the sign-off of it (`bash .ci/run` in a fresh clone) gave the same figures as the table. The main pole is now timed between 30 and 3 mV of the difference step rather than 10 and 1 mV, which at ff_cold had timed the slow tail (21.3 ns against 7.7 ns). In the sign-off after that change ff_cold gave 105.4 dBc and 4.1 dB, and the other corners the figures of the table.
 
 The slow tail is that of doc/notes/opamp-settling-tail.md: the output still creeps at the end of amplify, so the input difference that holds each output level is 12 to 40 uV below the DC sweep's at tt, more at the top of the swing. The transistors' held transfer at DC input levels (the same runs, a cubic through the held differences) gives a third harmonic of -88.4 dBc at ss_hot and -91.5 dBc at ss_cold, close to their sine records, so the distortion is a static one that the model can follow. At tt the DC and tail terms nearly cancel, the cubic that remains is about a microvolt, and both the model and the record are at the limit of what the solver resolves.
 
