@@ -15,6 +15,7 @@ xmnbp  vbp   ib    vss   vss   sg13_lv_nmos  w=2.4u  l=4u    m=2      $ 10 uA in
 xmpbp  vbp   vbp   vdd   vdd   sg13_lv_pmos  w=10u   l=0.8u  m=2      $ PMOS reference, gm/ID 15 so the tail and load keep 0.2 V at ss
 xmpcn  vcn   vbp   vdd   vdd   sg13_lv_pmos  w=10u   l=0.8u  m=1      $ 5 uA for the NMOS cascode bias
 xmncn  vcn   vcn   vss   vss   sg13_lv_nmos  w=1.6u  l=2u             $ strong-inversion diode, fx near 0.29 V, sinks keep 60 mV over vdsat
+xmccn  vss   vcn   vss   vss   sg13_lv_nmos  w=500u  l=8u    ng=10    $ about 45 pF of gate on vcn: the folding nodes' kick through the cascodes' Cgs no longer sets a slow tail
 xmncp  vcp   ib    vss   vss   sg13_lv_nmos  w=2.4u  l=4u    m=1      $ 5 uA for the PMOS cascode bias
 xmpcp  vcp   vcp   vdd   vdd   sg13_lv_pmos  w=1.4u  l=2u             $ strong-inversion diode, load Vsd 50 to 60 mV above its vdsat
 xmnbo  vbo   ib    vss   vss   sg13_lv_nmos  w=2.4u  l=4u    m=2      $ 10 uA for the output load diode
