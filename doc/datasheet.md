@@ -212,6 +212,7 @@ The technique comes from the 0.9 V, 5 MS/s two-stage algorithmic ADC in 0.18 um 
 | one reset switch per top plate | S2 split into a weak device on pha and a strong one on pha_late | the top plate falls over about 5 ns, which limits the summing-node dip |
 | reset-phase switch added for phase margin | betar = 0.45 set by the width ratio of Sr and Sa (1.9 k and 1.6 k at tt in benches/blocks/switches.sp) | betar weighs both the opamp offset and the frozen noise, so it is a design number. The switches must reset the 5 pF summing node within the phase but limit the charge that each reset dumps into vx |
 | 30 MHz clock, six cycles per conversion | 5 MHz clock divided by two | one sample and one hold per two clock periods |
+| a simple inverter as the second stage, for output swing (Section III.A) | common-source NMOS (xmno) loaded by a PMOS current source (xmpo) at 25 times the current of its own diode (xmpbo) | with both gates driven from one node, an inverter would carry 0.24 to 2 mA over the corners, a quiescent current that a driven inverter does not hold (design review D5 in doc/design_review.rst). The source takes its current from the 10 uA reference instead |
 | cascode compensation into the folding node | the same, with wide NMOS cascodes at 74 uA and Cc = 7.3 pF | the folding node must stay low in impedance against Cc, or its noise reaches the output above the loop bandwidth. Cc grows with gm1 to meet the noise row at the same bandwidth (doc/attempts/noise.md) |
 | background radix calibration | none in this block | the calibrated cyclic ADC is later work |
 
