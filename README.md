@@ -51,8 +51,8 @@ The project needs ngspice 45, Yosys with read_slang, Icarus Verilog (`iverilog -
 
 | Command | What it does |
 |---|---|
-| `make sim` | synthesises the sequencer, draws and extracts the core, then runs the whole circuit at tt through the function and sfdr benches and prints their figures, the model's among them (about 20 minutes) |
-| `make test` | runs the pytest suite of the measurements, the gate-netlist converter, the extraction merge, the noise breakdown, the crossings script, the model's helpers and the logic runner |
+| `make sim` | synthesises the sequencer, draws and extracts the core, then runs the whole circuit at tt through the function and sfdr benches one after the other (about 20 minutes). It prints their figures, the model's among them, and then every row met or missed, each missed row with its reason from signoff/pending. A missed row leaves the exit status at 0, and only a failed simulation fails make. The log is build/sim.log |
+| `make test` | runs the pytest suite of the measurements, the gate-netlist converter, the extraction merge, the noise breakdown, the crossings script, the model's helpers, the logic runner and the summary of `make sim` |
 
 Other targets are listed below.
 
@@ -108,7 +108,7 @@ The folders of the repository are listed below.
 | flow/ | the sequencer's OpenROAD flow settings, constraints and run script |
 | layout/ | the gdstk script of the drawn core, its PCell generator and its plot |
 | benches/ | the sign-off benches (plain ngspice decks), the model's block decks in benches/model, the Icarus testbenches in benches/logic, and block benches in benches/blocks, run from a folder build/work/NAME |
-| ermsha/ | the measurements (SFDR, rail scan, gain, drift), the model's bench and records, the logic runner, the gm/ID sweep, the gate-netlist converter, the extraction merge, the noise breakdown, the crossings script and the plot script |
+| ermsha/ | the measurements (SFDR, rail scan, gain, drift), the model's bench and records, the logic runner, the gm/ID sweep, the gate-netlist converter, the extraction merge, the noise breakdown, the crossings script, the summary of `make sim` and the plot script |
 | tests/ | pytest suite, with its own inputs in tests/cases and the planted faults in tests/faults |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, crossings, design notes and the attempts on rows |
