@@ -240,3 +240,94 @@ covers it.
        two sides are mirrored about the array's axis, in a 6 x 6 array with
        a ring of dummy units.
      - layout/README.md, the layout plot and Section 4 of the datasheet.
+
+4 Review of the plan beyond the specification
+=============================================
+
+The plan for the work beyond the specification (the model's agreement, the
+modes and the whole IP drawn) was reviewed with the netlists, benches and
+results of the drawn core. Every fix below is in the plan. None of the
+covering benches, rows or layouts exists yet, so each entry names the work
+that will build it, and the figures are the review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - In standby the vx follower is off, and vx falls to 0 V within about
+       20 ns. The opamps' bias gates (about 7 pF on each ib node) take some
+       0.4 us at 10 uA to recover. If amplify starts on the first clock edge
+       after en rises, the top plates fall onto opamps that cannot hold their
+       summing nodes, and at ss_cold with a full-scale input sp reaches about
+       -0.3 V. The count that holds valid low hides the output but not the
+       excursion. The bias current removed with en high, or switched on
+       after en, does the same.
+     - Serious
+     - en is synchronised and holds track for a warm-up count sized from the
+       restart of the bias and vx measured at ss_cold, with margin. A
+       bias-present detector in ermsha_bias forces track and clears valid
+       while the bias current is absent. The rate is changed only with en
+       low.
+     - For the modes' work: the standby bench, which raises en at several
+       offsets before a clock edge, switches the bias current on late and
+       removes it with en high, and checks the rail scan and the first valid
+       sample at every corner.
+   * - E2
+     - The last sign-off used about 10,000 of its 10,800 CPU-seconds.
+       Records at reltol=1e-6, block decks at 1e-6 in the model, sfdr and
+       fault runs, a half-rate record of twice the simulated time and the
+       whole IP's rows on its extraction would bring it to some 5.5 to 7
+       CPU-hours.
+     - Serious
+     - The global 10 fF node shunt is removed, and any help that the
+       sequencer needs stays in its own cells. A digital sequencer made from
+       the RTL replaces the transistor one only once its hold edges are
+       within 0.1 ps of the clock's multiple and its sfdr figure is within
+       0.5 dB at tt and ss_hot, because the bridge from the analog clock
+       moved edges by 150 ps in XSPICE copies. Every new row is charged at
+       its measured cost before it is built, the converged tolerance is used
+       only where a record sits at the solver's floor, the block levels run
+       in one stepping transient, the half-rate rows run at their binding
+       corner and the whole IP's settle row replaces settling_core. What
+       still does not fit becomes a make target that the datasheet names.
+     - The CPU table in doc/notes/cpu-budget.md and the README's run-time
+       table, within 3 CPU-hours.
+   * - E3
+     - At ff_cold the ibias pin sits at 0.755 V with 10 uA. Half the current
+       lowers the input diode's Vsg by 50 to 75 mV and puts the pin near
+       0.80 to 0.83 V, above the 0.8 V that the port allows.
+     - Serious
+     - The pin keeps its 10 uA in both modes. The input half halves the
+       currents inside ermsha_bias by switching mirror legs, with the
+       switches at the supply rail.
+     - For the modes' work: benches/blocks/bias.sp, which checks the pin in
+       both modes at every corner and crossing.
+   * - E4
+     - The sfdr and function decks probe mid, tp, tn, sp, sn and vx inside
+       the blocks. On the extraction of the whole IP only the nets labelled
+       in its top cell can be probed.
+     - Minor
+     - Those nets are labelled in the top cell ermsha.
+     - For the whole-IP layout: function_top and the whole IP's settle row,
+       which fail when a probe is missing.
+   * - E5
+     - With clk running in standby, the sequencer's clock tree draws about
+       0.5 uA at 1.32 V, half of the 1 uA standby budget.
+     - Minor
+     - The sequencer gates its own clock while en is low.
+     - For the modes' work: the standby current row, taken from a
+       transient.
+   * - E6
+     - The vx divider of 94 and 26 kohm (66.2 and 18.2 um of rhigh) has no
+       common segment, so it cannot be drawn in common centroid.
+     - Minor
+     - An integer ratio of equal segments, such as 18 to 5 (0.2174 vdd),
+       with the shift of vx stated.
+     - For the whole-IP layout: LVS, which merges the series segments, and
+       benches/blocks/bias.sp.
