@@ -33,7 +33,7 @@ One sample takes two clock periods. The sequencer divides clk by two into `amp`,
 | pha_late | amplify, 3 to 6.3 ns after pha | the strong S2b |
 | phrb, holdb | complements | dummies on the summing nodes, the next stage's second switch |
 
-The phases take no more than 10 ns in all from the amp edge at ss and 85 C, where the inverter chains are slowest. There the longest delay from the amp edge is 9.4 ns and pha_late follows pha by 6.2 ns (benches/blocks/phases.sp at the ss_bcs crossing, `python3 -m ermsha.crossings -j 2 --schematic`, doc/crossings.md Section 5). That time comes out of amplify, and the settling row is its check.
+The phases take no more than 10 ns in all from the amp edge at ss and 85 C, where the inverter chains are slowest. There the longest delay is 9.4 ns and pha_late follows pha by 6.2 ns (benches/blocks/phases.sp at the ss_bcs crossing, `python3 -m ermsha.crossings -j 2 --schematic`, doc/crossings.md Section 5). That time comes out of amplify, and the settling row is its check.
 
 The sample is taken when phr falls, at the summing node, so its charge injection does not depend on the signal. When pha rises the top plates fall over about 5 ns and Cf dVo + Cx dVo' = -Cs dVtop on each side. This gives a differential gain of Cs/(Cf - Cx) = 2 and a common-mode gain of Cs/(Cf + Cx) = 1, with Cs = 4 Cu, Cf = 3 Cu and Cx = Cu (Cu = 0.6 pF). The outputs reset to vx in every cycle, so the output common mode cannot walk.
 
