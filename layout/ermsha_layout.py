@@ -550,8 +550,8 @@ def opamp(pins):
          "vdd", "vdd"),
         # output source
         (split("xmpo", 1), "vdd", "vdd"),
-        # vcn decoupling, in chunks of three fingers so that taps stand between them
-        (split("xmccn", 4), "vss", None),
+        # vcn decoupling, in three chunks so that taps stand between them
+        (split("xmccn", 3), "vss", None),
     ]
     net.check()
     right = 0

@@ -8,14 +8,14 @@
 .subckt ermsha_opamp inm inp out ib vdd vss
 
 * ----------------------------------------------------------------------------
-* Bias branches, 40 uA with the reference
+* Bias branches, 45 uA with the reference
 * ----------------------------------------------------------------------------
 xmnib  ib    ib    vss   vss   sg13_lv_nmos  w=2.4u  l=4u    m=2      $ 10 uA reference diode, same unit and gm/ID 8.5 as the sinks
 xmnbp  vbp   ib    vss   vss   sg13_lv_nmos  w=2.4u  l=4u    m=2      $ 10 uA into the PMOS diode
 xmpbp  vbp   vbp   vdd   vdd   sg13_lv_pmos  w=10u   l=0.8u  m=2      $ PMOS reference, gm/ID 15 so the tail and load keep 0.2 V at ss
-xmpcn  vcn   vbp   vdd   vdd   sg13_lv_pmos  w=10u   l=0.8u  m=1      $ 5 uA for the NMOS cascode bias
-xmncn  vcn   vcn   vss   vss   sg13_lv_nmos  w=1.6u  l=2u             $ strong-inversion diode, fx near 0.29 V, sinks keep 60 mV over vdsat
-xmccn  vss   vcn   vss   vss   sg13_lv_nmos  w=500u  l=8u    ng=10    $ about 45 pF of gate on vcn: the folding nodes' kick through the cascodes' Cgs no longer sets a slow tail
+xmpcn  vcn   vbp   vdd   vdd   sg13_lv_pmos  w=10u   l=0.8u  m=2      $ 10 uA for the NMOS cascode bias, twice the gm on vcn for 12 uW
+xmncn  vcn   vcn   vss   vss   sg13_lv_nmos  w=1.6u  l=2u    m=2      $ strong-inversion diode, fx near 0.29 V, sinks keep 60 mV over vdsat
+xmccn  vss   vcn   vss   vss   sg13_lv_nmos  w=250u  l=8u    ng=10    $ about 25 pF of gate on vcn: the folding nodes' kick no longer leaves a slow tail, and vcn still settles within 2 us of power-up
 xmncp  vcp   ib    vss   vss   sg13_lv_nmos  w=2.4u  l=4u    m=1      $ 5 uA for the PMOS cascode bias
 xmpcp  vcp   vcp   vdd   vdd   sg13_lv_pmos  w=1.4u  l=2u             $ strong-inversion diode, load Vsd 50 to 60 mV above its vdsat
 xmnbo  vbo   ib    vss   vss   sg13_lv_nmos  w=2.4u  l=4u    m=2      $ 10 uA for the output load diode
