@@ -24,3 +24,7 @@ The overshoot still sits at the 0.4 mV band at ff_cold and ss_hot, which stretch
 ## 4 Later change
 
 The series resistor started the output stage several microseconds late after power-up (opamp-output-bias-startup.md), so it was removed. The output PMOS now has a diode of its own whose gate recovers from the kick in about 15 ns, well inside the amplify phase. The settling row judges the remaining tail.
+
+## 5 The vcn tail
+
+A second tail remained after that change, from the NMOS cascode gate line vcn. The two cascodes put about 14 pF of gate on a 5 uA diode, and the folding nodes kick it when the top plates fall. In a closed-loop step of the analog path at ss_hot with amplify stretched to 2 us (reltol=1e-6), the output was 0.385 mV high 140 ns into amplify and still 0.201 mV high at 197 ns, and this tail set the third harmonic of the SFDR record at ss_hot and ss_cold. An ideal 20 pF from vcn to vss left 0.041 mV at 197 ns and 100 pF left 0.016 mV. vcn now has twice the current and 2000 um2 of NMOS gate (doc/notes/vcn-decoupling-startup.md), which leaves 0.042 mV.
