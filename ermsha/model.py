@@ -9,6 +9,7 @@ import re
 import shutil
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -20,13 +21,14 @@ DECKS = ROOT / "benches" / "model"
 MODEL_SOURCES = [ROOT / "rtl" / "ermsha_seq.sv", ROOT / "model" / "ermsha_model.sv",
                  ROOT / "model" / "ermsha_record_tb.sv"]
 
-BOLTZMANN = 1.380649e-23
-NOISE_FACTOR = 3.0
 OUTPUT_RANGE = (0.43, 0.88)
 INPUT_RANGE = (0.30, 0.50)
 RECORD_SKIP = 3
 SIGNAL_BIN = 29
 SAMPLE_RATE = 2.5e6
+FULL_SCALE = 0.10
+GAIN = 2.0
+STAIRCASE_LEVELS = 7
 
 
 class ModelError(RuntimeError):
@@ -220,34 +222,136 @@ def step_parameters(table: waves.Waveforms, vdd: float, beta: float) -> dict[str
     return result
 
 
-def step_offsets(tables: list[waves.Waveforms], levels: np.ndarray,
-                 inputs: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
-    """Input difference at the end of the last amplify phase against its DC value.
+@dataclass
+class Staircase:
+    """Samples of the stepping transient after its warm-up.
 
-    Each run gives one point per side, at the output level that its input
-    sets. Equal levels of different runs are averaged. The model takes a cubic
-    through these points (step_cubic), so that its held transfer has no kinks.
+    level is the input level per side, held the output difference at the
+    fall of hold and previous that of the sample before. output and
+    opamp_input hold the outputs and vx - s at the end of amplify, one column
+    for p and one for n.
     """
-    points: dict[float, list[float]] = {}
-    for table in tables:
-        half = 0.5 * float(np.max(table["hold"]))
-        end = sfdr.edge_times(table.time, table["hold"], half, "falling")[-1] - 0.5e-9
-        vx = float(np.interp(end, table.time, table["vx"]))
-        for out, node in (("outp", "xamp.sp"), ("outn", "xamp.sn")):
-            vo = float(np.interp(end, table.time, table[out]))
-            u = vx - float(np.interp(end, table.time, table[node]))
-            points.setdefault(round(vo, 3), []).append(u - float(np.interp(vo, levels, inputs)))
-    if len(points) < 4:
-        raise ModelError("the closed-loop steps give fewer than four output levels")
-    grid = np.array(sorted(points))
-    return grid, np.array([np.mean(points[vo]) for vo in grid])
+    level: np.ndarray
+    held: np.ndarray
+    previous: np.ndarray
+    output: np.ndarray
+    opamp_input: np.ndarray
 
 
-def step_cubic(grid: np.ndarray, offsets: np.ndarray, middle: float) -> np.ndarray:
-    """Coefficients c0 to c3 of the cubic in vo - middle through the step offsets."""
-    if grid.size < 4:
-        raise ModelError("a cubic needs at least four output levels")
-    return np.polyfit(grid - middle, offsets, 3)[::-1]
+def staircase(table: waves.Waveforms, warmup: int = 1) -> Staircase:
+    """Read the stepping transient sample by sample and check its levels."""
+    time = table.time
+    half = 0.5 * float(np.max(table["hold"]))
+    try:
+        opens = sfdr.edge_times(time, table["phr"], half, "falling")
+        holds = sfdr.edge_times(time, table["hold"], half, "falling")
+    except sfdr.SpectrumError as error:
+        raise ModelError(f"stepping transient: {error}") from error
+    if (opens.size != holds.size or np.any(opens >= holds)
+            or np.any(holds[:-1] >= opens[1:])):
+        raise ModelError("stepping transient: the phr and hold edges do not alternate")
+    if holds.size - warmup < STAIRCASE_LEVELS:
+        raise ModelError(f"stepping transient: {holds.size - warmup} samples after the "
+                         f"warm-up, {STAIRCASE_LEVELS} needed")
+
+    def at(name: str, moment: float) -> float:
+        return float(np.interp(moment, time, table[name]))
+
+    rows = []
+    for k in range(warmup, holds.size):
+        level = at("dif", opens[k])
+        if abs(at("dif", holds[k]) - level) > 1e-6:
+            raise ModelError(f"stepping transient: the input moves in amplify of sample {k}")
+        end = holds[k] - 0.5e-9
+        vx = at("vx", end)
+        rows.append((level, at("outp", holds[k]) - at("outn", holds[k]),
+                     at("outp", holds[k - 1]) - at("outn", holds[k - 1]),
+                     at("outp", end), at("outn", end),
+                     vx - at("xamp.sp", end), vx - at("xamp.sn", end),
+                     at("outp", opens[k]), at("outn", opens[k])))
+    data = np.array(rows)
+    level, held, previous = data[:, 0], data[:, 1], data[:, 2]
+
+    # Distinct levels of both signs over the full scale, each a new output level
+    order = np.argsort(level)
+    if np.min(np.diff(level[order])) < 0.05 * FULL_SCALE:
+        raise ModelError("stepping transient: two samples share an input level")
+    if level.max() < 0.9 * FULL_SCALE or level.min() > -0.9 * FULL_SCALE:
+        raise ModelError("stepping transient: the levels do not span the full scale")
+    if np.any(np.diff(held[order]) <= 0):
+        raise ModelError("stepping transient: the held difference is not monotonic in level")
+    slope = np.polyfit(2.0 * level, held, 1)[0]
+    if not 0.9 * GAIN < slope < 1.1 * GAIN:
+        raise ModelError(f"stepping transient: gain {slope:.3f} far from {GAIN:g}")
+    if np.ptp(data[:, 7:9]) > 0.01:
+        raise ModelError("stepping transient: amplify does not start from the reset level")
+
+    # The previous level must not follow the present one, or the memory of
+    # the reset cannot be fitted apart from the static transfer
+    if abs(np.corrcoef(level, previous)[0, 1]) > 0.8:
+        raise ModelError("stepping transient: each level follows the one before it")
+
+    return Staircase(level=level, held=held, previous=previous, output=data[:, 3:5],
+                     opamp_input=data[:, 5:7])
+
+
+def held_transfer(steps: Staircase, caps: dict[str, float], opamp_input) -> dict[str, float]:
+    """Static transfer and one-sample memory of the held difference.
+
+    Each held difference is fitted as a + b L + c L^3 + m x + n x^3, with L
+    the input level per side and x half the previous held difference. The
+    fit is made on the held difference itself and on what remains once the
+    end-of-amplify input difference that the model gives each output level,
+    opamp_input(vo), is taken out. The DC transfer, where x follows L, is
+    returned at the staircase's levels.
+    """
+    level = steps.level
+    half_previous = 0.5 * steps.previous
+    columns = np.column_stack([np.ones_like(level), level, level**3, half_previous,
+                               half_previous**3])
+    opamp = caps["csum"] / (caps["cf"] - caps["cx"]) * (opamp_input(steps.output[:, 1])
+                                                        - opamp_input(steps.output[:, 0]))
+    whole, _, _, _ = np.linalg.lstsq(columns, steps.held, rcond=None)
+    rest, _, _, _ = np.linalg.lstsq(columns, steps.held - opamp, rcond=None)
+    residual = steps.held - columns @ whole
+
+    steady = GAIN * level
+    dc = (whole[0] + whole[1] * level + whole[2] * level**3 + whole[3] * steady
+          + whole[4] * steady**3)
+    return {
+        "dc": dc,
+        "memory_ppm": 1e6 * 0.5 * whole[3],
+        "residual": float(np.sqrt(np.mean(residual**2))),
+        "memory_c1": 0.5 * rest[3],
+        "memory_c3": 0.5 * rest[4],
+        "static_c3": rest[2] / (2.0 * GAIN**3),
+    }
+
+
+def least_squares_cubic(x: np.ndarray, y: np.ndarray, middle: float) -> tuple[np.ndarray, float]:
+    """Coefficients c0 to c3 of the cubic in x - middle, and the rms residual."""
+    x = np.ravel(x)
+    y = np.ravel(y)
+    if x.size != y.size or np.unique(np.round(x, 6)).size < 5:
+        raise ModelError("a least-squares cubic needs at least five distinct points")
+    coefficients = np.polyfit(x - middle, y, 3)
+    residual = y - np.polyval(coefficients, x - middle)
+    return coefficients[::-1], float(np.sqrt(np.mean(residual**2)))
+
+
+def static_hd3(level: np.ndarray, held: np.ndarray, amplitude: float = FULL_SCALE) -> tuple[float, float]:
+    """Third harmonic of a sine through the odd part of a held transfer.
+
+    The transfer is a cubic in the input level per side. Returns the third
+    harmonic in dBc and its amplitude at the output in volts, signed.
+    """
+    coefficients, _ = least_squares_cubic(level, held, 0.0)
+    linear, cubic = coefficients[1], coefficients[3]
+    third = cubic * amplitude**3 / 4.0
+    fundamental = linear * amplitude + 3.0 * cubic * amplitude**3 / 4.0
+    if fundamental == 0.0:
+        raise ModelError("the held transfer has no fundamental")
+    return 20.0 * math.log10(max(abs(third / fundamental), 1e-15)), third
 
 
 def leakage_parameters(table: waves.Waveforms) -> dict[str, float]:
@@ -293,22 +397,13 @@ def _number(text: str) -> float:
     return float(match.group(1)) * scale.get(match.group(2), 1.0)
 
 
-def noise_estimate(caps: dict[str, float], betar: float, temp: float) -> float:
-    """Input-referred difference noise from the budget's terms, in V rms."""
-    kt = BOLTZMANN * (temp + 273.15)
-    cs, cf, cx, csum, cc = caps["cs"], caps["cf"], caps["cx"], caps["csum"], caps["cc"]
-    beta = (cf - cx) / csum
-    gain = cs / (cf - cx)
-    weight = abs(csum / (cf - cx) - 1.0 / betar) / 2.0
-    track = kt * csum / cs**2
-    frozen = 4.0 / 3.0 * NOISE_FACTOR * betar * kt / cc * weight**2
-    amplify = 4.0 / 3.0 * NOISE_FACTOR * kt / (beta * cc) / gain**2
-    return math.sqrt(2.0 * (track + frozen + amplify))
-
-
 def block_parameters(folder: Path, header: Path, netlist: Path, vdd: float, temp: float,
-                     timeout: int = 1200) -> tuple[dict, list[str]]:
-    """Run the block decks and gather the model's parameters."""
+                     timeout: int = 1200) -> tuple[dict, list[str], tuple[np.ndarray, np.ndarray]]:
+    """Run the block decks and gather the model's parameters.
+
+    Returns the parameters, the printed figures, and the levels and held
+    differences of the DC transfer of the analog path.
+    """
     spiceinit(folder)
     listed = _defined_cells(netlist)
     cc_w, cc_l = compensation_size(netlist)
@@ -338,19 +433,27 @@ def block_parameters(folder: Path, header: Path, netlist: Path, vdd: float, temp
     leakage = leakage_parameters(waves.read(folder / "tr_reset.dat", ("level", "leak"),
                                             scale="v-sweep"))
 
+    log = run_deck("noise", compose(ROOT / "benches" / "noise.sp", header, netlist, listed),
+                   folder, timeout)
+    noise_rms = echoed(log, "noise_uvrms") * 1e-6
+
     run_deck("amp_step", compose(DECKS / "amp_step.sp", header, netlist, listed), folder,
              timeout)
-    step = step_parameters(waves.read(folder / "amp_step.dat"), vdd, beta)
-    step_levels, step_inputs = step_offsets(
-        [waves.read(folder / name) for name in
-         ("amp_step.dat", "amp_step_half.dat")], levels, inputs)
+    table = waves.read(folder / "amp_step.dat")
+    step = step_parameters(table, vdd, beta)
+    steps = staircase(table)
+    middle = float(np.mean(steps.output))
+    offsets = steps.opamp_input - np.interp(steps.output, levels, inputs)
+    step_cubic, step_residual = least_squares_cubic(steps.output, offsets, middle)
+    held = held_transfer(steps, caps, lambda vo: np.interp(vo, levels, inputs)
+                         + np.polyval(step_cubic[::-1], vo - middle))
     if not 0.2 < betar < 0.8:
         raise ModelError(f"reset divider {betar:.3f} outside 0.2 to 0.8")
 
     params = {
         "vx": vx, "betar": betar, "cs": caps["cs"], "cf": caps["cf"], "cx": caps["cx"],
         "cp": caps["cp"],
-        "noise_rms": noise_estimate(caps, betar, temp),
+        "noise_rms": noise_rms,
         "wu": step["wu"], "slew_up": step["slew_up"], "slew_down": step["slew_down"],
     }
     for name in ("leak_at_mid", "leak_slope", "leak_mid_level"):
@@ -359,14 +462,14 @@ def block_parameters(folder: Path, header: Path, netlist: Path, vdd: float, temp
                  "t_pha_fall", "t_phr_rise"):
         params[name] = step[name]
 
-    lines = [f"{name} {value:.10g}" for name, value in params.items()]
+    lines = [f"# temp_c {temp:g}"]
+    lines += [f"{name} {value:.10g}" for name, value in params.items()]
     lines += [f"opamp_point {vo:.10g} {u:.10g}" for vo, u in zip(levels, inputs)]
     lines += [f"top_point {t:.6g} {g:.8g}" for t, g in zip(step["top_time"], step["top_shape"])]
     lines += [f"lag_point {level:.6g} {tau * 1e9:.10g}" for level, tau in lag]
-    middle = float(np.mean(step_levels))
     lines += [f"step_mid {middle:.6g}"]
-    lines += [f"step_c{k} {c:.8e}" for k, c in enumerate(step_cubic(step_levels, step_inputs,
-                                                                       middle))]
+    lines += [f"step_c{k} {c:.8e}" for k, c in enumerate(step_cubic)]
+    lines += [f"{name} {held[name]:.8e}" for name in ("memory_c1", "memory_c3", "static_c3")]
     (folder / "model.params").write_text("\n".join(lines) + "\n")
 
     printed = [
@@ -386,10 +489,14 @@ def block_parameters(folder: Path, header: Path, netlist: Path, vdd: float, temp
         f"slew_up_v_per_us = {step['slew_up'] * 1e-6:.4f}",
         f"slew_down_v_per_us = {step['slew_down'] * 1e-6:.4f}",
         f"amplify_ns = {200 - step['t_pha_rise'] + step['t_hold_fall']:.3f}",
-        f"model_noise_uvrms = {params['noise_rms'] * 1e6:.2f}",
-        f"step_offset_span_uv = {(step_inputs.max() - step_inputs.min()) * 1e6:.3f}",
+        f"model_noise_uvrms = {noise_rms * 1e6:.2f}",
+        f"model_temp_c = {temp:g}",
+        f"step_offset_span_uv = {np.ptp(offsets) * 1e6:.3f}",
+        f"step_fit_residual_uv = {step_residual * 1e6:.3f}",
+        f"held_memory_ppm = {held['memory_ppm']:.1f}",
+        f"held_fit_residual_uv = {held['residual'] * 1e6:.3f}",
     ]
-    return params, printed
+    return params, printed, (steps.level, held["dc"])
 
 
 # ----------------------------------------------------------------------------
@@ -431,6 +538,52 @@ def run_record(folder: Path, samples: int, noise: bool, seed: int = 1,
     return data[:, 1] - data[:, 2]
 
 
+def run_levels(folder: Path, levels: np.ndarray, samples: int = 3,
+               timeout: int = 600) -> np.ndarray:
+    """Held difference of the model after a few samples at each steady input level."""
+    folder = folder.resolve()
+    binary = build_model(folder)
+    held = []
+    for level in levels:
+        record = folder / "record_level.dat"
+        result = subprocess.run(["vvp", "-n", str(binary), f"+samples={samples}",
+                                 f"+level={level:.12g}", f"+record={record.name}"],
+                                cwd=folder, capture_output=True, text=True, timeout=timeout)
+        if result.returncode != 0 or re.search(r"error|fatal", result.stdout, re.I):
+            raise ModelError("vvp: " + " ".join((result.stdout + result.stderr).split())[-400:])
+        data = np.loadtxt(record, ndmin=2)
+        if data.shape[0] != samples:
+            raise ModelError(f"the level run at {level:g} V holds {data.shape[0]} of {samples} samples")
+        held.append(data[-1, 1] - data[-1, 2])
+    return np.array(held)
+
+
+def held_comparison(folder: Path, transfer: tuple[np.ndarray, np.ndarray]) -> list[str]:
+    """Third harmonic of the DC transfer, transistors against the model."""
+    levels, transistor = transfer
+    model = run_levels(folder, levels)
+    transistor_dbc, transistor_third = static_hd3(levels, transistor)
+    model_dbc, model_third = static_hd3(levels, model)
+    return [
+        f"held_hd3_dbc = {transistor_dbc:.3f}",
+        f"model_held_hd3_dbc = {model_dbc:.3f}",
+        f"held_hd3_error_db = {abs(model_dbc - transistor_dbc):.3f}",
+        f"held_third_uv = {transistor_third * 1e6:.3f}",
+        f"model_held_third_uv = {model_third * 1e6:.3f}",
+        f"held_third_error_uv = {abs(model_third - transistor_third) * 1e6:.3f}",
+    ]
+
+
+def implied_noise(sndr_db: float, amplitude: float = 2.0 * FULL_SCALE) -> float:
+    """Input-referred noise in V rms that an SNDR implies for a full-scale sine.
+
+    amplitude is the differential input's peak. The gain of two scales the
+    signal and the noise alike at the output, so it cancels.
+    """
+    output_rms = GAIN * amplitude / math.sqrt(2.0) * 10.0 ** (-sndr_db / 20.0)
+    return output_rms / GAIN
+
+
 def record_figures(held: np.ndarray, record: int, signal_bin: int) -> dict[str, float]:
     samples = held[RECORD_SKIP:RECORD_SKIP + record]
     return {"sfdr_dbc": sfdr.sfdr_dbc(samples, signal_bin),
@@ -460,32 +613,53 @@ def _signoff_environment() -> tuple[Path, Path, Path, float, float]:
 
 def command_model() -> list[str]:
     folder, header, netlist, vdd, temp = _signoff_environment()
-    _, printed = block_parameters(folder, header, netlist, vdd, temp)
+    _, printed, transfer = block_parameters(folder, header, netlist, vdd, temp)
+    comparison = held_comparison(folder, transfer)
     held = run_record(folder, RECORD_SKIP + 64, noise=False)
     figures = record_figures(held, 64, SIGNAL_BIN)
-    return printed + ["model_noise = 0", f"sfdr_dbc = {figures['sfdr_dbc']:.3f}",
-                      f"hd3_dbc = {figures['hd3_dbc']:.3f}"]
+    return printed + comparison + ["model_noise = 0", f"sfdr_dbc = {figures['sfdr_dbc']:.3f}",
+                                   f"hd3_dbc = {figures['hd3_dbc']:.3f}"]
 
 
-def command_sfdr(deck: Path, timeout: int) -> list[str]:
+_RELTOL = re.compile(r"^(\s*\.options?\b.*\breltol\s*=\s*)(\S+)(.*)$", re.M | re.I)
+
+
+def deck_reltol(text: str, reltol: str | None = None) -> tuple[str, float]:
+    """The deck with the reltol of its one .option line replaced, and the reltol it runs at."""
+    found = _RELTOL.findall(text)
+    if len(found) != 1:
+        raise ModelError(f"the deck has {len(found)} .option lines with reltol, one expected")
+    if reltol is not None:
+        text = _RELTOL.sub(lambda match: match.group(1) + reltol + match.group(3), text)
+    value = float(_RELTOL.search(text).group(2))
+    if not 0 < value < 1e-2:
+        raise ModelError(f"reltol {value:g} outside 0 to 1e-2")
+    return text, value
+
+
+def command_sfdr(deck: Path, timeout: int, reltol: str | None = None) -> list[str]:
     folder, header, netlist, vdd, temp = _signoff_environment()
     spiceinit(folder)
     listed = _defined_cells(netlist)
 
     # Transistor record and its rail scan
-    run_deck("sfdr", compose(deck, header, netlist, listed), folder, timeout)
+    text, used = deck_reltol(compose(deck, header, netlist, listed), reltol)
+    run_deck("sfdr", text, folder, timeout)
     transistor = post.spectral_figures(folder, RECORD_SKIP, 64, SIGNAL_BIN)
     transistor_sfdr = float(re.search(r"^sfdr_dbc = (\S+)", "\n".join(transistor), re.M)[1])
 
     # Model on the same record, from this corner's block decks
-    _, printed = block_parameters(folder, header, netlist, vdd, temp)
+    _, printed, transfer = block_parameters(folder, header, netlist, vdd, temp)
+    comparison = held_comparison(folder, transfer)
     model = record_figures(run_record(folder, RECORD_SKIP + 64, noise=False), 64, SIGNAL_BIN)
     return transistor + [
+        f"record_reltol = {used:g}",
         "model_noise = 0",
         f"model_sfdr_dbc = {model['sfdr_dbc']:.3f}",
         f"model_hd3_dbc = {model['hd3_dbc']:.3f}",
         f"model_error_db = {abs(model['sfdr_dbc'] - transistor_sfdr):.3f}",
-    ] + [line for line in printed if line.startswith(("opamp_gain_db", "leakage_pct"))]
+    ] + comparison + [line for line in printed
+                      if line.startswith(("opamp_gain_db", "leakage_pct", "step_fit_residual_uv"))]
 
 
 def command_record(folder: Path, samples: int, noise: bool, seed: int) -> list[str]:
@@ -493,9 +667,54 @@ def command_record(folder: Path, samples: int, noise: bool, seed: int) -> list[s
     held = run_record(folder, RECORD_SKIP + samples, noise=noise, seed=seed, signal_bin=bin_,
                       record_length=samples)
     figures = record_figures(held, samples, bin_)
-    return [f"samples = {samples}", f"signal_bin = {bin_}", f"noise = {int(noise)}",
-            f"sfdr_dbc = {figures['sfdr_dbc']:.3f}", f"hd3_dbc = {figures['hd3_dbc']:.3f}",
-            f"sndr_db = {figures['sndr_db']:.3f}"]
+    lines = [f"samples = {samples}", f"signal_bin = {bin_}", f"noise = {int(noise)}",
+             f"sfdr_dbc = {figures['sfdr_dbc']:.3f}", f"hd3_dbc = {figures['hd3_dbc']:.3f}",
+             f"sndr_db = {figures['sndr_db']:.3f}"]
+    if noise:
+        settings = _read_settings(folder / "model.params")
+        lines += [f"implied_noise_uvrms = {implied_noise(figures['sndr_db']) * 1e6:.2f}",
+                  f"model_noise_uvrms = {settings['noise_rms'] * 1e6:.2f}",
+                  f"model_temp_c = {settings['temp_c']:g}"]
+    return lines
+
+
+def _read_settings(path: Path) -> dict[str, float]:
+    """Scalar parameters of a model.params file, with the temperature of its comment."""
+    settings = {}
+    for line in path.read_text().splitlines():
+        fields = line.lstrip("# ").split()
+        if len(fields) == 2:
+            try:
+                settings[fields[0]] = float(fields[1])
+            except ValueError:
+                continue
+    for name in ("noise_rms", "temp_c"):
+        if name not in settings:
+            raise ModelError(f"{path} has no {name}")
+    return settings
+
+
+def tolerance_configuration(source: Path, target: Path, reltol: str, minutes: int) -> None:
+    """A copy of the sign-off configuration whose sfdr record runs at another reltol.
+
+    Only the record's deck changes. The block decks keep their own settings.
+    Every configuration under signoff/ runs in CI, so the copy is written
+    under build/ and never committed.
+    """
+    _, value = deck_reltol(f".option reltol={reltol}\n", None)
+    text = source.read_text()
+    bench = re.search(r'^command\s*=\s*"python3 -m ermsha\.model sfdr"\s*$', text, re.M)
+    budget = re.search(r'(command\s*=\s*"python3 -m ermsha\.model sfdr"\s*\n)(minutes\s*=\s*)(\d+)',
+                       text)
+    if not (bench and budget):
+        raise ModelError(f"{source} has no sfdr command bench with its minutes")
+    timeout = 60 * minutes - 300
+    text = text.replace(budget.group(0), budget.group(1) + budget.group(2) + str(minutes))
+    text = text.replace(bench.group(0), f'command = "python3 -m ermsha.model sfdr '
+                                        f'--reltol {value:g} --timeout {timeout}"')
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(f"# Written by python3 -m ermsha.model tolerance from {source}, "
+                      f"sfdr record at reltol={value:g}\n" + text)
 
 
 def _coherent_bin(samples: int) -> int:
@@ -513,6 +732,12 @@ def main(argv=None) -> int:
     sfdr_parser = commands.add_parser("sfdr")
     sfdr_parser.add_argument("--deck", default="benches/sfdr.sp")
     sfdr_parser.add_argument("--timeout", type=int, default=3000)
+    sfdr_parser.add_argument("--reltol", help="replaces the deck's own reltol, 1e-5")
+    tolerance = commands.add_parser("tolerance")
+    tolerance.add_argument("target", type=Path)
+    tolerance.add_argument("--reltol", required=True)
+    tolerance.add_argument("--minutes", type=int, default=240)
+    tolerance.add_argument("--config", type=Path, default=ROOT / "signoff" / "ermsha.toml")
     record = commands.add_parser("record")
     record.add_argument("folder", type=Path)
     record.add_argument("--samples", type=int, default=4096)
@@ -524,7 +749,11 @@ def main(argv=None) -> int:
         if arguments.command == "bench":
             lines = command_model()
         elif arguments.command == "sfdr":
-            lines = command_sfdr(ROOT / arguments.deck, arguments.timeout)
+            lines = command_sfdr(ROOT / arguments.deck, arguments.timeout, arguments.reltol)
+        elif arguments.command == "tolerance":
+            tolerance_configuration(arguments.config, arguments.target, arguments.reltol,
+                                    arguments.minutes)
+            lines = [f"wrote {arguments.target}"]
         else:
             lines = command_record(arguments.folder, arguments.samples, arguments.noise,
                                    arguments.seed)

@@ -52,10 +52,14 @@ def plot_output(pyplot, table, moments, held, title, path):
 
 
 def plot_settling(pyplot, table, title, path):
-    """Both outputs through the second amplify phase of the model's step deck."""
+    """Both outputs through the second amplify phase of the model's step deck.
+
+    That phase is the full-scale step after the warm-up, the one the model
+    bench times.
+    """
     half = 0.5 * float(np.max(table["amp"]))
-    start = sfdr.edge_times(table.time, table["pha"], half, "rising")[-1]
-    end = sfdr.edge_times(table.time, table["hold"], half, "falling")[-1]
+    start = sfdr.edge_times(table.time, table["pha"], half, "rising")[1]
+    end = sfdr.edge_times(table.time, table["hold"], half, "falling")[1]
     window = (table.time >= start - 5e-9) & (table.time <= end)
     difference = table["outp"] - table["outn"]
     final = float(np.interp(end, table.time, difference))

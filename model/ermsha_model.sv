@@ -46,6 +46,11 @@ module ermsha_model #(
     // in the output level about step_mid
     real step_mid, step_c0, step_c1, step_c2, step_c3;
 
+    // Output-referred residues of the held sample beyond the opamp's input
+    // difference, about step_mid: the unfinished reset against the level it
+    // started from, and the static rest against the output level
+    real memory_c1, memory_c3, static_c3;
+
     initial begin : load
         int    file, status;
         string line, name;
@@ -87,6 +92,9 @@ module ermsha_model #(
             else if (name == "step_c1") step_c1 = first;
             else if (name == "step_c2") step_c2 = first;
             else if (name == "step_c3") step_c3 = first;
+            else if (name == "memory_c1") memory_c1 = first;
+            else if (name == "memory_c3") memory_c3 = first;
+            else if (name == "static_c3") static_c3 = first;
             else $fatal(1, "model: unknown parameter %s", name);
         end
         $fclose(file);
@@ -128,6 +136,20 @@ module ermsha_model #(
         real x;
         x = vo - step_mid;
         return step_c0 + x * (step_c1 + x * (step_c2 + x * step_c3));
+    endfunction
+
+    // Reset has not quite finished when phr falls, so the charge kept on the
+    // summing node still carries a little of the level it was reset from
+    function automatic real memory_offset(real held);
+        real x;
+        x = held - step_mid;
+        return x * (memory_c1 + x * x * memory_c3);
+    endfunction
+
+    function automatic real static_offset(real vo);
+        real x;
+        x = vo - step_mid;
+        return static_c3 * x * x * x;
     endfunction
 
     // Share of its step that the top plate has yet to fall, t ns after pha
@@ -295,8 +317,10 @@ module ermsha_model #(
             sampled_n = sampled_n - 0.5 * noise;
         end
 
-        charge_p = cs * (s_p - sampled_p) + cf * (s_p - start_p) + cx * (s_p - start_n) + cp * s_p;
-        charge_n = cs * (s_n - sampled_n) + cf * (s_n - start_n) + cx * (s_n - start_p) + cp * s_n;
+        charge_p = cs * (s_p - sampled_p) + cf * (s_p - start_p) + cx * (s_p - start_n) + cp * s_p
+                   - (cf - cx) * memory_offset(held_p);
+        charge_n = cs * (s_n - sampled_n) + cf * (s_n - start_n) + cx * (s_n - start_p) + cp * s_n
+                   - (cf - cx) * memory_offset(held_n);
     end
 
     // ------------------------------------------------------------------------
@@ -316,8 +340,8 @@ module ermsha_model #(
             dt = time_step(t, duration);
             tp = top_end_p + (top_p - top_end_p) * top_remaining(t);
             tn = top_end_n + (top_n - top_end_n) * top_remaining(t);
-            sp = (charge_p + cs * tp + cf * vp + cx * vn) / csum;
-            sn = (charge_n + cs * tn + cf * vn + cx * vp) / csum;
+            sp = (charge_p - (cf - cx) * static_offset(vp) + cs * tp + cf * vp + cx * vn) / csum;
+            sn = (charge_n - (cf - cx) * static_offset(vn) + cs * tn + cf * vn + cx * vp) / csum;
             vp = vp + 1e-9 * dt * slope(vx - sp, vp, 1'b1);
             vn = vn + 1e-9 * dt * slope(vx - sn, vn, 1'b1);
             t = t + dt;

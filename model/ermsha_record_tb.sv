@@ -11,6 +11,8 @@ module ermsha_record_tb;
     real    vcm = 0.40;
     real    amplitude = 0.10;
     real    fin_hz = 1.1328125e6;
+    real    level = 0.0;
+    bit     steady = 1'b0;
     int     samples = 67;
     int     seed = 1;
     logic   noise_on = 1'b0;
@@ -46,10 +48,13 @@ module ermsha_record_tb;
         rst_n = 1'b1;
     end
 
-    // Input sine, refreshed every 0.25 ns
+    // Input sine, or a steady level per side with +level, refreshed every 0.25 ns
     initial begin
         forever begin
-            inp = vcm + amplitude * $sin(2.0 * 3.141592653589793 * fin_hz * $realtime * 1e-9);
+            if (steady)
+                inp = vcm + level;
+            else
+                inp = vcm + amplitude * $sin(2.0 * 3.141592653589793 * fin_hz * $realtime * 1e-9);
             inn = 2.0 * vcm - inp;
             #0.25;
         end
@@ -64,6 +69,7 @@ module ermsha_record_tb;
         if ($value$plusargs("seed=%d", seed)) ;
         if ($value$plusargs("noise=%b", noise_on)) ;
         if ($value$plusargs("record=%s", record)) ;
+        if ($value$plusargs("level=%f", level)) steady = 1'b1;
         file = $fopen(record, "w");
         if (file == 0) $fatal(1, "record: cannot open %s", record);
     end

@@ -1,12 +1,23 @@
 * ============================================================================
-* amp_step.sp  closed-loop step of the analog path, no sequencer
+* amp_step.sp  stepping transient of the analog path, no sequencer
 * ============================================================================
 * The blocks of the top cell but the sequencer, driven by an ideal amp from
-* the clock's edges. The inputs are held at a full-scale and a half-scale
-* difference in two runs, so that every amplify phase is a step from the
-* reset level to one of four output levels.
+* the clock's edges. The input difference takes a new level in every sample,
+* seven levels from -full to +full per side after one warm-up sample at
+* +full, so that every amplify phase is a step from the reset level to a new
+* output level. The second sample repeats +full and is the full-scale step
+* that the model times.
+*
+* The held sample also depends on the sample before it, because reset has not
+* quite finished when phr falls. The levels are therefore taken out of order,
+* so that the previous level differs from the present one in a way that lets
+* the two dependences be fitted apart.
+*
+* Each level is applied 5 ns into its track phase, once hold and pha have
+* fallen, so that the leakage in amplify sees the sampled level.
 
-.param tclk=200n vcm=0.40 level=0.10
+.param tclk=200n vcm=0.40 full=0.10
+.param l2={2*full/3} l3={full/3}
 .include ../../spice/ermsha_amp.sp
 
 vsup   vdd      0  {vdd}
@@ -25,11 +36,20 @@ xwpb   phrb      0  cparasitic  c=30f
 xwpa   pha       0  cparasitic  c=40f
 xwpl   pha_late  0  cparasitic  c=40f
 
-* Column source and next stage
-vinp   inp_src  0  {vcm + level}
-vinn   inn_src  0  {vcm - level}
+* Column source, one level per sample
+vdif   dif  0  pwl(0 {full}
++                  805n {full}   807n {-l3}
++                 1205n {-l3}   1207n {l2}
++                 1605n {l2}    1607n {-full}
++                 2005n {-full} 2007n {l3}
++                 2405n {l3}    2407n {-l2}
++                 2805n {-l2}   2807n 0)
+binp   inp_src  0  v = {vcm} + v(dif)
+binn   inn_src  0  v = {vcm} - v(dif)
 rsp    inp_src  inp  500
 rsn    inn_src  inn  500
+
+* Next stage
 vref   vref  0  0.26
 xclp   outp  farp  cap_cmim  w=25.8u  l=25.8u
 xcln   outn  farn  cap_cmim  w=25.8u  l=25.8u
@@ -38,19 +58,17 @@ xlbp   farp  holdb  vref  0  sg13_lv_nmos  w=2u  l=0.13u
 xlhn   farn  hold   vref  0  sg13_lv_nmos  w=2u  l=0.13u
 xlbn   farn  holdb  vref  0  sg13_lv_nmos  w=2u  l=0.13u
 
-.option method=gear reltol=1e-5
-.save v(amp) v(phr) v(pha) v(pha_late) v(hold) v(outp) v(outn) v(tp) v(tn) v(vx) v(xamp.sp) v(xamp.sn)
-.tran 0.1n {4*tclk + 30n} 0 1n
+* The end-of-amplify input difference is tens of microvolts, so the node
+* error of reltol=1e-5 (about 3 uV) would be of the order of its cubic.
+.option method=gear reltol=1e-6
+.save v(amp) v(phr) v(pha) v(pha_late) v(hold) v(outp) v(outn) v(tp) v(tn) v(vx) v(xamp.sp) v(xamp.sn) v(dif)
+.tran 0.1n {16*tclk + 10n} 0 1n
 
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
 run
-wrdata amp_step.dat v(amp) v(phr) v(pha) v(pha_late) v(hold) v(outp) v(outn) v(tp) v(tn) v(vx) v(xamp.sp) v(xamp.sn)
-alterparam level=0.05
-reset
-run
-wrdata amp_step_half.dat v(hold) v(outp) v(outn) v(vx) v(xamp.sp) v(xamp.sn)
+wrdata amp_step.dat v(amp) v(phr) v(pha) v(pha_late) v(hold) v(outp) v(outn) v(tp) v(tn) v(vx) v(xamp.sp) v(xamp.sn) v(dif)
 .endc
 .end
