@@ -9,7 +9,7 @@ CONFIG  := signoff/ermsha.toml
 export PDK ?= ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: build gmid seq extract test sim signoff crossings model-params model-sfdr model-sndr logic plots clean
+.PHONY: build gmid seq extract test sim signoff crossings model-params model-sfdr model-sndr sfdr-tolerance logic plots clean
 
 build: seq gmid layout extract
 
@@ -57,18 +57,33 @@ signoff: build
 crossings: seq extract
 	$(PYTHON) -m ermsha.crossings -j 2
 
-# Long model records at one corner's parameters, outside CI
+# Long model records at one corner's parameters, outside CI. TEMP runs the
+# corner at another temperature, as the noise row does at 85 C.
 CORNER    ?= tt
-MODEL_RUN := build/model/$(CORNER)
+TEMP      ?=
+AT        := $(if $(TEMP),--at temp=$(TEMP))
+POINT     := $(CORNER)$(if $(TEMP),_temp_$(TEMP))
+MODEL_RUN := build/model/$(POINT)
 
 model-params: seq extract
-	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out $(MODEL_RUN)
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) $(AT) --out $(MODEL_RUN)
 
 model-sfdr: model-params
-	$(PYTHON) -m ermsha.model record $(MODEL_RUN)/spec/model/$(CORNER) --samples 4096
+	$(PYTHON) -m ermsha.model record $(MODEL_RUN)/spec/model/$(POINT) --samples 4096
 
 model-sndr: model-params
-	$(PYTHON) -m ermsha.model record $(MODEL_RUN)/spec/model/$(CORNER) --samples 4096 --noise
+	$(PYTHON) -m ermsha.model record $(MODEL_RUN)/spec/model/$(POINT) --samples 4096 --noise
+
+# The sfdr record at another solver tolerance, outside CI, through a copy of
+# the configuration written under build/. A record at 1e-6 or 1e-7 takes 20
+# to 60 minutes of CPU.
+RELTOL        ?= 1e-6
+TOLERANCE     := build/sfdr-tolerance
+TOLERANCE_RUN := $(TOLERANCE)/$(CORNER)_reltol_$(RELTOL)
+
+sfdr-tolerance: seq extract
+	$(PYTHON) -m ermsha.model tolerance $(TOLERANCE)/ermsha_reltol_$(RELTOL).toml --reltol $(RELTOL)
+	$(SIGNOFF) sim $(TOLERANCE)/ermsha_reltol_$(RELTOL).toml sfdr --corner $(CORNER) --out $(TOLERANCE_RUN)
 
 logic:
 	SIGNOFF_DIR=build/logic $(PYTHON) -m ermsha.logic
