@@ -69,10 +69,10 @@ model-params: seq extract
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) $(AT) --out $(MODEL_RUN)
 
 model-sfdr: model-params
-	$(PYTHON) -m ermsha.model record $(MODEL_RUN)/spec/model/$(POINT) --samples 4096
+	$(PYTHON) -m ermsha.model record $(MODEL_RUN)/spec/model --samples 4096
 
 model-sndr: model-params
-	$(PYTHON) -m ermsha.model record $(MODEL_RUN)/spec/model/$(POINT) --samples 4096 --noise
+	$(PYTHON) -m ermsha.model record $(MODEL_RUN)/spec/model --samples 4096 --noise
 
 # The sfdr record at another solver tolerance, outside CI, through a copy of
 # the configuration written under build/. A record at 1e-6 or 1e-7 takes 20

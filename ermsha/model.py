@@ -662,7 +662,18 @@ def command_sfdr(deck: Path, timeout: int, reltol: str | None = None) -> list[st
                       if line.startswith(("opamp_gain_db", "leakage_pct", "step_fit_residual_uv"))]
 
 
+def _parameter_folder(folder: Path) -> Path:
+    """The folder itself, or the one run folder below it that holds model.params."""
+    if (folder / "model.params").exists():
+        return folder
+    found = sorted(folder.glob("**/model.params"))
+    if len(found) != 1:
+        raise ModelError(f"{folder} holds {len(found)} model.params files below it, one expected")
+    return found[0].parent
+
+
 def command_record(folder: Path, samples: int, noise: bool, seed: int) -> list[str]:
+    folder = _parameter_folder(folder)
     bin_ = _coherent_bin(samples)
     held = run_record(folder, RECORD_SKIP + samples, noise=noise, seed=seed, signal_bin=bin_,
                       record_length=samples)

@@ -35,3 +35,33 @@ The slow tail is that of doc/notes/opamp-settling-tail.md: the output still cree
 ## 3 Analysis at tt
 
 The model's third harmonic comes from the opamp's DC transfer through the closed-loop error 1/(A beta). At `reltol=1e-6`, five held DC levels of the analog path without the sequencer give a third harmonic of -112.9 dBc at a 0.5 ns step limit and -113.1 dBc at 1 ns, against the model's -113.6 dBc. The transistor record at `reltol=1e-5` carries a residual of about 1 uV on each held sample, and a third harmonic of -110 dBc is a cubic of only 1.3 uV on the 0.4 V fundamental, so the record's own tolerance is of the order of the figure being compared. At `reltol=1e-6` the held samples of the record moved by 1.0 uV rms from those at `1e-5`, the third harmonic became -112.5 dBc, and the model agreed within 1.1 dB. That record took 2267 s of CPU at tt, against 1036 s at `1e-5`, and four corners of it would take about 2.5 of the sign-off's 3 CPU-hours, so the sign-off runs the record at `1e-5`.
+
+## 4 Stepping transient and the memory of the held sample
+
+The model's block levels now come from one stepping transient per corner, benches/model/amp_step.sp at `reltol=1e-6`. After one warm-up sample at +0.1 V per side, the input takes seven levels from -0.1 to +0.1 V per side, one in each sample, so that every amplify phase steps from the reset level to a new output level. The second sample repeats the warm-up level. It is the full-scale step from which the phase delays, the top plate's fall, the slews and the main pole (30 to 3 mV) are taken, as before. The end-of-amplify input difference of both sides, fourteen points, is fitted against the opamp's DC transfer by a least-squares cubic in vo - step_mid, and the bench prints its rms residual as step_fit_residual_uv.
+
+A first version stepped the levels in order from +0.1 to -0.1 V. A cubic through its held differences gave a third harmonic of -102.7 dBc at tt and -83.9 dBc at ss_hot, well above what a constant input holds. The cause is a memory of one sample. Reset has not quite finished when phr falls, because vx is kicked by about 60 mV at the start of track and is still settling at the sampling edge, so the charge kept on each summing node carries a little of the level that its output was reset from. In an ordered staircase every sample follows its neighbour except the first, which follows a sample at its own level, and that one sample bent the cubic. With a constant input the held difference settled within 0.1 uV after one sample.
+
+The levels are therefore taken out of order (+1, -1/3, +2/3, -1, +1/3, -2/3 and 0 times full scale), and each held difference is fitted as a + b L + c L^3 + m x + n x^3, where L is the input level per side and x half the previous held difference. The DC transfer is this fit with x following L. The bench prints its third harmonic for the record's full-scale sine (held_hd3_dbc), the model's at the same steady levels from short Icarus runs (model_held_hd3_dbc), and the share of the previous held difference in the present one (held_memory_ppm).
+
+At DC the static cubic beyond the opamp's end-of-amplify input difference and the cubic of the memory nearly cancel, but in the record the previous sample lies 29/64 of a period back and they no longer do. The model therefore takes both from the same fit, once the end-of-amplify input difference that it carries is taken out. memory_c1 and memory_c3 give the charge that the unfinished reset leaves on each summing node against the output level that the reset started from, and static_c3 the remaining cubic against the output level in amplify. All three come from the block deck, never from the record.
+
+The table below gives the figures of the model bench on this tree (`signoff sim signoff/ermsha.toml model --corner CORNER`, and the last row through `make model-sndr CORNER=ff_cold TEMP=85`). The CPU is that of the stepping deck alone, run by hand from the deck that the bench composed. The whole model bench took 122 s of CPU at tt and 121 s at ss_hot, against 64 s and 58 s with the two earlier step runs at `reltol=1e-5`.
+
+| Corner | step_fit_residual_uv | held_memory_ppm | held_hd3_dbc | model_held_hd3_dbc | Model SFDR | Stepping deck CPU |
+|---|---|---|---|---|---|---|
+| tt | 0.185 | 123.0 | -116.93 | -117.03 | 118.66 dBc | 95 s |
+| ss_cold | 0.181 | 117.0 | -92.99 | -92.97 | 96.34 dBc | |
+| ss_hot | 0.706 | 455.1 | -91.93 | -91.82 | 85.60 dBc | 98 s |
+| ff_cold | 0.313 | 53.6 | -101.81 | -101.83 | 96.56 dBc | |
+| ff_cold, 85 C | 0.185 | 107.5 | -94.70 | -94.68 | 92.54 dBc | |
+
+The sfdr bench at tt on the same tree (`signoff sim signoff/ermsha.toml sfdr --corner tt`) gave 110.34 dBc for the transistors at `reltol=1e-5` and 118.66 dBc for the model, so model_agreement read 8.32 dB there. The model and the transistors hold the same DC transfer at tt to 0.1 dB, and Section 3 puts the record's own solver error at about the size of the figure, so the tt comparison waits for the record at a converged tolerance (Section 6).
+
+## 5 Noise of the model
+
+The model's sampled noise is the noise deck's own estimate, benches/noise.sp run through the corner's header and netlists, and the bench prints it as model_noise_uvrms with its temperature as model_temp_c. The model bench gave 144.18 uVrms at tt (27 C), 150.99 uVrms at ss_hot (85 C) and 169.41 uVrms at ff_cold at 85 C, where the noise bench gives the same 169.41 uVrms (`signoff sim signoff/ermsha.toml noise --corner ff_cold`). The 4096-sample record with noise (`make model-sndr CORNER=ff_cold TEMP=85`) gave an SNDR of 58.49 dB, which implies 168.31 uVrms at the input for a 0.4 V differential full scale and the gain of two. The SFDR comparisons keep the noise off.
+
+## 6 Tolerance of the record
+
+`make sfdr-tolerance CORNER=tt RELTOL=1e-7` runs the sfdr bench with the record's deck at another reltol. It writes a copy of signoff/ermsha.toml under build/sfdr-tolerance whose sfdr command passes `--reltol`, which replaces the reltol of the deck's .option line as the deck is composed. The block decks keep their own settings. Every configuration in signoff/ runs in CI, so the copy is never committed, and the record's figure at a converged tolerance is a figure of its own command.
