@@ -246,3 +246,18 @@ def test_deck_reltol_replaces_the_one_option_line():
         model.deck_reltol(deck + ".options reltol=1e-4\n", "1e-7")
     with pytest.raises(model.ModelError):
         model.deck_reltol(deck, "0.5")
+
+
+def test_tolerance_configuration_changes_only_the_sfdr_command(tmp_path):
+    source = model.ROOT / "signoff" / "ermsha.toml"
+    target = tmp_path / "ermsha_reltol.toml"
+    model.tolerance_configuration(source, target, "1e-7", 240)
+    original = source.read_text().splitlines()
+    written = target.read_text().splitlines()[1:]
+    changed = [(old, new) for old, new in zip(original, written) if old != new]
+    assert len(written) == len(original)
+    assert [new for _, new in changed] == [
+        'command = "python3 -m ermsha.model sfdr --reltol 1e-07 --timeout 14100"',
+        "minutes    = 240"]
+    with pytest.raises((model.ModelError, ValueError)):
+        model.tolerance_configuration(source, target, "fast", 240)
