@@ -46,7 +46,7 @@ The levels are therefore taken out of order (+1, -1/3, +2/3, -1, +1/3, -2/3 and 
 
 At DC the static cubic beyond the opamp's end-of-amplify input difference and the cubic of the memory nearly cancel, but in the record the previous sample lies 29/64 of a period back and they no longer do. The model therefore takes both from the same fit, once the end-of-amplify input difference that it carries is taken out. memory_c1 and memory_c3 give the charge that the unfinished reset leaves on each summing node against the output level that the reset started from, and static_c3 the remaining cubic against the output level in amplify. All three come from the block deck, never from the record.
 
-The table below gives the figures of the model bench on this tree (`signoff sim signoff/ermsha.toml model --corner CORNER`, and the last row through `make model-sndr CORNER=ff_cold TEMP=85`). The CPU is that of the stepping deck alone, run by hand from the deck that the bench composed. The whole model bench took 122 s of CPU at tt and 121 s at ss_hot, against 64 s and 58 s with the two earlier step runs at `reltol=1e-5`.
+The table below gives the figures of the model bench on this tree (`signoff sim signoff/ermsha.toml model --corner CORNER`, and the last row through `make model-sndr CORNER=ff_cold TEMP=85`). The CPU is that of the stepping deck alone, run by hand from the deck that the bench composed. The whole model bench took 122 to 145 s of CPU at tt and at ss_hot over two runs each on a loaded machine, against 64 s and 58 s with the two earlier step runs at `reltol=1e-5`.
 
 | Corner | step_fit_residual_uv | held_memory_ppm | held_hd3_dbc | model_held_hd3_dbc | Model SFDR | Stepping deck CPU |
 |---|---|---|---|---|---|---|
