@@ -30,6 +30,15 @@ KIT_WIRE_LOAD = {"name": "0_1k",
                  "capacitance": 0.1}
 WIRE_CELL = "cparasitic"
 
+# Every flip-flop is a copy of the kit's cell with 10 fF on each inner node.
+# Without it the solver stops at the amp flip-flop's data input near a clock
+# edge or the release of reset, where the PSP model's charge is not smooth as
+# the input transistor's source and drain exchange at Vds = 0
+# (doc/notes/sequencer-timestep-stops.md). The pins and the nets between the
+# cells are left as they are.
+FLOP_LOAD = {"clock_pin": "CLK", "data_pin": "D", "capacitance": "10f",
+             "suffix": "_loaded"}
+
 TOKEN = re.compile(r"""
     (?P<space>\s+)
   | (?P<escaped>\\\S+)
@@ -65,6 +74,33 @@ def read_cell_ports(path):
             cells[words[1]] = ports
     if not cells:
         raise GateError(f"no .subckt found in cell library {path}")
+    return cells
+
+
+def read_cell_netlists(path):
+    """Map every cell name of a SPICE library to its ports and device lines."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise GateError(f"cannot read cell library {path}: {error}")
+
+    text = re.sub(r"\n\+", " ", text)
+    cells = {}
+    current = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) >= 2:
+            current = words[1]
+            cells[current] = {"ports": [word for word in words[2:] if "=" not in word],
+                              "lines": []}
+        elif keyword == ".ends":
+            current = None
+        elif current is not None:
+            cells[current]["lines"].append(" ".join(words))
     return cells
 
 
@@ -390,7 +426,7 @@ class Nets:
 # Conversion
 # ----------------------------------------------------------------------------
 
-def convert(text, cells, source="netlist", wire_load=None):
+def convert(text, cells, source="netlist", wire_load=None, flop_load=None, netlists=None):
     module = parse_module(text)
     widths = module["widths"]
 
@@ -500,6 +536,9 @@ def convert(text, cells, source="netlist", wire_load=None):
 
     ports = [spice_name(bit) for bit in port_bits]
     wires = wire_lines(lines, ports, wire_load) if wire_load else []
+    copies = []
+    if flop_load:
+        lines, copies = loaded_flops(lines, cells, netlists or {}, flop_load)
 
     instance_names = [line[0].lower() for line in lines + wires]
     for name in set(instance_names):
@@ -507,7 +546,7 @@ def convert(text, cells, source="netlist", wire_load=None):
             raise GateError(f"two instances map to the SPICE name {name!r}")
 
     model = f"wire-load model {wire_load['name']}" if wire_load else ""
-    return render(module["name"], ports, lines, source, wires, model)
+    return render(module["name"], ports, lines, source, wires, model, copies)
 
 
 def check_collisions(group_net, port_bits):
@@ -593,14 +632,72 @@ def wire_lines(lines, ports, wire_load):
 
 
 # ----------------------------------------------------------------------------
+# Loaded flip-flops
+# ----------------------------------------------------------------------------
+
+def device_nodes(line):
+    """Nodes of one device line of a kit cell."""
+    words = line.split()
+    if words[0][0].lower() == "x":
+        plain = [index for index, word in enumerate(words) if "=" not in word]
+        return words[1:plain[-1]]
+    return words[1:3]
+
+
+def loaded_cell(cell, netlist, flop_load):
+    """The kit's cell under a new name, with a capacitor on each inner node."""
+    ports = netlist["ports"]
+    inner = set()
+    for line in netlist["lines"]:
+        inner.update(device_nodes(line))
+    inner -= set(ports)
+    supplies = [port for port in ports if port.upper() in POWER_PINS]
+    ground = [port for port in supplies if port.upper() == "VSS"]
+    if not ground:
+        raise GateError(f"cell {cell} has no VSS pin for its node loads")
+
+    name = cell + flop_load["suffix"]
+    text = [f".subckt {name} {' '.join(ports)}"] + list(netlist["lines"])
+    for node in sorted(inner - set(supplies), key=str.lower):
+        text.append(f"cnode_{node} {node} {ground[0]} {flop_load['capacitance']}")
+    text.append(f".ends {name}")
+    return text
+
+
+def loaded_flops(lines, cells, netlists, flop_load):
+    """Point every flip-flop instance at a loaded copy of its cell."""
+    clock = flop_load["clock_pin"].upper()
+    data = flop_load["data_pin"].upper()
+    flops = sorted({cell for _, _, cell in lines
+                    if {clock, data} <= {port.upper() for port in cells[cell]}})
+
+    copies = []
+    for cell in flops:
+        if cell not in netlists or not netlists[cell]["lines"]:
+            raise GateError(f"no transistor netlist of flip-flop cell {cell}")
+        if [port.upper() for port in netlists[cell]["ports"]] != \
+                [port.upper() for port in cells[cell]]:
+            raise GateError(f"the ports of cell {cell} differ between its libraries")
+        copies.append(loaded_cell(cell, netlists[cell], flop_load))
+
+    renamed = [(instance, nodes, cell + flop_load["suffix"] if cell in flops else cell)
+               for instance, nodes, cell in lines]
+    return renamed, copies
+
+
+# ----------------------------------------------------------------------------
 # Output
 # ----------------------------------------------------------------------------
 
-def render(name, ports, lines, source, wires=(), wire_model=""):
+def render(name, ports, lines, source, wires=(), wire_model="", copies=()):
     width_name = max([len(line[0]) for line in list(lines) + list(wires)] + [1])
     text = [f"* generated by ermsha/gates.py from the Yosys netlist {source}, "
-            "not edited by hand",
-            f".subckt {name} {' '.join(ports)} vdd vss"]
+            "not edited by hand"]
+    if copies:
+        text.append("* Kit flip-flops with a solver load on each inner node")
+    for copy in copies:
+        text.extend(copy)
+    text.append(f".subckt {name} {' '.join(ports)} vdd vss")
     for instance, nodes, cell in lines:
         text.append(f"{instance:<{width_name}} {' '.join(nodes)} {cell}")
     if wires:
@@ -623,17 +720,23 @@ def main(argv=None):
     parser.add_argument("--cells", help="SPICE cell library (default: the sg13g2 kit)")
     parser.add_argument("--no-wire-load", action="store_true",
                         help="leave out the estimated wire capacitors")
+    parser.add_argument("--kit-flops", action="store_true",
+                        help="use the kit's flip-flops without the inner node loads")
     options = parser.parse_args(argv)
     wire_load = None if options.no_wire_load else KIT_WIRE_LOAD
+    flop_load = None if options.kit_flops else FLOP_LOAD
 
     try:
-        cells = read_cell_ports(options.cells or default_cell_library())
+        library = options.cells or default_cell_library()
+        cells = read_cell_ports(library)
+        netlists = read_cell_netlists(library) if flop_load else None
         try:
             with open(options.verilog) as handle:
                 text = handle.read()
         except OSError as error:
             raise GateError(f"cannot read {options.verilog}: {error}")
-        result = convert(text, cells, source=options.verilog, wire_load=wire_load)
+        result = convert(text, cells, source=options.verilog, wire_load=wire_load,
+                         flop_load=flop_load, netlists=netlists)
     except GateError as error:
         print(f"ermsha.gates: {options.verilog}: {error}", file=sys.stderr)
         return 1

@@ -114,6 +114,65 @@ def test_command_line_adds_wire_loads(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Loaded flip-flops
+# ----------------------------------------------------------------------------
+
+FLOP_LIBRARY = CASES / "seq_flop.spice"
+
+
+def loaded(text):
+    library = gates.read_cell_ports(FLOP_LIBRARY)
+    netlists = gates.read_cell_netlists(FLOP_LIBRARY)
+    return gates.convert(text, library, source="case.v", flop_load=gates.FLOP_LOAD,
+                         netlists=netlists)
+
+
+FLOP_AND_INVERTER = netlist("wire n;\n  sg13g2_inv_1 u (.A(y), .Y(n));\n"
+                            "  sg13g2_dfrbpq_1 f (.CLK(a), .D(n), .RESET_B(a), .Q(y));")
+
+
+def test_flip_flops_use_the_loaded_copy():
+    lines = body(loaded(FLOP_AND_INVERTER))
+    assert ["xf", "y", "a", "n", "a", "vdd", "vss", "sg13g2_dfrbpq_1_loaded"] in lines
+    assert ["xu", "n", "y", "vdd", "vss", "sg13g2_inv_1"] in lines
+
+
+def test_loaded_copy_holds_the_kit_lines_and_loads_inner_nodes_only():
+    text = loaded(FLOP_AND_INVERTER)
+    copy = text[text.index(".subckt sg13g2_dfrbpq_1_loaded"):text.index(".ends sg13g2_dfrbpq_1_loaded")]
+    lines = copy.splitlines()
+    assert lines[0] == ".subckt sg13g2_dfrbpq_1_loaded Q CLK D RESET_B VDD VSS"
+    assert "XN15 Q Db VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1" in lines
+    loads = [line.split() for line in lines if line.startswith("cnode_")]
+    assert loads == [["cnode_clkneg", "clkneg", "VSS", "10f"],
+                     ["cnode_Db", "Db", "VSS", "10f"],
+                     ["cnode_net10", "net10", "VSS", "10f"]]
+    assert text.index(".ends sg13g2_dfrbpq_1_loaded") < text.index(".subckt case ")
+    assert "sg13g2_inv_1_loaded" not in text
+
+
+def test_flip_flops_are_the_kit_cells_by_default():
+    assert "_loaded" not in convert(FLOP_AND_INVERTER)
+
+
+def test_flip_flop_without_netlist_raises():
+    with pytest.raises(gates.GateError, match="no transistor netlist of flip-flop cell sg13g2_dfrbp_1"):
+        gates.convert(netlist("sg13g2_dfrbp_1 f (.CLK(a), .D(a), .RESET_B(a), .Q(y), .Q_N());"),
+                      CELLS, flop_load=gates.FLOP_LOAD, netlists=gates.read_cell_netlists(FLOP_LIBRARY))
+
+
+def test_command_line_loads_flip_flops(tmp_path):
+    source = tmp_path / "case.v"
+    source.write_text(FLOP_AND_INVERTER)
+    output = tmp_path / "case.sp"
+    arguments = ["--cells", str(FLOP_LIBRARY), str(source), str(output)]
+    assert gates.main(arguments) == 0
+    assert "sg13g2_dfrbpq_1_loaded" in output.read_text()
+    assert gates.main(["--kit-flops"] + arguments) == 0
+    assert "_loaded" not in output.read_text()
+
+
+# ----------------------------------------------------------------------------
 # Faults
 # ----------------------------------------------------------------------------
 
@@ -181,5 +240,14 @@ def test_command_line_reports_a_fault_and_writes_nothing(tmp_path, capsys):
 @pytest.mark.skipif(not KIT.is_file(), reason="sg13g2 cell library not installed")
 def test_fixture_ports_match_the_kit():
     kit = gates.read_cell_ports(KIT)
-    for cell, ports in CELLS.items():
+    for cell, ports in {**CELLS, **gates.read_cell_ports(FLOP_LIBRARY)}.items():
         assert kit[cell] == ports
+
+
+@pytest.mark.skipif(not KIT.is_file(), reason="sg13g2 cell library not installed")
+def test_kit_flip_flop_gets_a_load_on_each_inner_node():
+    netlist = gates.read_cell_netlists(KIT)["sg13g2_dfrbpq_1"]
+    copy = gates.loaded_cell("sg13g2_dfrbpq_1", netlist, gates.FLOP_LOAD)
+    loads = {line.split()[1] for line in copy if line.startswith("cnode_")}
+    assert len(netlist["lines"]) == 32
+    assert loads == {"Db", "clkneg", "clkpos"} | {f"net{index}" for index in range(1, 13)}
