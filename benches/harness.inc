@@ -16,10 +16,6 @@
 
 xdut   inp  inn  outp  outn  clk  rst_n  ibias  hold  holdb  valid  vdd  0  ermsha
 
-* 10 fF on every node carries the runs over the rare Newton failure in the
-* sequencer's flip-flops (doc/notes/sequencer-timestep-stops.md).
-.option cshunt=10e-15
-
 * Supply and bias
 vsup   vdd      0  pwl(0 0 {tramp} {vdd})
 iib    ibias    0  10u
