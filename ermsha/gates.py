@@ -30,7 +30,7 @@ KIT_WIRE_LOAD = {"name": "0_1k",
                  "capacitance": 0.1}
 WIRE_CELL = "cparasitic"
 
-# Every flip-flop is a copy of the kit's cell with 10 fF on each inner node.
+# Every flip-flop is a copy of the kit's cell with 10 fF of the kit's cparasitic on each inner node.
 # Without it the solver stops at the amp flip-flop's data input near a clock
 # edge or the release of reset, where the PSP model's charge is not smooth as
 # the input transistor's source and drain exchange at Vds = 0
@@ -659,7 +659,7 @@ def loaded_cell(cell, netlist, flop_load):
     name = cell + flop_load["suffix"]
     text = [f".subckt {name} {' '.join(ports)}"] + list(netlist["lines"])
     for node in sorted(inner - set(supplies), key=str.lower):
-        text.append(f"cnode_{node} {node} {ground[0]} {flop_load['capacitance']}")
+        text.append(f"xnode_{node} {node} {ground[0]} {WIRE_CELL} c={flop_load['capacitance']}")
     text.append(f".ends {name}")
     return text
 

@@ -143,10 +143,10 @@ def test_loaded_copy_holds_the_kit_lines_and_loads_inner_nodes_only():
     lines = copy.splitlines()
     assert lines[0] == ".subckt sg13g2_dfrbpq_1_loaded Q CLK D RESET_B VDD VSS"
     assert "XN15 Q Db VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1" in lines
-    loads = [line.split() for line in lines if line.startswith("cnode_")]
-    assert loads == [["cnode_clkneg", "clkneg", "VSS", "10f"],
-                     ["cnode_Db", "Db", "VSS", "10f"],
-                     ["cnode_net10", "net10", "VSS", "10f"]]
+    loads = [line.split() for line in lines if line.startswith("xnode_")]
+    assert loads == [["xnode_clkneg", "clkneg", "VSS", "cparasitic", "c=10f"],
+                     ["xnode_Db", "Db", "VSS", "cparasitic", "c=10f"],
+                     ["xnode_net10", "net10", "VSS", "cparasitic", "c=10f"]]
     assert text.index(".ends sg13g2_dfrbpq_1_loaded") < text.index(".subckt case ")
     assert "sg13g2_inv_1_loaded" not in text
 
@@ -248,6 +248,6 @@ def test_fixture_ports_match_the_kit():
 def test_kit_flip_flop_gets_a_load_on_each_inner_node():
     netlist = gates.read_cell_netlists(KIT)["sg13g2_dfrbpq_1"]
     copy = gates.loaded_cell("sg13g2_dfrbpq_1", netlist, gates.FLOP_LOAD)
-    loads = {line.split()[1] for line in copy if line.startswith("cnode_")}
+    loads = {line.split()[1] for line in copy if line.startswith("xnode_")}
     assert len(netlist["lines"]) == 32
     assert loads == {"Db", "clkneg", "clkpos"} | {f"net{index}" for index in range(1, 13)}
