@@ -31,11 +31,11 @@ KIT_WIRE_LOAD = {"name": "0_1k",
 WIRE_CELL = "cparasitic"
 
 # Every flip-flop is a copy of the kit's cell with 10 fF of the kit's
-# cparasitic on each inner node. Without it the solver stops at the amp flip-flop's data input near a clock
-# edge or the release of reset, where the PSP model's charge is not smooth as
-# the input transistor's source and drain exchange at Vds = 0
-# (doc/notes/sequencer-timestep-stops.md). The pins and the nets between the
-# cells are left as they are.
+# cparasitic on each inner node. Without it the solver stops at the amp
+# flip-flop's data input near a clock edge or the release of reset, where the
+# PSP model's charge is not smooth as the input transistor's source and drain
+# exchange at Vds = 0 (doc/notes/sequencer-timestep-stops.md). The pins and
+# the nets between the cells are left as they are.
 FLOP_LOAD = {"clock_pin": "CLK", "data_pin": "D", "capacitance": "10f",
              "suffix": "_loaded"}
 
