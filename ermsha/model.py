@@ -298,33 +298,48 @@ def staircase(table: waves.Waveforms, warmup: int = 1) -> Staircase:
 def held_transfer(steps: Staircase, caps: dict[str, float], opamp_input) -> dict[str, float]:
     """Static transfer and one-sample memory of the held difference.
 
-    Each held difference is fitted as a + b L + c L^3 + m x + n x^3, with L
-    the input level per side and x half the previous held difference. The
-    fit is made on the held difference itself and on what remains once the
+    Each held difference is fitted as a + b L + c L^3 + m x, with L the input
+    level per side and x half the previous held difference. The fit is made
+    on the held difference itself and on what remains once the
     end-of-amplify input difference that the model gives each output level,
     opamp_input(vo), is taken out. The DC transfer, where x follows L, is
     returned at the staircase's levels.
+
+    Seven samples leave three degrees of freedom, and the residual is the
+    solver's, a few tenths of a microvolt. A remaining term that the fit does
+    not resolve to three standard errors is left out of the model, because a
+    cubic fitted to that residual alone would put a third harmonic near
+    -110 dBc into the record.
     """
     level = steps.level
     half_previous = 0.5 * steps.previous
-    columns = np.column_stack([np.ones_like(level), level, level**3, half_previous,
-                               half_previous**3])
+    columns = np.column_stack([np.ones_like(level), level, level**3, half_previous])
     opamp = caps["csum"] / (caps["cf"] - caps["cx"]) * (opamp_input(steps.output[:, 1])
                                                         - opamp_input(steps.output[:, 0]))
     whole, _, _, _ = np.linalg.lstsq(columns, steps.held, rcond=None)
     rest, _, _, _ = np.linalg.lstsq(columns, steps.held - opamp, rcond=None)
     residual = steps.held - columns @ whole
 
+    # Standard errors of the remaining terms
+    rest_residual = steps.held - opamp - columns @ rest
+    freedom = level.size - columns.shape[1]
+    if freedom < 1:
+        raise ModelError("stepping transient: too few samples for the held transfer")
+    variance = float(rest_residual @ rest_residual) / freedom
+    error = np.sqrt(variance * np.diag(np.linalg.inv(columns.T @ columns)))
+    resolved = np.abs(rest) > 3.0 * error
+    t_value = np.divide(np.abs(rest), error, out=np.full(rest.size, np.inf), where=error > 0)
+
     steady = GAIN * level
-    dc = (whole[0] + whole[1] * level + whole[2] * level**3 + whole[3] * steady
-          + whole[4] * steady**3)
+    dc = whole[0] + whole[1] * level + whole[2] * level**3 + whole[3] * steady
     return {
         "dc": dc,
         "memory_ppm": 1e6 * 0.5 * whole[3],
         "residual": float(np.sqrt(np.mean(residual**2))),
-        "memory_c1": 0.5 * rest[3],
-        "memory_c3": 0.5 * rest[4],
-        "static_c3": rest[2] / (2.0 * GAIN**3),
+        "memory_c1": 0.5 * rest[3] if resolved[3] else 0.0,
+        "static_c3": rest[2] / (2.0 * GAIN**3) if resolved[2] else 0.0,
+        "memory_t": float(t_value[3]),
+        "static_t": float(t_value[2]),
     }
 
 
@@ -469,7 +484,7 @@ def block_parameters(folder: Path, header: Path, netlist: Path, vdd: float, temp
     lines += [f"lag_point {level:.6g} {tau * 1e9:.10g}" for level, tau in lag]
     lines += [f"step_mid {middle:.6g}"]
     lines += [f"step_c{k} {c:.8e}" for k, c in enumerate(step_cubic)]
-    lines += [f"{name} {held[name]:.8e}" for name in ("memory_c1", "memory_c3", "static_c3")]
+    lines += [f"{name} {held[name]:.8e}" for name in ("memory_c1", "static_c3")]
     (folder / "model.params").write_text("\n".join(lines) + "\n")
 
     printed = [
@@ -495,6 +510,8 @@ def block_parameters(folder: Path, header: Path, netlist: Path, vdd: float, temp
         f"step_fit_residual_uv = {step_residual * 1e6:.3f}",
         f"held_memory_ppm = {held['memory_ppm']:.1f}",
         f"held_fit_residual_uv = {held['residual'] * 1e6:.3f}",
+        f"memory_t = {held['memory_t']:.1f}",
+        f"static_t = {held['static_t']:.1f}",
     ]
     return params, printed, (steps.level, held["dc"])
 

@@ -49,7 +49,7 @@ module ermsha_model #(
     // Output-referred residues of the held sample beyond the opamp's input
     // difference, about step_mid: the unfinished reset against the level it
     // started from, and the static rest against the output level
-    real memory_c1, memory_c3, static_c3;
+    real memory_c1, static_c3;
 
     initial begin : load
         int    file, status;
@@ -93,7 +93,6 @@ module ermsha_model #(
             else if (name == "step_c2") step_c2 = first;
             else if (name == "step_c3") step_c3 = first;
             else if (name == "memory_c1") memory_c1 = first;
-            else if (name == "memory_c3") memory_c3 = first;
             else if (name == "static_c3") static_c3 = first;
             else $fatal(1, "model: unknown parameter %s", name);
         end
@@ -143,7 +142,7 @@ module ermsha_model #(
     function automatic real memory_offset(real held);
         real x;
         x = held - step_mid;
-        return x * (memory_c1 + x * x * memory_c3);
+        return x * memory_c1;
     endfunction
 
     function automatic real static_offset(real vo);

@@ -201,7 +201,6 @@ def test_held_transfer_separates_memory_from_the_static_cubic():
     steps = model.staircase(stepping_table(SHUFFLED, memory=memory, cubic=cubic))
     fit = model.held_transfer(steps, caps, lambda vo: 150e-6 - 40e-6 * (vo - 0.66))
     assert fit["memory_ppm"] == pytest.approx(1e6 * memory, rel=1e-3)
-    assert fit["memory_c3"] == pytest.approx(0.0, abs=1e-6)
     assert fit["static_c3"] == pytest.approx(cubic / 16, rel=1e-2)
     steady = (4 * steps.level + cubic * steps.level**3) / (1 - memory)
     assert fit["dc"] == pytest.approx(steady, abs=2e-7)
