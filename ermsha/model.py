@@ -306,10 +306,8 @@ def held_transfer(steps: Staircase, caps: dict[str, float], opamp_input) -> dict
     returned at the staircase's levels.
 
     Seven samples leave three degrees of freedom, and the residual is the
-    solver's, a few tenths of a microvolt. A remaining term that the fit does
-    not resolve to three standard errors is left out of the model, because a
-    cubic fitted to that residual alone would put a third harmonic near
-    -110 dBc into the record.
+    solver's, a few tenths of a microvolt. Each remaining term is returned
+    with its size over its standard error.
     """
     level = steps.level
     half_previous = 0.5 * steps.previous
@@ -327,7 +325,6 @@ def held_transfer(steps: Staircase, caps: dict[str, float], opamp_input) -> dict
         raise ModelError("stepping transient: too few samples for the held transfer")
     variance = float(rest_residual @ rest_residual) / freedom
     error = np.sqrt(variance * np.diag(np.linalg.inv(columns.T @ columns)))
-    resolved = np.abs(rest) > 3.0 * error
     t_value = np.divide(np.abs(rest), error, out=np.full(rest.size, np.inf), where=error > 0)
 
     steady = GAIN * level
@@ -336,8 +333,8 @@ def held_transfer(steps: Staircase, caps: dict[str, float], opamp_input) -> dict
         "dc": dc,
         "memory_ppm": 1e6 * 0.5 * whole[3],
         "residual": float(np.sqrt(np.mean(residual**2))),
-        "memory_c1": 0.5 * rest[3] if resolved[3] else 0.0,
-        "static_c3": rest[2] / (2.0 * GAIN**3) if resolved[2] else 0.0,
+        "memory_c1": 0.5 * rest[3],
+        "static_c3": rest[2] / (2.0 * GAIN**3),
         "memory_t": float(t_value[3]),
         "static_t": float(t_value[2]),
     }
