@@ -35,9 +35,9 @@ WIRE_CELL = "cparasitic"
 # edge or the release of reset, where the PSP model's charge is not smooth as
 # the input transistor's source and drain exchange at Vds = 0
 # (doc/notes/sequencer-timestep-stops.md). The pins and the nets between the
-# cells are left as they are.
-FLOP_LOAD = {"clock_pin": "CLK", "data_pin": "D", "capacitance": "10f",
-             "suffix": "_loaded"}
+# cells are left as they are. The copy is named after the block, because
+# signoff looks up any cell named like the kit's in the kit's library.
+FLOP_LOAD = {"clock_pin": "CLK", "data_pin": "D", "capacitance": "10f"}
 
 TOKEN = re.compile(r"""
     (?P<space>\s+)
@@ -538,7 +538,7 @@ def convert(text, cells, source="netlist", wire_load=None, flop_load=None, netli
     wires = wire_lines(lines, ports, wire_load) if wire_load else []
     copies = []
     if flop_load:
-        lines, copies = loaded_flops(lines, cells, netlists or {}, flop_load)
+        lines, copies = loaded_flops(lines, cells, netlists or {}, flop_load, module["name"])
 
     instance_names = [line[0].lower() for line in lines + wires]
     for name in set(instance_names):
@@ -644,7 +644,7 @@ def device_nodes(line):
     return words[1:3]
 
 
-def loaded_cell(cell, netlist, flop_load):
+def loaded_cell(cell, name, netlist, flop_load):
     """The kit's cell under a new name, with a capacitor on each inner node."""
     ports = netlist["ports"]
     inner = set()
@@ -656,7 +656,6 @@ def loaded_cell(cell, netlist, flop_load):
     if not ground:
         raise GateError(f"cell {cell} has no VSS pin for its node loads")
 
-    name = cell + flop_load["suffix"]
     text = [f".subckt {name} {' '.join(ports)}"] + list(netlist["lines"])
     for node in sorted(inner - set(supplies), key=str.lower):
         text.append(f"cnode_{node} {node} {ground[0]} {flop_load['capacitance']}")
@@ -664,7 +663,7 @@ def loaded_cell(cell, netlist, flop_load):
     return text
 
 
-def loaded_flops(lines, cells, netlists, flop_load):
+def loaded_flops(lines, cells, netlists, flop_load, block):
     """Point every flip-flop instance at a loaded copy of its cell."""
     clock = flop_load["clock_pin"].upper()
     data = flop_load["data_pin"].upper()
@@ -678,9 +677,9 @@ def loaded_flops(lines, cells, netlists, flop_load):
         if [port.upper() for port in netlists[cell]["ports"]] != \
                 [port.upper() for port in cells[cell]]:
             raise GateError(f"the ports of cell {cell} differ between its libraries")
-        copies.append(loaded_cell(cell, netlists[cell], flop_load))
+        copies.append(loaded_cell(cell, f"{block}_{cell}", netlists[cell], flop_load))
 
-    renamed = [(instance, nodes, cell + flop_load["suffix"] if cell in flops else cell)
+    renamed = [(instance, nodes, f"{block}_{cell}" if cell in flops else cell)
                for instance, nodes, cell in lines]
     return renamed, copies
 

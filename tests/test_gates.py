@@ -133,26 +133,26 @@ FLOP_AND_INVERTER = netlist("wire n;\n  sg13g2_inv_1 u (.A(y), .Y(n));\n"
 
 def test_flip_flops_use_the_loaded_copy():
     lines = body(loaded(FLOP_AND_INVERTER))
-    assert ["xf", "y", "a", "n", "a", "vdd", "vss", "sg13g2_dfrbpq_1_loaded"] in lines
+    assert ["xf", "y", "a", "n", "a", "vdd", "vss", "case_sg13g2_dfrbpq_1"] in lines
     assert ["xu", "n", "y", "vdd", "vss", "sg13g2_inv_1"] in lines
 
 
 def test_loaded_copy_holds_the_kit_lines_and_loads_inner_nodes_only():
     text = loaded(FLOP_AND_INVERTER)
-    copy = text[text.index(".subckt sg13g2_dfrbpq_1_loaded"):text.index(".ends sg13g2_dfrbpq_1_loaded")]
+    copy = text[text.index(".subckt case_sg13g2_dfrbpq_1"):text.index(".ends case_sg13g2_dfrbpq_1")]
     lines = copy.splitlines()
-    assert lines[0] == ".subckt sg13g2_dfrbpq_1_loaded Q CLK D RESET_B VDD VSS"
+    assert lines[0] == ".subckt case_sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS"
     assert "XN15 Q Db VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1" in lines
     loads = [line.split() for line in lines if line.startswith("cnode_")]
     assert loads == [["cnode_clkneg", "clkneg", "VSS", "10f"],
                      ["cnode_Db", "Db", "VSS", "10f"],
                      ["cnode_net10", "net10", "VSS", "10f"]]
-    assert text.index(".ends sg13g2_dfrbpq_1_loaded") < text.index(".subckt case ")
-    assert "sg13g2_inv_1_loaded" not in text
+    assert text.index(".ends case_sg13g2_dfrbpq_1") < text.index(".subckt case ")
+    assert "case_sg13g2_inv_1" not in text
 
 
 def test_flip_flops_are_the_kit_cells_by_default():
-    assert "_loaded" not in convert(FLOP_AND_INVERTER)
+    assert "case_sg13g2" not in convert(FLOP_AND_INVERTER)
 
 
 def test_flip_flop_without_netlist_raises():
@@ -167,9 +167,9 @@ def test_command_line_loads_flip_flops(tmp_path):
     output = tmp_path / "case.sp"
     arguments = ["--cells", str(FLOP_LIBRARY), str(source), str(output)]
     assert gates.main(arguments) == 0
-    assert "sg13g2_dfrbpq_1_loaded" in output.read_text()
+    assert "case_sg13g2_dfrbpq_1" in output.read_text()
     assert gates.main(["--kit-flops"] + arguments) == 0
-    assert "_loaded" not in output.read_text()
+    assert "case_sg13g2" not in output.read_text()
 
 
 # ----------------------------------------------------------------------------
@@ -247,7 +247,7 @@ def test_fixture_ports_match_the_kit():
 @pytest.mark.skipif(not KIT.is_file(), reason="sg13g2 cell library not installed")
 def test_kit_flip_flop_gets_a_load_on_each_inner_node():
     netlist = gates.read_cell_netlists(KIT)["sg13g2_dfrbpq_1"]
-    copy = gates.loaded_cell("sg13g2_dfrbpq_1", netlist, gates.FLOP_LOAD)
+    copy = gates.loaded_cell("sg13g2_dfrbpq_1", "seq_sg13g2_dfrbpq_1", netlist, gates.FLOP_LOAD)
     loads = {line.split()[1] for line in copy if line.startswith("cnode_")}
     assert len(netlist["lines"]) == 32
     assert loads == {"Db", "clkneg", "clkpos"} | {f"net{index}" for index in range(1, 13)}
