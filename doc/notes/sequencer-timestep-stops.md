@@ -210,3 +210,90 @@ The four decks now use the settings below.
 ### 6.6 What the runs show
 
 None of the runs at the new settings stopped. This bounds the stop rate but does not show it to be zero. With no stop in N runs the rate per run is below 3/N at 95 % confidence, so below 10 % for the 30 offset samples at 1 ns, and below 4.4 % for all 68 runs at 1 ns or longer on the offset and function decks. Before the shunt, 8 of the 64 runs at 1 ns in section 2 stopped, on a mix of decks and corners. At that rate 68 runs would have passed without a stop with a probability of about 1e-4, so the shunt has lowered the rate by a large factor. A rate of 1 % would still stop one sign-off in four over the 30 offset samples. The rate at the new settings has not been measured beyond these runs.
+
+## 7 Without the node shunt
+
+The 10 fF shunt of section 5 was capacitance that the circuit does not have, and it moved the figures it was meant to protect: a copy of the tt sfdr deck without it read 117.9 dBc against 110.3 dBc with it. benches/harness.inc no longer sets cshunt, and no deck does.
+
+### 7.1 Runs with the kit's flip-flops
+
+Every whole-circuit deck was first run without the shunt on the sequencer as before, by `signoff sim signoff/ermsha.toml BENCH --corner CORNER`. The table below gives the runs. CPU is the user and system time of the whole `signoff sim` command on a machine that ran other simulations at the same time.
+
+| Bench | Corner | Result | Figure | CPU |
+|---|---|---|---|---|
+| function | tt | ran through | gain 1.9993 | 117 s |
+| function | ss_cold | ran through | gain 1.99925 | 113 s |
+| function | ss_hot | ran through | gain 1.99822 | 110 s |
+| function | ff_cold | ran through | gain 1.9993 | 121 s |
+| startup | tt | ran through | 0.0077 mV | 136 s |
+| startup | ss_cold | ran through | 0.0574 mV | 126 s |
+| startup | ss_hot | stopped at 10.9 us | | 69 s |
+| startup | ff_cold | ran through | 0.0038 mV | 170 s |
+| power | tt | ran through | 1.745 mW | 107 s |
+| cm_drift | tt | ran through | 0.0304 mV | 218 s |
+| cm_drift | ss_cold | ran through | 0.0404 mV | 199 s |
+| cm_drift | ss_hot | ran through | 0.0245 mV | 177 s |
+| cm_drift | ff_cold | stopped at 0.600264 us | | 20 s |
+| settle | tt | ran through | 0.1427 mV | 247 s |
+| settle | ss_cold | ran through | 0.0789 mV | 270 s |
+
+Two of the 15 runs stopped, both at xdut.xseq._00_, the data input of the amp flip-flop, with the step cut to 5e-21 s. The startup run stopped on the rising clock edge at 10.9 us, the fifth after the release of reset, and the cm_drift run 0.26 ns into the falling edge at 0.6 us. These are the stops of section 2, at about the rate found there before the shunt (8 of 64 runs).
+
+### 7.2 Where the load must go
+
+The cm_drift deck at ff_cold stops within 0.6 us, so its first 3 us (`.tran 1n 3u 0 LIMIT`) were run by hand with the sequencer's loads changed in cells.spice and with step limits around the deck's 4 ns, which gives each run its own sequence of steps through the edges. The table below counts the stops.
+
+| Load | Step limits | Stopped |
+|---|---|---|
+| none | 3.6, 4.0, 4.4 ns | 2 of 3 (0.600264 us) |
+| 5 fF on the data net of each flip-flop | 4 ns, whole deck | 1 of 1 (0.300 us) |
+| 10 fF on the data net of each flip-flop | 3.6, 4.0, 4.4 ns | 0 of 3 |
+| 20 fF on the data net of each flip-flop | 3.6, 4.0, 4.4 ns | 1 of 3 (0.2503 us, reset release) |
+| 10 fF on each of the sequencer's 13 nets | 3.6, 4.0, 4.4 ns | 1 of 3 (0.300 us) |
+| 10 fF on every node of each flip-flop, pins included | 3.6, 4.0, 4.4 ns | 0 of 3 |
+| 10 fF on each inner node of each flip-flop | 3.2, 3.4, 3.8, 4.2 ns | 0 of 4 |
+
+A load on the nets between the cells, even 20 fF on _00_, does not remove the stop, because the nodes that need the charge are inside the flip-flop: Db, where the clock edge couples through the transfer gates and swaps the input transistor's source and drain, and its neighbours. A load on the inner nodes alone was enough in every run. With it the 3 us runs also took fewer iterations (12,580 to 12,860 against 13,632 for the one run without a load that went through), because the steps at the edges are cut less often.
+
+### 7.3 Fix
+
+ermsha/gates.py now writes a copy of the kit's sg13g2_dfrbpq_1 into build/seq/ermsha_seq.sp as ermsha_seq_sg13g2_dfrbpq_1, with 10 fF from each of its 15 inner nodes (Db, clkneg, clkpos and net1 to net12) to VSS, and points the four flip-flops at it. The pins, the nets between the cells and every analog node are left as they are. The copy must not be named like a kit cell, because signoff then looks for it in the kit's library and the configuration that includes the sequencer through the harness (signoff/ermsha_amp.toml) fails. `python3 -m ermsha.gates --kit-flops` writes the kit's cells instead. The loads slow the flip-flop's own switching, so the falling edge of hold at tt comes 0.96 ns after the rising clock edge instead of 0.74 ns (1.24 ns with the shunt). The delay is the same in every cycle, and the spacing of the falling hold edges over the function record stays within 2.3 ps of 200 ns in all three cases, which is the resolution of the 1 ns output step.
+
+The two stopped decks ran through with the fix in place, both by hand on the netlists of the stopped runs and through `signoff sim`: startup at ss_hot gave 0.0367 mV and cm_drift at ff_cold 0.0475 mV.
+
+### 7.4 Runs with the loaded flip-flops
+
+The table below gives the sign-off runs made with the loaded flip-flops, each by `signoff sim CONFIG BENCH --corner CORNER`. The offset row is its 30 fixed-seed mismatch samples. The sfdr figures are SFDR, rail excursion and the model's error against the record.
+
+| Configuration | Bench | Corner | Figure |
+|---|---|---|---|
+| signoff/ermsha.toml | function | tt | gain 1.99932 |
+| signoff/ermsha.toml | startup | ss_hot | 0.0367 mV |
+| signoff/ermsha.toml | cm_drift | ff_cold | 0.0475 mV |
+| signoff/ermsha.toml | settle | ss_hot | 0.1653 mV |
+| signoff/ermsha.toml | settle | ff_cold | 0.1114 mV |
+| signoff/ermsha.toml | offset | tt | 4.507 mV at 3 sigma, samples from -4.058 to 4.507 mV |
+| signoff/ermsha.toml | sfdr | tt | 116.8 dBc, 4.61 mV, 10.5 dB |
+| signoff/ermsha.toml | sfdr | ss_cold | 95.6 dBc, 11.57 mV, 0.3 dB |
+| signoff/ermsha.toml | sfdr | ss_hot | 87.8 dBc, 2.39 mV, 3.6 dB |
+| signoff/ermsha.toml | sfdr | ff_cold | 101.2 dBc, 20.98 mV, 4.1 dB |
+| signoff/ermsha_amp.toml | function | tt | gain 1.99931 |
+| signoff/ermsha_amp.toml | function | ss_cold | gain 1.99926 |
+| signoff/ermsha_amp.toml | function | ss_hot | gain 1.99821 |
+| signoff/ermsha_amp.toml | function | ff_cold | gain 1.99931 |
+| signoff/ermsha_amp.toml | settle | tt | 0.1428 mV |
+| signoff/ermsha_amp.toml | settle | ss_cold | 0.0789 mV |
+| signoff/ermsha_amp.toml | settle | ss_hot | 0.1655 mV |
+| signoff/ermsha_amp.toml | settle | ff_cold | 0.1112 mV |
+
+None of these 48 sign-off runs stopped (function at tt ran twice), nor did the 10 runs by hand in this section and in doc/notes/cpu-budget.md (the two whole decks of section 7.3, four 3 us screens and four paired decks at tt). The SFDR at tt reads 116.8 dBc against 110.3 dBc with the shunt, and the model's error falls at tt, ss_cold and ss_hot (10.5 dB at tt against 17.0), since the shunt had loaded the transistor record but not the model's block decks. The rail excursion at ff_cold rose from 13.6 to 21.0 mV, within its 50 mV, and the other figures moved by no more than the solver's tolerance.
+
+### 7.5 What the runs show
+
+With no stop in 58 runs the stop rate per run is below 5.2 % at 95 % confidence, against 2 of 15 sign-off runs with the kit's flip-flops and 2 of the 3 screens at ff_cold. As in section 6.6, this bounds the rate and does not show it to be zero, and the 30 offset samples of a sign-off would still meet a 1 % rate once in four sign-offs. A stop shows as a row with no value, so it fails the sign-off rather than passing it, and its deck and log name the node and time.
+
+### 7.6 Sequencer as digital gates
+
+A digital form of the sequencer would make every whole-circuit deck cheaper, and it was not adopted. With the sequencer as XSPICE gates behind bridges from the analog clock, the function deck at tt took 39 s of CPU against 79 s with the transistor-level cells. A bridge reads the analog clock only at the solver's time points, so the gates switch at those points and not at the clock's crossing. In a copy of the tt sfdr deck some falling edges of hold came 150 ps late, with the gates' delays at 150 ps and again with every digital delay at 1 ps, and the sampling instants moved with them. The record read 83.0 dBc against 110.3 dBc with the transistor-level sequencer.
+
+A form generated from rtl/ermsha_seq.sv can replace the cells only when its edges are exact over a whole record: the spacing of the falling hold edges within 0.1 ps of a multiple of the clock period, and SFDR at tt and ss_hot within 0.5 dB of the transistor-level sequencer's. Until then the whole-circuit decks keep the cells, and the logic bench, the flow and the extraction of the whole IP judge the sequencer as it is built.
