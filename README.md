@@ -94,7 +94,7 @@ The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME, timed by `/
 | signoff/ermsha.toml | pm, noise, logic | 9 | 32 |
 | both | faults, DRC, LVS, extraction, build and tests | | about 520 |
 
-Each deck's step limit and solver tolerance are chosen for what its figure needs. The sfdr deck and the fast run of settle use reltol=1e-5 with a 2 ns step limit, because at 1e-4 the held samples carried a solver error of tens of microvolts (doc/notes/held-sample-tolerance-floor.md). function and offset use 1e-4 with 1 and 2 ns, and cm_drift and startup 1e-3 with 4 ns, whose solver error is a few percent of their limits at most (doc/notes/sequencer-timestep-stops.md, Section 6). Every whole-circuit deck carries 10 fF on each node, which carries the runs over a rare Newton failure in the sequencer's flip-flops. `make sim` takes about 20 minutes on one core, most of it the sfdr run.
+Each deck's step limit and solver tolerance are chosen for what its figure needs. The sfdr deck and the fast run of settle use reltol=1e-5 with a 2 ns step limit, because at 1e-4 the held samples carried a solver error of tens of microvolts (doc/notes/held-sample-tolerance-floor.md). function and offset use 1e-4 with 1 and 2 ns, and cm_drift and startup 1e-3 with 4 ns, whose solver error is a few percent of their limits at most (doc/notes/sequencer-timestep-stops.md, Section 6). The sequencer's flip-flops carry 10 fF on each of their inner nodes, which carries the runs over a Newton failure at their data input, and no deck adds capacitance to any other node (doc/notes/sequencer-timestep-stops.md, Section 7). The table above was measured with the earlier 10 fF on every node, and doc/notes/cpu-budget.md gives each bench's time without it. `make sim` takes about 20 minutes on one core, most of it the sfdr run.
 
 ## 6 Layout of the repository
 
