@@ -10,9 +10,9 @@ The three cells are listed below with the sizes that `make layout` prints.
 
 | Cell | Size | Contents |
 |---|---|---|
-| ermsha_opamp | 188.2 x 240.4 um | one opamp with its Cc |
+| ermsha_opamp | 188.3 x 271.9 um | one opamp with its Cc and the vcn decoupling |
 | ermsha_amp_net | 186.5 x 175.0 um | 16 capacitor units, 20 dummy units, Sr, Sa and the dummy switch of both sides |
-| ermsha_amp | 562.9 x 242.4 um | the network between the two opamps |
+| ermsha_amp | 563.1 x 273.9 um | the network between the two opamps |
 
 ## 2 Devices
 
@@ -32,7 +32,7 @@ A bank is a row of chunks on one substrate or well. Each net of a bank is a hori
 
 ## 4 ermsha_opamp
 
-From the bottom up, the banks hold the NMOS bias devices and the output sink, the folding sinks over four banks (interdigitated and swapped bank by bank), the NMOS cascodes (A B B A A B B A), the input pair, the tail in two halves around the PMOS bias devices, the mirror load and the PMOS cascodes (each pair A B B A A B B A), and the output source.
+From the bottom up, the banks hold the NMOS bias devices and the output sink, the folding sinks over four banks (interdigitated and swapped bank by bank), the NMOS cascodes (A B B A A B B A), the input pair, the tail in two halves around the PMOS bias devices, the mirror load and the PMOS cascodes (each pair A B B A A B B A), the output source, and on top the 2000 um2 NMOS gate that decouples vcn, in three chunks with taps between them.
 
 The input pair is placed A B B A A B B A in its own well, which is tied to the tail, with a dummy finger at each end whose terminals are all on the tail. A ring of well ties encloses the pair and its bands, and a ring of substrate ties, tied to vss, encloses the well. Cc stands at the left. The pins inm, inp, out and vss leave on Metal4 at the right edge, and ib and vdd are labelled on their risers.
 
