@@ -106,8 +106,7 @@ named, and block figures from the block bench that the entry names.
      - Each bench simulates only the samples that its row needs, and the
        long decks use a 4 ns step limit where 0.4 mV is not at stake.
      - CPU time of the whole sign-off and of each bench, recorded in the
-       README. It is over the 3 CPU-hours of the revised plan and stands in
-       signoff/pending.
+       README and charged against 3 CPU-hours in doc/notes/cpu-budget.md.
 
 2 Second review of the plan
 ===========================
@@ -246,9 +245,10 @@ covers it.
 
 The plan for the work beyond the specification (the model's agreement, the
 modes and the whole IP drawn) was reviewed with the netlists, benches and
-results of the drawn core. Every fix below is in the plan. None of the
-covering benches, rows or layouts exists yet, so each entry names the work
-that will build it, and the figures are the review's.
+results of the drawn core. Every fix below is in the plan. The cover of E2
+exists. The benches, rows and layouts that cover the others do not exist
+yet, so each of those entries names the work that will build it, and the
+figures are the review's.
 
 .. list-table::
    :header-rows: 1
