@@ -81,13 +81,13 @@ xmpha_drv_n         pha             pha_pre         vss           vss  sg13_lv_n
 xmpha_drv_p         pha             pha_pre         vdd           vdd  sg13_lv_pmos  w=10u   l=0.13u  ng=5  $ 250 fF in 0.25 ns
 
 * Late amplify phase, pha_late
-xmlate_delay1_n     late_delay1     pha             vss           vss  sg13_lv_nmos  w=0.3u  l=1.66u  ng=1  $ long channel sets 3 to 5 ns delay
+xmlate_delay1_n     late_delay1     pha             vss           vss  sg13_lv_nmos  w=0.3u  l=1.66u  ng=1  $ long channel sets 3 to 6.3 ns delay
 xmlate_delay1_p     late_delay1     pha             vdd           vdd  sg13_lv_pmos  w=0.6u  l=1.66u  ng=1  $ twice n for equal edges
-xmlate_delay2_n     late_delay2     late_delay1     vss           vss  sg13_lv_nmos  w=0.3u  l=1.66u  ng=1  $ long channel sets 3 to 5 ns delay
+xmlate_delay2_n     late_delay2     late_delay1     vss           vss  sg13_lv_nmos  w=0.3u  l=1.66u  ng=1  $ long channel sets 3 to 6.3 ns delay
 xmlate_delay2_p     late_delay2     late_delay1     vdd           vdd  sg13_lv_pmos  w=0.6u  l=1.66u  ng=1  $ twice n for equal edges
-xmlate_delay3_n     late_delay3     late_delay2     vss           vss  sg13_lv_nmos  w=0.3u  l=1.66u  ng=1  $ long channel sets 3 to 5 ns delay
+xmlate_delay3_n     late_delay3     late_delay2     vss           vss  sg13_lv_nmos  w=0.3u  l=1.66u  ng=1  $ long channel sets 3 to 6.3 ns delay
 xmlate_delay3_p     late_delay3     late_delay2     vdd           vdd  sg13_lv_pmos  w=0.6u  l=1.66u  ng=1  $ twice n for equal edges
-xmlate_delay4_n     pha_delayed     late_delay3     vss           vss  sg13_lv_nmos  w=0.3u  l=1.66u  ng=1  $ long channel sets 3 to 5 ns delay
+xmlate_delay4_n     pha_delayed     late_delay3     vss           vss  sg13_lv_nmos  w=0.3u  l=1.66u  ng=1  $ long channel sets 3 to 6.3 ns delay
 xmlate_delay4_p     pha_delayed     late_delay3     vdd           vdd  sg13_lv_pmos  w=0.6u  l=1.66u  ng=1  $ twice n for equal edges
 xmlate_na           late_n          pha             late_mid      vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  $ pha fall clears pha_late
 xmlate_nb           late_mid        pha_delayed     vss           vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  $ pha fall clears pha_late
