@@ -42,7 +42,7 @@ The model's block levels now come from one stepping transient per corner, benche
 
 A first version stepped the levels in order from +0.1 to -0.1 V. A cubic through its held differences gave a third harmonic of -102.7 dBc at tt and -83.9 dBc at ss_hot, well above what a constant input holds. The cause is a memory of one sample. Reset has not quite finished when phr falls, because vx is kicked by about 60 mV at the start of track and is still settling at the sampling edge, so the charge kept on each summing node carries a little of the level that its output was reset from. In an ordered staircase every sample follows its neighbour except the first, which follows a sample at its own level, and that one sample bent the cubic. With a constant input the held difference settled within 0.1 uV after one sample.
 
-The levels are therefore taken out of order (+1, -1/3, +2/3, -1, +1/3, -2/3 and 0 times full scale), and each held difference is fitted as a + b L + c L^3 + m x + n x^3, where L is the input level per side and x half the previous held difference. The DC transfer is this fit with x following L. The bench prints its third harmonic for the record's full-scale sine (held_hd3_dbc), the model's at the same steady levels from short Icarus runs (model_held_hd3_dbc), and the share of the previous held difference in the present one (held_memory_ppm).
+The levels are therefore taken out of order (+1, -1/3, +2/3, -1, +1/3, -2/3 and 0 times full scale), and each held difference is fitted as a + b L + c L^3 + m x + n x^3 (attempt 9; attempts 11 and 12 drop n x^3), where L is the input level per side and x half the previous held difference. The DC transfer is this fit with x following L. The bench prints its third harmonic for the record's full-scale sine (held_hd3_dbc), the model's at the same steady levels from short Icarus runs (model_held_hd3_dbc), and the share of the previous held difference in the present one (held_memory_ppm).
 
 At DC the static cubic beyond the opamp's end-of-amplify input difference and the cubic of the memory nearly cancel, but in the record the previous sample lies 29/64 of a period back and they no longer do. The model therefore takes both from the same fit, once the end-of-amplify input difference that it carries is taken out. memory_c1 and memory_c3 give the charge that the unfinished reset leaves on each summing node against the output level that the reset started from, and static_c3 the remaining cubic against the output level in amplify. All three come from the block deck, never from the record.
 
@@ -65,3 +65,20 @@ The model's sampled noise is the noise deck's own estimate, benches/noise.sp run
 ## 6 Tolerance of the record
 
 `make sfdr-tolerance CORNER=tt RELTOL=1e-7` runs the sfdr bench with the record's deck at another reltol. It writes a copy of signoff/ermsha.toml under build/sfdr-tolerance whose sfdr command passes `--reltol`, which replaces the reltol of the deck's .option line as the deck is composed. The block decks keep their own settings. Every configuration in signoff/ runs in CI, so the copy is never committed, and the record's figure at a converged tolerance is a figure of its own command.
+
+## 7 Attempts 9 to 12 at every corner
+
+Attempts 9 to 12 are judged at all four corners. Each transistor figure is the record of `signoff sim signoff/ermsha.toml sfdr --corner CORNER` at `reltol=1e-5`, and each model figure that of `signoff sim signoff/ermsha.toml model --corner CORNER` on the same tree. The model's terms of Section 4 are fitted from the stepping transient alone, never from the record.
+
+| Attempt | Change | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| 9 | stepping transient at 1e-6, least-squares end-of-amplify offsets, held transfer with a memory of one sample (a + b L + c L^3 + m x + n x^3), noise from the noise deck | 8.3 dB (118.7 / 110.3) | 2.6 dB (96.3 / 93.7) | 0.7 dB (85.6 / 86.3) | 4.7 dB (96.6 / 101.3) |
+| 10 | the circuit changed: vcn at 10 uA with 2000 um2 of NMOS gate (doc/notes/vcn-decoupling-startup.md), no node shunt, model of attempt 9 | 4.9 dB (109.2 / 114.1) | 1.0 dB (112.1 / 111.2) | 0.4 dB (97.1 / 96.7) | 5.8 dB (123.3 / 117.5) |
+| 11 | memory linear in the previous level (n x^3 dropped), and a remaining term kept only when the fit resolves it to three standard errors | 9.4 dB (104.8 / 114.1) | 2.5 dB (108.6 / 111.2) | 0.0 dB (96.6 / 96.7) | 4.7 dB (122.2 / 117.5) |
+| 12 | memory linear in the previous level, every remaining term kept | 0.7 dB (113.4 / 114.1) | 2.5 dB (108.6 / 111.2) | 3.4 dB (100.1 / 96.7) | 4.7 dB (122.2 / 117.5) |
+
+Each cell gives the error and then the model and transistor figures in dBc. The transistor figures of attempt 9 at ss_cold, ss_hot and ff_cold are those of the sign-off with the node shunt. Attempts 10 to 12 use records without the shunt, made before the flip-flops got their inner-node loads, and attempt 12 reran the records of attempt 11 in Icarus with the unthresholded terms.
+
+The vcn change took the memory of one sample from 123 to 8 ppm at tt, from 455 to 32 ppm at ss_hot and from 54 to 13 ppm at ff_cold. Most of what Section 4 put down to the kick into vx was therefore the tail of vcn, which also reached into the next sample. ss_cold keeps -104 ppm. It also took the transistors' SFDR at ss_hot from 86.3 to 96.7 dBc and at ss_cold from 93.7 to 111.2 dBc.
+
+With seven samples and four terms the fit has three degrees of freedom, and its residual is 0.3 to 0.8 uV. The remaining static cubic c is resolved to 2.9, 3.4, 1.6 and 5.6 standard errors at tt, ss_cold, ss_hot and ff_cold, and the cubic memory term of attempt 9 to no more than 2.1 at any corner, which is why it was dropped. At tt and ff_cold the third harmonic of the record, -114 and -118 dBc, is a cubic of 0.8 and 0.5 uV on the held difference, of the order of the fit's residual and of the record's own solver error at 1e-5. Attempt 11 dropped the terms that the fit did not resolve, and at tt the model then lost the static cubic that cancels most of the opamp's. The model keeps attempt 12.
