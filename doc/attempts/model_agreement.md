@@ -79,6 +79,6 @@ Attempts 9 to 12 are judged at all four corners. Each transistor figure is the r
 
 Each cell gives the error and then the model and transistor figures in dBc. The transistor figures of attempt 9 at ss_cold, ss_hot and ff_cold are those of the sign-off with the node shunt. Attempts 10 to 12 use records without the shunt, made before the flip-flops got their inner-node loads, and attempt 12 reran the records of attempt 11 in Icarus with the unthresholded terms.
 
-The vcn change took the memory of one sample from 123 to 8 ppm at tt, from 455 to 32 ppm at ss_hot and from 54 to 13 ppm at ff_cold. Most of what Section 4 put down to the kick into vx was therefore the tail of vcn, which also reached into the next sample. ss_cold keeps -104 ppm. It also took the transistors' SFDR at ss_hot from 86.3 to 96.7 dBc and at ss_cold from 93.7 to 111.2 dBc.
+The vcn change took the memory of one sample from 123 to 8 ppm at tt, from 455 to 32 ppm at ss_hot and from 54 to 13 ppm at ff_cold. Most of what Section 4 put down to the kick into vx was therefore the tail of vcn, which also reached into the next sample. ss_cold keeps -104 ppm. Against the records without the shunt on the earlier circuit (doc/notes/cpu-budget.md, Section 3), it also took the transistors' SFDR from 87.8 to 96.7 dBc at ss_hot, from 95.6 to 111.2 dBc at ss_cold and from 101.2 to 117.5 dBc at ff_cold, while tt moved from 116.8 to 114.1 dBc, where both lie near the solver's floor.
 
 With seven samples and four terms the fit has three degrees of freedom, and its residual is 0.3 to 0.8 uV. The remaining static cubic c is resolved to 2.9, 3.4, 1.6 and 5.6 standard errors at tt, ss_cold, ss_hot and ff_cold, and the cubic memory term of attempt 9 to no more than 2.1 at any corner, which is why it was dropped. At tt and ff_cold the third harmonic of the record, -114 and -118 dBc, is a cubic of 0.8 and 0.5 uV on the held difference, of the order of the fit's residual and of the record's own solver error at 1e-5. Attempt 11 dropped the terms that the fit did not resolve, and at tt the model then lost the static cubic that cancels most of the opamp's. The model keeps attempt 12.
