@@ -49,7 +49,7 @@ The blocks are hand-written SPICE subcircuits, sized from the gm/ID tables that 
 |---|---|---|
 | Track-and-reset | spice/ermsha_tr.sp | R1 = R2 = 2.5 kohm rhigh, S1 and S2b w=10u (91 ohm at ss_hot), S2a w=0.6u (1.2 k at tt), on-resistances from benches/blocks/switches.sp |
 | Amplifier core | spice/ermsha_amp.sp, spice/ermsha_amp_net.sp | 16 units of cap_cmim 20 x 20 um (0.6 pF), Sr w=0.68u (1.9 k at tt), Sa w=0.82u (1.6 k at tt), dummies w=0.75u |
-| Opamp | spice/ermsha_opamp.sp | PMOS pair 240u/0.4u at 236 uA (gm/ID 19), sinks of 192 uA at L = 4 um, NMOS cascodes 900u/0.8u at 74 uA, output stage 266 uA, Cc = 7.3 pF to the NMOS cascode source, DC gain of 74.5 to 86 dB over the output range at the four corners (benches/blocks/opamp_ol.sp) |
+| Opamp | spice/ermsha_opamp.sp | PMOS pair 240u/0.4u at 236 uA (gm/ID 19), sinks of 192 uA at L = 4 um, NMOS cascodes 900u/0.8u at 74 uA with their gate line vcn at 10 uA and 2000 um2 of NMOS gate, output stage 266 uA, Cc = 7.3 pF to the NMOS cascode source, DC gain of 74.5 to 86 dB over the output range at the four corners (benches/blocks/opamp_ol.sp) |
 | Bias | spice/ermsha_bias.sp | 10 uA to each opamp, vx = 0.217 vdd from an rhigh divider, regulated follower with 2 pF |
 | Phases | spice/ermsha_phases.sp | inverter chains in sg13_lv devices, long-channel delay stages for the gaps |
 | Sequencer | rtl/ermsha_seq.sv | toggle flip-flop and a two-bit count, 11 sg13g2 cells in the SPICE netlist, 4 registers and 7 logic cells after the OpenROAD flow |
@@ -135,36 +135,16 @@ The model (model/ermsha_model.sv) is a real-number SystemVerilog module of the w
 | Phase | Equation |
 |---|---|
 | Track | each top plate follows its input through a first-order lag, whose time constant is read against the plate's level |
-| Sample | when phr falls, each summing node keeps Q = Cs (s - tp) + Cf (s - vo) + Cx (s - vo') + Cp s, with the outputs where reset left them |
-| Amplify | each output moves at dvo/dt = SR tanh(wu (u - u_dc(vo) - u_tail(vo)) / SR), where u = vx - s follows from Q with the top plate falling along its measured shape to the leakage e vin |
+| Sample | when phr falls, each summing node keeps Q = Cs (s - tp) + Cf (s - vo) + Cx (s - vo') + Cp s, with the outputs where reset left them, less (Cf - Cx) m (vh - vmid) for the share m of the previous held level vh that the unfinished reset leaves |
+| Amplify | each output moves at dvo/dt = SR tanh(wu (u - u_dc(vo) - u_tail(vo)) / SR), where u = vx - s follows from Q, less (Cf - Cx) c3 (vo - vmid)^3, with the top plate falling along its measured shape to the leakage e vin |
 | Reset | each output settles from its held level by the same law into divided feedback, u = -betar (vo - vx), with no tail term |
 | Noise | one seeded Gaussian per sample on the input difference, switched off in every SFDR comparison |
 
-u_dc is the opamp's DC transfer, and u_tail is a cubic in vo for the input difference that the slow settling tail leaves at the end of amplify (doc/attempts/model_agreement.md). SR is the slew rate, upward in amplify and downward in reset, and wu the unity-gain frequency, taken from the difference settling of the step between 30 and 3 mV of its final value, above the slow tail's overshoot of about 1 mV, with beta = (Cf - Cx)/Csum. The noise is sized from the budget's terms (kT/C of the whole summing node, and the frozen and amplify terms with nf = 3) with the measured capacitances. It is not the noise row's .noise figure, which benches do not share.
+u_dc is the opamp's DC transfer, and u_tail is a least-squares cubic in vo for the input difference that remains at the end of amplify beyond it. SR is the slew rate, upward in amplify and downward in reset, and wu the unity-gain frequency, taken from the difference settling of a full-scale step between 30 and 3 mV of its final value, with beta = (Cf - Cx)/Csum. The memory m and the static cubic c3 are what the held difference of the whole analog path keeps beyond the opamp's end-of-amplify input difference, fitted as a + b L + c L^3 + m x over the input level L and half the previous held difference x (doc/attempts/model_agreement.md, Sections 4 and 7). The noise is the noise deck's own .noise estimate at the same corner and temperature, and it is switched off in every SFDR comparison.
 
-The parameters come from four short decks (benches/model), which `python3 -m ermsha.model bench` runs through the corner's header and netlists, the extracted leaves among them. caps.sp reads Cs, Cf, Cx and Cp of the network at 1 MHz, betar in reset and Cc. opamp_dc.sp sweeps the opamp's input difference in 0.5 uV steps with its bias block. tr_leak.sp sweeps the leakage of the track-and-reset network against input level in amplify and its track lag at the input frequency. amp_step.sp runs the analog path without the sequencer, with an ideal amp, at a full-scale and a half-scale input for the phase delays, the top plate's fall, the slew rates, the settling and the tail. The table below gives the parameters at each corner, from the model bench of the CI in Section 6.
+The parameters come from five short decks (benches/model), which `python3 -m ermsha.model bench` runs through the corner's header and netlists, the extracted leaves among them. caps.sp reads Cs, Cf, Cx and Cp of the network at 1 MHz, betar in reset and Cc. opamp_dc.sp sweeps the opamp's input difference in 0.5 uV steps with its bias block. tr_leak.sp sweeps the leakage of the track-and-reset network against input level in amplify and its track lag at the input frequency. amp_step.sp runs the analog path without the sequencer, with an ideal amp, as one stepping transient at reltol=1e-6 through seven input levels taken out of order after a full-scale warm-up sample. It gives the phase delays, the top plate's fall, the slew rates and the settling from its full-scale step, the end-of-amplify input difference of 14 output levels, and the held difference of each sample. benches/noise.sp gives the noise. The bench also runs the model at the same seven DC levels and prints the third harmonic that each held transfer gives for the record's sine. The table below gives the parameters at each corner, from `signoff sim signoff/ermsha.toml model --corner CORNER`.
 
-| Parameter | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| Least opamp DC gain, 0.43 to 0.88 V (dB) | 83.0 | 81.6 | 75.2 | 85.6 |
-| Top-plate leakage in amplify (%) | 0.049 | 0.040 | 0.082 | 0.045 |
-| vx (V) | 0.2591 | 0.2326 | 0.2396 | 0.2833 |
-| betar | 0.4474 | 0.4444 | 0.4455 | 0.4491 |
-| Cs (pF) | 2.421 | 2.661 | 2.662 | 2.181 |
-| Cf (pF) | 1.815 | 1.995 | 1.996 | 1.635 |
-| Cx (pF) | 0.605 | 0.665 | 0.666 | 0.545 |
-| Cp of the network (pF) | 0.103 | 0.103 | 0.104 | 0.103 |
-| Cc (pF) | 7.36 | 8.09 | 8.10 | 6.63 |
-| Cs/(Cf - Cx) | 2.00121 | 2.00110 | 2.00111 | 2.00134 |
-| Track lag at 0.4 V (ns) | 13.82 | 20.32 | 16.26 | 10.79 |
-| Difference settling, 30 to 3 mV (ns) | 10.04 | 11.11 | 13.86 | 7.75 |
-| Unity-gain frequency (MHz) | 64.8 | 58.5 | 46.8 | 84.1 |
-| Slew up (V/us) | 75.7 | 53.5 | 46.3 | 122.6 |
-| Slew down (V/us) | 30.5 | 21.2 | 23.9 | 40.7 |
-| Amplify, pha to hold falling (ns) | 198.3 | 197.9 | 197.5 | 198.8 |
-| Tail offset over the swing (uV) | 28.5 | 23.8 | 26.6 | 19.7 |
-| Model noise, budget terms (uVrms) | 115.4 | 100.8 | 119.9 | 112.0 |
-| Model SFDR, 64 samples (dBc) | 127.4 | 95.3 | 91.4 | 105.4 |
+TABLE_MODEL
 
 The long records below were run by `make model-sfdr CORNER=X` and `make model-sndr CORNER=X` with the model of Section 6, 4096 samples at bin 1857 (1.1334 MHz) after three warm-up samples, without and with noise (seed 1). None failed. The records at tt, ss_cold and ss_hot were run before the settling fit moved from 10 to 1 mV to 30 to 3 mV, which changed the 64-sample model figures there by less than 0.001 dB, and the ff_cold records were run again after it with the same figures. At tt the largest spur of the record without noise is not a harmonic, and its source was not traced. With noise, the SNDR follows the model's noise estimate of 100 to 120 uVrms.
 
@@ -189,7 +169,7 @@ The spectrum and the output are from the tt run of the sfdr bench in the CI of S
 
 ## 9 Sequencer
 
-The sequencer (rtl/ermsha_seq.sv) is simulated at transistor level from the kit's cell netlists in every whole-circuit bench. Its Icarus testbench (benches/logic/ermsha_logic_tb.sv) drives the model's phases from clk and rst_n, and checks the divide by two, valid on the fourth amplify phase after each of two resets, the order and complements of the phases, and each held difference against twice the input within 1 mV, with the model at its nominal parameters (model/nominal.params). The reset test (benches/logic/ermsha_reset_tb.sv) checks every output for x, z or NaN at 60 instants through two resets. The table below gives their figures and those of the OpenROAD flow (flow/run.sh), from the CI of Section 6.
+The sequencer (rtl/ermsha_seq.sv) is simulated at transistor level from the kit's cell netlists in every whole-circuit bench. Its four flip-flops are a copy of the kit's sg13g2_dfrbpq_1 with 10 fF of the kit's cparasitic on each of its 15 inner nodes, which ermsha/gates.py writes, because without them the solver stopped at the amp flip-flop's data input in 2 of 15 runs (doc/notes/sequencer-timestep-stops.md, Section 7). No other node of any deck carries added capacitance. The loads delay the hold edge at tt from 0.74 to 0.96 ns after the clock edge, by the same amount in every cycle, and the routed timing of the flow below does not include them. Its Icarus testbench (benches/logic/ermsha_logic_tb.sv) drives the model's phases from clk and rst_n, and checks the divide by two, valid on the fourth amplify phase after each of two resets, the order and complements of the phases, and each held difference against twice the input within 1 mV, with the model at its nominal parameters (model/nominal.params). The reset test (benches/logic/ermsha_reset_tb.sv) checks every output for x, z or NaN at 60 instants through two resets. The table below gives their figures and those of the OpenROAD flow (flow/run.sh), from the CI of Section 6.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -235,7 +215,7 @@ Each row of the specification has a bench in benches/, run by `signoff run signo
 | logic (command) | failures, unknown_outputs | the Icarus testbench and reset test |
 | flow (command) | setup_slack_ns, hold_slack_ns, route_violations | the stock OpenROAD flow, then each corner timed alone on the routed result |
 
-The decks' step limits and tolerances are set by what their figures need: sfdr and settle at reltol=1e-5 with a 2 ns limit, function and offset at 1e-4 with 1 and 2 ns, cm_drift and startup at 1e-3 with 4 ns (doc/notes/held-sample-tolerance-floor.md, doc/notes/sequencer-timestep-stops.md). At 1e-3 the drift and first-sample figures carry up to 0.05 and 0.08 mV of solver error, against limits of 10 and 1 mV. ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise figure is an estimate from two .noise runs. It adds the two phases as if they were uncorrelated, which overstates the opamp noise below the sample rate.
+The decks' step limits and tolerances are set by what their figures need: the model's stepping transient at reltol=1e-6 with a 1 ns limit, sfdr and settle at reltol=1e-5 with a 2 ns limit, function and offset at 1e-4 with 1 and 2 ns, cm_drift and startup at 1e-3 with 4 ns (doc/notes/held-sample-tolerance-floor.md, doc/notes/sequencer-timestep-stops.md). At 1e-3 the drift and first-sample figures carry up to 0.05 and 0.08 mV of solver error, against limits of 10 and 1 mV. ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise figure is an estimate from two .noise runs. It adds the two phases as if they were uncorrelated, which overstates the opamp noise below the sample rate.
 
 Four planted faults check that the sign-off sees a slip. Each is a patch that signoff applies to a copy.
 
