@@ -61,7 +61,8 @@ Other targets are listed below.
 | `make build` | every generated file: the sequencer's gate netlist and its SPICE form, the gm/ID tables in build/gmid, the drawn core in build/gds and its extractions in build/merged |
 | `make layout`, `make extract`, `make layout-png` | the drawn core, its merged extractions and its plot |
 | `make signoff` | the whole sign-off of the models configuration |
-| `make model-sfdr CORNER=ss_hot`, `make model-sndr CORNER=ss_hot` | the model's block decks at one corner, then a 4096-sample record without or with noise (about 4 minutes) |
+| `make model-sfdr CORNER=ss_hot`, `make model-sndr CORNER=ss_hot` | the model's block decks at one corner, then a 4096-sample record without or with noise (about 10 minutes). `TEMP=85` runs the corner at 85 C, as the noise row does |
+| `make sfdr-tolerance CORNER=tt RELTOL=1e-7` | the transistor record of the sfdr bench at another solver tolerance, through a copy of the configuration under build/, outside CI (20 minutes to hours) |
 | `make logic` | the sequencer's testbench and reset test in Icarus |
 | `make flow` | the sequencer through the OpenROAD flow, timed at the slow and fast corners (about 1 minute) |
 | `make crossings` | the blocks at the crossings of the specification's ranges, outside CI (doc/crossings.md) |
@@ -72,7 +73,7 @@ Other targets are listed below.
 
 `signoff` is the project's sign-off command, installed on the machine and not part of this repository. It has two configurations, and CI runs both. `signoff run signoff/ermsha.toml` (kind models, with the locked limits of signoff/ermsha.limits.toml) runs every bench at every corner and judges each figure, with the two drawn leaves ermsha_opamp and ermsha_amp_net simulated from their extractions. `signoff run signoff/ermsha_amp.toml` (kind analog, with signoff/ermsha_amp.limits.toml) checks the drawn core ermsha_amp for DRC and LVS and holds the function and settling rows on its extraction. `make extract` writes the extractions that both simulate, with the parallel fingers that Magic extracts one by one merged into one device each, and signoff compares them with the schematics before it uses them. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. A row or part that is not met or not built yet stands in signoff/pending with its figure and reason, and CI prints that list before the runs.
 
-Four benches are commands of the project's own. `python3 -m ermsha.model bench` (model) runs the model's block decks in benches/model through the corner's header and netlists, prints the parameters, and runs the model (model/ermsha_model.sv) on the 64-sample record. `python3 -m ermsha.model sfdr` (sfdr) runs the transistor record of benches/sfdr.sp the same way, then the same block decks and the model on the same record, and prints both. `python3 -m ermsha.logic` (logic) runs the Icarus testbench and reset test of benches/logic around rtl/ermsha_seq.sv and the model. `bash flow/run.sh` (flow) runs the stock OpenROAD flow on the sequencer and times the routed result at each corner. The routed result stays under build/ and is not committed, and the flow's own LVS is not run.
+Four benches are commands of the project's own. `python3 -m ermsha.model bench` (model) runs the model's block decks in benches/model and the noise deck through the corner's header and netlists, prints the parameters, and runs the model (model/ermsha_model.sv) on the 64-sample record. `python3 -m ermsha.model sfdr` (sfdr) runs the transistor record of benches/sfdr.sp the same way, then the same block decks and the model on the same record, and prints both. `python3 -m ermsha.logic` (logic) runs the Icarus testbench and reset test of benches/logic around rtl/ermsha_seq.sv and the model. `bash flow/run.sh` (flow) runs the stock OpenROAD flow on the sequencer and times the routed result at each corner. The routed result stays under build/ and is not committed, and the flow's own LVS is not run.
 
 ## 5 Run time
 
