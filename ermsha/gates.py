@@ -60,19 +60,7 @@ class GateError(Exception):
 
 def read_cell_ports(path):
     """Map every cell name of a SPICE library to its ordered port list."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise GateError(f"cannot read cell library {path}: {error}")
-
-    text = re.sub(r"\n\+", " ", text)
-    cells = {}
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt":
-            ports = [word for word in words[2:] if "=" not in word]
-            cells[words[1]] = ports
+    cells = {name: cell["ports"] for name, cell in read_cell_netlists(path).items()}
     if not cells:
         raise GateError(f"no .subckt found in cell library {path}")
     return cells
