@@ -47,6 +47,8 @@ The configuration names layouts for ermsha_opamp and ermsha_amp_net, which were 
 
 All 55 jobs ran to the end and none failed. The run took 3781 s of CPU over its jobs and 31.5 minutes on two cores. The rail scan at ff_cold_vx_low took 19.5 minutes of it on one core.
 
+The crossings were not run again after vcn got its decoupling and twice its current (doc/notes/vcn-decoupling-startup.md), nor after the node shunt left the whole-circuit decks. The figures below are those of the earlier opamp.
+
 ## 4 Whole-circuit figures
 
 The table below gives the whole-circuit figures at each crossing, with the limit of the locked row beside them. Each figure is from the run of Section 3 at the crossing named in its column. Every row is met on the schematic at every crossing where it was run, except the noise stretch row and model_agreement, which has no model yet and is pending.

@@ -36,3 +36,14 @@ The sfdr deck and the fast run of the settle deck now run at `reltol=1e-5` with 
 The held samples at `1e-5` and `1e-6` differ by 1.0 uV rms, so the record at `1e-5` still carries about a decibel or two of solver error at this level. The sign-off cannot afford `1e-6` at four corners within its 3 CPU-hours. The settle deck gave 0.1526 mV at tt and 0.1611 mV at ss_hot at step limits of 1 and 2 ns, and 0.1526 and 0.1631 mV at 0.2 ns.
 
 The decks whose rows have wide margins keep a looser tolerance, because at `1e-5` their runs take about twice as many time points at the clock edges (cm_drift 770 s against 370 s at tt). Their settings and figures are in doc/notes/sequencer-timestep-stops.md, Section 6.
+
+## 4 Convergence of the record after the vcn change
+
+With vcn decoupled (doc/notes/vcn-decoupling-startup.md) and without the node shunt, the record was run again at tighter tolerances at tt and ff_cold. Each run is a copy of the deck that `python3 -m ermsha.model sfdr` composed for `signoff sim signoff/ermsha.toml sfdr --corner CORNER`, with only the reltol of its .option line changed, run by hand with `ngspice -b` and measured by the same SFDR code. `make sfdr-tolerance CORNER=X RELTOL=Y` runs the same change through the bench. These runs were made before the flip-flops got their inner-node loads, which moved the tt record at 1e-5 from 114.13 to 114.61 dBc. The CPU is user time on a machine loaded with 10 to 16 other runs, which inflates it by up to two times.
+
+| Corner | 1e-5 | 1e-6 | 1e-7 | CPU at 1e-6 | CPU at 1e-7 |
+|---|---|---|---|---|---|
+| tt | 114.13 dBc | 116.96 dBc | 117.17 dBc | 3502 s | 5884 s |
+| ff_cold | 117.51 dBc | FF6 | 116.98 dBc | FF6CPU | 6028 s |
+
+Every SFDR is set by the third harmonic. At tt the record at 1e-5 is 3 dB below its converged figure, and 1e-6 is within 0.2 dB of 1e-7. At ff_cold the record has converged at 1e-5 within 0.5 dB. The sign-off still runs every corner at 1e-5, because the tt record at 1e-6 costs about twice the CPU of the record at 1e-5 and the CPU table does not pay for it (doc/notes/cpu-budget.md). The model's agreement at tt is therefore also given against the converged figure (doc/attempts/model_agreement.md, Section 8).
