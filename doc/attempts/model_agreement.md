@@ -82,3 +82,14 @@ Each cell gives the error and then the model and transistor figures in dBc. The 
 The vcn change took the memory of one sample from 123 to 8 ppm at tt, from 455 to 32 ppm at ss_hot and from 54 to 13 ppm at ff_cold. Most of what Section 4 put down to the kick into vx was therefore the tail of vcn, which also reached into the next sample. ss_cold keeps -104 ppm. Against the records without the shunt on the earlier circuit (doc/notes/cpu-budget.md, Section 3), it also took the transistors' SFDR from 87.8 to 96.7 dBc at ss_hot, from 95.6 to 111.2 dBc at ss_cold and from 101.2 to 117.5 dBc at ff_cold, while tt moved from 116.8 to 114.1 dBc, where both lie near the solver's floor.
 
 With seven samples and four terms the fit has three degrees of freedom, and its residual is 0.3 to 0.8 uV. The remaining static cubic c is resolved to 2.9, 3.4, 1.6 and 5.6 standard errors at tt, ss_cold, ss_hot and ff_cold, and the cubic memory term of attempt 9 to no more than 2.1 at any corner, which is why it was dropped. At tt and ff_cold the third harmonic of the record, -114 and -118 dBc, is a cubic of 0.8 and 0.5 uV on the held difference, of the order of the fit's residual and of the record's own solver error at 1e-5. Attempt 11 dropped the terms that the fit did not resolve, and at tt the model then lost the static cubic that cancels most of the opamp's. The model keeps attempt 12.
+
+## 8 The model against the converged record
+
+The sign-off's record runs at `reltol=1e-5`. At tt that record has not converged, and at ff_cold it has (doc/notes/held-sample-tolerance-floor.md, Section 4). The table below sets the model of attempt 12 against the record at 1e-5 of the sign-off and against the record at the tightest tolerance run by hand. The model's figure is its own block decks' at the same corner.
+
+| Corner | Model | Record at 1e-5 | Error | Record, converged | Error |
+|---|---|---|---|---|---|
+| tt | MODEL_TT dBc | REC_TT dBc | ERR_TT dB | 117.2 dBc (1e-7) | CERR_TT dB |
+| ff_cold | MODEL_FF dBc | REC_FF dBc | ERR_FF dB | 117.0 dBc (1e-7) | CERR_FF dB |
+
+At ff_cold and ss_hot the transistors' held transfer at DC levels agrees with the model's within 0.1 dB (held_hd3_error_db of the sfdr bench), but both lie 3 to 5 dB below the record's third harmonic, so the part that the model misses appears only when the input moves. A candidate that was not tested here is the input's motion through track and through amplify, where the leakage lets the next sample's input reach the held one. A stepping transient whose input moves as the record's does would show it, at the cost of one more transient per corner.
