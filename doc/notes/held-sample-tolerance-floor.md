@@ -44,6 +44,6 @@ With vcn decoupled (doc/notes/vcn-decoupling-startup.md) and without the node sh
 | Corner | 1e-5 | 1e-6 | 1e-7 | CPU at 1e-6 | CPU at 1e-7 |
 |---|---|---|---|---|---|
 | tt | 114.13 dBc | 116.96 dBc | 117.17 dBc | 3502 s | 5884 s |
-| ff_cold | 117.51 dBc | FF6 | 116.98 dBc | FF6CPU | 6028 s |
+| ff_cold | 117.51 dBc | 116.67 dBc | 116.98 dBc | 3689 s | 6028 s |
 
-Every SFDR is set by the third harmonic. At tt the record at 1e-5 is 3 dB below its converged figure, and 1e-6 is within 0.2 dB of 1e-7. At ff_cold the record has converged at 1e-5 within 0.5 dB. The sign-off still runs every corner at 1e-5, because the tt record at 1e-6 costs about twice the CPU of the record at 1e-5 and the CPU table does not pay for it (doc/notes/cpu-budget.md). The model's agreement at tt is therefore also given against the converged figure (doc/attempts/model_agreement.md, Section 8).
+Every SFDR is set by the third harmonic. At tt the record at 1e-5 is 3 dB below its converged figure, and 1e-6 is within 0.2 dB of 1e-7. At ff_cold the record has converged at 1e-5 within 0.9 dB. The sign-off still runs every corner at 1e-5, because the tt record at 1e-6 costs about twice the CPU of the record at 1e-5 and the CPU table does not pay for it (doc/notes/cpu-budget.md). The model's agreement at tt is therefore also given against the converged figure (doc/attempts/model_agreement.md, Section 8).
