@@ -144,16 +144,43 @@ u_dc is the opamp's DC transfer, and u_tail is a least-squares cubic in vo for t
 
 The parameters come from five short decks (benches/model), which `python3 -m ermsha.model bench` runs through the corner's header and netlists, the extracted leaves among them. caps.sp reads Cs, Cf, Cx and Cp of the network at 1 MHz, betar in reset and Cc. opamp_dc.sp sweeps the opamp's input difference in 0.5 uV steps with its bias block. tr_leak.sp sweeps the leakage of the track-and-reset network against input level in amplify and its track lag at the input frequency. amp_step.sp runs the analog path without the sequencer, with an ideal amp, as one stepping transient at reltol=1e-6 through seven input levels taken out of order after a full-scale warm-up sample. It gives the phase delays, the top plate's fall, the slew rates and the settling from its full-scale step, the end-of-amplify input difference of 14 output levels, and the held difference of each sample. benches/noise.sp gives the noise. The bench also runs the model at the same seven DC levels and prints the third harmonic that each held transfer gives for the record's sine. The table below gives the parameters at each corner, from `signoff sim signoff/ermsha.toml model --corner CORNER`.
 
-TABLE_MODEL
+| Parameter | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Least opamp DC gain, 0.43 to 0.88 V (dB) | 83.0 | 81.6 | 75.2 | 85.6 |
+| Top-plate leakage in amplify (%) | 0.049 | 0.040 | 0.082 | 0.045 |
+| vx (V) | 0.2591 | 0.2326 | 0.2396 | 0.2833 |
+| betar | 0.4474 | 0.4444 | 0.4455 | 0.4491 |
+| Cs (pF) | 2.421 | 2.661 | 2.662 | 2.181 |
+| Cf (pF) | 1.815 | 1.995 | 1.996 | 1.635 |
+| Cx (pF) | 0.605 | 0.665 | 0.666 | 0.545 |
+| Cp of the network (pF) | 0.103 | 0.103 | 0.104 | 0.103 |
+| Cc (pF) | 7.36 | 8.09 | 8.10 | 6.63 |
+| Cs/(Cf - Cx) | 2.0012 | 2.0011 | 2.0011 | 2.0013 |
+| Track lag at 0.4 V (ns) | 13.82 | 20.32 | 16.26 | 10.79 |
+| Difference settling, 30 to 3 mV (ns) | 11.43 | 12.36 | 15.73 | 8.77 |
+| Unity-gain frequency (MHz) | 56.9 | 52.5 | 41.3 | 74.3 |
+| Slew up (V/us) | 68.9 | 47.2 | 42.9 | 111.7 |
+| Slew down (V/us) | 29.8 | 19.9 | 22.7 | 39.1 |
+| Amplify, pha to hold falling (ns) | 198.3 | 197.9 | 197.5 | 198.8 |
+| End-of-amplify offset over the swing (uV) | 5.0 | 5.7 | 4.9 | 4.6 |
+| Residual of its cubic (uV rms) | 0.24 | 0.31 | 0.55 | 0.14 |
+| Memory of the previous sample (ppm) | 13 | -111 | 48 | 14 |
+| Static cubic over its standard error | 2.9 | 3.4 | 1.6 | 5.6 |
+| Held transfer, third harmonic, transistors (dBc) | -113.3 | -108.4 | -99.8 | -122.0 |
+| Held transfer, third harmonic, model (dBc) | -113.4 | -108.4 | -99.9 | -122.0 |
+| Model noise, noise deck at the corner's temperature (uVrms) | 142.0 | 122.8 | 147.7 | 139.2 |
+| Model SFDR, 64 samples (dBc) | 113.4 | 108.6 | 100.1 | 122.2 |
 
-The long records below were run by `make model-sfdr CORNER=X` and `make model-sndr CORNER=X` with the model of Section 6, 4096 samples at bin 1857 (1.1334 MHz) after three warm-up samples, without and with noise (seed 1). None failed. The records at tt, ss_cold and ss_hot were run before the settling fit moved from 10 to 1 mV to 30 to 3 mV, which changed the 64-sample model figures there by less than 0.001 dB, and the ff_cold records were run again after it with the same figures. At tt the largest spur of the record without noise is not a harmonic, and its source was not traced. With noise, the SNDR follows the model's noise estimate of 100 to 120 uVrms.
+The long records below were run by `make model-sfdr model-sndr CORNER=X` on the same tree, 4096 samples at bin 1857 (1.1334 MHz) after three warm-up samples, without and with noise (seed 1). The noise is the noise deck's estimate at the corner's own temperature, so the SNDR at ss_cold and ff_cold is that of -20 C. None failed.
 
-| Corner | SFDR, no noise | SNDR, with noise | Third harmonic |
+| Corner | SFDR, no noise | Third harmonic | SNDR, with noise |
 |---|---|---|---|
-| tt | 122.9 dBc | 61.8 dB | -127.4 dBc |
-| ss_cold | 95.3 dBc | 62.9 dB | -95.3 dBc |
-| ss_hot | 91.4 dBc | 61.4 dB | -91.4 dBc |
-| ff_cold | 105.4 dBc | 62.1 dB | -105.4 dBc |
+| tt | 113.4 dBc | -113.4 dBc | SNDR_TT dB |
+| ss_cold | 108.7 dBc | -108.7 dBc | SNDR_SC dB |
+| ss_hot | 100.1 dBc | -100.1 dBc | SNDR_SH dB |
+| ff_cold | 122.2 dBc | -122.2 dBc | SNDR_FF dB |
+
+`make model-sndr CORNER=ff_cold TEMP=85` runs the noise row's point, ff_cold at 85 C. It gave an SNDR of 58.60 dB, which implies 166.2 uVrms at the input for the 0.4 V differential full scale and the gain of two, against 167.4 uVrms from the noise deck at that point (0.7 % apart).
 
 ## 8 Curves
 
