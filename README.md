@@ -22,28 +22,30 @@ The table below gives each row's limit and its figure at every corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
-| Differential gain | 1.98 to 2.02 | 1.9994 | 1.9993 | 1.9982 | 1.9993 | leaves extracted |
-| Differential gain, core | 1.98 to 2.02 | 1.9994 | 1.9993 | 1.9982 | 1.9993 | core extracted |
-| SFDR (dBc) | at least 66 | 110.3 | 93.7 | 86.3 | 101.3 | leaves extracted |
-| Switch terminal beyond a rail (mV) | at most 50 | 4.4 | 11.0 | 2.2 | 13.6 | leaves extracted |
-| Settling error (mV) | at most 0.4 | 0.153 | 0.090 | 0.161 | 0.117 | leaves extracted |
-| Settling error, core (mV) | at most 0.4 | 0.154 | 0.089 | 0.163 | 0.118 | core extracted |
-| Input-referred noise at 85 C (uVrms) | at most 180 | 158.8 | 151.0 | 151.0 | 169.4 | leaves extracted |
-| Track noise over node kT/C, at 85 C | at least 1 | 1.098 | 1.043 | 1.043 | 1.163 | leaves extracted |
-| Phase margin in amplify (deg) | at least 55 | 83.7 | 85.8 | 85.2 | 81.2 | leaves extracted |
-| Phase margin in reset (deg) | at least 45 | 69.4 | 83.3 | 74.9 | 66.7 | leaves extracted |
-| Output common-mode drift (mV) | at most 10 | 0.029 | 0.033 | 0.003 | 0.043 | leaves extracted |
-| First valid sample error (mV) | at most 1 | 0.014 | 0.005 | 0.001 | 0.033 | leaves extracted |
-| Model SFDR (dBc) | at least 66 | 127.4 | 95.3 | 91.4 | 105.4 | block decks |
-| Model against transistors (dB) | at most 3 | 17.0 | 1.6 | 5.0 | 4.1 | block decks |
+| Differential gain | 1.98 to 2.02 | 1.9988 | 1.9989 | 1.9978 | 1.9990 | leaves extracted |
+| Differential gain, core | 1.98 to 2.02 | 1.9988 | 1.9989 | 1.9978 | 1.9990 | core extracted |
+| SFDR (dBc) | at least 66 | 114.6 | 110.8 | 96.7 | 116.5 | leaves extracted |
+| Switch terminal beyond a rail (mV) | at most 50 | 4.7 | 11.6 | 3.0 | 20.9 | leaves extracted |
+| Settling error (mV) | at most 0.4 | 0.056 | 0.082 | 0.044 | 0.058 | leaves extracted |
+| Settling error, core (mV) | at most 0.4 | 0.056 | 0.081 | 0.043 | 0.058 | core extracted |
+| Input-referred noise at 85 C (uVrms) | at most 180 | 156.1 | 147.7 | 147.7 | 167.4 | leaves extracted |
+| Track noise over node kT/C, at 85 C | at least 1 | 1.095 | 1.039 | 1.039 | 1.162 | leaves extracted |
+| Phase margin in amplify (deg) | at least 55 | 79.1 | 80.7 | 81.1 | 76.2 | leaves extracted |
+| Phase margin in reset (deg) | at least 45 | 68.3 | 79.9 | 75.1 | 64.7 | leaves extracted |
+| Output common-mode drift (mV) | at most 10 | 0.043 | 0.051 | 0.046 | 0.019 | leaves extracted |
+| First valid sample error (mV) | at most 1 | 0.038 | 0.023 | 0.007 | 0.003 | leaves extracted |
+| Model SFDR (dBc) | at least 66 | 113.4 | 108.6 | 100.1 | 122.2 | block decks |
+| Model against transistors (dB) | at most 3 | 1.2 | 2.1 | 3.4 | 5.8 | block decks |
 | Least opamp DC gain (dB) | at least 70 | 83.0 | 81.6 | 75.2 | 85.6 | leaves extracted |
 | Top-plate leakage (%) | at most 0.3 | 0.049 | 0.040 | 0.082 | 0.045 | schematic |
 
-At tt the power is 1.747 mW against 1.8 mW, and the differential output offset of 30 fixed-seed mismatch samples is 4.5 mV at 3 sigma against 30 mV. The sequencer's testbench and reset test in Icarus report no failure and no unknown output, and the routed sequencer has 1.820 ns of setup slack at the slow corner, 0.125 ns of hold slack at the fast corner, both with a 5 % derate, and no router violation. The stretch rows are printed and gate nothing: SFDR at tt is 110.3 dBc against 74 (met), and the noise is 169.4 uVrms at ff_cold against 130 (not met). The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis (doc/attempts/noise.md). The last two rows are the project's own bounds on the block figures that the model takes. The model's agreement with the transistors is not met at tt, ss_hot and ff_cold (doc/attempts/model_agreement.md).
+At tt the power is 1.759 mW against 1.8 mW, and the differential output offset of 30 fixed-seed mismatch samples is 4.9 mV at 3 sigma against 30 mV. The sequencer's testbench and reset test in Icarus report no failure and no unknown output, and the routed sequencer has 1.820 ns of setup slack at the slow corner, 0.125 ns of hold slack at the fast corner, both with a 5 % derate, and no router violation. The stretch rows are printed and gate nothing: SFDR at tt is 114.6 dBc against 74 (met), and the noise is 167.4 uVrms at ff_cold against 130 (not met). The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis (doc/attempts/noise.md). The last two rows are the project's own bounds on the block figures that the model takes. The model's agreement with the transistors is not met at ss_hot and ff_cold, and stands in signoff/pending after twelve recorded attempts (doc/attempts/model_agreement.md).
 
-The SFDR figures come from a record at reltol=1e-5. The records of earlier sign-offs ran at 1e-4, whose solver error set their largest spur near 94 dBc at every corner (doc/notes/held-sample-tolerance-floor.md). At 1e-5 the third harmonic of each corner is its largest spur, and it is set by the opamp's slow settling tail at ss_hot and ss_cold.
+The NMOS cascode gate line vcn of each opamp now has twice its current and 2000 um2 of NMOS gate, which removed the slow settling tail that set the third harmonic at ss_hot and ss_cold (doc/notes/vcn-decoupling-startup.md). Against the sign-off before it, SFDR rose from 86.3 to 96.7 dBc at ss_hot and from 93.7 to 110.8 dBc at ss_cold, and the settling error fell at every corner, from 0.161 to 0.044 mV at ss_hot. The whole-circuit decks carry no node shunt any more. Only the sequencer's flip-flops, a copy of the kit's cell, carry 10 fF of the kit's cparasitic on each inner node (doc/notes/sequencer-timestep-stops.md, Section 7).
 
-The drawn core passes DRC with zero errors and LVS against its schematic, with an area of 135,591 um2 and 4140 fF of extracted wiring capacitance. The four planted faults are caught: R2 of the track-and-reset network wired from the input fails the function row, S1 drawn at a tenth of its width fails the model's leakage row (0.65 % at ss_hot), valid one amplify phase early fails the logic testbench, and a Cx top plate on the other side's summing node fails LVS.
+The SFDR figures come from a record at reltol=1e-5. At ff_cold that figure has converged (116.7 dBc at 1e-6 and 117.0 dBc at 1e-7), and at tt it has not (117.0 dBc at 1e-6 and 117.2 dBc at 1e-7). ss_hot and ss_cold were not run at a tighter tolerance. The tighter runs were made by hand on copies of the composed deck, as `make sfdr-tolerance` does through the bench (doc/notes/held-sample-tolerance-floor.md, Section 4).
+
+The drawn core passes DRC with zero errors and LVS against its schematic, with an area of 153,290 um2 and 4606 fF of extracted wiring capacitance. The four planted faults are caught: R2 of the track-and-reset network wired from the input fails the function row, S1 drawn at a tenth of its width fails the model's leakage row (0.65 % at ss_hot), valid one amplify phase early fails the logic testbench, and a Cx top plate on the other side's summing node fails LVS.
 
 ## 3 Set-up and use
 
@@ -51,7 +53,7 @@ The project needs ngspice 45, Yosys with read_slang, Icarus Verilog (`iverilog -
 
 | Command | What it does |
 |---|---|
-| `make sim` | synthesises the sequencer, draws and extracts the core, then runs the whole circuit at tt through the function and sfdr benches one after the other (about 20 minutes). It prints their figures, the model's among them, and then every row met or missed, each missed row with its reason from signoff/pending. A missed row leaves the exit status at 0, and only a failed simulation fails make. The log is build/sim.log |
+| `make sim` | synthesises the sequencer, draws and extracts the core, then runs the whole circuit at tt through the function and sfdr benches one after the other (about 40 minutes). It prints their figures, the model's among them, and then every row met or missed, each missed row with its reason from signoff/pending. A missed row leaves the exit status at 0, and only a failed simulation fails make. The log is build/sim.log |
 | `make test` | runs the pytest suite of the measurements, the gate-netlist converter, the extraction merge, the noise breakdown, the crossings script, the model's helpers, the logic runner and the summary of `make sim` |
 
 Other targets are listed below.
@@ -77,25 +79,25 @@ Four benches are commands of the project's own. `python3 -m ermsha.model bench` 
 
 ## 5 Run time
 
-The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME, timed by `/usr/bin/time -v`) took 2.77 CPU-hours (9963 s of user and system time) and 26:47.64 on 8 cores, within the plan's budget of 3 CPU-hours. On a machine with 2 cores the same run would take about 83 minutes. The table below gives each bench's share, summed over its runs. Each run is one ngspice thread, and its time is the time between the deck and the end of its log, with other runs on the other cores.
+The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME, timed by `/usr/bin/time -v`) took 5.24 CPU-hours (18,849 s of user and system time) and 49:40.88 on 8 cores. That is over the plan's budget of 3 CPU-hours, and the overrun stands in signoff/pending. Part of it is the machine: the flow bench, whose design and script did not change, took 94 s against 64 s in the CI before, and the other benches grew by 1.5 to 2.3 times. The rest is the model's stepping transient at reltol=1e-6, which runs in the model bench, the sfdr bench and the model fault at every corner, and the sfdr record, which takes about 1.3 times its earlier CPU once the machine's factor is taken out. doc/notes/cpu-budget.md charges the planned rows against the budget. The table below gives each bench's share, summed over its runs, before (the CI of the previous sign-off, with the 10 fF shunt on every node) and after (this CI). Each run is one ngspice thread, and its time is the time between the deck and the end of its log, with other runs on the other cores.
 
-| Configuration | Bench | Runs | Time (s) |
-|---|---|---|---|
-| signoff/ermsha.toml | sfdr (transistor record, block decks and model) | 4 | 4612 |
-| signoff/ermsha.toml | offset | 30 | 1482 |
-| signoff/ermsha.toml | settle | 4 | 765 |
-| signoff/ermsha.toml | cm_drift | 4 | 677 |
-| signoff/ermsha_amp.toml | settle | 4 | 677 |
-| signoff/ermsha.toml | startup | 4 | 347 |
-| signoff/ermsha.toml | function | 4 | 290 |
-| signoff/ermsha_amp.toml | function | 4 | 272 |
-| signoff/ermsha.toml | model | 4 | 141 |
-| signoff/ermsha.toml | power | 1 | 82 |
-| signoff/ermsha.toml | flow | 1 | 64 |
-| signoff/ermsha.toml | pm, noise, logic | 9 | 32 |
-| both | faults, DRC, LVS, extraction, build and tests | | about 520 |
+| Configuration | Bench | Runs | Before (s) | After (s) |
+|---|---|---|---|---|
+| signoff/ermsha.toml | sfdr (transistor record, block decks and model) | 4 | 4612 | 8729 |
+| signoff/ermsha.toml | offset | 30 | 1482 | 2569 |
+| signoff/ermsha.toml | settle | 4 | 765 | 1340 |
+| signoff/ermsha.toml | cm_drift | 4 | 677 | 1125 |
+| signoff/ermsha_amp.toml | settle | 4 | 677 | 1172 |
+| signoff/ermsha.toml | startup | 4 | 347 | 673 |
+| signoff/ermsha.toml | function | 4 | 290 | 672 |
+| signoff/ermsha_amp.toml | function | 4 | 272 | 589 |
+| signoff/ermsha.toml | model | 4 | 141 | 705 |
+| signoff/ermsha.toml | power | 1 | 82 | 124 |
+| signoff/ermsha.toml | flow | 1 | 64 | 94 |
+| signoff/ermsha.toml | pm, noise, logic | 9 | 32 | 49 |
+| both | faults, DRC, LVS, extraction, build and tests | | about 520 | about 1010 |
 
-Each deck's step limit and solver tolerance are chosen for what its figure needs. The sfdr deck and the fast run of settle use reltol=1e-5 with a 2 ns step limit, because at 1e-4 the held samples carried a solver error of tens of microvolts (doc/notes/held-sample-tolerance-floor.md). function and offset use 1e-4 with 1 and 2 ns, and cm_drift and startup 1e-3 with 4 ns, whose solver error is a few percent of their limits at most (doc/notes/sequencer-timestep-stops.md, Section 6). The sequencer's flip-flops carry 10 fF on each of their inner nodes, which carries the runs over a Newton failure at their data input, and no deck adds capacitance to any other node (doc/notes/sequencer-timestep-stops.md, Section 7). The table above was measured with the earlier 10 fF on every node, and doc/notes/cpu-budget.md gives each bench's time without it. `make sim` takes about 20 minutes on one core, most of it the sfdr run.
+Each deck's step limit and solver tolerance are chosen for what its figure needs. The sfdr deck and the fast run of settle use reltol=1e-5 with a 2 ns step limit, because at 1e-4 the held samples carried a solver error of tens of microvolts (doc/notes/held-sample-tolerance-floor.md). function and offset use 1e-4 with 1 and 2 ns, and cm_drift and startup 1e-3 with 4 ns, whose solver error is a few percent of their limits at most (doc/notes/sequencer-timestep-stops.md, Section 6). The model's stepping transient uses 1e-6 with a 1 ns limit. The sequencer's flip-flops carry 10 fF on each of their inner nodes, which carries the runs over a Newton failure at their data input, and no deck adds capacitance to any other node (doc/notes/sequencer-timestep-stops.md, Section 7). `make sim` takes about 40 minutes on one core, most of it the sfdr run.
 
 ## 6 Layout of the repository
 

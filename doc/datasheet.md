@@ -67,8 +67,8 @@ The figures of the drawn core are listed below. They are from the analog configu
 |---|---|
 | DRC errors, kit KLayout deck | 0 |
 | LVS of ermsha_amp against its schematic | match |
-| Area of ermsha_amp (562.9 x 242.4 um) | 135,591 um2 |
-| Wiring capacitance of the extraction (ermsha_amp.wiring_fF) | 4140 fF |
+| Area of ermsha_amp (563.1 x 273.9 um) | 153,290 um2 |
+| Wiring capacitance of the extraction (ermsha_amp.wiring_fF) | 4606 fF |
 | Wiring that the assembly adds to its leaves | about 14 fF, the vdd line over the top |
 
 The plot below shows the assembly, drawn from build/gds/ermsha_amp.gds by `make layout-png`.
@@ -77,56 +77,54 @@ The plot below shows the assembly, drawn from build/gds/ermsha_amp.gds by `make 
 
 ## 6 Performance
 
-The table below gives the figure of each row at each corner on three netlists and from the model. The leaves column is `bash .ci/run` in a fresh clone (signoff/ermsha.toml, with the two drawn leaves extracted and the other blocks from their schematics), the core column is the same CI (signoff/ermsha_amp.toml, the whole drawn core extracted), and the schematic column is `signoff sim signoff/ermsha.toml BENCH --schematic` on the same tree. The model column is the model without noise at the corner's block parameters, from the same CI. The noise row runs every corner at 85 C.
+The table below gives the figure of each row at each corner on two netlists and from the model. The leaves column is `bash .ci/run` in a fresh clone (signoff/ermsha.toml, with the two drawn leaves extracted and the other blocks from their schematics), the core column is the same CI (signoff/ermsha_amp.toml, the whole drawn core extracted), and the model column is the model without noise at the corner's block parameters, from the same CI. The noise row runs every corner at 85 C. The schematic of this tree was not run through the benches, so no schematic column is given.
 
-| Row | Limit | Corner | Schematic | Leaves extracted | Core extracted | Model |
-|---|---|---|---|---|---|---|
-| Differential gain | 1.98 to 2.02 | tt | 1.9994 | 1.9994 | 1.9994 |  |
-| Differential gain | 1.98 to 2.02 | ss_cold | 1.9993 | 1.9993 | 1.9993 |  |
-| Differential gain | 1.98 to 2.02 | ss_hot | 1.9985 | 1.9982 | 1.9982 |  |
-| Differential gain | 1.98 to 2.02 | ff_cold | 1.9993 | 1.9993 | 1.9993 |  |
-| SFDR (dBc) | at least 66 | tt | 121.4 | 110.3 |  | 127.4 |
-| SFDR (dBc) | at least 66 | ss_cold | 95.2 | 93.7 |  | 95.3 |
-| SFDR (dBc) | at least 66 | ss_hot | 87.0 | 86.3 |  | 91.4 |
-| SFDR (dBc) | at least 66 | ff_cold | 98.5 | 101.3 |  | 105.4 |
-| Switch terminal beyond a rail (mV) | at most 50 | tt | 4.6 | 4.4 |  |  |
-| Switch terminal beyond a rail (mV) | at most 50 | ss_cold | 12.3 | 11.0 |  |  |
-| Switch terminal beyond a rail (mV) | at most 50 | ss_hot | 2.4 | 2.2 |  |  |
-| Switch terminal beyond a rail (mV) | at most 50 | ff_cold | 13.5 | 13.6 |  |  |
-| Settling error (mV) | at most 0.4 | tt | 0.169 | 0.153 | 0.154 |  |
-| Settling error (mV) | at most 0.4 | ss_cold | 0.101 | 0.089 | 0.089 |  |
-| Settling error (mV) | at most 0.4 | ss_hot | 0.120 | 0.161 | 0.163 |  |
-| Settling error (mV) | at most 0.4 | ff_cold | 0.117 | 0.117 | 0.118 |  |
-| Noise at 85 C (uVrms) | at most 180 | tt | 159.9 | 158.8 |  | 115.4 |
-| Noise at 85 C (uVrms) | at most 180 | ss_cold | 151.9 | 151.0 |  | 100.8 |
-| Noise at 85 C (uVrms) | at most 180 | ss_hot | 151.9 | 151.0 |  | 119.9 |
-| Noise at 85 C (uVrms) | at most 180 | ff_cold | 171.0 | 169.4 |  | 112.0 |
-| Track noise over node kT/C | at least 1 | tt | 1.113 | 1.098 |  |  |
-| Track noise over node kT/C | at least 1 | ss_cold | 1.055 | 1.043 |  |  |
-| Track noise over node kT/C | at least 1 | ss_hot | 1.055 | 1.043 |  |  |
-| Track noise over node kT/C | at least 1 | ff_cold | 1.178 | 1.163 |  |  |
-| Phase margin, amplify (deg) | at least 55 | tt | 87.1 | 83.7 |  |  |
-| Phase margin, amplify (deg) | at least 55 | ss_cold | 89.0 | 85.8 |  |  |
-| Phase margin, amplify (deg) | at least 55 | ss_hot | 88.5 | 85.2 |  |  |
-| Phase margin, amplify (deg) | at least 55 | ff_cold | 84.9 | 81.2 |  |  |
-| Phase margin, reset (deg) | at least 45 | tt | 71.0 | 69.4 |  |  |
-| Phase margin, reset (deg) | at least 45 | ss_cold | 86.0 | 83.3 |  |  |
-| Phase margin, reset (deg) | at least 45 | ss_hot | 76.8 | 74.9 |  |  |
-| Phase margin, reset (deg) | at least 45 | ff_cold | 68.3 | 66.7 |  |  |
-| Common-mode drift (mV) | at most 10 | tt | 0.0520 | 0.0285 |  |  |
-| Common-mode drift (mV) | at most 10 | ss_cold | 0.0029 | 0.0328 |  |  |
-| Common-mode drift (mV) | at most 10 | ss_hot | 0.0022 | 0.0025 |  |  |
-| Common-mode drift (mV) | at most 10 | ff_cold | 0.0165 | 0.0434 |  |  |
-| First valid sample error (mV) | at most 1 | tt | 0.0335 | 0.0144 |  |  |
-| First valid sample error (mV) | at most 1 | ss_cold | 0.0000 | 0.0046 |  |  |
-| First valid sample error (mV) | at most 1 | ss_hot | 0.0001 | 0.0010 |  |  |
-| First valid sample error (mV) | at most 1 | ff_cold | 0.0584 | 0.0330 |  |  |
+| Row | Limit | Corner | Leaves extracted | Core extracted | Model |
+|---|---|---|---|---|---|
+| Differential gain | 1.98 to 2.02 | tt | 1.9988 | 1.9988 |  |
+| Differential gain | 1.98 to 2.02 | ss_cold | 1.9989 | 1.9989 |  |
+| Differential gain | 1.98 to 2.02 | ss_hot | 1.9978 | 1.9978 |  |
+| Differential gain | 1.98 to 2.02 | ff_cold | 1.9990 | 1.9990 |  |
+| SFDR (dBc) | at least 66 | tt | 114.6 |  | 113.4 |
+| SFDR (dBc) | at least 66 | ss_cold | 110.8 |  | 108.6 |
+| SFDR (dBc) | at least 66 | ss_hot | 96.7 |  | 100.1 |
+| SFDR (dBc) | at least 66 | ff_cold | 116.5 |  | 122.2 |
+| Switch terminal beyond a rail (mV) | at most 50 | tt | 4.7 |  |  |
+| Switch terminal beyond a rail (mV) | at most 50 | ss_cold | 11.6 |  |  |
+| Switch terminal beyond a rail (mV) | at most 50 | ss_hot | 3.0 |  |  |
+| Switch terminal beyond a rail (mV) | at most 50 | ff_cold | 20.9 |  |  |
+| Settling error (mV) | at most 0.4 | tt | 0.056 | 0.056 |  |
+| Settling error (mV) | at most 0.4 | ss_cold | 0.082 | 0.081 |  |
+| Settling error (mV) | at most 0.4 | ss_hot | 0.044 | 0.043 |  |
+| Settling error (mV) | at most 0.4 | ff_cold | 0.058 | 0.058 |  |
+| Noise at 85 C (uVrms) | at most 180 | tt | 156.1 |  |  |
+| Noise at 85 C (uVrms) | at most 180 | ss_cold | 147.7 |  |  |
+| Noise at 85 C (uVrms) | at most 180 | ss_hot | 147.7 |  |  |
+| Noise at 85 C (uVrms) | at most 180 | ff_cold | 167.4 |  |  |
+| Track noise over node kT/C | at least 1 | tt | 1.095 |  |  |
+| Track noise over node kT/C | at least 1 | ss_cold | 1.039 |  |  |
+| Track noise over node kT/C | at least 1 | ss_hot | 1.039 |  |  |
+| Track noise over node kT/C | at least 1 | ff_cold | 1.162 |  |  |
+| Phase margin, amplify (deg) | at least 55 | tt | 79.1 |  |  |
+| Phase margin, amplify (deg) | at least 55 | ss_cold | 80.7 |  |  |
+| Phase margin, amplify (deg) | at least 55 | ss_hot | 81.1 |  |  |
+| Phase margin, amplify (deg) | at least 55 | ff_cold | 76.2 |  |  |
+| Phase margin, reset (deg) | at least 45 | tt | 68.3 |  |  |
+| Phase margin, reset (deg) | at least 45 | ss_cold | 79.9 |  |  |
+| Phase margin, reset (deg) | at least 45 | ss_hot | 75.1 |  |  |
+| Phase margin, reset (deg) | at least 45 | ff_cold | 64.7 |  |  |
+| Common-mode drift (mV) | at most 10 | tt | 0.0430 |  |  |
+| Common-mode drift (mV) | at most 10 | ss_cold | 0.0507 |  |  |
+| Common-mode drift (mV) | at most 10 | ss_hot | 0.0461 |  |  |
+| Common-mode drift (mV) | at most 10 | ff_cold | 0.0189 |  |  |
+| First valid sample error (mV) | at most 1 | tt | 0.0382 |  |  |
+| First valid sample error (mV) | at most 1 | ss_cold | 0.0230 |  |  |
+| First valid sample error (mV) | at most 1 | ss_hot | 0.0073 |  |  |
+| First valid sample error (mV) | at most 1 | ff_cold | 0.0026 |  |  |
 
-The model column holds the model's SFDR on the sfdr bench's own record at the corner's block parameters from the extracted leaves, and the model's noise, which is the budget estimate of Section 7 and not a .noise figure. On the schematic the model gives 114.3, 96.7, 91.3 and 102.4 dBc at tt, ss_cold, ss_hot and ff_cold, against 121.4, 95.2, 87.0 and 98.5 dBc for the transistors.
+At tt the power is 1.759 mW against 1.8 mW on the extracted leaves. The differential output offset of 30 fixed-seed mismatch samples is 4.9 mV at 3 sigma against 30 mV. The opamp's DC gain over the output range of 0.43 to 0.88 V is 75.2 dB at worst (ss_hot) in the model bench.
 
-At tt the power is 1.747 mW against 1.8 mW on the extracted leaves, and 1.743 mW on the schematic. The differential output offset of 30 fixed-seed mismatch samples is 4.5 mV on the extracted leaves and 4.9 mV on the schematic at 3 sigma against 30 mV. The opamp's DC gain over the output range of 0.43 to 0.88 V is 75.2 dB at worst (ss_hot) in the model bench, and 74.1 dB at the ff_hot_low crossing (benches/blocks/opamp_ol.sp, doc/crossings.md).
-
-The SFDR of every corner is set by its third harmonic. At ss_hot and ss_cold it comes from the opamp's slow settling tail (doc/notes/opamp-settling-tail.md), which leaves each output short of its final value by an amount that grows faster than the step. At tt the remaining third harmonic is about a microvolt, which is at the limit of the solver at reltol=1e-5 (doc/notes/held-sample-tolerance-floor.md).
+The SFDR of every corner is set by its third harmonic. With vcn decoupled, the slow settling tail that set it at ss_hot and ss_cold is gone (doc/notes/vcn-decoupling-startup.md), and SFDR rose from 86.3 to 96.7 dBc at ss_hot and from 93.7 to 110.8 dBc at ss_cold. At tt the record at reltol=1e-5 has not converged: the same record gave 117.0 dBc at 1e-6 and 117.2 dBc at 1e-7, and at ff_cold 116.7 and 117.0 dBc against 117.5 dBc at 1e-5 (doc/notes/held-sample-tolerance-floor.md, Section 4).
 
 ## 7 Behavioural model
 
@@ -257,6 +255,6 @@ The blocks were also run at the crossings of the specification's ranges, outside
 
 ## 12 Open items
 
-The model's agreement with the transistors is not met at tt, ss_hot and ff_cold, after eight recorded attempts (doc/attempts/model_agreement.md), and stands in signoff/pending with its figures. The stretch noise row (130 uVrms) is not met, with 169.4 uVrms at ff_cold. The sign-off took 2.77 CPU-hours in the CI of Section 6, within the plan's 3. Every design failure met so far has a note in doc/notes.
+The model's agreement with the transistors is not met at ss_hot and ff_cold after twelve recorded attempts (doc/attempts/model_agreement.md), and stands in signoff/pending with its figures. At both corners the model holds the transistors' held transfer at DC levels within 0.1 dB, and the record's third harmonic lies 3 to 6 dB above both, so the missing term appears only with a moving input. At tt the sign-off's record at reltol=1e-5 has not converged in tolerance (114.6 dBc against 117.0 dBc at 1e-6), and running it at 1e-6 does not fit the CPU budget (doc/notes/cpu-budget.md). The stretch noise row (130 uVrms) is not met, with 167.4 uVrms at ff_cold. The whole IP is not drawn yet, so the locked function_top row has no configuration. Every design failure met so far has a note in doc/notes.
 
-The phase generator is within the budget of Section 3, which is stated at ss and 85 C. The 9.4 ns measured there and a pha_late delay of up to 6.3 ns are accepted, with the settling row as their check: 0.161 mV at ss_hot on the extracted leaves (Section 6) and 0.178 mV at the ss_bcs crossing on the schematic (doc/crossings.md).
+The phase generator is within the budget of Section 3, which is stated at ss and 85 C. The 9.4 ns measured there and a pha_late delay of up to 6.3 ns are accepted, with the settling row as their check (Section 6, and 0.178 mV at the ss_bcs crossing on the schematic of the earlier opamp in doc/crossings.md).

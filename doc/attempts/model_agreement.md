@@ -77,7 +77,7 @@ Attempts 9 to 12 are judged at all four corners. Each transistor figure is the r
 | 11 | memory linear in the previous level (n x^3 dropped), and a remaining term kept only when the fit resolves it to three standard errors | 9.4 dB (104.8 / 114.1) | 2.5 dB (108.6 / 111.2) | 0.0 dB (96.6 / 96.7) | 4.7 dB (122.2 / 117.5) |
 | 12 | memory linear in the previous level, every remaining term kept | 0.7 dB (113.4 / 114.1) | 2.5 dB (108.6 / 111.2) | 3.4 dB (100.1 / 96.7) | 4.7 dB (122.2 / 117.5) |
 
-Each cell gives the error and then the model and transistor figures in dBc. The transistor figures of attempt 9 at ss_cold, ss_hot and ff_cold are those of the sign-off with the node shunt. Attempts 10 to 12 use records without the shunt, made before the flip-flops got their inner-node loads, and attempt 12 reran the records of attempt 11 in Icarus with the unthresholded terms.
+Each cell gives the error and then the model and transistor figures in dBc. The sign-off of attempt 12 (`bash .ci/run` in a fresh clone, with the flip-flops' inner-node loads) gave 1.2 dB at tt (113.4 against 114.6 dBc), 2.1 dB at ss_cold (108.6 against 110.8), 3.4 dB at ss_hot (100.1 against 96.7) and 5.8 dB at ff_cold (122.2 against 116.5), so ss_hot and ff_cold stay above 3 dB. The transistor figures of attempt 9 at ss_cold, ss_hot and ff_cold are those of the sign-off with the node shunt. Attempts 10 to 12 use records without the shunt, made before the flip-flops got their inner-node loads, and attempt 12 reran the records of attempt 11 in Icarus with the unthresholded terms.
 
 The vcn change took the memory of one sample from 123 to 8 ppm at tt, from 455 to 32 ppm at ss_hot and from 54 to 13 ppm at ff_cold. Most of what Section 4 put down to the kick into vx was therefore the tail of vcn, which also reached into the next sample. ss_cold keeps -104 ppm. Against the records without the shunt on the earlier circuit (doc/notes/cpu-budget.md, Section 3), it also took the transistors' SFDR from 87.8 to 96.7 dBc at ss_hot, from 95.6 to 111.2 dBc at ss_cold and from 101.2 to 117.5 dBc at ff_cold, while tt moved from 116.8 to 114.1 dBc, where both lie near the solver's floor.
 
@@ -85,11 +85,11 @@ With seven samples and four terms the fit has three degrees of freedom, and its 
 
 ## 8 The model against the converged record
 
-The sign-off's record runs at `reltol=1e-5`. At tt that record has not converged, and at ff_cold it has (doc/notes/held-sample-tolerance-floor.md, Section 4). The table below sets the model of attempt 12 against the record at 1e-5 of the sign-off and against the record at the tightest tolerance run by hand. The model's figure is its own block decks' at the same corner.
+The sign-off's record runs at `reltol=1e-5`. At tt that record has not converged, and at ff_cold it has (doc/notes/held-sample-tolerance-floor.md, Section 4). The table below sets the model of attempt 12 against the record at 1e-5 of the sign-off and against the record at the tightest tolerance run by hand, which was made before the flip-flops got their inner-node loads. The model's figure is its own block decks' at the same corner.
 
 | Corner | Model | Record at 1e-5 | Error | Record, converged | Error |
 |---|---|---|---|---|---|
-| tt | MODEL_TT dBc | REC_TT dBc | ERR_TT dB | 117.2 dBc (1e-7) | CERR_TT dB |
-| ff_cold | MODEL_FF dBc | REC_FF dBc | ERR_FF dB | 117.0 dBc (1e-7) | CERR_FF dB |
+| tt | 113.4 dBc | 114.6 dBc | 1.2 dB | 117.2 dBc (1e-7) | 3.8 dB |
+| ff_cold | 122.2 dBc | 116.5 dBc | 5.8 dB | 117.0 dBc (1e-7) | 5.2 dB |
 
-At ff_cold and ss_hot the transistors' held transfer at DC levels agrees with the model's within 0.1 dB (held_hd3_error_db of the sfdr bench), but both lie 3 to 5 dB below the record's third harmonic, so the part that the model misses appears only when the input moves. A candidate that was not tested here is the input's motion through track and through amplify, where the leakage lets the next sample's input reach the held one. A stepping transient whose input moves as the record's does would show it, at the cost of one more transient per corner.
+At ff_cold and ss_hot the transistors' held transfer at DC levels agrees with the model's within 0.1 dB (held_hd3_error_db of the sfdr bench), but both lie 3 to 6 dB below the record's third harmonic, so the part that the model misses appears only when the input moves. A candidate that was not tested here is the input's motion through track and through amplify, where the leakage lets the next sample's input reach the held one. A stepping transient whose input moves as the record's does would show it, at the cost of one more transient per corner.

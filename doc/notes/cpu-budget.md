@@ -159,3 +159,9 @@ The plan does not close: it is 4367 s over the 10,800 s. No locked row moves, so
 The whole IP's settle row stays in CI at ss_hot, its binding corner (0.165 mV on the core's extraction against 0.143 mV at tt). The half-rate phase margins stay in CI, at 7 s. With these four rows out, the sign-off comes to 11,751 s, still 951 s over. Without the record at 1e-6 it comes to 10,495 s, with 305 s to spare.
 
 The rest of the overrun is the tt record at reltol 1e-6 for the locked model_agreement row, and no row of the project's own is large enough to pay for it. Moving the standby deck's tt and ss_hot runs to a make target would free 356 s, but design review E1 asks for the first valid error after a wake-up at every corner in the sign-off. The 1e-6 record was measured at a 1 ns step limit. The deck runs at 2 ns, where the record at 1e-5 took 920 s against 1036 s, so the cost at 2 ns must be measured before the record at 1e-6 is built. If it stays above about 900 s more than the record at 1e-5, the budget itself must be decided again.
+
+## 8 The sign-off after the vcn change
+
+The CI of the sign-off with vcn decoupled, the loaded flip-flops and the model's stepping transient at reltol=1e-6 (`bash .ci/run` in a fresh clone, timed by `/usr/bin/time -v`, on 8 cores with nothing else running) took 18,849 s of CPU, 5.24 CPU-hours, against the budget of 10,800 s. Its benches' shares are in the README, Section 5. The flow bench, whose design and script did not change, took 94 s against 64 s in the CI before, so the machine ran about 1.5 times slower than then, and the same factor would bring this CI to about 12,823 s. The model bench grew from 141 to 705 s over its four runs, and the same block decks run again in the four sfdr runs and the model fault's four reruns, so the new block decks cost about 1,700 s of this machine's time in all. The budget does not close even before the planned rows of Section 6 are added, and the overrun stands in signoff/pending.
+
+The levers for the next work, none of them built here, are these. The model's block decks could run once per corner if the model fault's row took its leakage from a deck of its own, the stepping transient could run at 1e-6 only where the record sits at the solver's floor, and the sfdr record's time per sample has grown and should be profiled at tt against the record before the vcn change.
