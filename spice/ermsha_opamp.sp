@@ -15,7 +15,7 @@ xmnbp  vbp   ib    vss   vss   sg13_lv_nmos  w=2.4u  l=4u    m=2      $ 10 uA in
 xmpbp  vbp   vbp   vdd   vdd   sg13_lv_pmos  w=10u   l=0.8u  m=2      $ PMOS reference, gm/ID 15 so the tail and load keep 0.2 V at ss
 xmpcn  vcn   vbp   vdd   vdd   sg13_lv_pmos  w=10u   l=0.8u  m=2      $ 10 uA for the NMOS cascode bias, twice the gm on vcn for 12 uW
 xmncn  vcn   vcn   vss   vss   sg13_lv_nmos  w=1.6u  l=2u    m=2      $ strong-inversion diode, fx near 0.29 V, sinks keep 60 mV over vdsat
-xmccn  vss   vcn   vss   vss   sg13_lv_nmos  w=250u  l=8u    ng=10    $ about 25 pF of gate on vcn: the folding nodes' kick no longer leaves a slow tail, and vcn still settles within 2 us of power-up
+xmccn  vss   vcn   vss   vss   sg13_lv_nmos  w=250u  l=8u    ng=10    $ 21 to 23 pF of gate on vcn: the folding nodes' kick no longer leaves a slow tail, and vcn is charged by the first valid sample after power-up
 xmncp  vcp   ib    vss   vss   sg13_lv_nmos  w=2.4u  l=4u    m=1      $ 5 uA for the PMOS cascode bias
 xmpcp  vcp   vcp   vdd   vdd   sg13_lv_pmos  w=1.4u  l=2u             $ strong-inversion diode, load Vsd 50 to 60 mV above its vdsat
 xmnbo  vbo   ib    vss   vss   sg13_lv_nmos  w=2.4u  l=4u    m=2      $ 10 uA for the output load diode

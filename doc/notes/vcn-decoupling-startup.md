@@ -10,7 +10,7 @@ The settle bench takes its two full-scale samples at 1.7 and 2.1 us, the first v
 
 ## 3 Fix
 
-vcn now has twice the current (10 uA, diode m=2, so its level is unchanged) and 2000 um2 of gate (w=250u, l=8u, ng=10). This costs 12 uW. The table below gives the candidates, each from a hand-run copy of the settle deck at ss_hot with the schematic opamp, and from the stretched step at ss_hot (reltol=1e-6).
+vcn now has twice the current (10 uA, diode m=2, so its level is unchanged) and 2000 um2 of gate (w=250u, l=8u, ng=10), which is 22.1 pF at tt, 21.3 pF at ss_hot and 23.0 pF at ff_cold at the level of vcn (an AC probe of the device alone at 1 MHz). This costs 12 uW. The table below gives the candidates, each from a hand-run copy of the settle deck at ss_hot with the schematic opamp, and from the stretched step at ss_hot (reltol=1e-6).
 
 | vcn current | Added gate | Step error at 197 ns | Settle error |
 |---|---|---|---|
