@@ -12,7 +12,6 @@
 .include ../spice/ermsha_tr.sp
 .include ../spice/ermsha_bias.sp
 .include ../spice/ermsha_phases.sp
-.include ../build/seq/ermsha_seq.sp
 
 xdut   inp  inn  outp  outn  clk  rst_n  ibias  hold  holdb  valid  vdd  0  ermsha
 

@@ -1,17 +1,8 @@
 * ============================================================================
 * seq.sp  sequencer gate netlist at transistor level
 * ============================================================================
-* Run from a folder build/work/<name>, which the include paths assume, after
-* make seq. The other corners rewrite the corner lines.
 
-* Corner
-.param vdd=1.20
-.temp 27
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../../../build/seq/ermsha_seq.sp
+.include ../../build/seq/ermsha_seq.sp
 
 * Device under test
 xdut  clk  rst_n  amp  valid  vdd  0  ermsha_seq
@@ -29,6 +20,7 @@ camp    amp    0  20f
 cvalid  valid  0  20f
 
 .option method=gear reltol=1e-4
+.save v(vdd) v(clk) v(amp) v(valid)
 .tran 0.1n 2000n
 
 .control
@@ -38,55 +30,75 @@ run
 let vh  = 0.5 * v(vdd)[0]
 let vlo = 0.1 * v(vdd)[0]
 
-* Clock rises 3 to 10 fall after the reset release at 300 ns
+* Edges after the reset release
+* Each measure starts at the sentinel, because a measure that finds no
+* crossing leaves its vector as it was.
 let bad = -1e9
-foreach name c3 c4 c5 c6 c7 c8 c9 a1 f1 a2 f2 a3 f3 a4 t_valid amp_reset valid_early
+foreach name clock_rise3 clock_rise4 clock_rise5 clock_rise6 clock_rise7 clock_rise8 clock_rise9 amp_rise1 amp_fall1 amp_rise2 amp_fall2 amp_rise3 amp_fall3 amp_rise4 valid_rise amp_reset valid_reset valid_early
   let $name = bad
 end
-meas tran c3  when v(clk)=$&vh rise=3
-meas tran c4  when v(clk)=$&vh rise=4
-meas tran c5  when v(clk)=$&vh rise=5
-meas tran c6  when v(clk)=$&vh rise=6
-meas tran c7  when v(clk)=$&vh rise=7
-meas tran c8  when v(clk)=$&vh rise=8
-meas tran c9  when v(clk)=$&vh rise=9
-meas tran a1  when v(amp)=$&vh rise=1
-meas tran f1  when v(amp)=$&vh fall=1
-meas tran a2  when v(amp)=$&vh rise=2
-meas tran f2  when v(amp)=$&vh fall=2
-meas tran a3  when v(amp)=$&vh rise=3
-meas tran f3  when v(amp)=$&vh fall=3
-meas tran a4  when v(amp)=$&vh rise=4
-meas tran t_valid  when v(valid)=$&vh rise=1
-meas tran amp_reset    max v(amp)   from=10n to=299n
-let valid_end = a4 - 2n
-meas tran valid_early  max v(valid) from=10n to=$&valid_end
+meas tran clock_rise3  when v(clk)=$&vh rise=3
+meas tran clock_rise4  when v(clk)=$&vh rise=4
+meas tran clock_rise5  when v(clk)=$&vh rise=5
+meas tran clock_rise6  when v(clk)=$&vh rise=6
+meas tran clock_rise7  when v(clk)=$&vh rise=7
+meas tran clock_rise8  when v(clk)=$&vh rise=8
+meas tran clock_rise9  when v(clk)=$&vh rise=9
+meas tran amp_rise1    when v(amp)=$&vh rise=1
+meas tran amp_fall1    when v(amp)=$&vh fall=1
+meas tran amp_rise2    when v(amp)=$&vh rise=2
+meas tran amp_fall2    when v(amp)=$&vh fall=2
+meas tran amp_rise3    when v(amp)=$&vh rise=3
+meas tran amp_fall3    when v(amp)=$&vh fall=3
+meas tran amp_rise4    when v(amp)=$&vh rise=4
+meas tran valid_rise   when v(valid)=$&vh rise=1
 
-let failed = 0
-foreach name c3 c4 c5 c6 c7 c8 c9 a1 f1 a2 f2 a3 f3 a4 t_valid amp_reset valid_early
+* Levels in reset and before the fourth amp rise
+meas tran amp_reset    max v(amp)   from=10n to=299n
+meas tran valid_reset  max v(valid) from=10n to=299n
+* The window is left out without a fourth amp rise, because ngspice gives 0
+* for a window that ends before it starts.
+if amp_rise4 gt 310n
+  let valid_end = amp_rise4 - 2n
+  meas tran valid_early  max v(valid) from=300n to=$&valid_end
+end
+
+* Missing measures
+let missing = 0
+foreach name clock_rise3 clock_rise4 clock_rise5 clock_rise6 clock_rise7 clock_rise8 clock_rise9 amp_rise1 amp_fall1 amp_rise2 amp_fall2 amp_rise3 amp_fall3 amp_rise4 valid_rise amp_reset valid_reset valid_early
   if $name = bad
-    echo measure $name failed
-    let failed = failed + 1
+    echo no result for $name
+    let missing = missing + 1
   end
 end
 
-* amp toggles on every clock rise after reset, valid with the fourth amp rise
-let q_a1 = (a1 - c3) * 1e9
-let q_f1 = (f1 - c4) * 1e9
-let q_a2 = (a2 - c5) * 1e9
-let q_f2 = (f2 - c6) * 1e9
-let q_a3 = (a3 - c7) * 1e9
-let q_f3 = (f3 - c8) * 1e9
-let q_a4 = (a4 - c9) * 1e9
-let q_valid = (t_valid - a4) * 1e9
-let clk_to_amp_max = max(q_a1, max(q_f1, max(q_a2, max(q_f2, max(q_a3, max(q_f3, q_a4))))))
-let clk_to_amp_min = min(q_a1, min(q_f1, min(q_a2, min(q_f2, min(q_a3, min(q_f3, q_a4))))))
-let pass = (failed eq 0) and (clk_to_amp_min gt 0) and (clk_to_amp_max lt 2) and (abs(q_valid) lt 1) and (amp_reset lt vlo) and (valid_early lt vlo)
+* Delays in ns
+let clk_to_amp1  = (amp_rise1 - clock_rise3) * 1e9
+let clk_to_amp2  = (amp_fall1 - clock_rise4) * 1e9
+let clk_to_amp3  = (amp_rise2 - clock_rise5) * 1e9
+let clk_to_amp4  = (amp_fall2 - clock_rise6) * 1e9
+let clk_to_amp5  = (amp_rise3 - clock_rise7) * 1e9
+let clk_to_amp6  = (amp_fall3 - clock_rise8) * 1e9
+let clk_to_amp7  = (amp_rise4 - clock_rise9) * 1e9
+let amp_to_valid = (valid_rise - amp_rise4) * 1e9
+let clk_to_amp_min = min(clk_to_amp1, min(clk_to_amp2, min(clk_to_amp3, min(clk_to_amp4, min(clk_to_amp5, min(clk_to_amp6, clk_to_amp7))))))
+let clk_to_amp_max = max(clk_to_amp1, max(clk_to_amp2, max(clk_to_amp3, max(clk_to_amp4, max(clk_to_amp5, max(clk_to_amp6, clk_to_amp7))))))
 
-echo
-echo results
-print q_a1 q_f1 q_a2 q_f2 q_a3 q_f3 q_a4 q_valid
-print clk_to_amp_min clk_to_amp_max amp_reset valid_early failed pass
-rusage time
+* Checks
+* amp toggles within 0 to 2 ns of every clock rise from the third, and
+* valid rises within 1 ns of the fourth amp rise.
+let failures = missing
+foreach delay clk_to_amp1 clk_to_amp2 clk_to_amp3 clk_to_amp4 clk_to_amp5 clk_to_amp6 clk_to_amp7
+  let failures = failures + (($delay le 0) or ($delay ge 2))
+end
+let failures = failures + (abs(amp_to_valid) ge 1)
+let failures = failures + (amp_reset ge vlo) + (valid_reset ge vlo) + (valid_early ge vlo)
+
+* Figures
+if missing = 0
+  print clk_to_amp1 clk_to_amp2 clk_to_amp3 clk_to_amp4 clk_to_amp5 clk_to_amp6 clk_to_amp7
+  print clk_to_amp_min clk_to_amp_max amp_to_valid amp_reset valid_reset valid_early
+end
+print failures
 .endc
 .end
