@@ -35,8 +35,8 @@ CROSSINGS = [
     ("ff_cold_vx_low", "ff",    1.08, -20,  "bcs"),
 ]
 
-SHORT_BENCHES = ["function", "settle", "pm", "noise", "power", "startup"]
-BLOCK_DECKS = ["bias", "opamp_ol", "opamp_cl", "phases", "seq", "switches"]
+SHORT_BENCHES = ["function", "settle", "pm", "noise", "power", "startup", "seq"]
+BLOCK_DECKS = ["bias", "opamp_ol", "opamp_cl", "phases", "switches"]
 
 # Whole-circuit benches per crossing, the rail scan alone at ff_cold_vx_low
 CIRCUIT_BENCHES = {name: SHORT_BENCHES for name, *_ in CROSSINGS[:-1]}

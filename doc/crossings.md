@@ -108,7 +108,7 @@ No block stopped working at a crossing, and no row was missed there apart from t
 
 **Opamp gain at ff_hot_low.** The opamp's DC gain with the output at 0.88 V falls to 74.1 dB at ff_hot_low, below the 74.5 dB at ss_hot quoted in doc/notes/opamp-gain-headroom.md. Fast devices at 85 C and 1.08 V have the lowest output resistance with the least headroom. This is above the 70 dB of the architecture, and the SFDR row judges the effect on the whole circuit, so no row is proposed. The gain note should name ff_hot_low as the worst case.
 
-**Sequencer deck without the capacitor library.** benches/blocks/seq.sp loads only the MOS section, while build/seq/ermsha_seq.sp now carries its wire loads as cparasitic instances. Run by hand as committed from build/work at tt, the deck stops with "unknown subckt ... cparasitic", and it stopped so at every crossing before the crossing run gave its copy the capacitor library. The mend is a `.lib ... cornerCAP.lib cap_typ` line among the deck's corner lines.
+**Sequencer deck without the capacitor library.** benches/blocks/seq.sp then loaded only the MOS section, while build/seq/ermsha_seq.sp carries its wire loads as cparasitic instances, so the deck stopped with "unknown subckt ... cparasitic" at every crossing until the crossing run gave its copy the capacitor library. The deck has since become the sign-off bench `seq`, which runs on each corner's header with every model section, and `make crossings` now runs it through signoff at each crossing like the other short benches. The figures above predate that change.
 
 **Power at the top of the supply.** The power row is specified at tt only, and the crossings leave it alone. At ff_wcs the power is 1.962 mW, 9 % over the tt limit, because the supply is 1.32 V and the fast devices draw more. This is expected and needs no row.
 
