@@ -19,9 +19,11 @@ vrst  rst_n    0      pwl(0 0 300n 0 300.5n {vdd})
 camp    amp    0  20f
 cvalid  valid  0  20f
 
+* A 0.5 ns step limit moves the delays by about 1 ps against 0.1 ns, at a
+* third of the CPU (ss_hot).
 .option method=gear reltol=1e-4
 .save v(vdd) v(clk) v(amp) v(valid)
-.tran 0.1n 2000n
+.tran 0.1n 2000n 0 0.5n
 
 .control
 run
