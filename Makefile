@@ -64,15 +64,19 @@ crossings: seq extract
 	$(PYTHON) -m ermsha.crossings -j 2
 
 # Long model records at one corner's parameters, outside CI. TEMP runs the
-# corner at another temperature, as the noise row does at 85 C.
-CORNER    ?= tt
-TEMP      ?=
-AT        := $(if $(TEMP),--at temp=$(TEMP))
-POINT     := $(CORNER)$(if $(TEMP),_temp_$(TEMP))
-MODEL_RUN := build/model/$(POINT)
+# corner at another temperature, as the noise row does at 85 C. The sign-off's
+# model bench runs only the DC decks, so the parameters come from a copy of the
+# configuration under build/ whose model bench runs every block deck.
+CORNER        ?= tt
+TEMP          ?=
+AT            := $(if $(TEMP),--at temp=$(TEMP))
+POINT         := $(CORNER)$(if $(TEMP),_temp_$(TEMP))
+MODEL_RUN     := build/model/$(POINT)
+PARAMS_CONFIG := build/params/ermsha_params.toml
 
 model-params: seq extract
-	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) $(AT) --out $(MODEL_RUN)
+	$(PYTHON) -m ermsha.model params-config $(PARAMS_CONFIG)
+	$(SIGNOFF) sim $(PARAMS_CONFIG) model --corner $(CORNER) $(AT) --out $(MODEL_RUN)
 
 model-sfdr: model-params
 	$(PYTHON) -m ermsha.model record $(MODEL_RUN)/spec/model --samples 4096
@@ -95,14 +99,15 @@ logic:
 	SIGNOFF_DIR=build/logic $(PYTHON) -m ermsha.logic
 
 # The datasheet plots are committed, so they name the run that made them:
-# the tt runs of the sfdr and model benches and the ff_cold run of the noise
-# bench in the last whole sign-off.
+# the tt run of the sfdr bench, which holds both the record and the model's
+# stepping transient, and the ff_cold run of the noise bench in the last whole
+# sign-off.
 PLOT_RUN := build/signoff/ermsha/spec
 
 plots:
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) -m ermsha.plots $(PLOT_RUN)/sfdr/tt doc/img --label "signoff run signoff/ermsha.toml" \
-		--step $(PLOT_RUN)/model/tt --noise $(PLOT_RUN)/noise/ff_cold_temp_85
+		--step $(PLOT_RUN)/sfdr/tt --noise $(PLOT_RUN)/noise/ff_cold_temp_85
 
 clean:
 	rm -rf build

@@ -9,6 +9,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -29,6 +30,13 @@ SAMPLE_RATE = 2.5e6
 FULL_SCALE = 0.10
 GAIN = 2.0
 STAIRCASE_LEVELS = 7
+RAMPS = 6
+FULL_SLOPE = 2.0 * math.pi * SAMPLE_RATE * SIGNAL_BIN / 64 * FULL_SCALE
+
+# A slope column whose part outside the other columns is below this share of
+# its size is not fitted apart from them. Three slope sizes give S^3 a share
+# near 0.3, and one slope size read 0.25 ns off its edge gives it 0.005.
+SEPARATION = 0.02
 
 
 class ModelError(RuntimeError):
@@ -87,7 +95,12 @@ def spiceinit(folder: Path) -> None:
         if not model.exists():
             raise ModelError(f"kit model {model} is missing")
         lines.append(f"osdi {model}")
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    init = folder / ".spiceinit"
+    text = "\n".join(lines) + "\n"
+
+    # A run may already be reading it
+    if not init.exists() or init.read_text() != text:
+        init.write_text(text)
 
 
 # A log line that voids a run
@@ -95,22 +108,63 @@ _FAILURE = re.compile(r"\berror\b|timestep too small|singular matrix|no such vec
                       r"simulation\(s\) aborted|cannot find", re.I)
 
 
-def run_deck(name: str, text: str, folder: Path, timeout: int) -> str:
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
+class DeckRun:
+    """One ngspice run of a composed deck, started in the background."""
+
+    def __init__(self, name: str, text: str, folder: Path, timeout: float):
+        self.name = name
+        self.timeout = timeout
+        self.cpu = 0.0
+        self.log = folder / f"{name}.log"
+        deck = folder / f"{name}.sp"
+        deck.write_text(text)
+        with open(self.log, "w") as log:
+            self.process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
+                                            stdout=log, stderr=subprocess.STDOUT)
+        self.start = time.monotonic()
+
+    def wait(self) -> str:
+        """The run's log once it has ended cleanly, counting the time-out from its start."""
+        while True:
+            pid, status, usage = os.wait4(self.process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() - self.start > self.timeout:
+                self.stop()
+                raise ModelError(f"{self.name}: ngspice ran over {self.timeout:g} s")
+            time.sleep(0.2)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu = usage.ru_utime + usage.ru_stime
+        log = self.log.read_text(errors="replace")
+        if self.process.returncode != 0:
+            raise ModelError(f"{self.name}: ngspice exited with {self.process.returncode} "
+                             f"(see {self.log.name})")
+        for line in log.splitlines():
+            if _FAILURE.search(line) and "warning" not in line.lower():
+                raise ModelError(f"{self.name}: {line.strip()}")
+        return log
+
+    def stop(self) -> None:
+        if self.process.returncode is None and self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+
+
+def run_deck(name: str, text: str, folder: Path, timeout: float) -> str:
+    return DeckRun(name, text, folder, timeout).wait()
+
+
+def beside(record: DeckRun, work):
+    """work() while the record runs, then the record's log and work's result.
+
+    A failure of either stops the record and fails the whole.
+    """
     try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise ModelError(f"{name}: ngspice ran over {timeout} s") from error
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise ModelError(f"{name}: ngspice exited with {result.returncode} (see {name}.log)")
-    for line in log.splitlines():
-        if _FAILURE.search(line) and "warning" not in line.lower():
-            raise ModelError(f"{name}: {line.strip()}")
-    return log
+        result = work()
+    except BaseException:
+        record.stop()
+        raise
+    return record.wait(), result
 
 
 def echoed(log: str, name: str) -> float:
@@ -226,20 +280,28 @@ def step_parameters(table: waves.Waveforms, vdd: float, beta: float) -> dict[str
 class Staircase:
     """Samples of the stepping transient after its warm-up.
 
-    level is the input level per side, held the output difference at the
-    fall of hold and previous that of the sample before. output and
-    opamp_input hold the outputs and vx - s at the end of amplify, one column
-    for p and one for n.
+    level, slope and curvature are the input level per side and its first
+    and second derivatives in V/s and V/s^2 at the sampling edge, held the
+    output difference at the fall of hold and previous that of the sample
+    before. output and opamp_input hold the outputs and vx - s at the end of
+    amplify, one column for p and one for n. The slope and curvature are
+    zero at the DC levels.
     """
     level: np.ndarray
+    slope: np.ndarray
+    curvature: np.ndarray
     held: np.ndarray
     previous: np.ndarray
     output: np.ndarray
     opamp_input: np.ndarray
 
+    @property
+    def steady(self) -> np.ndarray:
+        return self.slope == 0.0
+
 
 def staircase(table: waves.Waveforms, warmup: int = 1) -> Staircase:
-    """Read the stepping transient sample by sample and check its levels."""
+    """Read the stepping transient sample by sample and check its levels and ramps."""
     time = table.time
     half = 0.5 * float(np.max(table["hold"]))
     try:
@@ -250,93 +312,186 @@ def staircase(table: waves.Waveforms, warmup: int = 1) -> Staircase:
     if (opens.size != holds.size or np.any(opens >= holds)
             or np.any(holds[:-1] >= opens[1:])):
         raise ModelError("stepping transient: the phr and hold edges do not alternate")
-    if holds.size - warmup < STAIRCASE_LEVELS:
+    if holds.size - warmup < STAIRCASE_LEVELS + RAMPS:
         raise ModelError(f"stepping transient: {holds.size - warmup} samples after the "
-                         f"warm-up, {STAIRCASE_LEVELS} needed")
+                         f"warm-up, {STAIRCASE_LEVELS + RAMPS} needed")
+
+    # The input is full*sin(ph) with ph piecewise linear, so both are read
+    # from ph, which interpolates exactly between the solver's points
+    if "ph" not in table or "dif" not in table:
+        raise ModelError("stepping transient: the input's phase ph or level dif is missing")
+    phase = table["ph"]
+    if np.max(np.abs(table["dif"] - FULL_SCALE * np.sin(phase))) > 1e-6:
+        raise ModelError("stepping transient: the input is not full*sin(ph)")
 
     def at(name: str, moment: float) -> float:
         return float(np.interp(moment, time, table[name]))
 
     rows = []
     for k in range(warmup, holds.size):
-        level = at("dif", opens[k])
-        if abs(at("dif", holds[k]) - level) > 1e-6:
+        angle = at("ph", opens[k])
+        rate = (at("ph", opens[k] + 0.5e-9) - at("ph", opens[k] - 0.5e-9)) / 1e-9
+        if abs(rate) < 1e-3 * FULL_SLOPE / FULL_SCALE:
+            rate = 0.0
+        level = FULL_SCALE * math.sin(angle)
+        slope = FULL_SCALE * math.cos(angle) * rate
+        if abs(at("dif", holds[k]) - at("dif", opens[k] + 10e-9)) > 1e-6:
             raise ModelError(f"stepping transient: the input moves in amplify of sample {k}")
         end = holds[k] - 0.5e-9
         vx = at("vx", end)
-        rows.append((level, at("outp", holds[k]) - at("outn", holds[k]),
+        rows.append((level, slope, -level * rate**2,
+                     at("outp", holds[k]) - at("outn", holds[k]),
                      at("outp", holds[k - 1]) - at("outn", holds[k - 1]),
                      at("outp", end), at("outn", end),
                      vx - at("xamp.sp", end), vx - at("xamp.sn", end),
                      at("outp", opens[k]), at("outn", opens[k])))
     data = np.array(rows)
-    level, held, previous = data[:, 0], data[:, 1], data[:, 2]
+    level, slope, curvature = data[:, 0], data[:, 1], data[:, 2]
+    held, previous = data[:, 3], data[:, 4]
+    steady = slope == 0.0
 
-    # Distinct levels of both signs over the full scale, each a new output level
-    order = np.argsort(level)
-    if np.min(np.diff(level[order])) < 0.05 * FULL_SCALE:
+    # Distinct DC levels of both signs over the full scale, each a new output level
+    if steady.sum() < STAIRCASE_LEVELS:
+        raise ModelError(f"stepping transient: {steady.sum()} DC levels, "
+                         f"{STAIRCASE_LEVELS} needed")
+    order = np.argsort(level[steady])
+    if np.min(np.diff(level[steady][order])) < 0.05 * FULL_SCALE:
         raise ModelError("stepping transient: two samples share an input level")
     if level.max() < 0.9 * FULL_SCALE or level.min() > -0.9 * FULL_SCALE:
         raise ModelError("stepping transient: the levels do not span the full scale")
-    if np.any(np.diff(held[order]) <= 0):
+    if np.any(np.diff(held[steady][order]) <= 0):
         raise ModelError("stepping transient: the held difference is not monotonic in level")
-    slope = np.polyfit(2.0 * level, held, 1)[0]
-    if not 0.9 * GAIN < slope < 1.1 * GAIN:
-        raise ModelError(f"stepping transient: gain {slope:.3f} far from {GAIN:g}")
-    if np.ptp(data[:, 7:9]) > 0.01:
+    gain = np.polyfit(2.0 * level[steady], held[steady], 1)[0]
+    if not 0.9 * GAIN < gain < 1.1 * GAIN:
+        raise ModelError(f"stepping transient: gain {gain:.3f} far from {GAIN:g}")
+    # The reset loop carries the slope, up to about 12 mV of output difference
+    # at the ramps' sampling edges
+    if np.ptp(data[steady, 9:11]) > 0.01 or np.ptp(data[:, 9:11]) > 0.05:
         raise ModelError("stepping transient: amplify does not start from the reset level")
 
     # The previous level must not follow the present one, or the memory of
     # the reset cannot be fitted apart from the static transfer
-    if abs(np.corrcoef(level, previous)[0, 1]) > 0.8:
+    if abs(np.corrcoef(level[steady], previous[steady])[0, 1]) > 0.8:
         raise ModelError("stepping transient: each level follows the one before it")
 
-    return Staircase(level=level, held=held, previous=previous, output=data[:, 3:5],
-                     opamp_input=data[:, 5:7])
+    # Ramps of both signs within the input's own slope
+    ramps = ~steady
+    if ramps.sum() < RAMPS or slope.max() <= 0.0 or slope.min() >= 0.0:
+        raise ModelError(f"stepping transient: {ramps.sum()} ramps, {RAMPS} of both "
+                         f"slopes needed")
+    if np.max(np.abs(slope)) > 1.01 * FULL_SLOPE:
+        raise ModelError("stepping transient: a ramp is steeper than the record's sine")
+
+    return Staircase(level=level, slope=slope, curvature=curvature, held=held,
+                     previous=previous, output=data[:, 5:7], opamp_input=data[:, 7:9])
 
 
-def held_transfer(steps: Staircase, caps: dict[str, float], opamp_input) -> dict[str, float]:
-    """Static transfer and one-sample memory of the held difference.
+def _separable(column: np.ndarray, others: np.ndarray) -> float:
+    """Share of a column that lies outside the span of the others."""
+    fit, _, _, _ = np.linalg.lstsq(others, column, rcond=None)
+    size = float(np.linalg.norm(column))
+    return float(np.linalg.norm(column - others @ fit)) / size if size > 0 else 0.0
 
-    Each held difference is fitted as a + b L + c L^3 + m x, with L the input
-    level per side and x half the previous held difference. The fit is made
-    on the held difference itself and on what remains once the
-    end-of-amplify input difference that the model gives each output level,
-    opamp_input(vo), is taken out. The DC transfer, where x follows L, is
-    returned at the staircase's levels.
 
-    Seven samples leave three degrees of freedom, and the residual is the
-    solver's, a few tenths of a microvolt. Each remaining term is returned
-    with its size over its standard error.
-    """
-    level = steps.level
-    half_previous = 0.5 * steps.previous
-    columns = np.column_stack([np.ones_like(level), level, level**3, half_previous])
-    opamp = caps["csum"] / (caps["cf"] - caps["cx"]) * (opamp_input(steps.output[:, 1])
-                                                        - opamp_input(steps.output[:, 0]))
-    whole, _, _, _ = np.linalg.lstsq(columns, steps.held, rcond=None)
-    rest, _, _, _ = np.linalg.lstsq(columns, steps.held - opamp, rcond=None)
-    residual = steps.held - columns @ whole
-
-    # Standard errors of the remaining terms
-    rest_residual = steps.held - opamp - columns @ rest
-    freedom = level.size - columns.shape[1]
+def _least_squares(columns: np.ndarray, target: np.ndarray) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """Coefficients, their sizes over their standard errors, and the residual."""
+    fit, _, _, _ = np.linalg.lstsq(columns, target, rcond=None)
+    residual = target - columns @ fit
+    freedom = target.size - columns.shape[1]
     if freedom < 1:
         raise ModelError("stepping transient: too few samples for the held transfer")
-    variance = float(rest_residual @ rest_residual) / freedom
+    variance = float(residual @ residual) / freedom
     error = np.sqrt(variance * np.diag(np.linalg.inv(columns.T @ columns)))
-    t_value = np.divide(np.abs(rest), error, out=np.full(rest.size, np.inf), where=error > 0)
+    t_value = np.divide(np.abs(fit), error, out=np.full(fit.size, np.inf), where=error > 0)
+    return fit, t_value, residual
 
-    steady = GAIN * level
-    dc = whole[0] + whole[1] * level + whole[2] * level**3 + whole[3] * steady
+
+SLOPE_TERMS = ("slope", "curvature", "slope3", "level_slope2", "slope_level2")
+
+
+def held_transfer(steps: Staircase, caps: dict[str, float], opamp_input) -> dict[str, object]:
+    """Static transfer, one-sample memory and sampled slope of the held difference.
+
+    At the DC levels each held difference is fitted as a + b L + c L^3 + m x,
+    with L the input level per side and x half the previous held difference.
+    The fit is made on the held difference itself and on what remains once
+    the end-of-amplify input difference that the model gives each output
+    level, opamp_input(vo), is taken out. The DC transfer, where x follows L,
+    is returned at the staircase's DC levels.
+
+    What the ramps hold beyond that remaining fit is then fitted as s1 S +
+    k C + s3 S^3 + q L S^2 + s2 S L^2, with S the slope and C the curvature
+    of the input at the sampling edge, all scaled to the record's sine (0.1
+    V, 0.712 V/us and 5.07 V/us^2). C is the track lag acting on a sine,
+    which the record has wherever S does. A term is kept only where its
+    column reaches outside the span of those before it. Ramps at one slope
+    size cannot tell S^3 from S, and are refused. On one sine's path, L^2/A^2
+    + S^2/Smax^2 = 1, S L^2 equals A^2 S - (A^2/Smax^2) S^3 and is left out,
+    so S and S^3 carry it on that path and on no other.
+
+    Each term is returned with its size over its standard error.
+    """
+    steady = steps.steady
+    ramps = ~steady
+    level = steps.level / FULL_SCALE
+    slope = steps.slope / FULL_SLOPE
+    curvature = steps.curvature / (FULL_SLOPE**2 / FULL_SCALE)
+    half_previous = 0.5 * steps.previous
+    opamp = caps["csum"] / (caps["cf"] - caps["cx"]) * (opamp_input(steps.output[:, 1])
+                                                        - opamp_input(steps.output[:, 0]))
+    rest = steps.held - opamp
+
+    # Level terms from the DC levels alone
+    levels = np.column_stack([np.ones_like(level), level, level**3, half_previous])
+    whole, _, residual = _least_squares(levels[steady], steps.held[steady])
+    fit, t_value, _ = _least_squares(levels[steady], rest[steady])
+
+    # Slope terms from what the ramps hold beyond them
+    if not np.any(slope):
+        raise ModelError("stepping transient: no ramps for the slope terms")
+    candidates = {"slope": slope, "curvature": curvature, "slope3": slope**3,
+                  "level_slope2": level * slope**2, "slope_level2": slope * level**2}
+    kept, shares = [], {}
+    for name in SLOPE_TERMS:
+        column = candidates[name][ramps]
+        others = np.column_stack([candidates[other][ramps] for other in kept] or
+                                 [np.zeros(ramps.sum())])
+        shares[name] = _separable(column, others)
+        if shares[name] >= SEPARATION:
+            kept.append(name)
+        elif name in ("slope", "slope3"):
+            raise ModelError(f"stepping transient: the ramps cannot tell {name} from the terms "
+                             f"before it (share {shares[name]:.1e}), three slope sizes needed")
+    beyond = rest[ramps] - levels[ramps] @ fit
+    terms, term_t, term_residual = _least_squares(
+        np.column_stack([candidates[name][ramps] for name in kept]), beyond)
+    size = dict.fromkeys(SLOPE_TERMS, 0.0) | dict(zip(kept, terms))
+    size_t = dict.fromkeys(SLOPE_TERMS, 0.0) | dict(zip(kept, term_t))
+
+    dc = (whole[0] + whole[1] * level[steady] + whole[2] * level[steady]**3
+          + whole[3] * GAIN * steps.level[steady])
     return {
         "dc": dc,
         "memory_ppm": 1e6 * 0.5 * whole[3],
         "residual": float(np.sqrt(np.mean(residual**2))),
-        "memory_c1": 0.5 * rest[3],
-        "static_c3": rest[2] / (2.0 * GAIN**3),
+        "memory_c1": 0.5 * fit[3],
+        "static_c3": fit[2] / FULL_SCALE**3 / (2.0 * GAIN**3),
         "memory_t": float(t_value[3]),
         "static_t": float(t_value[2]),
+        "slope_size": size,
+        "slope_t": size_t,
+        "slope_share": shares,
+        "slope_kept": kept,
+        "ramp_residual": float(np.sqrt(np.mean(term_residual**2))),
+        "slope_c1": size["slope"] / FULL_SLOPE,
+        "slope_c2": size["slope_level2"] / (FULL_SLOPE * FULL_SCALE**2),
+        "slope_c3": size["slope3"] / FULL_SLOPE**3,
+        "slope_c4": size["level_slope2"] / (FULL_SCALE * FULL_SLOPE**2),
+
+        # Third harmonic of the record's sine from these terms, signed as
+        # static_hd3's, which L S^2 adds to and the cosine part stands across
+        "slope_third_sine": -0.25 * size["level_slope2"],
+        "slope_third_cosine": 0.25 * (size["slope3"] - size["slope_level2"]),
     }
 
 
@@ -409,48 +564,80 @@ def _number(text: str) -> float:
     return float(match.group(1)) * scale.get(match.group(2), 1.0)
 
 
+class Decks:
+    """The block decks of one corner, run one after the other in one folder."""
+
+    def __init__(self, folder: Path, header: Path, netlist: Path, timeout: float = 1200):
+        self.folder, self.header, self.netlist, self.timeout = folder, header, netlist, timeout
+        self.listed = _defined_cells(netlist)
+        self.cpu = {}
+        spiceinit(folder)
+
+    def run(self, name: str, deck: Path, params: dict[str, str] | None = None) -> str:
+        run = DeckRun(name, compose(deck, self.header, self.netlist, self.listed, params),
+                      self.folder, self.timeout)
+        try:
+            return run.wait()
+        finally:
+            self.cpu[name] = run.cpu
+
+
+def dc_parameters(decks: Decks, vdd: float) -> dict[str, object]:
+    """Opamp DC transfer, track-and-reset leakage and track lag."""
+    log = decks.run("opamp_dc", DECKS / "opamp_dc.sp")
+    vx = echoed(log, "opamp_vx")
+    levels, inputs, gain_db = opamp_transfer(waves.read(decks.folder / "opamp_dc.dat",
+                                                        ("u", "vo"), scale="v-sweep"), vdd)
+
+    log = decks.run("tr_leak", DECKS / "tr_leak.sp")
+    lag = np.array([[float(a), float(b)] for a, b in
+                    re.findall(r"^track_lag (\S+) (\S+)", log, re.M)])
+    if lag.shape[0] < 5 or not np.all(lag[:, 1] > 0):
+        raise ModelError("the track lag sweep is missing or not positive")
+    leakage = leakage_parameters(waves.read(decks.folder / "tr_reset.dat", ("level", "leak"),
+                                            scale="v-sweep"))
+    return {"vx": vx, "levels": levels, "inputs": inputs, "gain_db": gain_db, "lag": lag,
+            "leakage": leakage}
+
+
+def dc_figures(dc: dict[str, object]) -> list[str]:
+    lag = dc["lag"]
+    return [
+        f"opamp_gain_db = {dc['gain_db']:.3f}",
+        f"leakage_pct = {dc['leakage']['leakage_pct']:.5f}",
+        f"vx_v = {dc['vx']:.5f}",
+        f"tau_track_ns = {float(np.interp(0.4, lag[:, 0], lag[:, 1])) * 1e9:.4f}",
+    ]
+
+
 def block_parameters(folder: Path, header: Path, netlist: Path, vdd: float, temp: float,
-                     timeout: int = 1200) -> tuple[dict, list[str], tuple[np.ndarray, np.ndarray]]:
-    """Run the block decks and gather the model's parameters.
+                     timeout: float = 1200) -> tuple[dict, list[str], tuple[np.ndarray, np.ndarray]]:
+    """Run every block deck and write the model's parameters to model.params.
 
     Returns the parameters, the printed figures, and the levels and held
     differences of the DC transfer of the analog path.
     """
-    spiceinit(folder)
-    listed = _defined_cells(netlist)
+    decks = Decks(folder, header, netlist, timeout)
     cc_w, cc_l = compensation_size(netlist)
 
-    log = run_deck("caps", compose(DECKS / "caps.sp", header, netlist, listed,
-                                   {"cc_w": cc_w, "cc_l": cc_l}), folder, timeout)
+    log = decks.run("caps", DECKS / "caps.sp", {"cc_w": cc_w, "cc_l": cc_l})
     caps = {"csum": echoed(log, "cap_sum"), "cs": echoed(log, "cap_s"),
             "cf": echoed(log, "cap_f"), "cx": echoed(log, "cap_x"), "cc": echoed(log, "cap_c")}
     caps["cp"] = caps["csum"] - caps["cs"] - caps["cf"] - caps["cx"]
     betar = echoed(log, "reset_betar")
     if caps["cp"] <= 0 or caps["cf"] <= caps["cx"]:
         raise ModelError("the summing-node capacitances are not plausible")
+    if not 0.2 < betar < 0.8:
+        raise ModelError(f"reset divider {betar:.3f} outside 0.2 to 0.8")
     beta = (caps["cf"] - caps["cx"]) / caps["csum"]
 
-    log = run_deck("opamp_dc", compose(DECKS / "opamp_dc.sp", header, netlist, listed),
-                   folder, timeout)
-    vx = echoed(log, "opamp_vx")
-    levels, inputs, gain_db = opamp_transfer(waves.read(folder / "opamp_dc.dat", ("u", "vo"),
-                                                         scale="v-sweep"), vdd)
+    dc = dc_parameters(decks, vdd)
+    levels, inputs, lag, leakage = dc["levels"], dc["inputs"], dc["lag"], dc["leakage"]
 
-    log = run_deck("tr_leak", compose(DECKS / "tr_leak.sp", header, netlist, listed),
-                   folder, timeout)
-    lag = np.array([[float(a), float(b)] for a, b in
-                    re.findall(r"^track_lag (\S+) (\S+)", log, re.M)])
-    if lag.shape[0] < 5 or not np.all(lag[:, 1] > 0):
-        raise ModelError("the track lag sweep is missing or not positive")
-    leakage = leakage_parameters(waves.read(folder / "tr_reset.dat", ("level", "leak"),
-                                            scale="v-sweep"))
-
-    log = run_deck("noise", compose(ROOT / "benches" / "noise.sp", header, netlist, listed),
-                   folder, timeout)
+    log = decks.run("noise", ROOT / "benches" / "noise.sp")
     noise_rms = echoed(log, "noise_uvrms") * 1e-6
 
-    run_deck("amp_step", compose(DECKS / "amp_step.sp", header, netlist, listed), folder,
-             timeout)
+    decks.run("amp_step", DECKS / "amp_step.sp")
     table = waves.read(folder / "amp_step.dat")
     step = step_parameters(table, vdd, beta)
     steps = staircase(table)
@@ -459,11 +646,14 @@ def block_parameters(folder: Path, header: Path, netlist: Path, vdd: float, temp
     step_cubic, step_residual = least_squares_cubic(steps.output, offsets, middle)
     held = held_transfer(steps, caps, lambda vo: np.interp(vo, levels, inputs)
                          + np.polyval(step_cubic[::-1], vo - middle))
-    if not 0.2 < betar < 0.8:
-        raise ModelError(f"reset divider {betar:.3f} outside 0.2 to 0.8")
+
+    # The model's own track lag already gives the held difference a term
+    # linear in the slope, so only the rest of the fitted one is carried
+    tau = float(np.interp(0.4, lag[:, 0], lag[:, 1]))
+    lag_slope = -2.0 * GAIN * tau
 
     params = {
-        "vx": vx, "betar": betar, "cs": caps["cs"], "cf": caps["cf"], "cx": caps["cx"],
+        "vx": dc["vx"], "betar": betar, "cs": caps["cs"], "cf": caps["cf"], "cx": caps["cx"],
         "cp": caps["cp"],
         "noise_rms": noise_rms,
         "wu": step["wu"], "slew_up": step["slew_up"], "slew_down": step["slew_down"],
@@ -482,12 +672,11 @@ def block_parameters(folder: Path, header: Path, netlist: Path, vdd: float, temp
     lines += [f"step_mid {middle:.6g}"]
     lines += [f"step_c{k} {c:.8e}" for k, c in enumerate(step_cubic)]
     lines += [f"{name} {held[name]:.8e}" for name in ("memory_c1", "static_c3")]
+    lines += [f"slope_c1 {held['slope_c1'] - lag_slope:.8e}"]
+    lines += [f"{name} {held[name]:.8e}" for name in ("slope_c2", "slope_c3", "slope_c4")]
     (folder / "model.params").write_text("\n".join(lines) + "\n")
 
-    printed = [
-        f"opamp_gain_db = {gain_db:.3f}",
-        f"leakage_pct = {leakage['leakage_pct']:.5f}",
-        f"vx_v = {vx:.5f}",
+    printed = dc_figures(dc) + [
         f"betar = {betar:.4f}",
         f"cs_pf = {caps['cs'] * 1e12:.5f}",
         f"cf_pf = {caps['cf'] * 1e12:.5f}",
@@ -495,7 +684,6 @@ def block_parameters(folder: Path, header: Path, netlist: Path, vdd: float, temp
         f"cp_pf = {caps['cp'] * 1e12:.5f}",
         f"cc_pf = {caps['cc'] * 1e12:.5f}",
         f"gain_ratio = {caps['cs'] / (caps['cf'] - caps['cx']):.6f}",
-        f"tau_track_ns = {float(np.interp(0.4, lag[:, 0], lag[:, 1])) * 1e9:.4f}",
         f"tau_difference_ns = {step['tau_difference'] * 1e9:.4f}",
         f"unity_gain_mhz = {step['wu'] / (2 * math.pi) / 1e6:.3f}",
         f"slew_up_v_per_us = {step['slew_up'] * 1e-6:.4f}",
@@ -509,8 +697,18 @@ def block_parameters(folder: Path, header: Path, netlist: Path, vdd: float, temp
         f"held_fit_residual_uv = {held['residual'] * 1e6:.3f}",
         f"memory_t = {held['memory_t']:.1f}",
         f"static_t = {held['static_t']:.1f}",
+    ] + [f"{name}_uv = {held['slope_size'][name] * 1e6:.3f}" for name in SLOPE_TERMS] + [
+        f"{name}_t = {held['slope_t'][name]:.1f}" for name in SLOPE_TERMS] + [
+        f"{name}_share = {held['slope_share'][name]:.2e}" for name in SLOPE_TERMS] + [
+        f"slope_lag_uv = {lag_slope * FULL_SLOPE * 1e6:.3f}",
+        f"curvature_lag_uv = {2.0 * GAIN * tau**2 * FULL_SLOPE**2 / FULL_SCALE * 1e6:.3f}",
+        f"ramp_fit_residual_uv = {held['ramp_residual'] * 1e6:.3f}",
+        f"slope_third_sine_uv = {held['slope_third_sine'] * 1e6:.3f}",
+        f"slope_third_cosine_uv = {held['slope_third_cosine'] * 1e6:.3f}",
+        f"block_cpu_s = {sum(decks.cpu.values()):.1f}",
+        f"step_cpu_s = {decks.cpu['amp_step']:.1f}",
     ]
-    return params, printed, (steps.level, held["dc"])
+    return params, printed, (steps.level[steps.steady], held["dc"])
 
 
 # ----------------------------------------------------------------------------
@@ -530,6 +728,16 @@ def build_model(folder: Path) -> Path:
     return binary
 
 
+def _record_path(folder: Path, samples: int, noise: bool) -> Path:
+    return folder / f"record_{samples}_{'noise' if noise else 'clean'}.dat"
+
+
+def record_moments(folder: Path, samples: int, noise: bool, params: dict) -> np.ndarray:
+    """Sampling edges of a model record, the fall of phr 200 ns before each fall of hold."""
+    data = np.loadtxt(_record_path(folder.resolve(), samples, noise), ndmin=2)
+    return 1e-9 * (data[:, 0] - 0.001 - 200.0 - params["t_hold_fall"] + params["t_phr_fall"])
+
+
 def run_record(folder: Path, samples: int, noise: bool, seed: int = 1,
                signal_bin: int = SIGNAL_BIN, record_length: int = 64,
                timeout: int = 3600) -> np.ndarray:
@@ -538,7 +746,7 @@ def run_record(folder: Path, samples: int, noise: bool, seed: int = 1,
     if not (folder / "model.params").exists():
         raise ModelError(f"{folder} has no model.params")
     binary = build_model(folder)
-    record = folder / f"record_{samples}_{'noise' if noise else 'clean'}.dat"
+    record = _record_path(folder, samples, noise)
     result = subprocess.run(["vvp", "-n", str(binary), f"+samples={samples}",
                              f"+noise={int(noise)}", f"+seed={seed}", f"+record={record.name}",
                              f"+fin={SAMPLE_RATE * signal_bin / record_length:.9e}"],
@@ -598,6 +806,26 @@ def implied_noise(sndr_db: float, amplitude: float = 2.0 * FULL_SCALE) -> float:
     return output_rms / GAIN
 
 
+def third_parts(held: np.ndarray, moments: np.ndarray,
+                frequency: float = SAMPLE_RATE * SIGNAL_BIN / 64) -> tuple[float, float]:
+    """Third harmonic of a held record in the sine and cosine phase of its input.
+
+    moments are the sampling edges, at which the input per side is A sin(2
+    pi f t). The sine part is signed as static_hd3's third, so that a static
+    c L^3 gives c A^3 / 4, and the cosine part is the cos(3 theta) term that
+    the slope terms give.
+    """
+    held = np.ravel(held)
+    theta = 2.0 * math.pi * frequency * np.ravel(moments)
+    if held.size != theta.size or held.size < 16:
+        raise ModelError("a third harmonic needs at least 16 held samples with their moments")
+    columns = [np.ones_like(theta)]
+    for order in range(1, 6):
+        columns += [np.sin(order * theta), np.cos(order * theta)]
+    fit, _, _, _ = np.linalg.lstsq(np.column_stack(columns), held, rcond=None)
+    return -float(fit[5]), float(fit[6])
+
+
 def record_figures(held: np.ndarray, record: int, signal_bin: int) -> dict[str, float]:
     samples = held[RECORD_SKIP:RECORD_SKIP + record]
     return {"sfdr_dbc": sfdr.sfdr_dbc(samples, signal_bin),
@@ -625,12 +853,31 @@ def _signoff_environment() -> tuple[Path, Path, Path, float, float]:
     return folder, header, netlist, vdd, temp
 
 
-def command_model() -> list[str]:
-    folder, header, netlist, vdd, temp = _signoff_environment()
-    _, printed, transfer = block_parameters(folder, header, netlist, vdd, temp)
+def command_bench() -> list[str]:
+    """The block figures that the model's own rows bound, from the DC decks alone."""
+    folder, header, netlist, vdd, _ = _signoff_environment()
+    decks = Decks(folder, header, netlist)
+    lines = dc_figures(dc_parameters(decks, vdd))
+    return lines + [f"block_cpu_s = {sum(decks.cpu.values()):.1f}"]
+
+
+def model_figures(folder: Path, params: dict,
+                  transfer: tuple[np.ndarray, np.ndarray]) -> tuple[dict, list[str]]:
+    """The model's 64-sample record without noise and its DC transfer against the transistors'."""
     comparison = held_comparison(folder, transfer)
-    held = run_record(folder, RECORD_SKIP + 64, noise=False)
+    samples = RECORD_SKIP + 64
+    held = run_record(folder, samples, noise=False)
     figures = record_figures(held, 64, SIGNAL_BIN)
+    moments = record_moments(folder, samples, False, params)
+    sine, cosine = third_parts(held[RECORD_SKIP:], moments[RECORD_SKIP:])
+    return figures, comparison + [f"model_third_sine_uv = {sine * 1e6:.3f}",
+                                  f"model_third_cosine_uv = {cosine * 1e6:.3f}"]
+
+
+def command_params() -> list[str]:
+    folder, header, netlist, vdd, temp = _signoff_environment()
+    params, printed, transfer = block_parameters(folder, header, netlist, vdd, temp)
+    figures, comparison = model_figures(folder, params, transfer)
     return printed + comparison + ["model_noise = 0", f"sfdr_dbc = {figures['sfdr_dbc']:.3f}",
                                    f"hd3_dbc = {figures['hd3_dbc']:.3f}"]
 
@@ -651,29 +898,41 @@ def deck_reltol(text: str, reltol: str | None = None) -> tuple[str, float]:
     return text, value
 
 
-def command_sfdr(deck: Path, timeout: int, reltol: str | None = None) -> list[str]:
+def command_sfdr(deck: Path, timeout: float, reltol: str | None = None) -> list[str]:
     folder, header, netlist, vdd, temp = _signoff_environment()
     spiceinit(folder)
     listed = _defined_cells(netlist)
 
-    # Transistor record and its rail scan
+    # Transistor record in the background, block decks beside it
     text, used = deck_reltol(compose(deck, header, netlist, listed), reltol)
-    run_deck("sfdr", text, folder, timeout)
+    record = DeckRun("sfdr", text, folder, timeout)
+    _, (params, printed, transfer) = beside(
+        record, lambda: block_parameters(folder, header, netlist, vdd, temp))
     transistor = post.spectral_figures(folder, RECORD_SKIP, 64, SIGNAL_BIN)
     transistor_sfdr = float(re.search(r"^sfdr_dbc = (\S+)", "\n".join(transistor), re.M)[1])
 
+    # The record's third harmonic against its input's phase, with the sampling
+    # edges placed from the holds by the block decks' phase delays
+    samples = waves.read(folder / "samples.dat", columns=("outd", "strobe"))
+    holds = sfdr.edge_times(samples.time, samples["strobe"], 0.5 * float(np.max(samples["strobe"])),
+                            "falling")[RECORD_SKIP:RECORD_SKIP + 64]
+    moments = holds - 200e-9 - 1e-9 * (params["t_hold_fall"] - params["t_phr_fall"])
+    sine, cosine = third_parts(np.interp(holds, samples.time, samples["outd"]), moments)
+    transistor += [f"record_third_sine_uv = {sine * 1e6:.3f}",
+                   f"record_third_cosine_uv = {cosine * 1e6:.3f}"]
+
     # Model on the same record, from this corner's block decks
-    _, printed, transfer = block_parameters(folder, header, netlist, vdd, temp)
-    comparison = held_comparison(folder, transfer)
-    model = record_figures(run_record(folder, RECORD_SKIP + 64, noise=False), 64, SIGNAL_BIN)
+    model, comparison = model_figures(folder, params, transfer)
+    kept = ("opamp_gain_db", "leakage_pct", "step_fit_residual_uv", "held_memory_ppm",
+            "ramp_fit_residual_uv", "slope_third", "block_cpu_s", "step_cpu_s")
     return transistor + [
         f"record_reltol = {used:g}",
+        f"record_cpu_s = {record.cpu:.1f}",
         "model_noise = 0",
         f"model_sfdr_dbc = {model['sfdr_dbc']:.3f}",
         f"model_hd3_dbc = {model['hd3_dbc']:.3f}",
         f"model_error_db = {abs(model['sfdr_dbc'] - transistor_sfdr):.3f}",
-    ] + comparison + [line for line in printed
-                      if line.startswith(("opamp_gain_db", "leakage_pct", "step_fit_residual_uv"))]
+    ] + comparison + [line for line in printed if line.startswith(kept)]
 
 
 def _parameter_folder(folder: Path) -> Path:
@@ -719,6 +978,43 @@ def _read_settings(path: Path) -> dict[str, float]:
     return settings
 
 
+# Time the sfdr bench keeps after its record's time-out, for the spectral
+# figures, the model's record and its DC levels in Icarus
+AFTER_RECORD = 600
+
+
+def _bench_table(text: str, name: str) -> tuple[int, int]:
+    """Start and end of the [[bench]] table of that name in a configuration."""
+    for match in re.finditer(r"^\[\[bench\]\]\n(.*?)(?=^\[|\Z)", text, re.M | re.S):
+        if re.search(rf'^name\s*=\s*"{name}"\s*$', match.group(1), re.M):
+            return match.span()
+    raise ModelError(f"the configuration has no bench {name}")
+
+
+def _set_bench(text: str, name: str, command: str, minutes: int) -> str:
+    """The configuration with one bench's command and minutes replaced."""
+    start, end = _bench_table(text, name)
+    table = text[start:end]
+    keys = [re.search(rf'^({key}\s*=\s*)(.*)$', table, re.M) for key in ("command", "minutes")]
+    if not all(keys):
+        raise ModelError(f"the bench {name} has no command with its minutes")
+    table = table.replace(keys[0].group(0), f'{keys[0].group(1)}"{command}"')
+    table = table.replace(keys[1].group(0), f"{keys[1].group(1)}{minutes}")
+    return text[:start] + table + text[end:]
+
+
+def sfdr_timeout(text: str) -> tuple[int, int]:
+    """The sfdr record's time-out in seconds and the bench's minutes, from a configuration."""
+    start, end = _bench_table(text, "sfdr")
+    table = text[start:end]
+    timeout = re.search(r'^command\s*=\s*"python3 -m ermsha\.model sfdr\b[^"]*--timeout (\d+)',
+                        table, re.M)
+    minutes = re.search(r"^minutes\s*=\s*(\d+)\s*$", table, re.M)
+    if not (timeout and minutes):
+        raise ModelError("the sfdr bench has no explicit --timeout with its minutes")
+    return int(timeout.group(1)), int(minutes.group(1))
+
+
 def tolerance_configuration(source: Path, target: Path, reltol: str, minutes: int) -> None:
     """A copy of the sign-off configuration whose sfdr record runs at another reltol.
 
@@ -727,19 +1023,27 @@ def tolerance_configuration(source: Path, target: Path, reltol: str, minutes: in
     under build/ and never committed.
     """
     _, value = deck_reltol(f".option reltol={reltol}\n", None)
-    text = source.read_text()
-    bench = re.search(r'^command\s*=\s*"python3 -m ermsha\.model sfdr"\s*$', text, re.M)
-    budget = re.search(r'(command\s*=\s*"python3 -m ermsha\.model sfdr"\s*\n)(minutes\s*=\s*)(\d+)',
-                       text)
-    if not (bench and budget):
-        raise ModelError(f"{source} has no sfdr command bench with its minutes")
-    timeout = 60 * minutes - 300
-    text = text.replace(budget.group(0), budget.group(1) + budget.group(2) + str(minutes))
-    text = text.replace(bench.group(0), f'command = "python3 -m ermsha.model sfdr '
-                                        f'--reltol {value:g} --timeout {timeout}"')
+    timeout = 60 * minutes - AFTER_RECORD
+    if timeout <= 0:
+        raise ModelError(f"{minutes} minutes leave no time for the record")
+    text = _set_bench(source.read_text(), "sfdr",
+                      f"python3 -m ermsha.model sfdr --reltol {value:g} --timeout {timeout}", minutes)
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(f"# Written by python3 -m ermsha.model tolerance from {source}, "
                       f"sfdr record at reltol={value:g}\n" + text)
+
+
+def params_configuration(source: Path, target: Path, minutes: int) -> None:
+    """A copy of the sign-off configuration whose model bench runs every block deck.
+
+    The model bench of the sign-off runs only the decks that its rows need.
+    The copy's model bench writes the whole model.params and runs the model's
+    record, for the long records of make model-sfdr and model-sndr.
+    """
+    text = _set_bench(source.read_text(), "model", "python3 -m ermsha.model params", minutes)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(f"# Written by python3 -m ermsha.model params-config from {source}, "
+                      f"model bench with every block deck\n" + text)
 
 
 def _coherent_bin(samples: int) -> int:
@@ -754,15 +1058,20 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m ermsha.model")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("bench")
+    commands.add_parser("params")
     sfdr_parser = commands.add_parser("sfdr")
     sfdr_parser.add_argument("--deck", default="benches/sfdr.sp")
-    sfdr_parser.add_argument("--timeout", type=int, default=3000)
+    sfdr_parser.add_argument("--timeout", type=int, default=5400, help="of the record, in s")
     sfdr_parser.add_argument("--reltol", help="replaces the deck's own reltol, 1e-5")
     tolerance = commands.add_parser("tolerance")
     tolerance.add_argument("target", type=Path)
     tolerance.add_argument("--reltol", required=True)
     tolerance.add_argument("--minutes", type=int, default=240)
     tolerance.add_argument("--config", type=Path, default=ROOT / "signoff" / "ermsha.toml")
+    configuration = commands.add_parser("params-config")
+    configuration.add_argument("target", type=Path)
+    configuration.add_argument("--minutes", type=int, default=40)
+    configuration.add_argument("--config", type=Path, default=ROOT / "signoff" / "ermsha.toml")
     record = commands.add_parser("record")
     record.add_argument("folder", type=Path)
     record.add_argument("--samples", type=int, default=4096)
@@ -772,12 +1081,17 @@ def main(argv=None) -> int:
 
     try:
         if arguments.command == "bench":
-            lines = command_model()
+            lines = command_bench()
+        elif arguments.command == "params":
+            lines = command_params()
         elif arguments.command == "sfdr":
             lines = command_sfdr(ROOT / arguments.deck, arguments.timeout, arguments.reltol)
         elif arguments.command == "tolerance":
             tolerance_configuration(arguments.config, arguments.target, arguments.reltol,
                                     arguments.minutes)
+            lines = [f"wrote {arguments.target}"]
+        elif arguments.command == "params-config":
+            params_configuration(arguments.config, arguments.target, arguments.minutes)
             lines = [f"wrote {arguments.target}"]
         else:
             lines = command_record(arguments.folder, arguments.samples, arguments.noise,

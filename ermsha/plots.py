@@ -54,8 +54,8 @@ def plot_output(pyplot, table, moments, held, title, path):
 def plot_settling(pyplot, table, title, path):
     """Both outputs through the second amplify phase of the model's step deck.
 
-    That phase is the full-scale step after the warm-up, the one the model
-    bench times.
+    That phase is the full-scale step after the warm-up, the one that the
+    block decks time.
     """
     half = 0.5 * float(np.max(table["amp"]))
     start = sfdr.edge_times(table.time, table["pha"], half, "rising")[1]
@@ -105,7 +105,7 @@ def main(argv=None) -> int:
     parser.add_argument("--skip", type=int, default=3)
     parser.add_argument("--record", type=int, default=64)
     parser.add_argument("--bin", type=int, default=29)
-    parser.add_argument("--step", type=Path, help="model run folder holding amp_step.dat")
+    parser.add_argument("--step", type=Path, help="sfdr or model run folder holding amp_step.dat")
     parser.add_argument("--noise", type=Path, help="noise run folder holding its spectra")
     arguments = parser.parse_args(argv)
 

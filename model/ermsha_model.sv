@@ -51,6 +51,10 @@ module ermsha_model #(
     // started from, and the static rest against the output level
     real memory_c1, static_c3;
 
+    // Held difference against the input's level L and slope S per side at
+    // the sampling edge: c1 S + c2 S L^2 + c3 S^3 + c4 L S^2, S in V/s
+    real slope_c1, slope_c2, slope_c3, slope_c4;
+
     initial begin : load
         int    file, status;
         string line, name;
@@ -94,6 +98,10 @@ module ermsha_model #(
             else if (name == "step_c3") step_c3 = first;
             else if (name == "memory_c1") memory_c1 = first;
             else if (name == "static_c3") static_c3 = first;
+            else if (name == "slope_c1") slope_c1 = first;
+            else if (name == "slope_c2") slope_c2 = first;
+            else if (name == "slope_c3") slope_c3 = first;
+            else if (name == "slope_c4") slope_c4 = first;
             else $fatal(1, "model: unknown parameter %s", name);
         end
         $fclose(file);
@@ -149,6 +157,11 @@ module ermsha_model #(
         real x;
         x = vo - step_mid;
         return static_c3 * x * x * x;
+    endfunction
+
+    function automatic real slope_offset(real level, real slope);
+        return slope * (slope_c1 + slope_c2 * level * level + slope_c3 * slope * slope
+                        + slope_c4 * level * slope);
     endfunction
 
     // Share of its step that the top plate has yet to fall, t ns after pha
@@ -290,6 +303,30 @@ module ermsha_model #(
     end
 
     // ------------------------------------------------------------------------
+    // Input level and slope per side, from its last two changes
+    // ------------------------------------------------------------------------
+
+    real level_now = 0.0, level_before = 0.0;
+    realtime changed_now = 0, changed_before = 0;
+
+    // Both inputs may change in one time step, so the history moves on only
+    // when time has advanced
+    always @(inp or inn) begin
+        if ($realtime > changed_now) begin
+            level_before = level_now;
+            changed_before = changed_now;
+        end
+        level_now = 0.5 * (inp - inn);
+        changed_now = $realtime;
+    end
+
+    // A steady input has not changed for longer than its refresh, and has no slope
+    function automatic real input_slope();
+        if (changed_now <= changed_before || $realtime - changed_now > 1.0) return 0.0;
+        return 1e9 * (level_now - level_before) / (changed_now - changed_before);
+    endfunction
+
+    // ------------------------------------------------------------------------
     // Sample: charge on each summing node when phr falls
     // ------------------------------------------------------------------------
 
@@ -298,7 +335,8 @@ module ermsha_model #(
     bit  seeded = 0;
 
     always @(negedge phr) begin
-        real s_p, s_n, noise;
+        real s_p, s_n, noise, slope_term;
+        slope_term = slope_offset(level_now, input_slope());
         reset_settle($realtime - reset_start);
         s_p = vx + betar * (start_p - vx);
         s_n = vx + betar * (start_n - vx);
@@ -317,9 +355,9 @@ module ermsha_model #(
         end
 
         charge_p = cs * (s_p - sampled_p) + cf * (s_p - start_p) + cx * (s_p - start_n) + cp * s_p
-                   - (cf - cx) * memory_offset(held_p);
+                   - (cf - cx) * (memory_offset(held_p) + 0.5 * slope_term);
         charge_n = cs * (s_n - sampled_n) + cf * (s_n - start_n) + cx * (s_n - start_p) + cp * s_n
-                   - (cf - cx) * memory_offset(held_n);
+                   - (cf - cx) * (memory_offset(held_n) - 0.5 * slope_term);
     end
 
     // ------------------------------------------------------------------------

@@ -3,6 +3,8 @@
 # ============================================================================
 
 import math
+import os
+import time
 from pathlib import Path
 
 import numpy as np
@@ -114,39 +116,82 @@ def test_sndr_of_a_sine_with_known_noise():
 
 SHUFFLED = [0.1, 0.1, -0.1 / 3, 0.2 / 3, -0.1, 0.1 / 3, -0.2 / 3, 0.0]
 
+# Ramps as the deck runs them: (theta in degrees, sign of the slope, phase
+# rate over the record's)
+RECORD_PATH = [(60, 1, 1.0), (0, -1, 1.0), (30, 1, 1.0), (60, -1, 1.0), (0, 1, 1.0),
+               (30, -1, 1.0)]
+OFF_PATH = RECORD_PATH + [(0, 1, 0.5), (60, -1, 0.5), (30, 1, 0.5), (0, -1, 0.5)]
+ONE_SIZE = [(0, 1, 1.0), (0, -1, 1.0), (60, 1, 2.0), (60, -1, 2.0), (30, 1, 2 / math.sqrt(3)),
+            (30, -1, 2 / math.sqrt(3))]
+OMEGA = 2 * math.pi * 1.1328125e6
 
-def stepping_table(levels, memory=0.0, cubic=0.0, step=0.5e-9):
-    """Ideal waveforms of the stepping deck: one level per 400 ns sample.
 
-    The held difference is 4 L + cubic L^3, plus memory times the previous
-    held difference.
+def stepping_table(levels, ramps=RECORD_PATH, memory=0.0, cubic=0.0, terms=None,
+                   step=0.5e-9):
+    """Ideal waveforms of the stepping deck: one level or ramp per 400 ns sample.
+
+    The input is 0.1 sin(ph). The held difference is 4 L + cubic L^3 plus
+    memory times the previous held difference, plus the slope terms in
+    volts, named as model.SLOPE_TERMS, of L, S and C at the sampling edge
+    scaled to 0.1 V, 0.712 V/us and 5.07 V/us^2.
     """
+    terms = dict.fromkeys(model.SLOPE_TERMS, 0.0) | (terms or {})
     period, vdd, middle, reset = 400e-9, 1.2, 0.66, 0.26
-    time = np.arange(0.0, len(levels) * period + 10e-9, step)
+    count = len(levels) + len(ramps)
+    time = np.arange(0.0, count * period + 10e-9, step)
     phase = np.mod(time, period)
-    sample = np.minimum((time // period).astype(int), len(levels) - 1)
+    sample = np.minimum((time // period).astype(int), count - 1)
     amplify = (phase >= 200e-9) & (phase < 400e-9 - 1e-9)
     after = (time >= period) & (phase < 1e-9)
+    phr = np.where((phase > 1e-9) & (phase < 199e-9), vdd, 0.0)
+    hold = np.where(amplify, vdd, 0.0)
 
+    # Input phase, each sample's from 5 ns into its track phase
+    applied = np.where(phase >= 5e-9, sample, np.maximum(sample - 1, 0))
+    angle = np.zeros(time.size)
+    for k in range(count):
+        mine = applied == k
+        if k < len(levels):
+            angle[mine] = math.asin(levels[k] / 0.1)
+            continue
+        theta, sign, rate = ramps[k - len(levels)]
+        centre = math.radians(theta) if sign > 0 else math.pi - math.radians(theta)
+        edge = k * period + 199e-9
+        angle[mine] = centre + rate * OMEGA * (np.minimum(time[mine], edge + 2.3e-9) - edge)
+    dif = 0.1 * np.sin(angle)
+
+    # Held differences from the level, slope and curvature at each sampling edge
+    opens = sfdr.edge_times(time, phr, 0.5 * vdd, "falling")
+    rates = [0.0] * len(levels) + [rate for _, _, rate in ramps]
     held = []
-    for k, level in enumerate(levels):
-        previous = held[-1] if held else 4 * level
-        held.append(4 * level + cubic * level**3 + memory * previous)
+    for k in range(count):
+        at_edge = float(np.interp(opens[k], time, angle))
+        level = 0.1 * math.sin(at_edge)
+        scaled, slope = math.sin(at_edge), math.cos(at_edge) * rates[k]
+        columns = {"slope": slope, "curvature": -scaled * rates[k]**2, "slope3": slope**3,
+                   "level_slope2": scaled * slope**2, "slope_level2": slope * scaled**2}
+        value = 4 * level + cubic * level**3 + sum(terms[name] * columns[name] for name in terms)
+        held.append(value + memory * (held[-1] if held else 4 * level))
     held = np.array(held)
+
     ending = np.where(after, sample - 1, sample)
     holding = (phase >= 200e-9) | after
     half = np.where(holding, 0.5 * held[ending], 0.0)
     outp = np.where(holding, middle + half, reset)
     outn = np.where(holding, middle - half, reset)
-    applied = np.where(phase >= 5e-9, sample, np.maximum(sample - 1, 0))
-    dif = np.array(levels)[applied]
-    phr = np.where((phase > 1e-9) & (phase < 199e-9), vdd, 0.0)
-    hold = np.where(amplify, vdd, 0.0)
     vx = np.full(time.size, reset)
     offset = 150e-6 - 40e-6 * (outp - middle)
-    columns = {"time": time, "phr": phr, "hold": hold, "dif": dif, "outp": outp, "outn": outn,
-               "vx": vx, "xamp.sp": vx - offset, "xamp.sn": vx - 150e-6 + 40e-6 * (outn - middle)}
+    columns = {"time": time, "phr": phr, "hold": hold, "dif": dif, "ph": angle, "outp": outp,
+               "outn": outn, "vx": vx, "xamp.sp": vx - offset,
+               "xamp.sn": vx - 150e-6 + 40e-6 * (outn - middle)}
     return Table(columns, "time")
+
+
+CAPS = {"cs": 2.4e-12, "cf": 1.8e-12, "cx": 0.6e-12, "csum": 4.9e-12}
+
+
+def opamp_line(vo):
+    return 150e-6 - 40e-6 * (vo - 0.66)
 
 
 def test_least_squares_cubic_recovers_a_known_cubic():
@@ -169,41 +214,144 @@ def test_least_squares_cubic_recovers_a_known_cubic():
 
 def test_staircase_reads_every_sample_after_the_warm_up():
     steps = model.staircase(stepping_table(SHUFFLED))
-    assert steps.level == pytest.approx(SHUFFLED[1:], abs=1e-9)
-    assert steps.held == pytest.approx(4 * np.array(SHUFFLED[1:]), abs=1e-9)
-    assert steps.previous == pytest.approx(4 * np.array(SHUFFLED[:-1]), abs=1e-9)
+    dc = steps.steady
+    assert dc.sum() == 7 and (~dc).sum() == 6
+    assert steps.level[dc] == pytest.approx(SHUFFLED[1:], abs=1e-9)
+    assert steps.held[dc] == pytest.approx(4 * np.array(SHUFFLED[1:]), abs=1e-9)
+    assert steps.previous[:7] == pytest.approx(4 * np.array(SHUFFLED[:-1]), abs=1e-9)
     assert steps.output[0] == pytest.approx([0.86, 0.46], abs=1e-9)
     assert steps.opamp_input[0, 0] == pytest.approx(150e-6 - 40e-6 * 0.2, abs=1e-9)
 
 
-@pytest.mark.parametrize("levels", [
-    SHUFFLED[:6],                                              # too short
-    [0.1, 0.1, -0.1 / 3, 0.2 / 3, -0.1, 0.2 / 3, -0.2 / 3, 0.0],   # a level twice
-    [0.05, 0.05, -0.05 / 3, 0.1 / 3, -0.05, 0.05 / 3, -0.1 / 3, 0.0],  # half scale
-    [0.1, 0.1, 0.2 / 3, 0.1 / 3, 0.0, -0.1 / 3, -0.2 / 3, -0.1],   # each after the last
+def test_staircase_reads_level_and_slope_at_the_sampling_edge():
+    steps = model.staircase(stepping_table(SHUFFLED))
+    ramps = ~steps.steady
+
+    # The synthetic edge lies 0.25 ns off the ramp's centre
+    expected = []
+    for theta, sign, _ in RECORD_PATH:
+        centre = math.radians(theta) if sign > 0 else math.pi - math.radians(theta)
+        expected.append(centre - OMEGA * 0.25e-9)
+    expected = np.array(expected)
+    assert steps.level[ramps] == pytest.approx(0.1 * np.sin(expected), abs=1e-9)
+    assert steps.slope[ramps] == pytest.approx(0.1 * OMEGA * np.cos(expected), rel=1e-6)
+    assert steps.slope[ramps][:2] == pytest.approx([0.5 * model.FULL_SLOPE, -model.FULL_SLOPE],
+                                                   rel=1e-2)
+    assert model.FULL_SLOPE == pytest.approx(0.712e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("levels, ramps", [
+    (SHUFFLED[:6], RECORD_PATH),                                            # too short
+    ([0.1, 0.1, -0.1 / 3, 0.2 / 3, -0.1, 0.2 / 3, -0.2 / 3, 0.0], RECORD_PATH),   # a level twice
+    ([0.05, 0.05, -0.05 / 3, 0.1 / 3, -0.05, 0.05 / 3, -0.1 / 3, 0.0], [
+        (60, 1, 0.5), (0, -1, 0.5), (30, 1, 0.5), (60, -1, 0.5), (0, 1, 0.5), (30, -1, 0.5)]),
+    ([0.1, 0.1, 0.2 / 3, 0.1 / 3, 0.0, -0.1 / 3, -0.2 / 3, -0.1], RECORD_PATH),   # each after the last
+    (SHUFFLED, RECORD_PATH[:4]),                                            # too few ramps
+    (SHUFFLED, [(theta, 1, rate) for theta, _, rate in RECORD_PATH]),       # rising only
+    (SHUFFLED, [(theta, sign, 2.0) for theta, sign, _ in RECORD_PATH]),     # steeper than the sine
 ])
-def test_staircase_fails_when_garbled_or_short(levels):
+def test_staircase_fails_when_garbled_or_short(levels, ramps):
     with pytest.raises(model.ModelError):
-        model.staircase(stepping_table(levels))
+        model.staircase(stepping_table(levels, ramps))
 
 
 def test_staircase_fails_when_the_input_moves_in_amplify():
     table = stepping_table(SHUFFLED)
-    moving = (table.time > 1000e-9) & (table.time < 1200e-9)
-    table["dif"] = np.where(moving, table["dif"] + 1e-3, table["dif"])
+    moving = (table.time > 1100e-9) & (table.time < 1200e-9)
+    table["ph"] = np.where(moving, table["ph"] + 0.01, table["ph"])
+    table["dif"] = 0.1 * np.sin(table["ph"])
+    with pytest.raises(model.ModelError):
+        model.staircase(table)
+
+
+def test_staircase_fails_without_the_phase_or_off_it():
+    table = stepping_table(SHUFFLED)
+    del table["ph"]
+    with pytest.raises(model.ModelError):
+        model.staircase(table)
+    table = stepping_table(SHUFFLED)
+    table["dif"] = table["dif"] + 1e-4
     with pytest.raises(model.ModelError):
         model.staircase(table)
 
 
 def test_held_transfer_separates_memory_from_the_static_cubic():
-    caps = {"cs": 2.4e-12, "cf": 1.8e-12, "cx": 0.6e-12, "csum": 4.9e-12}
     memory, cubic = 400e-6, -0.05
     steps = model.staircase(stepping_table(SHUFFLED, memory=memory, cubic=cubic))
-    fit = model.held_transfer(steps, caps, lambda vo: 150e-6 - 40e-6 * (vo - 0.66))
+    fit = model.held_transfer(steps, CAPS, opamp_line)
     assert fit["memory_ppm"] == pytest.approx(1e6 * memory, rel=1e-3)
     assert fit["static_c3"] == pytest.approx(cubic / 16, rel=1e-2)
-    steady = (4 * steps.level + cubic * steps.level**3) / (1 - memory)
+    steady = (4 * steps.level[steps.steady] + cubic * steps.level[steps.steady]**3) / (1 - memory)
     assert fit["dc"] == pytest.approx(steady, abs=2e-7)
+    assert fit["slope_size"]["slope3"] == pytest.approx(0.0, abs=1e-9)
+
+
+# Slope terms in volts at the record's full level and slope
+TERMS = {"slope": -48e-3, "curvature": 4.8e-3, "slope3": -7e-6, "level_slope2": 2e-6,
+         "slope_level2": 3e-6}
+
+
+def flipped(terms, factor):
+    return {name: value * factor.get(name, 1.0) for name, value in terms.items()}
+
+
+@pytest.mark.parametrize("terms", [
+    TERMS,
+    flipped(TERMS, {"slope3": -1.0, "level_slope2": -1.0}),
+    flipped(TERMS, {"slope3": 2.0, "slope_level2": -2.0}),
+])
+def test_held_transfer_recovers_every_slope_term_off_the_path(terms):
+    steps = model.staircase(stepping_table(SHUFFLED, OFF_PATH, memory=20e-6, cubic=-0.05,
+                                           terms=terms))
+    fit = model.held_transfer(steps, CAPS, opamp_line)
+    assert fit["slope_kept"] == list(model.SLOPE_TERMS)
+    for name in model.SLOPE_TERMS:
+        assert fit["slope_size"][name] == pytest.approx(terms[name], rel=1e-3), name
+    assert fit["slope_c1"] == pytest.approx(terms["slope"] / model.FULL_SLOPE, rel=1e-3)
+    assert fit["slope_c2"] == pytest.approx(terms["slope_level2"] / (model.FULL_SLOPE * 0.01),
+                                            rel=1e-3)
+    assert fit["slope_c3"] == pytest.approx(terms["slope3"] / model.FULL_SLOPE**3, rel=1e-3)
+    assert fit["slope_c4"] == pytest.approx(terms["level_slope2"] / (0.1 * model.FULL_SLOPE**2),
+                                            rel=1e-3)
+    assert fit["slope_third_cosine"] == pytest.approx(
+        0.25 * (terms["slope3"] - terms["slope_level2"]), rel=1e-3)
+    assert fit["slope_third_sine"] == pytest.approx(-0.25 * terms["level_slope2"], rel=1e-3)
+    assert fit["memory_ppm"] == pytest.approx(20.0, rel=1e-2)
+    assert fit["static_c3"] == pytest.approx(-0.05 / 16, rel=1e-2)
+
+
+def test_held_transfer_folds_slope_level2_on_the_record_path():
+    steps = model.staircase(stepping_table(SHUFFLED, memory=20e-6, terms=TERMS))
+    fit = model.held_transfer(steps, CAPS, opamp_line)
+
+    # On the path S L^2 = S - S^3 in the record's scale
+    assert "slope_level2" not in fit["slope_kept"]
+    assert fit["slope_share"]["slope_level2"] < model.SEPARATION
+    size = fit["slope_size"]
+    assert size["slope"] == pytest.approx(TERMS["slope"] + TERMS["slope_level2"], rel=1e-3)
+    assert size["slope3"] == pytest.approx(TERMS["slope3"] - TERMS["slope_level2"], rel=1e-3)
+    assert size["level_slope2"] == pytest.approx(TERMS["level_slope2"], rel=1e-3)
+    assert size["curvature"] == pytest.approx(TERMS["curvature"], rel=1e-3)
+    assert size["slope_level2"] == 0.0
+    assert fit["slope_third_cosine"] == pytest.approx(
+        0.25 * (TERMS["slope3"] - TERMS["slope_level2"]), rel=1e-3)
+    assert fit["slope_t"]["slope3"] > 100
+
+
+def test_held_transfer_gives_the_slope_terms_standard_errors():
+    steps = model.staircase(stepping_table(SHUFFLED, terms=TERMS))
+    steps.held = steps.held + np.where(np.arange(steps.held.size) % 2, 0.3e-6, -0.3e-6)
+    fit = model.held_transfer(steps, CAPS, opamp_line)
+    assert 2 < fit["slope_t"]["slope3"] < 100
+    assert fit["slope_t"]["slope"] > 1000
+    assert 0.01e-6 < fit["ramp_residual"] < 0.3e-6
+
+
+def test_held_transfer_refuses_ramps_of_one_slope_size():
+    steps = model.staircase(stepping_table(SHUFFLED, ONE_SIZE, terms=TERMS))
+    assert np.abs(steps.slope[~steps.steady]) == pytest.approx(model.FULL_SLOPE, rel=1e-2)
+    with pytest.raises(model.ModelError, match="slope3"):
+        model.held_transfer(steps, CAPS, opamp_line)
 
 
 def test_static_hd3_matches_the_spectrum_of_a_sine():
@@ -216,6 +364,33 @@ def test_static_hd3_matches_the_spectrum_of_a_sine():
     dbc, third = model.static_hd3(levels, 4 * levels + cubic * levels**3)
     assert dbc == pytest.approx(sfdr.harmonic_dbc(record, bin_, 3), abs=0.01)
     assert third == pytest.approx(cubic * 0.1**3 / 4)
+
+
+def test_third_parts_split_the_record_as_the_fits_sign_them():
+    moments = (np.arange(64) * 400e-9 + 123.4e-9)
+    theta = OMEGA * moments
+    level, slope = np.sin(theta), np.cos(theta)
+    cubic, level_slope2, slope3 = -0.4, 2e-6, -7e-6
+    static = 4 * 0.1 * level + cubic * (0.1 * level) ** 3
+    sine, cosine = model.third_parts(static, moments)
+    assert sine == pytest.approx(model.static_hd3(np.linspace(-0.1, 0.1, 7), 4 * np.linspace(
+        -0.1, 0.1, 7) + cubic * np.linspace(-0.1, 0.1, 7) ** 3)[1], rel=1e-6)
+    assert cosine == pytest.approx(0.0, abs=1e-12)
+
+    # Slope terms as held_transfer returns them
+    steps = model.staircase(stepping_table(SHUFFLED, OFF_PATH, terms={
+        "level_slope2": level_slope2, "slope3": slope3}))
+    fit = model.held_transfer(steps, CAPS, opamp_line)
+    record = 4 * 0.1 * level + level_slope2 * level * slope**2 + slope3 * slope**3
+    sine, cosine = model.third_parts(record, moments)
+    assert sine == pytest.approx(fit["slope_third_sine"], rel=1e-3)
+    assert cosine == pytest.approx(fit["slope_third_cosine"], rel=1e-3)
+    assert sine == pytest.approx(-0.5e-6, rel=1e-6)
+    assert cosine == pytest.approx(-1.75e-6, rel=1e-6)
+    with pytest.raises(model.ModelError):
+        model.third_parts(record[:10], moments[:10])
+    with pytest.raises(model.ModelError):
+        model.third_parts(record, moments[:-1])
 
 
 def test_implied_noise_of_a_known_sndr():
@@ -256,7 +431,164 @@ def test_tolerance_configuration_changes_only_the_sfdr_command(tmp_path):
     changed = [(old, new) for old, new in zip(original, written) if old != new]
     assert len(written) == len(original)
     assert [new for _, new in changed] == [
-        'command = "python3 -m ermsha.model sfdr --reltol 1e-07 --timeout 14100"',
+        'command    = "python3 -m ermsha.model sfdr --reltol 1e-07 --timeout 13800"',
         "minutes    = 240"]
     with pytest.raises((model.ModelError, ValueError)):
         model.tolerance_configuration(source, target, "fast", 240)
+
+
+def test_params_configuration_changes_only_the_model_command(tmp_path):
+    source = model.ROOT / "signoff" / "ermsha.toml"
+    target = tmp_path / "ermsha_params.toml"
+    model.params_configuration(source, target, 40)
+    original = source.read_text().splitlines()
+    written = target.read_text().splitlines()[1:]
+    changed = [(old, new) for old, new in zip(original, written) if old != new]
+    assert len(written) == len(original)
+    assert [new for _, new in changed] == ['command = "python3 -m ermsha.model params"',
+                                           "minutes = 40"]
+    with pytest.raises(model.ModelError):
+        model.params_configuration(CASES / "deck.sp", target, 40)
+
+
+def test_sfdr_time_limits_are_explicit_and_consistent():
+    timeout, minutes = model.sfdr_timeout((model.ROOT / "signoff" / "ermsha.toml").read_text())
+    assert timeout >= 2 * 2500
+    assert timeout + model.AFTER_RECORD <= 60 * minutes
+    bare = '[[bench]]\nname = "sfdr"\ncommand = "python3 -m ermsha.model sfdr"\nminutes = 60\n'
+    with pytest.raises(model.ModelError):
+        model.sfdr_timeout(bare)
+    with pytest.raises(model.ModelError):
+        model.sfdr_timeout(bare.replace("sfdr", "model"))
+
+
+# ----------------------------------------------------------------------------
+# Record beside the block decks
+# ----------------------------------------------------------------------------
+
+# Stands in for ngspice: the deck's title line says what the run does
+FAKE_NGSPICE = """#!/bin/sh
+title=$(head -n 1 "$2")
+case "$title" in
+  *fails*)  echo "doing analysis"; exit 1 ;;
+  *errors*) echo "Error: no such vector v(out)"; exit 0 ;;
+  *slow*)   sleep 30; exit 0 ;;
+  *)        echo "record done"; exit 0 ;;
+esac
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text(FAKE_NGSPICE)
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    runs = tmp_path / "runs"
+    runs.mkdir()
+    return runs
+
+
+def test_beside_gives_the_record_log_and_the_work(fake_ngspice):
+    record = model.DeckRun("sfdr", "* record\n.end\n", fake_ngspice, 20)
+    log, result = model.beside(record, lambda: 42)
+    assert "record done" in log
+    assert result == 42
+    assert (fake_ngspice / "sfdr.log").read_text() == log
+
+
+@pytest.mark.parametrize("title", ["* record fails", "* record errors"])
+def test_beside_fails_when_the_record_fails(fake_ngspice, title):
+    record = model.DeckRun("sfdr", f"{title}\n.end\n", fake_ngspice, 20)
+    with pytest.raises(model.ModelError):
+        model.beside(record, lambda: 42)
+
+
+def test_beside_stops_the_record_when_the_work_fails(fake_ngspice):
+    record = model.DeckRun("sfdr", "* record slow\n.end\n", fake_ngspice, 60)
+
+    def work():
+        raise model.ModelError("amp_step: ngspice exited with 1")
+
+    started = time.monotonic()
+    with pytest.raises(model.ModelError, match="amp_step"):
+        model.beside(record, work)
+    assert record.process.poll() is not None
+    assert time.monotonic() - started < 10
+
+
+def test_record_time_out_counts_from_its_start(fake_ngspice):
+    record = model.DeckRun("sfdr", "* record slow\n.end\n", fake_ngspice, 1.5)
+    started = time.monotonic()
+    with pytest.raises(model.ModelError, match="ran over"):
+        model.beside(record, lambda: time.sleep(1.0))
+    assert 1.4 < time.monotonic() - started < 10
+    assert record.process.poll() is not None
+
+
+def test_deck_run_fails_without_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(OSError):
+        model.DeckRun("sfdr", "* record\n.end\n", tmp_path, 20)
+
+
+# ----------------------------------------------------------------------------
+# Model bench
+# ----------------------------------------------------------------------------
+
+def test_model_bench_runs_the_dc_decks_alone(tmp_path, monkeypatch):
+    from conftest import write_wrdata
+
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    for name, value in (("SIGNOFF_DIR", tmp_path / "run"), ("SIGNOFF_HEADER", header),
+                        ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_VDD", 1.2), ("SIGNOFF_TEMP", 85)):
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.setattr(model, "spiceinit", lambda folder: None)
+    ran = []
+
+    def run(self, name, deck, params=None):
+        ran.append(name)
+        if name == "opamp_dc":
+            u = np.linspace(-100e-6, 100e-6, 401)
+            write_wrdata(self.folder / "opamp_dc.dat", {
+                "v-sweep": u, "u": u, "vo": np.clip(0.66 + 8000 * u, 0.0, 1.2)})
+            return "opamp_vx = 0.2604\n"
+        level = np.arange(0.2, 0.6001, 0.01)
+        write_wrdata(self.folder / "tr_reset.dat", {
+            "v-sweep": level, "level": level, "leak": 6.5e-3 + 0 * level})
+        return "".join(f"track_lag {v:.2f} {3.1e-9 + 1e-12 * v}\n" for v in level)
+
+    monkeypatch.setattr(model.Decks, "run", run)
+    lines = model.command_bench()
+    assert ran == ["opamp_dc", "tr_leak"]
+    figures = dict(line.split(" = ") for line in lines)
+    assert float(figures["opamp_gain_db"]) == pytest.approx(20 * math.log10(8000), abs=0.01)
+    assert float(figures["leakage_pct"]) == pytest.approx(0.65)
+    assert not any("step" in line or "sfdr" in line for line in lines)
+    assert not (tmp_path / "run" / "model.params").exists()
+
+
+# ----------------------------------------------------------------------------
+# Slope terms in the model
+# ----------------------------------------------------------------------------
+
+def test_model_record_adds_the_slope_terms(tmp_path):
+    plain, sloped = tmp_path / "plain", tmp_path / "sloped"
+    nominal = (model.ROOT / "model" / "nominal.params").read_text()
+    c1, c3 = 1e-8, 2e-21
+    for folder, extra in ((plain, ""), (sloped, f"slope_c1 {c1}\nslope_c3 {c3}\n")):
+        folder.mkdir()
+        (folder / "model.params").write_text(nominal + extra)
+    difference = (model.run_record(sloped, 67, noise=False)
+                  - model.run_record(plain, 67, noise=False))[3:]
+
+    # The slope at each sampling edge, 200 ns before the fall of hold
+    held = np.loadtxt(plain / "record_67_clean.dat")[3:, 0] * 1e-9
+    slope = model.FULL_SLOPE * np.cos(OMEGA * (held - 200e-9))
+    expected = c1 * slope + c3 * slope**3
+    assert np.max(np.abs(expected)) > 5e-3
+    assert np.sqrt(np.mean((difference - expected) ** 2)) < 0.02 * np.max(np.abs(expected))
