@@ -30,7 +30,8 @@ SAMPLE_RATE = 2.5e6
 FULL_SCALE = 0.10
 GAIN = 2.0
 STAIRCASE_LEVELS = 7
-RAMPS = 6
+RAMPS = 10
+VCM = 0.40
 FULL_SLOPE = 2.0 * math.pi * SAMPLE_RATE * SIGNAL_BIN / 64 * FULL_SCALE
 
 # A slope column whose part outside the other columns is below this share of
@@ -374,11 +375,12 @@ def staircase(table: waves.Waveforms, warmup: int = 1) -> Staircase:
     if abs(np.corrcoef(level[steady], previous[steady])[0, 1]) > 0.8:
         raise ModelError("stepping transient: each level follows the one before it")
 
-    # Ramps of both signs within the input's own slope
+    # Ramps of both slopes and levels within the input's own slope
     ramps = ~steady
-    if ramps.sum() < RAMPS or slope.max() <= 0.0 or slope.min() >= 0.0:
+    if (ramps.sum() < RAMPS or slope.max() <= 0.0 or slope.min() >= 0.0
+            or level[ramps].max() < 0.25 * FULL_SCALE or level[ramps].min() > -0.25 * FULL_SCALE):
         raise ModelError(f"stepping transient: {ramps.sum()} ramps, {RAMPS} of both "
-                         f"slopes needed")
+                         f"slopes and levels needed")
     if np.max(np.abs(slope)) > 1.01 * FULL_SLOPE:
         raise ModelError("stepping transient: a ramp is steeper than the record's sine")
 
@@ -393,7 +395,8 @@ def _separable(column: np.ndarray, others: np.ndarray) -> float:
     return float(np.linalg.norm(column - others @ fit)) / size if size > 0 else 0.0
 
 
-def _least_squares(columns: np.ndarray, target: np.ndarray) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+def _least_squares(columns: np.ndarray,
+                   target: np.ndarray) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
     """Coefficients, their sizes over their standard errors, and the residual."""
     fit, _, _, _ = np.linalg.lstsq(columns, target, rcond=None)
     residual = target - columns @ fit
@@ -407,9 +410,21 @@ def _least_squares(columns: np.ndarray, target: np.ndarray) -> tuple[np.ndarray,
 
 
 SLOPE_TERMS = ("slope", "curvature", "slope3", "level_slope2", "slope_level2")
+EVEN_TERMS = ("ramp_offset", "slope2", "level_slope")
 
 
-def held_transfer(steps: Staircase, caps: dict[str, float], opamp_input) -> dict[str, object]:
+def track_response(steps: Staircase, gain: float, track_lag) -> np.ndarray:
+    """Held difference that the model's own track lag gives each sample beyond its level.
+
+    Each top plate lags its input as tau S - tau^2 C to second order, with tau
+    = track_lag(v) at the side's own level v, as the model's track does.
+    """
+    plus, minus = track_lag(VCM + steps.level), track_lag(VCM - steps.level)
+    return gain * (-(plus + minus) * steps.slope + (plus**2 + minus**2) * steps.curvature)
+
+
+def held_transfer(steps: Staircase, caps: dict[str, float], opamp_input,
+                  track_lag=None) -> dict[str, object]:
     """Static transfer, one-sample memory and sampled slope of the held difference.
 
     At the DC levels each held difference is fitted as a + b L + c L^3 + m x,
@@ -419,15 +434,19 @@ def held_transfer(steps: Staircase, caps: dict[str, float], opamp_input) -> dict
     level, opamp_input(vo), is taken out. The DC transfer, where x follows L,
     is returned at the staircase's DC levels.
 
-    What the ramps hold beyond that remaining fit is then fitted as s1 S +
-    k C + s3 S^3 + q L S^2 + s2 S L^2, with S the slope and C the curvature
-    of the input at the sampling edge, all scaled to the record's sine (0.1
-    V, 0.712 V/us and 5.07 V/us^2). C is the track lag acting on a sine,
-    which the record has wherever S does. A term is kept only where its
-    column reaches outside the span of those before it. Ramps at one slope
-    size cannot tell S^3 from S, and are refused. On one sine's path, L^2/A^2
-    + S^2/Smax^2 = 1, S L^2 equals A^2 S - (A^2/Smax^2) S^3 and is left out,
-    so S and S^3 carry it on that path and on no other.
+    What the ramps hold beyond that remaining fit, and beyond the model's own
+    track lag where track_lag(v) gives it, is then fitted as s1 S + k C + s3
+    S^3 + q L S^2 + s2 S L^2, with S the slope and C the curvature of the
+    input at the sampling edge, all scaled to the record's sine (0.1 V, 0.712
+    V/us and 5.07 V/us^2), beside the even terms e0 + e1 S^2 + e2 L S. C
+    stands for the track lag acting on a sine, which the record has wherever
+    S does. The even terms keep what the ramps hold alike at both signs of
+    the input out of the odd ones, and the model does not carry them. A term
+    is kept only where its column reaches outside the span of those before
+    it. Ramps at one slope size cannot tell S^3 from S, and are refused. On
+    one sine's path, L^2/A^2 + S^2/Smax^2 = 1, S L^2 equals A^2 S -
+    (A^2/Smax^2) S^3 and is left out, so S and S^3 carry it on that path and
+    on no other.
 
     Each term is returned with its size over its standard error.
     """
@@ -437,6 +456,7 @@ def held_transfer(steps: Staircase, caps: dict[str, float], opamp_input) -> dict
     slope = steps.slope / FULL_SLOPE
     curvature = steps.curvature / (FULL_SLOPE**2 / FULL_SCALE)
     half_previous = 0.5 * steps.previous
+    gain = caps["cs"] / (caps["cf"] - caps["cx"]) if "cs" in caps else GAIN
     opamp = caps["csum"] / (caps["cf"] - caps["cx"]) * (opamp_input(steps.output[:, 1])
                                                         - opamp_input(steps.output[:, 0]))
     rest = steps.held - opamp
@@ -446,13 +466,16 @@ def held_transfer(steps: Staircase, caps: dict[str, float], opamp_input) -> dict
     whole, _, residual = _least_squares(levels[steady], steps.held[steady])
     fit, t_value, _ = _least_squares(levels[steady], rest[steady])
 
-    # Slope terms from what the ramps hold beyond them
+    # Slope terms from what the ramps hold beyond them and the model's track
     if not np.any(slope):
         raise ModelError("stepping transient: no ramps for the slope terms")
+    native = track_response(steps, gain, track_lag) if track_lag else np.zeros(level.size)
     candidates = {"slope": slope, "curvature": curvature, "slope3": slope**3,
-                  "level_slope2": level * slope**2, "slope_level2": slope * level**2}
+                  "level_slope2": level * slope**2, "slope_level2": slope * level**2,
+                  "ramp_offset": np.ones_like(slope), "slope2": slope**2,
+                  "level_slope": level * slope}
     kept, shares = [], {}
-    for name in SLOPE_TERMS:
+    for name in SLOPE_TERMS + EVEN_TERMS:
         column = candidates[name][ramps]
         others = np.column_stack([candidates[other][ramps] for other in kept] or
                                  [np.zeros(ramps.sum())])
@@ -462,11 +485,11 @@ def held_transfer(steps: Staircase, caps: dict[str, float], opamp_input) -> dict
         elif name in ("slope", "slope3"):
             raise ModelError(f"stepping transient: the ramps cannot tell {name} from the terms "
                              f"before it (share {shares[name]:.1e}), three slope sizes needed")
-    beyond = rest[ramps] - levels[ramps] @ fit
+    beyond = rest[ramps] - levels[ramps] @ fit - native[ramps]
     terms, term_t, term_residual = _least_squares(
         np.column_stack([candidates[name][ramps] for name in kept]), beyond)
-    size = dict.fromkeys(SLOPE_TERMS, 0.0) | dict(zip(kept, terms))
-    size_t = dict.fromkeys(SLOPE_TERMS, 0.0) | dict(zip(kept, term_t))
+    size = dict.fromkeys(SLOPE_TERMS + EVEN_TERMS, 0.0) | dict(zip(kept, terms))
+    size_t = dict.fromkeys(SLOPE_TERMS + EVEN_TERMS, 0.0) | dict(zip(kept, term_t))
 
     dc = (whole[0] + whole[1] * level[steady] + whole[2] * level[steady]**3
           + whole[3] * GAIN * steps.level[steady])
@@ -611,7 +634,8 @@ def dc_figures(dc: dict[str, object]) -> list[str]:
 
 
 def block_parameters(folder: Path, header: Path, netlist: Path, vdd: float, temp: float,
-                     timeout: float = 1200) -> tuple[dict, list[str], tuple[np.ndarray, np.ndarray]]:
+                     timeout: float = 1200
+                     ) -> tuple[dict, list[str], tuple[np.ndarray, np.ndarray]]:
     """Run every block deck and write the model's parameters to model.params.
 
     Returns the parameters, the printed figures, and the levels and held
@@ -645,12 +669,10 @@ def block_parameters(folder: Path, header: Path, netlist: Path, vdd: float, temp
     offsets = steps.opamp_input - np.interp(steps.output, levels, inputs)
     step_cubic, step_residual = least_squares_cubic(steps.output, offsets, middle)
     held = held_transfer(steps, caps, lambda vo: np.interp(vo, levels, inputs)
-                         + np.polyval(step_cubic[::-1], vo - middle))
-
-    # The model's own track lag already gives the held difference a term
-    # linear in the slope, so only the rest of the fitted one is carried
-    tau = float(np.interp(0.4, lag[:, 0], lag[:, 1]))
-    lag_slope = -2.0 * GAIN * tau
+                         + np.polyval(step_cubic[::-1], vo - middle),
+                         lambda v: np.interp(v, lag[:, 0], lag[:, 1]))
+    tau = float(np.interp(VCM, lag[:, 0], lag[:, 1]))
+    gain = caps["cs"] / (caps["cf"] - caps["cx"])
 
     params = {
         "vx": dc["vx"], "betar": betar, "cs": caps["cs"], "cf": caps["cf"], "cx": caps["cx"],
@@ -672,8 +694,8 @@ def block_parameters(folder: Path, header: Path, netlist: Path, vdd: float, temp
     lines += [f"step_mid {middle:.6g}"]
     lines += [f"step_c{k} {c:.8e}" for k, c in enumerate(step_cubic)]
     lines += [f"{name} {held[name]:.8e}" for name in ("memory_c1", "static_c3")]
-    lines += [f"slope_c1 {held['slope_c1'] - lag_slope:.8e}"]
-    lines += [f"{name} {held[name]:.8e}" for name in ("slope_c2", "slope_c3", "slope_c4")]
+    lines += [f"{name} {held[name]:.8e}" for name in ("slope_c1", "slope_c2", "slope_c3",
+                                                       "slope_c4")]
     (folder / "model.params").write_text("\n".join(lines) + "\n")
 
     printed = dc_figures(dc) + [
@@ -697,11 +719,14 @@ def block_parameters(folder: Path, header: Path, netlist: Path, vdd: float, temp
         f"held_fit_residual_uv = {held['residual'] * 1e6:.3f}",
         f"memory_t = {held['memory_t']:.1f}",
         f"static_t = {held['static_t']:.1f}",
-    ] + [f"{name}_uv = {held['slope_size'][name] * 1e6:.3f}" for name in SLOPE_TERMS] + [
-        f"{name}_t = {held['slope_t'][name]:.1f}" for name in SLOPE_TERMS] + [
-        f"{name}_share = {held['slope_share'][name]:.2e}" for name in SLOPE_TERMS] + [
-        f"slope_lag_uv = {lag_slope * FULL_SLOPE * 1e6:.3f}",
-        f"curvature_lag_uv = {2.0 * GAIN * tau**2 * FULL_SLOPE**2 / FULL_SCALE * 1e6:.3f}",
+    ]
+    printed += [f"{name}_uv = {held['slope_size'][name] * 1e6:.3f}"
+                for name in SLOPE_TERMS + EVEN_TERMS]
+    printed += [f"{name}_t = {held['slope_t'][name]:.1f}" for name in SLOPE_TERMS + EVEN_TERMS]
+    printed += [f"{name}_share = {held['slope_share'][name]:.2e}" for name in SLOPE_TERMS]
+    printed += [
+        f"slope_lag_uv = {-2.0 * gain * tau * FULL_SLOPE * 1e6:.3f}",
+        f"curvature_lag_uv = {2.0 * gain * tau**2 * FULL_SLOPE**2 / FULL_SCALE * 1e6:.3f}",
         f"ramp_fit_residual_uv = {held['ramp_residual'] * 1e6:.3f}",
         f"slope_third_sine_uv = {held['slope_third_sine'] * 1e6:.3f}",
         f"slope_third_cosine_uv = {held['slope_third_cosine'] * 1e6:.3f}",
@@ -1026,8 +1051,8 @@ def tolerance_configuration(source: Path, target: Path, reltol: str, minutes: in
     timeout = 60 * minutes - AFTER_RECORD
     if timeout <= 0:
         raise ModelError(f"{minutes} minutes leave no time for the record")
-    text = _set_bench(source.read_text(), "sfdr",
-                      f"python3 -m ermsha.model sfdr --reltol {value:g} --timeout {timeout}", minutes)
+    command = f"python3 -m ermsha.model sfdr --reltol {value:g} --timeout {timeout}"
+    text = _set_bench(source.read_text(), "sfdr", command, minutes)
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(f"# Written by python3 -m ermsha.model tolerance from {source}, "
                       f"sfdr record at reltol={value:g}\n" + text)

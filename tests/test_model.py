@@ -118,24 +118,26 @@ SHUFFLED = [0.1, 0.1, -0.1 / 3, 0.2 / 3, -0.1, 0.1 / 3, -0.2 / 3, 0.0]
 
 # Ramps as the deck runs them: (theta in degrees, sign of the slope, phase
 # rate over the record's)
-RECORD_PATH = [(60, 1, 1.0), (0, -1, 1.0), (30, 1, 1.0), (60, -1, 1.0), (0, 1, 1.0),
-               (30, -1, 1.0)]
-OFF_PATH = RECORD_PATH + [(0, 1, 0.5), (60, -1, 0.5), (30, 1, 0.5), (0, -1, 0.5)]
-ONE_SIZE = [(0, 1, 1.0), (0, -1, 1.0), (60, 1, 2.0), (60, -1, 2.0), (30, 1, 2 / math.sqrt(3)),
-            (30, -1, 2 / math.sqrt(3))]
+RECORD_PATH = [(60, 1, 1.0), (0, -1, 1.0), (-30, 1, 1.0), (60, -1, 1.0), (30, 1, 1.0),
+               (-60, -1, 1.0), (0, 1, 1.0), (30, -1, 1.0), (-60, 1, 1.0), (-30, -1, 1.0)]
+OFF_PATH = RECORD_PATH + [(0, 1, 0.5), (60, -1, 0.5), (30, 1, 0.5), (-30, -1, 0.5)]
+ONE_SIZE = [(0, 1, 1.0), (0, -1, 1.0), (60, 1, 2.0), (60, -1, 2.0), (-60, 1, 2.0),
+            (-60, -1, 2.0), (30, 1, 2 / math.sqrt(3)), (30, -1, 2 / math.sqrt(3)),
+            (-30, 1, 2 / math.sqrt(3)), (-30, -1, 2 / math.sqrt(3))]
 OMEGA = 2 * math.pi * 1.1328125e6
 
 
 def stepping_table(levels, ramps=RECORD_PATH, memory=0.0, cubic=0.0, terms=None,
-                   step=0.5e-9):
+                   track_lag=None, step=0.5e-9):
     """Ideal waveforms of the stepping deck: one level or ramp per 400 ns sample.
 
     The input is 0.1 sin(ph). The held difference is 4 L + cubic L^3 plus
-    memory times the previous held difference, plus the slope terms in
-    volts, named as model.SLOPE_TERMS, of L, S and C at the sampling edge
-    scaled to 0.1 V, 0.712 V/us and 5.07 V/us^2.
+    memory times the previous held difference, plus the slope and even terms
+    in volts, named as model.SLOPE_TERMS and model.EVEN_TERMS, of L, S and C
+    at the sampling edge scaled to 0.1 V, 0.712 V/us and 5.07 V/us^2, plus
+    the lag of a track whose time constant is track_lag(v).
     """
-    terms = dict.fromkeys(model.SLOPE_TERMS, 0.0) | (terms or {})
+    terms = dict.fromkeys(model.SLOPE_TERMS + model.EVEN_TERMS, 0.0) | (terms or {})
     period, vdd, middle, reset = 400e-9, 1.2, 0.66, 0.26
     count = len(levels) + len(ramps)
     time = np.arange(0.0, count * period + 10e-9, step)
@@ -169,8 +171,14 @@ def stepping_table(levels, ramps=RECORD_PATH, memory=0.0, cubic=0.0, terms=None,
         level = 0.1 * math.sin(at_edge)
         scaled, slope = math.sin(at_edge), math.cos(at_edge) * rates[k]
         columns = {"slope": slope, "curvature": -scaled * rates[k]**2, "slope3": slope**3,
-                   "level_slope2": scaled * slope**2, "slope_level2": slope * scaled**2}
+                   "level_slope2": scaled * slope**2, "slope_level2": slope * scaled**2,
+                   "ramp_offset": float(rates[k] > 0), "slope2": slope**2,
+                   "level_slope": scaled * slope}
         value = 4 * level + cubic * level**3 + sum(terms[name] * columns[name] for name in terms)
+        if track_lag:
+            plus, minus = track_lag(0.4 + level), track_lag(0.4 - level)
+            value += 2 * (-(plus + minus) * slope * model.FULL_SLOPE
+                          + (plus**2 + minus**2) * columns["curvature"] * model.FULL_SLOPE**2 / 0.1)
         held.append(value + memory * (held[-1] if held else 4 * level))
     held = np.array(held)
 
@@ -215,7 +223,7 @@ def test_least_squares_cubic_recovers_a_known_cubic():
 def test_staircase_reads_every_sample_after_the_warm_up():
     steps = model.staircase(stepping_table(SHUFFLED))
     dc = steps.steady
-    assert dc.sum() == 7 and (~dc).sum() == 6
+    assert dc.sum() == 7 and (~dc).sum() == 10
     assert steps.level[dc] == pytest.approx(SHUFFLED[1:], abs=1e-9)
     assert steps.held[dc] == pytest.approx(4 * np.array(SHUFFLED[1:]), abs=1e-9)
     assert steps.previous[:7] == pytest.approx(4 * np.array(SHUFFLED[:-1]), abs=1e-9)
@@ -243,11 +251,12 @@ def test_staircase_reads_level_and_slope_at_the_sampling_edge():
 @pytest.mark.parametrize("levels, ramps", [
     (SHUFFLED[:6], RECORD_PATH),                                            # too short
     ([0.1, 0.1, -0.1 / 3, 0.2 / 3, -0.1, 0.2 / 3, -0.2 / 3, 0.0], RECORD_PATH),   # a level twice
-    ([0.05, 0.05, -0.05 / 3, 0.1 / 3, -0.05, 0.05 / 3, -0.1 / 3, 0.0], [
-        (60, 1, 0.5), (0, -1, 0.5), (30, 1, 0.5), (60, -1, 0.5), (0, 1, 0.5), (30, -1, 0.5)]),
-    ([0.1, 0.1, 0.2 / 3, 0.1 / 3, 0.0, -0.1 / 3, -0.2 / 3, -0.1], RECORD_PATH),   # each after the last
+    ([0.05, 0.05, -0.05 / 3, 0.1 / 3, -0.05, 0.05 / 3, -0.1 / 3, 0.0],      # half scale
+     [(theta, sign, 0.5) for theta, sign, _ in RECORD_PATH]),
+    ([0.1, 0.1, 0.2 / 3, 0.1 / 3, 0.0, -0.1 / 3, -0.2 / 3, -0.1], RECORD_PATH),   # in order
     (SHUFFLED, RECORD_PATH[:4]),                                            # too few ramps
     (SHUFFLED, [(theta, 1, rate) for theta, _, rate in RECORD_PATH]),       # rising only
+    (SHUFFLED, [(abs(theta), sign, rate) for theta, sign, rate in RECORD_PATH]),  # levels >= 0
     (SHUFFLED, [(theta, sign, 2.0) for theta, sign, _ in RECORD_PATH]),     # steeper than the sine
 ])
 def test_staircase_fails_when_garbled_or_short(levels, ramps):
@@ -304,7 +313,7 @@ def test_held_transfer_recovers_every_slope_term_off_the_path(terms):
     steps = model.staircase(stepping_table(SHUFFLED, OFF_PATH, memory=20e-6, cubic=-0.05,
                                            terms=terms))
     fit = model.held_transfer(steps, CAPS, opamp_line)
-    assert fit["slope_kept"] == list(model.SLOPE_TERMS)
+    assert fit["slope_kept"] == list(model.SLOPE_TERMS + model.EVEN_TERMS)
     for name in model.SLOPE_TERMS:
         assert fit["slope_size"][name] == pytest.approx(terms[name], rel=1e-3), name
     assert fit["slope_c1"] == pytest.approx(terms["slope"] / model.FULL_SLOPE, rel=1e-3)
@@ -336,6 +345,45 @@ def test_held_transfer_folds_slope_level2_on_the_record_path():
     assert fit["slope_third_cosine"] == pytest.approx(
         0.25 * (TERMS["slope3"] - TERMS["slope_level2"]), rel=1e-3)
     assert fit["slope_t"]["slope3"] > 100
+
+
+def test_held_transfer_keeps_even_terms_out_of_the_odd_ones():
+    even = {"ramp_offset": -8e-6, "slope2": 3e-6, "level_slope": -2e-6}
+    steps = model.staircase(stepping_table(SHUFFLED, memory=20e-6, terms=TERMS | even))
+    fit = model.held_transfer(steps, CAPS, opamp_line)
+    for name, value in even.items():
+        assert fit["slope_size"][name] == pytest.approx(value, rel=1e-3), name
+    assert fit["slope_size"]["level_slope2"] == pytest.approx(TERMS["level_slope2"], rel=1e-3)
+    assert fit["slope_third_cosine"] == pytest.approx(
+        0.25 * (TERMS["slope3"] - TERMS["slope_level2"]), rel=1e-3)
+
+
+def lag(level):
+    return 16e-9 * (1 + 0.5 * (level - 0.4) ** 2)
+
+
+def test_track_response_of_a_fixed_lag():
+    steps = model.staircase(stepping_table(SHUFFLED))
+    native = model.track_response(steps, 2.0, lambda level: np.full_like(level, 16e-9))
+    expected = 2.0 * (-2 * 16e-9 * steps.slope + 2 * (16e-9) ** 2 * steps.curvature)
+    assert native == pytest.approx(expected, rel=1e-12)
+    assert native[steps.steady] == pytest.approx(0.0, abs=1e-15)
+    assert np.max(np.abs(native)) == pytest.approx(4 * 16e-9 * model.FULL_SLOPE, rel=0.02)
+
+
+def test_held_transfer_takes_the_model_track_lag_out():
+    steps = model.staircase(stepping_table(SHUFFLED, terms=TERMS, track_lag=lag))
+    fit = model.held_transfer(steps, CAPS, opamp_line, lag)
+    for name in ("slope", "curvature", "slope3", "level_slope2"):
+        expected = TERMS[name] + (TERMS["slope_level2"] if name == "slope" else 0.0)
+        expected -= TERMS["slope_level2"] if name == "slope3" else 0.0
+
+        # The opamp's finite gain acts on the lag as on the level
+        assert fit["slope_size"][name] == pytest.approx(expected, rel=1e-2), name
+
+    # Left in, the lag's level dependence would pass for a cubic slope term
+    fit = model.held_transfer(steps, CAPS, opamp_line)
+    assert abs(fit["slope_size"]["slope3"] - TERMS["slope3"] + TERMS["slope_level2"]) > 1e-6
 
 
 def test_held_transfer_gives_the_slope_terms_standard_errors():
