@@ -286,7 +286,8 @@ class Staircase:
     output difference at the fall of hold and previous that of the sample
     before. output and opamp_input hold the outputs and vx - s at the end of
     amplify, one column for p and one for n. The slope and curvature are
-    zero at the DC levels.
+    zero at the DC levels. The first sample of each stretch of the sine is
+    left out.
     """
     level: np.ndarray
     slope: np.ndarray
@@ -313,9 +314,9 @@ def staircase(table: waves.Waveforms, warmup: int = 1) -> Staircase:
     if (opens.size != holds.size or np.any(opens >= holds)
             or np.any(holds[:-1] >= opens[1:])):
         raise ModelError("stepping transient: the phr and hold edges do not alternate")
-    if holds.size - warmup < STAIRCASE_LEVELS + RAMPS:
+    if holds.size - warmup < STAIRCASE_LEVELS + RAMPS + 1:
         raise ModelError(f"stepping transient: {holds.size - warmup} samples after the "
-                         f"warm-up, {STAIRCASE_LEVELS + RAMPS} needed")
+                         f"warm-up, {STAIRCASE_LEVELS + RAMPS + 1} needed")
 
     # The input is full*sin(ph) with ph piecewise linear, so both are read
     # from ph, which interpolates exactly between the solver's points
@@ -328,16 +329,23 @@ def staircase(table: waves.Waveforms, warmup: int = 1) -> Staircase:
     def at(name: str, moment: float) -> float:
         return float(np.interp(moment, time, table[name]))
 
+    angles = np.interp(opens, time, phase)
+    rates = (np.interp(opens + 0.5e-9, time, phase) - np.interp(opens - 0.5e-9, time, phase)) / 1e-9
+    rates[np.abs(rates) < 1e-3 * FULL_SLOPE / FULL_SCALE] = 0.0
+
+    # A sample on the sine counts once the one before it was on the same
+    # sine, so that it follows a sample at its own record's previous phase
     rows = []
     for k in range(warmup, holds.size):
-        angle = at("ph", opens[k])
-        rate = (at("ph", opens[k] + 0.5e-9) - at("ph", opens[k] - 0.5e-9)) / 1e-9
-        if abs(rate) < 1e-3 * FULL_SLOPE / FULL_SCALE:
-            rate = 0.0
+        angle, rate = angles[k], rates[k]
+        if rate == 0.0:
+            if abs(at("dif", holds[k]) - at("dif", opens[k] + 10e-9)) > 1e-6:
+                raise ModelError(f"stepping transient: the input moves in amplify of sample {k}")
+        elif (abs(rates[k - 1] - rate) > 1e-6 * abs(rate)
+              or abs(angles[k] - angles[k - 1] - rate * (opens[k] - opens[k - 1])) > 1e-6):
+            continue
         level = FULL_SCALE * math.sin(angle)
         slope = FULL_SCALE * math.cos(angle) * rate
-        if abs(at("dif", holds[k]) - at("dif", opens[k] + 10e-9)) > 1e-6:
-            raise ModelError(f"stepping transient: the input moves in amplify of sample {k}")
         end = holds[k] - 0.5e-9
         vx = at("vx", end)
         rows.append((level, slope, -level * rate**2,
@@ -358,7 +366,7 @@ def staircase(table: waves.Waveforms, warmup: int = 1) -> Staircase:
     order = np.argsort(level[steady])
     if np.min(np.diff(level[steady][order])) < 0.05 * FULL_SCALE:
         raise ModelError("stepping transient: two samples share an input level")
-    if level.max() < 0.9 * FULL_SCALE or level.min() > -0.9 * FULL_SCALE:
+    if level[steady].max() < 0.9 * FULL_SCALE or level[steady].min() > -0.9 * FULL_SCALE:
         raise ModelError("stepping transient: the levels do not span the full scale")
     if np.any(np.diff(held[steady][order]) <= 0):
         raise ModelError("stepping transient: the held difference is not monotonic in level")
@@ -375,14 +383,15 @@ def staircase(table: waves.Waveforms, warmup: int = 1) -> Staircase:
     if abs(np.corrcoef(level[steady], previous[steady])[0, 1]) > 0.8:
         raise ModelError("stepping transient: each level follows the one before it")
 
-    # Ramps of both slopes and levels within the input's own slope
-    ramps = ~steady
-    if (ramps.sum() < RAMPS or slope.max() <= 0.0 or slope.min() >= 0.0
-            or level[ramps].max() < 0.25 * FULL_SCALE or level[ramps].min() > -0.25 * FULL_SCALE):
-        raise ModelError(f"stepping transient: {ramps.sum()} ramps, {RAMPS} of both "
-                         f"slopes and levels needed")
+    # Samples on the sine of both slopes and levels, within the record's own slope
+    moving = ~steady
+    if (moving.sum() < RAMPS or slope.max() <= 0.0 or slope.min() >= 0.0
+            or level[moving].max() < 0.25 * FULL_SCALE
+            or level[moving].min() > -0.25 * FULL_SCALE):
+        raise ModelError(f"stepping transient: {moving.sum()} samples on the sine, {RAMPS} "
+                         f"of both slopes and levels needed")
     if np.max(np.abs(slope)) > 1.01 * FULL_SLOPE:
-        raise ModelError("stepping transient: a ramp is steeper than the record's sine")
+        raise ModelError("stepping transient: the input is steeper than the record's sine")
 
     return Staircase(level=level, slope=slope, curvature=curvature, held=held,
                      previous=previous, output=data[:, 5:7], opamp_input=data[:, 7:9])

@@ -116,20 +116,22 @@ def test_sndr_of_a_sine_with_known_noise():
 
 SHUFFLED = [0.1, 0.1, -0.1 / 3, 0.2 / 3, -0.1, 0.1 / 3, -0.2 / 3, 0.0]
 
-# Ramps as the deck runs them: (theta in degrees, sign of the slope, phase
-# rate over the record's)
-RECORD_PATH = [(60, 1, 1.0), (0, -1, 1.0), (-30, 1, 1.0), (60, -1, 1.0), (30, 1, 1.0),
-               (-60, -1, 1.0), (0, 1, 1.0), (30, -1, 1.0), (-60, 1, 1.0), (-30, -1, 1.0)]
-OFF_PATH = RECORD_PATH + [(0, 1, 0.5), (60, -1, 0.5), (30, 1, 0.5), (-30, -1, 0.5)]
-ONE_SIZE = [(0, 1, 1.0), (0, -1, 1.0), (60, 1, 2.0), (60, -1, 2.0), (-60, 1, 2.0),
-            (-60, -1, 2.0), (30, 1, 2 / math.sqrt(3)), (30, -1, 2 / math.sqrt(3)),
-            (-30, 1, 2 / math.sqrt(3)), (-30, -1, 2 / math.sqrt(3))]
+# Stretches of the sine as (samples, phase at the first sampling edge in
+# degrees, phase rate over the record's). The first sample of each is its
+# warm-up. The deck runs the record's own sine, each sample 163.125 degrees
+# after the one before.
+STEP = 163.125
+RECORD_PATH = [(11, -STEP, 1.0)]
+OFF_PATH = RECORD_PATH + [(6, 10.0, 0.5)]
+ONE_SIZE = [(2, theta - rate * STEP, rate) for theta, rate in [
+    (0, 1.0), (180, 1.0), (60, 2.0), (120, 2.0), (-60, 2.0), (240, 2.0), (30, 2 / math.sqrt(3)),
+    (150, 2 / math.sqrt(3)), (-30, 2 / math.sqrt(3)), (210, 2 / math.sqrt(3))]]
 OMEGA = 2 * math.pi * 1.1328125e6
 
 
-def stepping_table(levels, ramps=RECORD_PATH, memory=0.0, cubic=0.0, terms=None,
+def stepping_table(levels, segments=RECORD_PATH, memory=0.0, cubic=0.0, terms=None,
                    track_lag=None, step=0.5e-9):
-    """Ideal waveforms of the stepping deck: one level or ramp per 400 ns sample.
+    """Ideal waveforms of the stepping deck: one level per 400 ns sample, then the sine.
 
     The input is 0.1 sin(ph). The held difference is 4 L + cubic L^3 plus
     memory times the previous held difference, plus the slope and even terms
@@ -139,7 +141,7 @@ def stepping_table(levels, ramps=RECORD_PATH, memory=0.0, cubic=0.0, terms=None,
     """
     terms = dict.fromkeys(model.SLOPE_TERMS + model.EVEN_TERMS, 0.0) | (terms or {})
     period, vdd, middle, reset = 400e-9, 1.2, 0.66, 0.26
-    count = len(levels) + len(ramps)
+    count = len(levels) + sum(samples for samples, _, _ in segments)
     time = np.arange(0.0, count * period + 10e-9, step)
     phase = np.mod(time, period)
     sample = np.minimum((time // period).astype(int), count - 1)
@@ -148,23 +150,24 @@ def stepping_table(levels, ramps=RECORD_PATH, memory=0.0, cubic=0.0, terms=None,
     phr = np.where((phase > 1e-9) & (phase < 199e-9), vdd, 0.0)
     hold = np.where(amplify, vdd, 0.0)
 
-    # Input phase, each sample's from 5 ns into its track phase
+    # Input phase, each level's from 5 ns into its track phase, each stretch
+    # of the sine linear from 5 ns into its first track phase
     applied = np.where(phase >= 5e-9, sample, np.maximum(sample - 1, 0))
     angle = np.zeros(time.size)
-    for k in range(count):
-        mine = applied == k
-        if k < len(levels):
-            angle[mine] = math.asin(levels[k] / 0.1)
-            continue
-        theta, sign, rate = ramps[k - len(levels)]
-        centre = math.radians(theta) if sign > 0 else math.pi - math.radians(theta)
-        edge = k * period + 199e-9
-        angle[mine] = centre + rate * OMEGA * (np.minimum(time[mine], edge + 2.3e-9) - edge)
+    rates = [0.0] * len(levels)
+    for k, value in enumerate(levels):
+        angle[applied == k] = math.asin(value / 0.1)
+    first = len(levels)
+    for samples, start, rate in segments:
+        mine = (applied >= first) & (applied < first + samples)
+        edge = first * period + 199e-9
+        angle[mine] = math.radians(start) + rate * OMEGA * (time[mine] - edge)
+        rates += [rate] * samples
+        first += samples
     dif = 0.1 * np.sin(angle)
 
     # Held differences from the level, slope and curvature at each sampling edge
     opens = sfdr.edge_times(time, phr, 0.5 * vdd, "falling")
-    rates = [0.0] * len(levels) + [rate for _, _, rate in ramps]
     held = []
     for k in range(count):
         at_edge = float(np.interp(opens[k], time, angle))
@@ -233,35 +236,39 @@ def test_staircase_reads_every_sample_after_the_warm_up():
 
 def test_staircase_reads_level_and_slope_at_the_sampling_edge():
     steps = model.staircase(stepping_table(SHUFFLED))
-    ramps = ~steps.steady
+    moving = ~steps.steady
 
-    # The synthetic edge lies 0.25 ns off the ramp's centre
-    expected = []
-    for theta, sign, _ in RECORD_PATH:
-        centre = math.radians(theta) if sign > 0 else math.pi - math.radians(theta)
-        expected.append(centre - OMEGA * 0.25e-9)
-    expected = np.array(expected)
-    assert steps.level[ramps] == pytest.approx(0.1 * np.sin(expected), abs=1e-9)
-    assert steps.slope[ramps] == pytest.approx(0.1 * OMEGA * np.cos(expected), rel=1e-6)
-    assert steps.slope[ramps][:2] == pytest.approx([0.5 * model.FULL_SLOPE, -model.FULL_SLOPE],
-                                                   rel=1e-2)
+    # The synthetic edge lies 0.25 ns off the sine's own
+    expected = np.radians(STEP * np.arange(10)) - OMEGA * 0.25e-9
+    assert steps.level[moving] == pytest.approx(0.1 * np.sin(expected), abs=1e-9)
+    assert steps.slope[moving] == pytest.approx(0.1 * OMEGA * np.cos(expected), rel=1e-6)
+    assert steps.curvature[moving] == pytest.approx(-OMEGA**2 * steps.level[moving], rel=1e-9)
+    assert steps.slope[moving][:2] == pytest.approx([model.FULL_SLOPE, -0.957 * model.FULL_SLOPE],
+                                                    rel=1e-3)
+    assert steps.previous[moving][1:] == pytest.approx(steps.held[moving][:-1], abs=1e-12)
     assert model.FULL_SLOPE == pytest.approx(0.712e6, rel=1e-3)
 
 
-@pytest.mark.parametrize("levels, ramps", [
+def test_staircase_leaves_out_the_first_sample_of_each_stretch():
+    steps = model.staircase(stepping_table(SHUFFLED, OFF_PATH))
+    assert (~steps.steady).sum() == 10 + 5
+    assert np.sum(np.abs(steps.slope) < 0.5 * model.FULL_SLOPE) >= 5
+
+
+@pytest.mark.parametrize("levels, segments", [
     (SHUFFLED[:6], RECORD_PATH),                                            # too short
     ([0.1, 0.1, -0.1 / 3, 0.2 / 3, -0.1, 0.2 / 3, -0.2 / 3, 0.0], RECORD_PATH),   # a level twice
     ([0.05, 0.05, -0.05 / 3, 0.1 / 3, -0.05, 0.05 / 3, -0.1 / 3, 0.0],      # half scale
-     [(theta, sign, 0.5) for theta, sign, _ in RECORD_PATH]),
+     [(11, -STEP / 2, 0.5)]),
     ([0.1, 0.1, 0.2 / 3, 0.1 / 3, 0.0, -0.1 / 3, -0.2 / 3, -0.1], RECORD_PATH),   # in order
-    (SHUFFLED, RECORD_PATH[:4]),                                            # too few ramps
-    (SHUFFLED, [(theta, 1, rate) for theta, _, rate in RECORD_PATH]),       # rising only
-    (SHUFFLED, [(abs(theta), sign, rate) for theta, sign, rate in RECORD_PATH]),  # levels >= 0
-    (SHUFFLED, [(theta, sign, 2.0) for theta, sign, _ in RECORD_PATH]),     # steeper than the sine
+    (SHUFFLED, [(5, -STEP, 1.0)]),                                          # too few on the sine
+    (SHUFFLED, [(2, theta - STEP, 1.0) for theta in range(-80, 80, 16)]),  # rising only
+    (SHUFFLED, [(2, theta - STEP, 1.0) for theta in range(5, 175, 17)]),   # levels >= 0
+    (SHUFFLED, [(11, -2 * STEP, 2.0)]),                                     # steeper than the sine
 ])
-def test_staircase_fails_when_garbled_or_short(levels, ramps):
+def test_staircase_fails_when_garbled_or_short(levels, segments):
     with pytest.raises(model.ModelError):
-        model.staircase(stepping_table(levels, ramps))
+        model.staircase(stepping_table(levels, segments))
 
 
 def test_staircase_fails_when_the_input_moves_in_amplify():

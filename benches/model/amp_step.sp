@@ -16,17 +16,13 @@
 * Each level is applied 5 ns into its track phase, once hold and pha have
 * fallen, so that the leakage in amplify sees the sampled level.
 *
-* Ten ramps follow the levels. Each runs on the sfdr record's own sine
-* through its track phase and reaches full*sin(theta) at the sampling edge
-* with the slope +-win*full*cos(theta), for theta of 0, +-30 and +-60
-* degrees, so that the ramps sit every 30 degrees around the record's path
-* but for the two DC levels at +-full. Three slope sizes let the cubic slope
-* term be told from the linear one, and the ramps' mirror pairs keep the
-* even part of the held difference apart from the odd. Each ramp stops 2.3
-* ns after the sampling edge, once phr is low, and the input stays there
-* through amplify. The input is full*sin(ph), and ph is linear in time
-* within each ramp, so the level and slope at the edge are read exactly
-* from ph.
+* The sfdr record's own sine then runs for eleven samples, as in the
+* record, through track, the sampling edge and amplify alike. The first is
+* its warm-up, and the next ten reach phases 163.125 degrees apart, so that
+* each follows a sample at the record's own previous phase and the ten
+* spread around the record's path at ten slope sizes. The input is
+* full*sin(ph) with ph linear in time, so the level and slope at each
+* sampling edge are read exactly from ph.
 
 .param tclk=200n vcm=0.40 full=0.10
 .param l2={2*full/3} l3={full/3}
@@ -48,15 +44,10 @@ xwpb   phrb      0  cparasitic  c=30f
 xwpa   pha       0  cparasitic  c=40f
 xwpl   pha_late  0  cparasitic  c=40f
 
-* Column source, one level or ramp per sample. Each ramp's phase moves by
-* before over the 193.7 ns up to its sampling edge and by after over the
-* 2.3 ns beyond it. dN is the phase of N degrees at the edge.
+* Column source, one level per sample and then the record's sine, whose
+* phase is zero at the sampling edge of its second sample (3800.7 ns)
 .param half_turn={2*asin(1)} win={2*half_turn*1.1328125meg}
-.param before={win*193.7n} after={win*2.3n}
 .param p1={half_turn/2} p2={asin(2/3)} p3={asin(1/3)}
-.param d30={half_turn/6} d60={half_turn/3} d120={2*half_turn/3} d150={5*half_turn/6}
-.param d180={half_turn} d210={7*half_turn/6} d240={4*half_turn/3} d300={-half_turn/3}
-.param d330={-half_turn/6}
 vph    ph   0  pwl(0 {p1}
 +                  805n {p1}           807n {-p3}
 +                 1205n {-p3}         1207n {p2}
@@ -64,16 +55,7 @@ vph    ph   0  pwl(0 {p1}
 +                 2005n {-p1}         2007n {p3}
 +                 2405n {p3}          2407n {-p2}
 +                 2805n {-p2}         2807n 0
-+                 3205n 0             3207n {d60-before}    3403n {d60+after}
-+                 3605n {d60+after}   3607n {d180-before}   3803n {d180+after}
-+                 4005n {d180+after}  4007n {d330-before}   4203n {d330+after}
-+                 4405n {d330+after}  4407n {d120-before}   4603n {d120+after}
-+                 4805n {d120+after}  4807n {d30-before}    5003n {d30+after}
-+                 5205n {d30+after}   5207n {d240-before}   5403n {d240+after}
-+                 5605n {d240+after}  5607n {-before}       5803n {after}
-+                 6005n {after}       6007n {d150-before}   6203n {d150+after}
-+                 6405n {d150+after}  6407n {d300-before}   6603n {d300+after}
-+                 6805n {d300+after}  6807n {d210-before}   7003n {d210+after})
++                 3205n 0             3207n {-win*593.7n}   7610n {win*3809.3n})
 bdif   dif      0  v = {full}*sin(v(ph))
 binp   inp_src  0  v = {vcm} + v(dif)
 binn   inn_src  0  v = {vcm} - v(dif)
@@ -93,7 +75,7 @@ xlbn   farn  holdb  vref  0  sg13_lv_nmos  w=2u  l=0.13u
 * error of reltol=1e-5 (about 3 uV) would be of the order of its cubic.
 .option method=gear reltol=1e-6
 .save v(amp) v(phr) v(pha) v(pha_late) v(hold) v(outp) v(outn) v(tp) v(tn) v(vx) v(xamp.sp) v(xamp.sn) v(dif) v(ph)
-.tran 0.1n {36*tclk + 10n} 0 1n
+.tran 0.1n {38*tclk + 10n} 0 1n
 
 .control
 set wr_singlescale
