@@ -30,7 +30,7 @@ SAMPLE_RATE = 2.5e6
 FULL_SCALE = 0.10
 GAIN = 2.0
 STAIRCASE_LEVELS = 7
-RAMPS = 10
+SINE_SAMPLES = 10
 VCM = 0.40
 FULL_SLOPE = 2.0 * math.pi * SAMPLE_RATE * SIGNAL_BIN / 64 * FULL_SCALE
 
@@ -303,7 +303,7 @@ class Staircase:
 
 
 def staircase(table: waves.Waveforms, warmup: int = 1) -> Staircase:
-    """Read the stepping transient sample by sample and check its levels and ramps."""
+    """Read the stepping transient sample by sample and check its levels and sine."""
     time = table.time
     half = 0.5 * float(np.max(table["hold"]))
     try:
@@ -314,9 +314,9 @@ def staircase(table: waves.Waveforms, warmup: int = 1) -> Staircase:
     if (opens.size != holds.size or np.any(opens >= holds)
             or np.any(holds[:-1] >= opens[1:])):
         raise ModelError("stepping transient: the phr and hold edges do not alternate")
-    if holds.size - warmup < STAIRCASE_LEVELS + RAMPS + 1:
+    if holds.size - warmup < STAIRCASE_LEVELS + SINE_SAMPLES + 1:
         raise ModelError(f"stepping transient: {holds.size - warmup} samples after the "
-                         f"warm-up, {STAIRCASE_LEVELS + RAMPS + 1} needed")
+                         f"warm-up, {STAIRCASE_LEVELS + SINE_SAMPLES + 1} needed")
 
     # The input is full*sin(ph) with ph piecewise linear, so both are read
     # from ph, which interpolates exactly between the solver's points
@@ -374,7 +374,7 @@ def staircase(table: waves.Waveforms, warmup: int = 1) -> Staircase:
     if not 0.9 * GAIN < gain < 1.1 * GAIN:
         raise ModelError(f"stepping transient: gain {gain:.3f} far from {GAIN:g}")
     # The reset loop carries the slope, up to about 12 mV of output difference
-    # at the ramps' sampling edges
+    # at the sine's sampling edges
     if np.ptp(data[steady, 9:11]) > 0.01 or np.ptp(data[:, 9:11]) > 0.05:
         raise ModelError("stepping transient: amplify does not start from the reset level")
 
@@ -385,10 +385,10 @@ def staircase(table: waves.Waveforms, warmup: int = 1) -> Staircase:
 
     # Samples on the sine of both slopes and levels, within the record's own slope
     moving = ~steady
-    if (moving.sum() < RAMPS or slope.max() <= 0.0 or slope.min() >= 0.0
+    if (moving.sum() < SINE_SAMPLES or slope.max() <= 0.0 or slope.min() >= 0.0
             or level[moving].max() < 0.25 * FULL_SCALE
             or level[moving].min() > -0.25 * FULL_SCALE):
-        raise ModelError(f"stepping transient: {moving.sum()} samples on the sine, {RAMPS} "
+        raise ModelError(f"stepping transient: {moving.sum()} samples on the sine, {SINE_SAMPLES} "
                          f"of both slopes and levels needed")
     if np.max(np.abs(slope)) > 1.01 * FULL_SLOPE:
         raise ModelError("stepping transient: the input is steeper than the record's sine")
@@ -419,7 +419,7 @@ def _least_squares(columns: np.ndarray,
 
 
 SLOPE_TERMS = ("slope", "curvature", "slope3", "level_slope2", "slope_level2")
-EVEN_TERMS = ("ramp_offset", "slope2", "level_slope")
+EVEN_TERMS = ("sine_offset", "slope2", "level_slope")
 
 
 def track_response(steps: Staircase, gain: float, track_lag) -> np.ndarray:
@@ -443,24 +443,24 @@ def held_transfer(steps: Staircase, caps: dict[str, float], opamp_input,
     level, opamp_input(vo), is taken out. The DC transfer, where x follows L,
     is returned at the staircase's DC levels.
 
-    What the ramps hold beyond that remaining fit, and beyond the model's own
-    track lag where track_lag(v) gives it, is then fitted as s1 S + k C + s3
-    S^3 + q L S^2 + s2 S L^2, with S the slope and C the curvature of the
-    input at the sampling edge, all scaled to the record's sine (0.1 V, 0.712
-    V/us and 5.07 V/us^2), beside the even terms e0 + e1 S^2 + e2 L S. C
-    stands for the track lag acting on a sine, which the record has wherever
-    S does. The even terms keep what the ramps hold alike at both signs of
-    the input out of the odd ones, and the model does not carry them. A term
-    is kept only where its column reaches outside the span of those before
-    it. Ramps at one slope size cannot tell S^3 from S, and are refused. On
-    one sine's path, L^2/A^2 + S^2/Smax^2 = 1, S L^2 equals A^2 S -
-    (A^2/Smax^2) S^3 and is left out, so S and S^3 carry it on that path and
-    on no other.
+    What the samples on the sine hold beyond that remaining fit, and beyond
+    the model's own track lag where track_lag(v) gives it, is then fitted as
+    s1 S + k C + s3 S^3 + q L S^2 + s2 S L^2, with S the slope and C the
+    curvature of the input at the sampling edge, all scaled to the record's
+    sine (0.1 V, 0.712 V/us and 5.07 V/us^2), beside the even terms e0 + e1
+    S^2 + e2 L S. C stands for the track lag acting on a sine, which the
+    record has wherever S does. The even terms keep what the sine holds alike
+    at both signs of the input out of the odd ones, and the model does not
+    carry them. A term is kept only where its column reaches outside the span
+    of those before it. Samples at one slope size cannot tell S^3 from S, and
+    are refused. On one sine's path, L^2/A^2 + S^2/Smax^2 = 1, S L^2 equals
+    A^2 S - (A^2/Smax^2) S^3 and is left out, so S and S^3 carry it on that
+    path and on no other.
 
     Each term is returned with its size over its standard error.
     """
     steady = steps.steady
-    ramps = ~steady
+    moving = ~steady
     level = steps.level / FULL_SCALE
     slope = steps.slope / FULL_SLOPE
     curvature = steps.curvature / (FULL_SLOPE**2 / FULL_SCALE)
@@ -475,28 +475,29 @@ def held_transfer(steps: Staircase, caps: dict[str, float], opamp_input,
     whole, _, residual = _least_squares(levels[steady], steps.held[steady])
     fit, t_value, _ = _least_squares(levels[steady], rest[steady])
 
-    # Slope terms from what the ramps hold beyond them and the model's track
+    # Slope terms from what the sine holds beyond them and the model's track
     if not np.any(slope):
-        raise ModelError("stepping transient: no ramps for the slope terms")
+        raise ModelError("stepping transient: no samples on the sine for the slope terms")
     native = track_response(steps, gain, track_lag) if track_lag else np.zeros(level.size)
     candidates = {"slope": slope, "curvature": curvature, "slope3": slope**3,
                   "level_slope2": level * slope**2, "slope_level2": slope * level**2,
-                  "ramp_offset": np.ones_like(slope), "slope2": slope**2,
+                  "sine_offset": np.ones_like(slope), "slope2": slope**2,
                   "level_slope": level * slope}
     kept, shares = [], {}
     for name in SLOPE_TERMS + EVEN_TERMS:
-        column = candidates[name][ramps]
-        others = np.column_stack([candidates[other][ramps] for other in kept] or
-                                 [np.zeros(ramps.sum())])
+        column = candidates[name][moving]
+        others = np.column_stack([candidates[other][moving] for other in kept] or
+                                 [np.zeros(moving.sum())])
         shares[name] = _separable(column, others)
         if shares[name] >= SEPARATION:
             kept.append(name)
         elif name in ("slope", "slope3"):
-            raise ModelError(f"stepping transient: the ramps cannot tell {name} from the terms "
-                             f"before it (share {shares[name]:.1e}), three slope sizes needed")
-    beyond = rest[ramps] - levels[ramps] @ fit - native[ramps]
+            raise ModelError(f"stepping transient: the sine's samples cannot tell {name} from "
+                             f"the terms before it (share {shares[name]:.1e}), three slope "
+                             f"sizes needed")
+    beyond = rest[moving] - levels[moving] @ fit - native[moving]
     terms, term_t, term_residual = _least_squares(
-        np.column_stack([candidates[name][ramps] for name in kept]), beyond)
+        np.column_stack([candidates[name][moving] for name in kept]), beyond)
     size = dict.fromkeys(SLOPE_TERMS + EVEN_TERMS, 0.0) | dict(zip(kept, terms))
     size_t = dict.fromkeys(SLOPE_TERMS + EVEN_TERMS, 0.0) | dict(zip(kept, term_t))
 
@@ -514,7 +515,7 @@ def held_transfer(steps: Staircase, caps: dict[str, float], opamp_input,
         "slope_t": size_t,
         "slope_share": shares,
         "slope_kept": kept,
-        "ramp_residual": float(np.sqrt(np.mean(term_residual**2))),
+        "sine_residual": float(np.sqrt(np.mean(term_residual**2))),
         "slope_c1": size["slope"] / FULL_SLOPE,
         "slope_c2": size["slope_level2"] / (FULL_SLOPE * FULL_SCALE**2),
         "slope_c3": size["slope3"] / FULL_SLOPE**3,
@@ -736,7 +737,7 @@ def block_parameters(folder: Path, header: Path, netlist: Path, vdd: float, temp
     printed += [
         f"slope_lag_uv = {-2.0 * gain * tau * FULL_SLOPE * 1e6:.3f}",
         f"curvature_lag_uv = {2.0 * gain * tau**2 * FULL_SLOPE**2 / FULL_SCALE * 1e6:.3f}",
-        f"ramp_fit_residual_uv = {held['ramp_residual'] * 1e6:.3f}",
+        f"sine_fit_residual_uv = {held['sine_residual'] * 1e6:.3f}",
         f"slope_third_sine_uv = {held['slope_third_sine'] * 1e6:.3f}",
         f"slope_third_cosine_uv = {held['slope_third_cosine'] * 1e6:.3f}",
         f"block_cpu_s = {sum(decks.cpu.values()):.1f}",
@@ -958,7 +959,7 @@ def command_sfdr(deck: Path, timeout: float, reltol: str | None = None) -> list[
     # Model on the same record, from this corner's block decks
     model, comparison = model_figures(folder, params, transfer)
     kept = ("opamp_gain_db", "leakage_pct", "step_fit_residual_uv", "held_memory_ppm",
-            "ramp_fit_residual_uv", "slope_third", "block_cpu_s", "step_cpu_s")
+            "sine_fit_residual_uv", "slope_third", "block_cpu_s", "step_cpu_s")
     return transistor + [
         f"record_reltol = {used:g}",
         f"record_cpu_s = {record.cpu:.1f}",

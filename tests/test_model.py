@@ -175,7 +175,7 @@ def stepping_table(levels, segments=RECORD_PATH, memory=0.0, cubic=0.0, terms=No
         scaled, slope = math.sin(at_edge), math.cos(at_edge) * rates[k]
         columns = {"slope": slope, "curvature": -scaled * rates[k]**2, "slope3": slope**3,
                    "level_slope2": scaled * slope**2, "slope_level2": slope * scaled**2,
-                   "ramp_offset": float(rates[k] > 0), "slope2": slope**2,
+                   "sine_offset": float(rates[k] > 0), "slope2": slope**2,
                    "level_slope": scaled * slope}
         value = 4 * level + cubic * level**3 + sum(terms[name] * columns[name] for name in terms)
         if track_lag:
@@ -355,7 +355,7 @@ def test_held_transfer_folds_slope_level2_on_the_record_path():
 
 
 def test_held_transfer_keeps_even_terms_out_of_the_odd_ones():
-    even = {"ramp_offset": -8e-6, "slope2": 3e-6, "level_slope": -2e-6}
+    even = {"sine_offset": -8e-6, "slope2": 3e-6, "level_slope": -2e-6}
     steps = model.staircase(stepping_table(SHUFFLED, memory=20e-6, terms=TERMS | even))
     fit = model.held_transfer(steps, CAPS, opamp_line)
     for name, value in even.items():
@@ -399,10 +399,10 @@ def test_held_transfer_gives_the_slope_terms_standard_errors():
     fit = model.held_transfer(steps, CAPS, opamp_line)
     assert 2 < fit["slope_t"]["slope3"] < 100
     assert fit["slope_t"]["slope"] > 1000
-    assert 0.01e-6 < fit["ramp_residual"] < 0.3e-6
+    assert 0.01e-6 < fit["sine_residual"] < 0.3e-6
 
 
-def test_held_transfer_refuses_ramps_of_one_slope_size():
+def test_held_transfer_refuses_samples_of_one_slope_size():
     steps = model.staircase(stepping_table(SHUFFLED, ONE_SIZE, terms=TERMS))
     assert np.abs(steps.slope[~steps.steady]) == pytest.approx(model.FULL_SLOPE, rel=1e-2)
     with pytest.raises(model.ModelError, match="slope3"):
