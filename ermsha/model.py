@@ -330,7 +330,8 @@ def staircase(table: waves.Waveforms, warmup: int = 1) -> Staircase:
         return float(np.interp(moment, time, table[name]))
 
     angles = np.interp(opens, time, phase)
-    rates = (np.interp(opens + 0.5e-9, time, phase) - np.interp(opens - 0.5e-9, time, phase)) / 1e-9
+    rates = (np.interp(opens + 0.5e-9, time, phase)
+             - np.interp(opens - 0.5e-9, time, phase)) / 1e-9
     rates[np.abs(rates) < 1e-3 * FULL_SLOPE / FULL_SCALE] = 0.0
 
     # A sample on the sine counts once the one before it was on the same
@@ -373,6 +374,7 @@ def staircase(table: waves.Waveforms, warmup: int = 1) -> Staircase:
     gain = np.polyfit(2.0 * level[steady], held[steady], 1)[0]
     if not 0.9 * GAIN < gain < 1.1 * GAIN:
         raise ModelError(f"stepping transient: gain {gain:.3f} far from {GAIN:g}")
+
     # The reset loop carries the slope, up to about 12 mV of output difference
     # at the sine's sampling edges
     if np.ptp(data[steady, 9:11]) > 0.01 or np.ptp(data[:, 9:11]) > 0.05:
@@ -388,8 +390,8 @@ def staircase(table: waves.Waveforms, warmup: int = 1) -> Staircase:
     if (moving.sum() < SINE_SAMPLES or slope.max() <= 0.0 or slope.min() >= 0.0
             or level[moving].max() < 0.25 * FULL_SCALE
             or level[moving].min() > -0.25 * FULL_SCALE):
-        raise ModelError(f"stepping transient: {moving.sum()} samples on the sine, {SINE_SAMPLES} "
-                         f"of both slopes and levels needed")
+        raise ModelError(f"stepping transient: {moving.sum()} samples on the sine, "
+                         f"{SINE_SAMPLES} of both slopes and levels needed")
     if np.max(np.abs(slope)) > 1.01 * FULL_SLOPE:
         raise ModelError("stepping transient: the input is steeper than the record's sine")
 
@@ -465,7 +467,7 @@ def held_transfer(steps: Staircase, caps: dict[str, float], opamp_input,
     slope = steps.slope / FULL_SLOPE
     curvature = steps.curvature / (FULL_SLOPE**2 / FULL_SCALE)
     half_previous = 0.5 * steps.previous
-    gain = caps["cs"] / (caps["cf"] - caps["cx"]) if "cs" in caps else GAIN
+    gain = caps["cs"] / (caps["cf"] - caps["cx"])
     opamp = caps["csum"] / (caps["cf"] - caps["cx"]) * (opamp_input(steps.output[:, 1])
                                                         - opamp_input(steps.output[:, 0]))
     rest = steps.held - opamp
@@ -639,7 +641,7 @@ def dc_figures(dc: dict[str, object]) -> list[str]:
         f"opamp_gain_db = {dc['gain_db']:.3f}",
         f"leakage_pct = {dc['leakage']['leakage_pct']:.5f}",
         f"vx_v = {dc['vx']:.5f}",
-        f"tau_track_ns = {float(np.interp(0.4, lag[:, 0], lag[:, 1])) * 1e9:.4f}",
+        f"tau_track_ns = {float(np.interp(VCM, lag[:, 0], lag[:, 1])) * 1e9:.4f}",
     ]
 
 
@@ -949,7 +951,8 @@ def command_sfdr(deck: Path, timeout: float, reltol: str | None = None) -> list[
     # The record's third harmonic against its input's phase, with the sampling
     # edges placed from the holds by the block decks' phase delays
     samples = waves.read(folder / "samples.dat", columns=("outd", "strobe"))
-    holds = sfdr.edge_times(samples.time, samples["strobe"], 0.5 * float(np.max(samples["strobe"])),
+    half = 0.5 * float(np.max(samples["strobe"]))
+    holds = sfdr.edge_times(samples.time, samples["strobe"], half,
                             "falling")[RECORD_SKIP:RECORD_SKIP + 64]
     moments = holds - 200e-9 - 1e-9 * (params["t_hold_fall"] - params["t_phr_fall"])
     sine, cosine = third_parts(np.interp(holds, samples.time, samples["outd"]), moments)
@@ -1033,8 +1036,12 @@ def _set_bench(text: str, name: str, command: str, minutes: int) -> str:
     keys = [re.search(rf'^({key}\s*=\s*)(.*)$', table, re.M) for key in ("command", "minutes")]
     if not all(keys):
         raise ModelError(f"the bench {name} has no command with its minutes")
-    table = table.replace(keys[0].group(0), f'{keys[0].group(1)}"{command}"')
-    table = table.replace(keys[1].group(0), f"{keys[1].group(1)}{minutes}")
+    command_key, minutes_key = keys
+    if minutes_key.start() < command_key.start():
+        raise ModelError(f"the bench {name} gives its minutes before its command")
+    table = (table[:command_key.start()] + f'{command_key.group(1)}"{command}"'
+             + table[command_key.end():minutes_key.start()] + f"{minutes_key.group(1)}{minutes}"
+             + table[minutes_key.end():])
     return text[:start] + table + text[end:]
 
 

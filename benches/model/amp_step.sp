@@ -25,7 +25,6 @@
 * sampling edge are read exactly from ph.
 
 .param tclk=200n vcm=0.40 full=0.10
-.param l2={2*full/3} l3={full/3}
 .include ../../spice/ermsha_amp.sp
 
 vsup   vdd      0  {vdd}
