@@ -935,8 +935,24 @@ def deck_reltol(text: str, reltol: str | None = None) -> tuple[str, float]:
     return text, value
 
 
+# Corners whose record at the deck's reltol=1e-5 sits at the solver's floor.
+# There the record runs at 1e-6, where its SFDR has converged: tt moved by
+# 2.4 dB from 1e-5 to 1e-6 and by 0.2 dB to 1e-7, ss_cold by 0.7 dB to 1e-6.
+# ss_hot moved by 0.03 dB to 1e-6 and ff_cold by 0.2 dB, so both keep 1e-5
+# (doc/notes/held-sample-tolerance-floor.md, Section 5).
+FLOOR_RELTOL = {"tt": "1e-6", "ss_cold": "1e-6"}
+
+
+def record_reltol(corner: str | None, reltol: str | None) -> str | None:
+    """The record's reltol: the one asked for, else the corner's floor setting."""
+    if reltol is not None:
+        return reltol
+    return FLOOR_RELTOL.get(corner or "")
+
+
 def command_sfdr(deck: Path, timeout: float, reltol: str | None = None) -> list[str]:
     folder, header, netlist, vdd, temp = _signoff_environment()
+    reltol = record_reltol(os.environ.get("SIGNOFF_CORNER"), reltol)
     spiceinit(folder)
     listed = _defined_cells(netlist)
 
@@ -1104,7 +1120,7 @@ def main(argv=None) -> int:
     sfdr_parser = commands.add_parser("sfdr")
     sfdr_parser.add_argument("--deck", default="benches/sfdr.sp")
     sfdr_parser.add_argument("--timeout", type=int, default=5400, help="of the record, in s")
-    sfdr_parser.add_argument("--reltol", help="replaces the deck's own reltol, 1e-5")
+    sfdr_parser.add_argument("--reltol", help="replaces the corner's own reltol (FLOOR_RELTOL, else the deck's 1e-5)")
     tolerance = commands.add_parser("tolerance")
     tolerance.add_argument("target", type=Path)
     tolerance.add_argument("--reltol", required=True)

@@ -647,3 +647,11 @@ def test_model_record_adds_the_slope_terms(tmp_path):
     expected = c1 * slope + c3 * slope**3
     assert np.max(np.abs(expected)) > 5e-3
     assert np.sqrt(np.mean((difference - expected) ** 2)) < 0.02 * np.max(np.abs(expected))
+
+
+def test_record_reltol_by_corner():
+    assert model.record_reltol("tt", None) == "1e-6"
+    assert model.record_reltol("ss_cold", None) == "1e-6"
+    assert model.record_reltol("ss_hot", None) is None
+    assert model.record_reltol(None, None) is None
+    assert model.record_reltol("tt", "1e-7") == "1e-7"
