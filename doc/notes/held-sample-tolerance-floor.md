@@ -47,3 +47,16 @@ With vcn decoupled (doc/notes/vcn-decoupling-startup.md) and without the node sh
 | ff_cold | 117.51 dBc | 116.67 dBc | 116.98 dBc | 3689 s | 6028 s |
 
 Every SFDR is set by the third harmonic. At tt the record at 1e-5 is 3 dB below its converged figure, and 1e-6 is within 0.2 dB of 1e-7. At ff_cold the record has converged at 1e-5 within 0.9 dB. The sign-off still runs every corner at 1e-5, because the tt record at 1e-6 costs about twice the CPU of the record at 1e-5 and the CPU table does not pay for it (doc/notes/cpu-budget.md). The model's agreement at tt is therefore also given against the converged figure (doc/attempts/model_agreement.md, Section 8).
+
+## 5 Tolerance of the sign-off's record at each corner
+
+The record was run at 1e-6 at ss_hot and ss_cold on the tree with the loaded flip-flops and the vcn decoupling, through `make sfdr-tolerance CORNER=X RELTOL=1e-6`, beside the records at 1e-5 of `signoff sim signoff/ermsha.toml sfdr --corner X`. The table below adds these runs to those of Section 4 and the CI before this change. CPU is that of the whole bench, block decks included, on a machine with four to eight other runs.
+
+| Corner | 1e-5 | 1e-6 | 1e-7 | Setting |
+|---|---|---|---|---|
+| tt | 114.61 dBc | 116.96 dBc | 117.17 dBc | 1e-6 |
+| ss_cold | 110.8 dBc | 111.48 dBc | SS_COLD_1E7 | 1e-6 |
+| ss_hot | 96.73 dBc | 96.70 dBc | | 1e-5 |
+| ff_cold | 116.5 dBc | 116.67 dBc | 116.98 dBc | 1e-5 |
+
+A corner runs at 1e-6 where its figure moves by more than 0.5 dB from 1e-5 to 1e-6, because there the record sits at the solver's floor. The sfdr bench takes the setting from the corner (FLOOR_RELTOL in ermsha/model.py), and `make sfdr-tolerance` still runs any corner at any tolerance. The records at 1e-6 took 1726 s (ss_hot) and 1904 s (ss_cold) of CPU against 1010 s for ss_hot at 1e-5, all with the transistor sequencer.
