@@ -5,6 +5,7 @@
 .param tramp=100n trst=250n tclk=200n
 .param vcm=0.40
 .include harness.inc
+.include ../build/seq/ermsha_seq_logic.sp
 
 vinp   inp_src  0  {vcm}
 vinn   inn_src  0  {vcm}

@@ -7,6 +7,7 @@
 .param tramp=100n trst=250n tclk=200n
 .param vcm=0.40
 .include harness.inc
+.include ../build/seq/ermsha_seq_logic.sp
 
 * Levels of the difference: -0.2 -0.1 0 0.1 0.2 V, each settled in track
 vinp   inp_src  0  pwl(0 {vcm}

@@ -1,18 +1,18 @@
 * ============================================================================
 * harness.inc  whole-circuit testbench around the top cell
 * ============================================================================
-* The deck sets tramp (supply ramp), trst (reset release) and tclk, and
-* drives inp_src and inn_src. Rising clock edges fall at (k + 1/2) tclk.
+* The deck sets tramp (supply ramp), trst (reset release) and tclk, drives
+* inp_src and inn_src, and includes a form of the sequencer after this file.
+* Rising clock edges fall at (k + 1/2) tclk.
 
-* Every block is included here, so that a configuration that lists only the
-* drawn core still finds the others. signoff drops these copies of the cells
-* that a configuration lists.
+* Every analog block is included here, so that a configuration that lists
+* only the drawn core still finds the others. signoff drops these copies of
+* the cells that a configuration lists.
 .include ../spice/ermsha.sp
 .include ../spice/ermsha_amp.sp
 .include ../spice/ermsha_tr.sp
 .include ../spice/ermsha_bias.sp
 .include ../spice/ermsha_phases.sp
-.include ../build/seq/ermsha_seq.sp
 
 xdut   inp  inn  outp  outn  clk  rst_n  ibias  hold  holdb  valid  vdd  0  ermsha
 
@@ -21,7 +21,11 @@ vsup   vdd      0  pwl(0 0 {tramp} {vdd})
 iib    ibias    0  10u
 
 * Clock and reset through their drivers
-vclk   clk_src  0  pulse(0 {vdd} {tclk/2} 0.5n 0.5n {tclk/2-0.5n} {tclk})
+* The clock has 0.5 ns edges with a corner exactly at vdd/2 in the middle of
+* each. The logic form of the sequencer reads clk at that breakpoint, so clk
+* must carry no capacitance.
+vclk   clk_src  0  pwl(0 0 {tclk/2} 0 {tclk/2+0.25n} {vdd/2} {tclk/2+0.5n} {vdd}
++                      {tclk} {vdd} {tclk+0.25n} {vdd/2} {tclk+0.5n} 0 {1.5*tclk} 0) r={tclk/2}
 rclk   clk_src  clk  50
 vrst   rst_src  0  pwl(0 0 {trst} 0 {trst+1n} {vdd})
 rrst   rst_src  rst_n  1k

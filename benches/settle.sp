@@ -8,6 +8,7 @@
 .param tramp=100n trst={1.25*tclk} tclk=200n
 .param vcm=0.40 vpk=0.10
 .include harness.inc
+.include ../build/seq/ermsha_seq_logic.sp
 
 vinp   inp_src  0  pwl(0 {vcm} {6.55*tclk} {vcm} {6.55*tclk+2n} {vcm-vpk} {8.55*tclk} {vcm-vpk} {8.55*tclk+2n} {vcm+vpk})
 vinn   inn_src  0  pwl(0 {vcm} {6.55*tclk} {vcm} {6.55*tclk+2n} {vcm+vpk} {8.55*tclk} {vcm+vpk} {8.55*tclk+2n} {vcm-vpk})

@@ -7,6 +7,7 @@
 .param tramp=100n trst=250n tclk=200n
 .param vcm=0.40 vpk=0.10 fin=1.1328125meg
 .include harness.inc
+.include ../build/seq/ermsha_seq_logic.sp
 
 vinp   inp_src  0  sin({vcm} {vpk} {fin})
 vinn   inn_src  0  sin({vcm} {-vpk} {fin})

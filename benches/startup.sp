@@ -7,6 +7,7 @@
 .param tramp=10u trst={tramp+50n} tclk=200n
 .param vcm=0.40 vd=0.10
 .include harness.inc
+.include ../build/seq/ermsha_seq_logic.sp
 
 vinp   inp_src  0  {vcm+vd/2}
 vinn   inn_src  0  {vcm-vd/2}

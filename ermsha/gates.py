@@ -416,6 +416,31 @@ class Nets:
 # ----------------------------------------------------------------------------
 
 def convert(text, cells, source="netlist", wire_load=None, flop_load=None, netlists=None):
+    design = resolve(text)
+    lines = [instance_line(instance, instance["pins"], cells) for instance in design["cells"]]
+
+    ports = design["ports"]
+    wires = wire_lines(lines, ports, wire_load) if wire_load else []
+    copies = []
+    if flop_load:
+        lines, copies = loaded_flops(lines, cells, netlists or {}, flop_load, design["name"])
+
+    instance_names = [line[0].lower() for line in lines + wires]
+    for name in set(instance_names):
+        if instance_names.count(name) > 1:
+            raise GateError(f"two instances map to the SPICE name {name!r}")
+
+    model = f"wire-load model {wire_load['name']}" if wire_load else ""
+    return render(design["name"], ports, lines, source, wires, model, copies)
+
+
+def resolve(text):
+    """Module name, SPICE port names and directions, and every cell with its pin nets.
+
+    Aliased bits share one net, a constant on a pin becomes a tie cell and an
+    output shorted to another port gets a buffer, so the cells listed are
+    the whole netlist.
+    """
     module = parse_module(text)
     widths = module["widths"]
 
@@ -510,7 +535,7 @@ def convert(text, cells, source="netlist", wire_load=None, flop_load=None, netli
 
     check_collisions(group_net, port_bits)
 
-    lines = []
+    resolved = []
     for instance in module["cells"]:
         connections = {}
         for pin, expression in instance["pins"].items():
@@ -519,23 +544,12 @@ def convert(text, cells, source="netlist", wire_load=None, flop_load=None, netli
                 continue
             bit = expression_bits(expression, widths)[0]
             connections[pin] = names["'" + bit] if bit in ("0", "1") else names[bit]
-        lines.append(instance_line(instance, connections, cells))
-    for instance in extra_cells:
-        lines.append(instance_line(instance, instance["pins"], cells))
+        resolved.append({**instance, "pins": connections})
 
-    ports = [spice_name(bit) for bit in port_bits]
-    wires = wire_lines(lines, ports, wire_load) if wire_load else []
-    copies = []
-    if flop_load:
-        lines, copies = loaded_flops(lines, cells, netlists or {}, flop_load, module["name"])
-
-    instance_names = [line[0].lower() for line in lines + wires]
-    for name in set(instance_names):
-        if instance_names.count(name) > 1:
-            raise GateError(f"two instances map to the SPICE name {name!r}")
-
-    model = f"wire-load model {wire_load['name']}" if wire_load else ""
-    return render(module["name"], ports, lines, source, wires, model, copies)
+    return {"name": module["name"],
+            "ports": [spice_name(bit) for bit in port_bits],
+            "directions": {spice_name(bit): direction[bit] for bit in port_bits},
+            "cells": resolved + extra_cells}
 
 
 def check_collisions(group_net, port_bits):
