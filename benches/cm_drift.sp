@@ -17,6 +17,10 @@ vinn   inn_src  0  {vcm}
 .tran 1n {(2.5 + 2*35)*tclk + 20n} 0 4n
 
 .control
+* The logic form of the sequencer makes ngspice lower trtol from its default
+* of 7 to 1 for the whole circuit, which takes about 1.5 times the time points.
+* The deck keeps 7, the setting at which its tolerance and step were chosen.
+set xtrtol=7
 run
 let outc = (v(outp) + v(outn)) / 2
 let strobe = v(hold)

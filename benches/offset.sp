@@ -17,6 +17,10 @@ vinn   inn_src  0  {vcm}
 .tran 2n {(2.5 + 2*4)*tclk + 20n}
 
 .control
+* The logic form of the sequencer makes ngspice lower trtol from its default
+* of 7 to 1 for the whole circuit, which takes about 1.5 times the time points.
+* The deck keeps 7, the setting at which its tolerance and step were chosen.
+set xtrtol=7
 run
 let outd = v(outp) - v(outn)
 meas tran held find outd when v(hold)=0.6 fall=5

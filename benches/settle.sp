@@ -22,6 +22,10 @@ vinn   inn_src  0  pwl(0 {vcm} {6.55*tclk} {vcm} {6.55*tclk+2n} {vcm+vpk} {8.55*
 .tran {tclk/1000} {10.6*tclk} 0 {tlimit}
 
 .control
+* The logic form of the sequencer makes ngspice lower trtol from its default
+* of 7 to 1 for the whole circuit, which takes about 1.5 times the time points.
+* The deck keeps 7, the setting at which its tolerance and step were chosen.
+set xtrtol=7
 run
 let outd = v(outp) - v(outn)
 meas tran fast_neg find outd when v(hold)=0.6 fall=4

@@ -21,6 +21,10 @@ vinn   inn_src  0  sin({vcm} {-vpk} {fin})
 .tran 2n 26950n
 
 .control
+* The logic form of the sequencer makes ngspice lower trtol from its default
+* of 7 to 1 for the whole circuit, which takes about 1.5 times the time points.
+* The deck keeps 7, the setting at which its tolerance and step were chosen.
+set xtrtol=7
 run
 let outd = v(outp) - v(outn)
 let strobe = v(hold)

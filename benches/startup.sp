@@ -19,6 +19,10 @@ vinn   inn_src  0  {vcm-vd/2}
 .tran 1n 16.5u 0 4n
 
 .control
+* The logic form of the sequencer makes ngspice lower trtol from its default
+* of 7 to 1 for the whole circuit, which takes about 1.5 times the time points.
+* The deck keeps 7, the setting at which its tolerance and step were chosen.
+set xtrtol=7
 run
 let outd = v(outp) - v(outn)
 meas tran valid_at when v(valid)=0.6 rise=1
