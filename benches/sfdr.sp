@@ -21,6 +21,11 @@ vinn   inn_src  0  sin({vcm} {-vpk} {fin})
 .tran 2n 26950n
 
 .control
+* The logic form of the sequencer makes ngspice lower trtol from its default
+* of 7 to 1 for the whole circuit, which takes 1.6 times the CPU of trtol 7.
+* At 7 some hold falls of the tt record lay 0.14 ps off their place and at 3
+* within 0.04 ps, so the deck sets 3 (doc/notes/sequencer-as-logic.md).
+set xtrtol=3
 run
 let outd = v(outp) - v(outn)
 let strobe = v(hold)
