@@ -22,10 +22,10 @@ vinn   inn_src  0  sin({vcm} {-vpk} {fin})
 
 .control
 * The logic form of the sequencer makes ngspice lower trtol from its default
-* of 7 to 1 for the whole circuit, which takes 1.6 times the CPU of trtol 7.
-* At 7 some hold falls of the tt record lay 0.14 ps off their place and at 3
-* within 0.04 ps, so the deck sets 3 (doc/notes/sequencer-as-logic.md).
-set xtrtol=3
+* of 7 to 1 for the whole circuit, which takes 1.8 times the time points of 7.
+* At 7 some hold falls of the tt record lay 0.14 ps off their place and at 4
+* within 0.01 ps, so the deck sets 4 (doc/notes/sequencer-as-logic.md).
+set xtrtol=4
 run
 let outd = v(outp) - v(outn)
 let strobe = v(hold)
