@@ -935,9 +935,10 @@ def deck_reltol(text: str, reltol: str | None = None) -> tuple[str, float]:
     return text, value
 
 
-# Corners whose record at the deck's reltol=1e-5 sits at the solver's floor.
-# There the record runs at 1e-6, where its SFDR has converged: tt moved by
-# 2.4 dB from 1e-5 to 1e-6 and by 0.2 dB to 1e-7, ss_cold by 0.7 dB to 1e-6.
+# Corners whose record at the deck's reltol=1e-5 sits at the solver's floor
+# run at 1e-6. tt moved by 2.4 dB from 1e-5 to 1e-6 and by 0.2 dB to 1e-7.
+# ss_cold moved by 5.2 dB to 1e-6 and by 3.1 dB back to 1e-7, because its
+# third harmonic of about 1 uV lies at the floor at every tolerance tried.
 # ss_hot moved by 0.03 dB to 1e-6 and ff_cold by 0.2 dB, so both keep 1e-5
 # (doc/notes/held-sample-tolerance-floor.md, Section 5).
 FLOOR_RELTOL = {"tt": "1e-6", "ss_cold": "1e-6"}
