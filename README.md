@@ -75,7 +75,9 @@ Other targets are listed below.
 
 `signoff` is the project's sign-off command, installed on the machine and not part of this repository. It has two configurations, and CI runs both. `signoff run signoff/ermsha.toml` (kind models, with the locked limits of signoff/ermsha.limits.toml) runs every bench at every corner and judges each figure, with the two drawn leaves ermsha_opamp and ermsha_amp_net simulated from their extractions. `signoff run signoff/ermsha_amp.toml` (kind analog, with signoff/ermsha_amp.limits.toml) checks the drawn core ermsha_amp for DRC and LVS and holds the function and settling rows on its extraction. `make extract` writes the extractions that both simulate, with the parallel fingers that Magic extracts one by one merged into one device each, and signoff compares them with the schematics before it uses them. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. A row or part that is not met or not built yet stands in signoff/pending with its figure and reason, and CI prints that list before the runs.
 
-Four benches are commands of the project's own. `python3 -m ermsha.model bench` (model) runs the model's block decks in benches/model and the noise deck through the corner's header and netlists, prints the parameters, and runs the model (model/ermsha_model.sv) on the 64-sample record. `python3 -m ermsha.model sfdr` (sfdr) runs the transistor record of benches/sfdr.sp the same way, then the same block decks and the model on the same record, and prints both. `python3 -m ermsha.logic` (logic) runs the Icarus testbench and reset test of benches/logic around rtl/ermsha_seq.sv and the model. `bash flow/run.sh` (flow) runs the stock OpenROAD flow on the sequencer and times the routed result at each corner. The routed result stays under build/ and is not committed, and the flow's own LVS is not run.
+Four benches are commands of the project's own. `python3 -m ermsha.model sfdr` (sfdr) runs the transistor record of benches/sfdr.sp through the corner's header and netlists in one ngspice process and, beside it in a second process, the model's block decks in benches/model and the noise deck. It then runs the model (model/ermsha_model.sv) on the same 64-sample record and prints both, so the block decks run once per corner. `python3 -m ermsha.model bench` (model) runs only the opamp's DC transfer and the track-and-reset leakage, whose rows bound what the model takes. `python3 -m ermsha.logic` (logic) runs the Icarus testbench and reset test of benches/logic around rtl/ermsha_seq.sv and the model. `bash flow/run.sh` (flow) runs the stock OpenROAD flow on the sequencer and times the routed result at each corner. The routed result stays under build/ and is not committed, and the flow's own LVS is not run.
+
+The sequencer has two forms, both made by `make seq` from the one Yosys netlist build/seq/ermsha_seq.v. The gate netlist build/seq/ermsha_seq.sp (ermsha/gates.py) holds the kit's cells at transistor level. The logic form build/seq/ermsha_seq_logic.sp (ermsha/digital.py) holds XSPICE gates and flip-flops read from the kit's Liberty functions, behind bridges that read the clock exactly at its mid-level corner, and drives amp and valid through kit cells on the circuit's supply so that their delay follows the corner (doc/notes/sequencer-as-logic.md). The function, sfdr, settle, cm_drift, offset and startup decks run the logic form, which takes about half the CPU of the gate netlist. The power deck runs the gate netlist, because it must count the sequencer's own clock power, and counts the hold falls in its window. The seq bench (benches/blocks/seq.sp) runs the gate netlist alone at every corner and counts every missing or late edge.
 
 ## 5 Run time
 

@@ -133,14 +133,14 @@ The model (model/ermsha_model.sv) is a real-number SystemVerilog module of the w
 | Phase | Equation |
 |---|---|
 | Track | each top plate follows its input through a first-order lag, whose time constant is read against the plate's level |
-| Sample | when phr falls, each summing node keeps Q = Cs (s - tp) + Cf (s - vo) + Cx (s - vo') + Cp s, with the outputs where reset left them, less (Cf - Cx) m (vh - vmid) for the share m of the previous held level vh that the unfinished reset leaves |
+| Sample | when phr falls, each summing node keeps Q = Cs (s - tp) + Cf (s - vo) + Cx (s - vo') + Cp s, with the outputs where reset left them, less (Cf - Cx) m (vh - vmid) for the share m of the previous held level vh that the unfinished reset leaves, and less what the input's slope S and level L at the sampling edge leave on the held difference, s1 S + s3 S^3 + q L S^2 |
 | Amplify | each output moves at dvo/dt = SR tanh(wu (u - u_dc(vo) - u_tail(vo)) / SR), where u = vx - s follows from Q, less (Cf - Cx) c3 (vo - vmid)^3, with the top plate falling along its measured shape to the leakage e vin |
 | Reset | each output settles from its held level by the same law into divided feedback, u = -betar (vo - vx), with no tail term |
 | Noise | one seeded Gaussian per sample on the input difference, switched off in every SFDR comparison |
 
 u_dc is the opamp's DC transfer, and u_tail is a least-squares cubic in vo for the input difference that remains at the end of amplify beyond it. SR is the slew rate, upward in amplify and downward in reset, and wu the unity-gain frequency, taken from the difference settling of a full-scale step between 30 and 3 mV of its final value, with beta = (Cf - Cx)/Csum. The memory m and the static cubic c3 are what the held difference of the whole analog path keeps beyond the opamp's end-of-amplify input difference, fitted as a + b L + c L^3 + m x over the input level L and half the previous held difference x (doc/attempts/model_agreement.md, Sections 4 and 7). The noise is the noise deck's own .noise estimate at the same corner and temperature, and it is switched off in every SFDR comparison.
 
-The parameters come from five short decks (benches/model), which `python3 -m ermsha.model bench` runs through the corner's header and netlists, the extracted leaves among them. caps.sp reads Cs, Cf, Cx and Cp of the network at 1 MHz, betar in reset and Cc. opamp_dc.sp sweeps the opamp's input difference in 0.5 uV steps with its bias block. tr_leak.sp sweeps the leakage of the track-and-reset network against input level in amplify and its track lag at the input frequency. amp_step.sp runs the analog path without the sequencer, with an ideal amp, as one stepping transient at reltol=1e-6 through seven input levels taken out of order after a full-scale warm-up sample. It gives the phase delays, the top plate's fall, the slew rates and the settling from its full-scale step, the end-of-amplify input difference of 14 output levels, and the held difference of each sample. benches/noise.sp gives the noise. The bench also runs the model at the same seven DC levels and prints the third harmonic that each held transfer gives for the record's sine. The table below gives the parameters at each corner, from `signoff sim signoff/ermsha.toml model --corner CORNER`.
+The parameters come from five short decks (benches/model), which the sfdr bench runs through the corner's header and netlists, the extracted leaves among them, in a second process beside its transistor record. caps.sp reads Cs, Cf, Cx and Cp of the network at 1 MHz, betar in reset and Cc. opamp_dc.sp sweeps the opamp's input difference in 0.5 uV steps with its bias block. tr_leak.sp sweeps the leakage of the track-and-reset network against input level in amplify and its track lag at the input frequency. amp_step.sp runs the analog path without the sequencer, with an ideal amp, as one stepping transient at reltol=1e-6. Its first eight samples take seven DC levels out of order after a full-scale warm-up sample, and give the phase delays, the top plate's fall, the slew rates and the settling from its full-scale step, the end-of-amplify input difference of 14 output levels, and the held difference of each sample. Its next eleven samples follow the record's own sine, and give the held difference that the input's slope at the sampling edge leaves (doc/attempts/model_agreement.md, Section 9). benches/noise.sp gives the noise. The bench also runs the model at the seven DC levels and prints the third harmonic that each held transfer gives for the record's sine. The model bench of the sign-off runs only opamp_dc.sp and tr_leak.sp, whose figures the model's own rows bound, and `make model-params CORNER=X` runs every deck through a configuration written under build/. The table below gives the parameters at each corner, from the sfdr bench's run folders of the CI of Section 6.
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -194,7 +194,7 @@ The spectrum and the output are from the tt run of the sfdr bench in the CI of S
 
 ## 9 Sequencer
 
-The sequencer (rtl/ermsha_seq.sv) is simulated at transistor level from the kit's cell netlists in every whole-circuit bench. Its four flip-flops are a copy of the kit's sg13g2_dfrbpq_1 with 10 fF of the kit's cparasitic on each of its 15 inner nodes, which ermsha/gates.py writes, because without them the solver stopped at the amp flip-flop's data input in 2 of 15 runs (doc/notes/sequencer-timestep-stops.md, Section 7). No other node of any deck carries added capacitance. The loads delay the hold edge at tt from 0.74 to 0.96 ns after the clock edge, by the same amount in every cycle, and the routed timing of the flow below does not include them. Its Icarus testbench (benches/logic/ermsha_logic_tb.sv) drives the model's phases from clk and rst_n, and checks the divide by two, valid on the fourth amplify phase after each of two resets, the order and complements of the phases, and each held difference against twice the input within 1 mV, with the model at its nominal parameters (model/nominal.params). The reset test (benches/logic/ermsha_reset_tb.sv) checks every output for x, z or NaN at 60 instants through two resets. The table below gives their figures and those of the OpenROAD flow (flow/run.sh), from the CI of Section 6.
+The sequencer (rtl/ermsha_seq.sv) is synthesised by Yosys to the kit's cells, and `make seq` turns that one netlist into two forms. The gate netlist (ermsha/gates.py) holds the kit's cells at transistor level. Its four flip-flops are a copy of the kit's sg13g2_dfrbpq_1 with 10 fF of the kit's cparasitic on each of its 15 inner nodes, because without them the solver stopped at the amp flip-flop's data input in 2 of 15 runs (doc/notes/sequencer-timestep-stops.md, Section 7). The power deck runs it in the whole circuit, because the power row must count the sequencer's clock power, and the seq bench runs it alone at every corner. The logic form (ermsha/digital.py) holds XSPICE gates and flip-flops whose logic is read from the kit's Liberty functions. Its bridges read the clock at a corner placed exactly at vdd/2 in the middle of each edge, so that every hold fall lies on its multiple of the clock period, and kit cells on the circuit's supply drive amp and valid, so that the delay from the clock follows the corner. The function, sfdr, settle, cm_drift, offset and startup decks run it (doc/notes/sequencer-as-logic.md). No node of any deck carries added capacitance beyond the flip-flops' loads. The loads delay the hold edge at tt from 0.74 to 0.96 ns after the clock edge, by the same amount in every cycle, and the routed timing of the flow below does not include them. Its Icarus testbench (benches/logic/ermsha_logic_tb.sv) drives the model's phases from clk and rst_n, and checks the divide by two, valid on the fourth amplify phase after each of two resets, the order and complements of the phases, and each held difference against twice the input within 1 mV, with the model at its nominal parameters (model/nominal.params). The reset test (benches/logic/ermsha_reset_tb.sv) checks every output for x, z or NaN at 60 instants through two resets. The table below gives their figures and those of the OpenROAD flow (flow/run.sh), from the CI of Section 6.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -228,21 +228,22 @@ Each row of the specification has a bench in benches/, run by `signoff run signo
 | Bench | Figures | Method |
 |---|---|---|
 | function | gain, leakage_pct | five levels, one sample each, least-squares fit of the held difference |
-| sfdr (command) | sfdr_dbc, rail_excursion_mv, model_error_db | 64 coherent samples at 29/64 of fs after three warm-up samples at reltol=1e-5, a scan of every switch terminal once the supply is up, then the model on the same record |
+| sfdr (command) | sfdr_dbc, rail_excursion_mv, model_sfdr_dbc, model_error_db | 64 coherent samples at 29/64 of fs after three warm-up samples, at reltol=1e-6 at tt and ss_cold and 1e-5 at ss_hot and ff_cold, a scan of every switch terminal once the supply is up, the block decks beside the record in a second process, then the model on the same record |
 | settle | error_mv | full-scale steps, against the same sequence with tclk 20 times longer, at reltol=1e-5 |
 | noise | noise_uvrms | .noise of the charge frozen on each summing node in reset, plus the amplify-phase output noise over the gain, at 85 C |
 | pm | amplify_deg, reset_deg | both loops broken at the opamp gates, difference and common mode |
 | cm_drift | drift_mv | output common mode over 32 samples from the first valid one, mid-scale input |
 | offset | offset_mv | fifth held sample at zero input, 30 fixed-seed mismatch samples |
-| power | power_mw | average supply power over four samples after four |
+| power | power_mw, hold_falls | average supply power over four samples after four, with the gate netlist of the sequencer, and the hold falls in that window |
+| seq | failures, clk_to_amp_min, clk_to_amp_max | the gate netlist of the sequencer alone, seven amp edges and valid after reset, every missing or late edge counted |
 | startup | first_valid_error_mv | 10 us supply ramp, first valid sample against the tenth |
-| model (command) | sfdr_dbc, opamp_gain_db, leakage_pct and the parameters | the block decks and the model's 64-sample record without noise |
+| model (command) | opamp_gain_db, leakage_pct | the opamp's DC transfer and the track-and-reset leakage, which the model takes |
 | logic (command) | failures, unknown_outputs | the Icarus testbench and reset test |
 | flow (command) | setup_slack_ns, hold_slack_ns, route_violations | the stock OpenROAD flow, then each corner timed alone on the routed result |
 
-The decks' step limits and tolerances are set by what their figures need: the model's stepping transient at reltol=1e-6 with a 1 ns limit, sfdr and settle at reltol=1e-5 with a 2 ns limit, function and offset at 1e-4 with 1 and 2 ns, cm_drift and startup at 1e-3 with 4 ns (doc/notes/held-sample-tolerance-floor.md, doc/notes/sequencer-timestep-stops.md). At 1e-3 the drift and first-sample figures carry up to 0.05 and 0.08 mV of solver error, against limits of 10 and 1 mV. ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise figure is an estimate from two .noise runs. It adds the two phases as if they were uncorrelated, which overstates the opamp noise below the sample rate.
+The decks' step limits and tolerances are set by what their figures need: the model's stepping transient at reltol=1e-6 with a 1 ns limit, sfdr at reltol=1e-6 at tt and ss_cold and 1e-5 at the other corners, and settle at 1e-5, both with a 2 ns limit, function and offset at 1e-4 with 1 and 2 ns, cm_drift and startup at 1e-3 with 4 ns (doc/notes/held-sample-tolerance-floor.md, doc/notes/sequencer-timestep-stops.md). ngspice lowers trtol to 1 for the whole circuit when XSPICE devices are present, so the decks with the logic form set it back with `set xtrtol`, 4 in the sfdr deck and 7 in the others (doc/notes/sequencer-as-logic.md). At 1e-3 the drift and first-sample figures carry up to 0.05 and 0.08 mV of solver error, against limits of 10 and 1 mV. ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise figure is an estimate from two .noise runs. It adds the two phases as if they were uncorrelated, which overstates the opamp noise below the sample rate.
 
-Four planted faults check that the sign-off sees a slip. Each is a patch that signoff applies to a copy.
+Five planted faults check that the sign-off sees a slip. Each is a patch that signoff applies to a copy.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -250,6 +251,7 @@ Four planted faults check that the sign-off sees a slip. Each is a patch that si
 | tests/faults/tr_s1_tenth_width.patch | S1 drawn at a tenth of its width | the model's leakage row (0.65 % at ss_hot) |
 | tests/faults/layout_cx_top_plate.patch | each Cx top plate on the other side's summing node in the layout script | LVS of ermsha_amp |
 | tests/faults/seq_valid_early.patch | valid one amplify phase early | logic testbench |
+| tests/faults/seq_amp_reset_low.patch | the amp flip-flop's reset tied to vss in the gate-netlist converter | seq_bench (16 failures at every corner) |
 
 The blocks were also run at the crossings of the specification's ranges, outside CI (doc/crossings.md).
 
