@@ -26,9 +26,9 @@ OUTPUT_RAMP = "20p"
 
 # Each output is driven from its bridge through kit cells with their inputs
 # tied, and the kit's cparasitic on the nodes between them. The stacked PMOS
-# of the NOR gates slow down at the cold corners as the flip-flop's transfer
-# gates do, which an inverter chain does not, and the two loads set the rising
-# and falling delay apart.
+# of the NOR gates slow down at the cold corners as the gate netlist's
+# flip-flop does, which an inverter chain does not, and the two loads set the
+# rising and falling delay apart (doc/notes/sequencer-as-logic.md).
 OUTPUT_DRIVER = [("sg13g2_nor2_1", "7.7f"), ("sg13g2_nor3_1", "10.7f"),
                  ("sg13g2_nor2_1", "7.7f"), ("sg13g2_inv_1", None)]
 
@@ -154,7 +154,10 @@ def read_liberty_cells(path, names):
         if body is None:
             raise LogicError(f"cell {name} is not in the Liberty file {path}")
         tokens = liberty_tokens(body)
-        _, groups, index = parse_group(tokens + [("punct", "}")], 0)
+        try:
+            _, groups, index = parse_group(tokens + [("punct", "}")], 0)
+        except IndexError:
+            raise LogicError(f"Liberty: cell {name} ends inside a statement")
         if index != len(tokens) + 1:
             raise LogicError(f"Liberty: cell {name} has text after its last group")
         cells[name] = liberty_cell(name, groups, farads)
@@ -423,7 +426,6 @@ def map_cell(logic, instance, cell, where):
                              "which is neither an input nor a state")
         return "logic_" + given[name]
 
-    instance_name = owner
     functions = {}
     for pin, info in pins.items():
         if info["direction"] == "output" and given.get(pin) is not None:
@@ -440,7 +442,7 @@ def map_cell(logic, instance, cell, where):
 
     for pin, tree in sorted(functions.items()):
         suffix = "" if len(functions) == 1 and not flop else f"_{pin.lower()}"
-        logic.drive(tree, "logic_" + given[pin], nets, owner, instance_name + suffix)
+        logic.drive(tree, "logic_" + given[pin], nets, owner, owner + suffix)
 
     if flop:
         parsed = {}
@@ -455,7 +457,7 @@ def map_cell(logic, instance, cell, where):
         preset = logic.operand(parsed["preset"], nets, owner) if "preset" in parsed else "NULL"
         clear = logic.operand(parsed["clear"], nets, owner) if "clear" in parsed else "NULL"
         true, inverted = (states[state] or "NULL" for state in flop["states"])
-        logic.add(instance_name + "_ff", "flop", [data, clock, preset, clear, true, inverted])
+        logic.add(owner + "_ff", "flop", [data, clock, preset, clear, true, inverted])
 
 
 def port_load(port, design, liberty):

@@ -306,6 +306,16 @@ def test_unsupported_cell_raises(cell, message):
         digital.read_liberty_cells(FAULTS_FILE, [cell])
 
 
+@pytest.mark.parametrize("body", ['pin (Y) { direction : "output"; function : "A" ',
+                                  'pin (Y) { function : "A"; }',
+                                  'pin (Y) { direction "output"; }'])
+def test_garbled_liberty_raises(tmp_path, body):
+    (tmp_path / "cells.lib").write_text("library (x) {\n  capacitive_load_unit (1,pf);\n"
+                                        f"  cell (broken) {{ {body} }}\n}}\n")
+    with pytest.raises(digital.LogicError):
+        digital.read_liberty_cells(tmp_path / "cells.lib", ["broken"])
+
+
 def test_latch_raises():
     with pytest.raises(digital.LogicError, match="latch group is not supported"):
         digital.read_liberty_cells(LIBERTY_FILE, ["sg13g2_dlhq_1"])

@@ -60,10 +60,11 @@ cvalid_logic valid_logic 0  20f
 run
 let vh = 0.5 * vecmax(v(vdd))
 
-* Amp edges 1 to 4 of each kind, on clock rises 2 to 9, and valid. The
-* delays are the means of edges 2 to 4, because the first rise of amp after
-* reset differs from the later ones by a few picoseconds in the logic form.
-* The skews take every edge.
+* Amp edges 1 to 4 of each kind, on clock rises 2 to 9, and valid. Each is
+* measured from its clock edge, because meas keeps seven digits of an
+* absolute time. The delays are the means of edges 2 to 4, since the first
+* rise of amp after reset differs from the later ones in the logic form, and
+* the skews take every edge.
 let bad = -1e9
 let failed = 0
 let skew_rise_max = -1e9
@@ -80,23 +81,19 @@ let edge = 1
 while edge le 4
   let up_count = 2 * edge
   let down_count = 2 * edge + 1
-  let clock_up = bad
-  let clock_down = bad
   let gate_rise = bad
   let logic_rise = bad
   let gate_fall = bad
   let logic_fall = bad
   let gate_hold = bad
   let logic_hold = bad
-  meas tran clock_up when v(clk_src)=$&vh rise=$&up_count
-  meas tran clock_down when v(clk_src)=$&vh rise=$&down_count
-  meas tran gate_rise when v(amp_gate)=$&vh rise=$&edge
-  meas tran logic_rise when v(amp_logic)=$&vh rise=$&edge
-  meas tran gate_fall when v(amp_gate)=$&vh fall=$&edge
-  meas tran logic_fall when v(amp_logic)=$&vh fall=$&edge
-  meas tran gate_hold when v(hold_gate)=$&vh fall=$&edge
-  meas tran logic_hold when v(hold_logic)=$&vh fall=$&edge
-  foreach name clock_up clock_down gate_rise logic_rise gate_fall logic_fall gate_hold logic_hold
+  meas tran gate_rise trig v(clk_src) val=$&vh rise=$&up_count targ v(amp_gate) val=$&vh rise=$&edge
+  meas tran logic_rise trig v(clk_src) val=$&vh rise=$&up_count targ v(amp_logic) val=$&vh rise=$&edge
+  meas tran gate_fall trig v(clk_src) val=$&vh rise=$&down_count targ v(amp_gate) val=$&vh fall=$&edge
+  meas tran logic_fall trig v(clk_src) val=$&vh rise=$&down_count targ v(amp_logic) val=$&vh fall=$&edge
+  meas tran gate_hold trig v(clk_src) val=$&vh rise=$&down_count targ v(hold_gate) val=$&vh fall=$&edge
+  meas tran logic_hold trig v(clk_src) val=$&vh rise=$&down_count targ v(hold_logic) val=$&vh fall=$&edge
+  foreach name gate_rise logic_rise gate_fall logic_fall gate_hold logic_hold
     if $name = bad
       echo measure $name of edge $&edge failed
       let failed = failed + 1
@@ -112,28 +109,26 @@ while edge le 4
   let skew_hold_max = max(skew_hold_max, skew_hold)
   let skew_hold_min = min(skew_hold_min, skew_hold)
   if edge ge 2
-    let delay_rise_gate = delay_rise_gate + (gate_rise - clock_up) * 1e12 / 3
-    let delay_rise_logic = delay_rise_logic + (logic_rise - clock_up) * 1e12 / 3
-    let delay_fall_gate = delay_fall_gate + (gate_fall - clock_down) * 1e12 / 3
-    let delay_fall_logic = delay_fall_logic + (logic_fall - clock_down) * 1e12 / 3
+    let delay_rise_gate = delay_rise_gate + gate_rise * 1e12 / 3
+    let delay_rise_logic = delay_rise_logic + logic_rise * 1e12 / 3
+    let delay_fall_gate = delay_fall_gate + gate_fall * 1e12 / 3
+    let delay_fall_logic = delay_fall_logic + logic_fall * 1e12 / 3
   end
   let edge = edge + 1
 end
 
 let gate_valid = bad
 let logic_valid = bad
-let c_valid = bad
-meas tran c_valid when v(clk_src)=$&vh rise=8
-meas tran gate_valid when v(valid_gate)=$&vh rise=1
-meas tran logic_valid when v(valid_logic)=$&vh rise=1
-foreach name c_valid gate_valid logic_valid
+meas tran gate_valid trig v(clk_src) val=$&vh rise=8 targ v(valid_gate) val=$&vh rise=1
+meas tran logic_valid trig v(clk_src) val=$&vh rise=8 targ v(valid_logic) val=$&vh rise=1
+foreach name gate_valid logic_valid
   if $name = bad
     echo measure $name failed
     let failed = failed + 1
   end
 end
-let delay_valid_gate = (gate_valid - c_valid) * 1e12
-let delay_valid_logic = (logic_valid - c_valid) * 1e12
+let delay_valid_gate = gate_valid * 1e12
+let delay_valid_logic = logic_valid * 1e12
 let skew_valid = delay_valid_logic - delay_valid_gate
 
 echo
