@@ -1,6 +1,6 @@
 # Sequencer as logic in the whole-circuit decks
 
-The whole-circuit decks function, sfdr, settle, cm_drift, offset and startup simulate the sequencer as XSPICE logic behind bridges, with amp and valid driven by kit cells on the circuit's supply. The logic is generated from the same Yosys netlist as the gate-level SPICE form, build/seq/ermsha_seq.v, and each cell's logic is read from the kit's Liberty file. The power deck keeps the gate netlist build/seq/ermsha_seq.sp, and the logic bench, the flow and the block deck benches/blocks/seq.sp judge the sequencer as it is built.
+The whole-circuit decks function, sfdr, settle, cm_drift, offset and startup simulate the sequencer as XSPICE logic behind bridges, with amp and valid driven by kit cells on the circuit's supply. The logic is generated from the same Yosys netlist as the gate-level SPICE form, build/seq/ermsha_seq.v, and each cell's logic is read from the kit's Liberty file. The harness includes no sequencer, so each deck includes the form it runs. The power deck is left to the gate netlist build/seq/ermsha_seq.sp, and the logic bench, the flow and the block deck benches/blocks/seq.sp judge the sequencer as it is built.
 
 ## 1 Design
 
@@ -19,7 +19,7 @@ The table below lists the parts of the subcircuit.
 
 The bridges and flip-flops add 62 ps at every corner, and the driver chain gives the rest of the delay from the clock to amp, so the delay follows the corner through the kit's devices. The loads between the drivers were set so that both edges of amp match the gate netlist at tt. The stacked PMOS of the NOR cells slow down at the cold corners as the flip-flop does, which an inverter chain does not (Section 7.1). The load on each output is the net's wire load of the kit's 0_1k model by fanout and the Liberty input capacitance of the cells that read it inside the gate netlist, which brings the edges of amp closer to the gate netlist's (Section 7.2). The driver cells are copies of the kit's netlists under the block's name (ermsha_seq_sg13g2_nor2_1 and so on), because the sfdr command composes its deck from the cells it lists, and these include no standard cell.
 
-During the supply ramp of the startup deck the flip-flops are held in reset from the start, the output bridges drive 0 V and amp stays low while the drivers' supply rises.
+During the supply ramp of the startup deck the flip-flops are held in reset from the start, the output bridges drive 0 V and amp stays low while the drivers' supply rises. A copy of the composed startup deck at tt that also saved amp gave at most 0.165 V on amp during the 10 us ramp (0.166 V with the gate netlist), and amp first rose at 10.10 us, on the first clock rise after reset is released, with both forms.
 
 The configuration signoff/ermsha.toml lists no sequencer cell, so signoff neither replaces nor drops the include. The composed decks of `signoff sim signoff/ermsha.toml function --corner tt` (run.sp) and of the sfdr command (sfdr.sp, written by ermsha/model.py) include build/seq/ermsha_seq_logic.sp after the harness, and their cells.spice holds no ermsha_seq.
 
@@ -121,7 +121,7 @@ Chains of kit cells were then compared by hand on a 20 ps ramp with a 13 fF load
 
 ### 7.2 Hold falls against amp
 
-With amp driven by the last inverter alone, the hold falls of the logic form came about 29 ps early at tt while amp fell about 14 ps early, because amp's edge was faster than the gate netlist's, whose amp also drives two of its own gates and their wire. With the load of Section 1 on each output, the hold skew of the final form at tt lies within 1.3 ps of the amp skew (Section 3).
+With amp driven by the last inverter alone, the hold falls of the logic form came about 29 ps early at tt while amp fell about 14 ps early, because amp's edge was faster than the gate netlist's, whose amp also drives two of its own gates and their wire. With the load of Section 1 on each output, the hold skew of the final form at tt lies within 1 ps of the skew of amp's fall (Section 3).
 
 ### 7.3 Operating point of the block deck
 
