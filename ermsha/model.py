@@ -936,12 +936,12 @@ def deck_reltol(text: str, reltol: str | None = None) -> tuple[str, float]:
 
 
 # Corners whose record at the deck's reltol=1e-5 sits at the solver's floor
-# run at 1e-6. tt moved by 2.4 dB from 1e-5 to 1e-6 and by 0.2 dB to 1e-7.
-# ss_cold moved by 5.2 dB to 1e-6 and by 3.1 dB back to 1e-7, because its
-# third harmonic of about 1 uV lies at the floor at every tolerance tried.
-# ss_hot moved by 0.03 dB to 1e-6 and ff_cold by 0.2 dB, so both keep 1e-5
-# (doc/notes/held-sample-tolerance-floor.md, Section 5).
-FLOOR_RELTOL = {"tt": "1e-6", "ss_cold": "1e-6"}
+# run at 1e-6. With the logic form of the sequencer tt moved by 1.6 dB from
+# 1e-5 to 1e-6, and ff_cold by 3.0 dB. At ss_cold and ff_cold the third
+# harmonic is below 1 uV and the figure moves by several dB between 1e-5,
+# 1e-6 and 1e-7. ss_hot, whose third harmonic is about 6 uV, moved by 0.03 dB
+# to 1e-6 and keeps 1e-5 (doc/notes/held-sample-tolerance-floor.md, Section 5).
+FLOOR_RELTOL = {"tt": "1e-6", "ss_cold": "1e-6", "ff_cold": "1e-6"}
 
 
 def record_reltol(corner: str | None, reltol: str | None) -> str | None:

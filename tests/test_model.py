@@ -652,6 +652,7 @@ def test_model_record_adds_the_slope_terms(tmp_path):
 def test_record_reltol_by_corner():
     assert model.record_reltol("tt", None) == "1e-6"
     assert model.record_reltol("ss_cold", None) == "1e-6"
+    assert model.record_reltol("ff_cold", None) == "1e-6"
     assert model.record_reltol("ss_hot", None) is None
     assert model.record_reltol(None, None) is None
     assert model.record_reltol("tt", "1e-7") == "1e-7"

@@ -50,13 +50,15 @@ Every SFDR is set by the third harmonic. At tt the record at 1e-5 is 3 dB below 
 
 ## 5 Tolerance of the sign-off's record at each corner
 
-The record was run at 1e-6 at ss_hot and ss_cold on the tree with the loaded flip-flops and the vcn decoupling, through `make sfdr-tolerance CORNER=X RELTOL=1e-6`, beside the records at 1e-5 of `signoff sim signoff/ermsha.toml sfdr --corner X`. The table below adds these runs to those of Section 4 and the CI before this change. CPU is that of the whole bench, block decks included, on a machine with four to eight other runs.
+The records below were run on the tree with the loaded flip-flops and the vcn decoupling. "Gates" is the sequencer's gate netlist and "logic" its XSPICE form with trtol set back to 3 or 4 (doc/notes/sequencer-as-logic.md). The gate-netlist records at 1e-5 are from `signoff sim signoff/ermsha.toml sfdr --corner X`, the others from `make sfdr-tolerance CORNER=X RELTOL=Y` or the same configuration written under build/. The tt runs of the gate netlist at 1e-6 and 1e-7 predate the flip-flop loads (Section 4).
 
-| Corner | 1e-5 | 1e-6 | 1e-7 | Setting |
-|---|---|---|---|---|
-| tt | 114.61 dBc | 116.96 dBc | 117.17 dBc | 1e-6 |
-| ss_cold | 110.8 dBc | 111.48 dBc | SS_COLD_1E7 | 1e-6 |
-| ss_hot | 96.73 dBc | 96.70 dBc | | 1e-5 |
-| ff_cold | 116.5 dBc | 116.67 dBc | 116.98 dBc | 1e-5 |
+| Corner | Gates 1e-5 | Gates 1e-6 | Gates 1e-7 | Logic 1e-5 | Logic 1e-6 | Logic 1e-7 | Setting |
+|---|---|---|---|---|---|---|---|
+| tt | 114.61 | 116.96 | 117.17 | 116.03 (trtol 4) | 117.59 (trtol 4) | | 1e-6 |
+| ss_cold | 110.8 | 111.48 | 114.49 | 111.41 (trtol 3) | 116.65 (trtol 3), 115.03 (trtol 4) | 113.55 (trtol 3) | 1e-6 |
+| ss_hot | 96.73 | 96.70 | | 96.55 (trtol 4) | | | 1e-5 |
+| ff_cold | 116.5 | 116.67 | 116.98 | 113.21 (trtol 4) | 116.34 (trtol 3), 116.24 (trtol 4) | | 1e-6 |
 
-A corner runs at 1e-6 where its figure moves by more than 0.5 dB from 1e-5 to 1e-6, because there the record sits at the solver's floor. The sfdr bench takes the setting from the corner (FLOOR_RELTOL in ermsha/model.py), and `make sfdr-tolerance` still runs any corner at any tolerance. The records at 1e-6 took 1726 s (ss_hot) and 1904 s (ss_cold) of CPU against 1010 s for ss_hot at 1e-5, all with the transistor sequencer.
+A corner runs at 1e-6 where its figure moves by more than 0.5 dB from 1e-5 to 1e-6, because there the record sits at the solver's floor. At tt the figure has converged at 1e-6. At ss_hot it has converged at 1e-5, where its third harmonic is about 6 uV. At ss_cold and ff_cold the third harmonic is 0.6 to 1 uV, and at ss_cold the held samples of the gate netlist at 1e-6 and 1e-7 differ by 0.49 uV rms (`python3 -m ermsha.edges compare`), so the figure there moves by several dB with the tolerance and with trtol and has not converged at any tolerance that was run. Both run at 1e-6 like tt, and their figures are read as lying 110 to 117 dBc. The gate netlist's own hold falls at ss_cold lie up to 2.07 ps off their multiple of the period, which at the input's largest slope of 0.712 V/us moves a sample by 1.5 uV, so with the gate netlist the record cannot settle below that level at any tolerance.
+
+The sfdr bench takes the setting from the corner (FLOOR_RELTOL in ermsha/model.py), and `make sfdr-tolerance` still runs any corner at any tolerance. The records of the logic form took 574, 972 and 1617 s of CPU at ss_cold at 1e-5, 1e-6 and 1e-7 with trtol 3, run side by side, and those of the gate netlist 1010 s (ss_hot, 1e-5), 1726 s (ss_hot, 1e-6) and 3309 s (ss_cold, 1e-7), block decks included.
