@@ -16,36 +16,35 @@ ermsha is a 1.2 V pseudo-differential sample-and-hold amplifier in IHP SG13G2 fo
 
 ## 2 Results
 
-The figures below are from the last whole sign-off, `bash .ci/run` in a fresh clone, which runs `signoff run signoff/ermsha.toml` and `signoff run signoff/ermsha_amp.toml`. In signoff/ermsha.toml the two drawn leaves of the core (ermsha_opamp and ermsha_amp_net) are simulated from their extractions and every other block from its schematic, with the sequencer as sg13g2 cells. signoff labels those rows "schematic", because the blocks around the core are not drawn. In signoff/ermsha_amp.toml the whole drawn core is simulated from its extraction. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives), ss_hot (1.08 V, 85 C, wcs) and ff_cold (1.32 V, -20 C, bcs), and the noise row runs each of them at 85 C.
+The figures below are from the last whole sign-off, `bash .ci/run` in a fresh clone, which runs `signoff run signoff/ermsha.toml` and `signoff run signoff/ermsha_amp.toml`. Both ended SIGNOFF PASS. In signoff/ermsha.toml the two drawn leaves of the core (ermsha_opamp and ermsha_amp_net) are simulated from their extractions and every other block from its schematic. The whole-circuit decks run the sequencer as XSPICE logic made from its gate netlist, the power deck runs the gate netlist at transistor level, and the seq bench runs the gate netlist alone (Section 4). signoff labels those rows "schematic", because the blocks around the core are not drawn. In signoff/ermsha_amp.toml the whole drawn core is simulated from its extraction. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives), ss_hot (1.08 V, 85 C, wcs) and ff_cold (1.32 V, -20 C, bcs), and the noise row runs each of them at 85 C.
 
 The table below gives each row's limit and its figure at every corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
-| Differential gain | 1.98 to 2.02 | 1.9988 | 1.9989 | 1.9978 | 1.9990 | leaves extracted |
-| Differential gain, core | 1.98 to 2.02 | 1.9988 | 1.9989 | 1.9978 | 1.9990 | core extracted |
-| SFDR (dBc) | at least 66 | 114.6 | 110.8 | 96.7 | 116.5 | leaves extracted |
-| Switch terminal beyond a rail (mV) | at most 50 | 4.7 | 11.6 | 3.0 | 20.9 | leaves extracted |
+| Differential gain | 1.98 to 2.02 | 1.9988 | 1.9988 | 1.9978 | 1.9990 | leaves extracted |
+| Differential gain, core | 1.98 to 2.02 | 1.9988 | 1.9988 | 1.9978 | 1.9991 | core extracted |
+| SFDR (dBc) | at least 66 | 117.6 | 115.0 | 96.6 | 116.2 | leaves extracted |
+| Switch terminal beyond a rail (mV) | at most 50 | 4.8 | 11.7 | 3.0 | 21.0 | leaves extracted |
 | Settling error (mV) | at most 0.4 | 0.056 | 0.082 | 0.044 | 0.058 | leaves extracted |
-| Settling error, core (mV) | at most 0.4 | 0.056 | 0.081 | 0.043 | 0.058 | core extracted |
+| Settling error, core (mV) | at most 0.4 | 0.056 | 0.082 | 0.044 | 0.058 | core extracted |
 | Input-referred noise at 85 C (uVrms) | at most 180 | 156.1 | 147.7 | 147.7 | 167.4 | leaves extracted |
 | Track noise over node kT/C, at 85 C | at least 1 | 1.095 | 1.039 | 1.039 | 1.162 | leaves extracted |
 | Phase margin in amplify (deg) | at least 55 | 79.1 | 80.7 | 81.1 | 76.2 | leaves extracted |
 | Phase margin in reset (deg) | at least 45 | 68.3 | 79.9 | 75.1 | 64.7 | leaves extracted |
-| Output common-mode drift (mV) | at most 10 | 0.043 | 0.051 | 0.046 | 0.019 | leaves extracted |
-| First valid sample error (mV) | at most 1 | 0.038 | 0.023 | 0.007 | 0.003 | leaves extracted |
-| Model SFDR (dBc) | at least 66 | 113.4 | 108.6 | 100.1 | 122.2 | block decks |
-| Model against transistors (dB) | at most 3 | 1.2 | 2.1 | 3.4 | 5.8 | block decks |
+| Output common-mode drift (mV) | at most 10 | 0.041 | 0.030 | 0.021 | 0.041 | leaves extracted |
+| First valid sample error (mV) | at most 1 | 0.024 | 0.048 | 0.005 | 0.005 | leaves extracted |
+| Model SFDR (dBc) | at least 66 | 116.4 | 114.0 | 97.7 | 116.4 | block decks |
+| Model against transistors (dB) | at most 3 | 1.16 | 1.00 | 1.16 | 0.21 | block decks |
 | Least opamp DC gain (dB) | at least 70 | 83.0 | 81.6 | 75.2 | 85.6 | leaves extracted |
 | Top-plate leakage (%) | at most 0.3 | 0.049 | 0.040 | 0.082 | 0.045 | schematic |
+| Sequencer gate netlist, failed checks | 0 | 0 | 0 | 0 | 0 | gate netlist |
 
-At tt the power is 1.759 mW against 1.8 mW, and the differential output offset of 30 fixed-seed mismatch samples is 4.9 mV at 3 sigma against 30 mV. The sequencer's testbench and reset test in Icarus report no failure and no unknown output, and the routed sequencer has 1.820 ns of setup slack at the slow corner, 0.125 ns of hold slack at the fast corner, both with a 5 % derate, and no router violation. The stretch rows are printed and gate nothing: SFDR at tt is 114.6 dBc against 74 (met), and the noise is 167.4 uVrms at ff_cold against 130 (not met). The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis (doc/attempts/noise.md). The last two rows are the project's own bounds on the block figures that the model takes. The model's agreement with the transistors is not met at ss_hot and ff_cold, and stands in signoff/pending after twelve recorded attempts (doc/attempts/model_agreement.md).
+At tt the power is 1.759 mW against 1.8 mW, with 4 hold falls in its averaging window as a working sequencer gives, and the differential output offset of 30 fixed-seed mismatch samples is 5.7 mV at 3 sigma against 30 mV. The sequencer's testbench and reset test in Icarus report no failure and no unknown output, and the routed sequencer has 1.820 ns of setup slack at the slow corner, 0.125 ns of hold slack at the fast corner, both with a 5 % derate, and no router violation. The stretch rows are printed and gate nothing: SFDR at tt is 117.6 dBc against 74 (met), and the noise is 167.4 uVrms at ff_cold against 130 (not met). The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis (doc/attempts/noise.md). The least opamp gain, the leakage and the sequencer row are the project's own bounds.
 
-The NMOS cascode gate line vcn of each opamp now has twice its current and 2000 um2 of NMOS gate, which removed the slow settling tail that set the third harmonic at ss_hot and ss_cold (doc/notes/vcn-decoupling-startup.md). Against the sign-off before it, SFDR rose from 86.3 to 96.7 dBc at ss_hot and from 93.7 to 110.8 dBc at ss_cold, and the settling error fell at every corner, from 0.161 to 0.044 mV at ss_hot. The whole-circuit decks carry no node shunt any more. Only the sequencer's flip-flops, a copy of the kit's cell, carry 10 fF of the kit's cparasitic on each inner node (doc/notes/sequencer-timestep-stops.md, Section 7).
+The model's agreement with the transistors is met at every corner. The model now carries the held difference that the input's slope at the sampling edge leaves through reset, fitted from a stepping transient that follows the record's own sine (doc/attempts/model_agreement.md, Section 9). The record runs at reltol=1e-6 at tt, ss_cold and ff_cold, where its figure sits at the solver's floor at 1e-5, and at 1e-5 at ss_hot, where it has converged (doc/notes/held-sample-tolerance-floor.md, Section 5). At ss_cold and ff_cold the third harmonic is below 1 uV and the figure moves by several dB between tolerances, so the agreement there is read against a record whose own spread is of the same size.
 
-The SFDR figures come from a record at reltol=1e-5. At ff_cold that figure has converged (116.7 dBc at 1e-6 and 117.0 dBc at 1e-7), and at tt it has not (117.0 dBc at 1e-6 and 117.2 dBc at 1e-7). ss_hot and ss_cold were not run at a tighter tolerance. The tighter runs were made by hand on copies of the composed deck, as `make sfdr-tolerance` does through the bench (doc/notes/held-sample-tolerance-floor.md, Section 4).
-
-The drawn core passes DRC with zero errors and LVS against its schematic, with an area of 153,290 um2 and 4606 fF of extracted wiring capacitance. The four planted faults are caught: R2 of the track-and-reset network wired from the input fails the function row, S1 drawn at a tenth of its width fails the model's leakage row (0.65 % at ss_hot), valid one amplify phase early fails the logic testbench, and a Cx top plate on the other side's summing node fails LVS.
+The drawn core passes DRC with zero errors and LVS against its schematic, with an area of 153,290 um2 and 4606 fF of extracted wiring capacitance. The five planted faults are caught: R2 of the track-and-reset network wired from the input fails the function row, S1 drawn at a tenth of its width fails the model's leakage row, valid one amplify phase early fails the logic testbench, the amp flip-flop's reset tied to vss in the gate netlist fails the sequencer row, and a Cx top plate on the other side's summing node fails LVS.
 
 ## 3 Set-up and use
 
@@ -53,22 +52,22 @@ The project needs ngspice 45, Yosys with read_slang, Icarus Verilog (`iverilog -
 
 | Command | What it does |
 |---|---|
-| `make sim` | synthesises the sequencer, draws and extracts the core, then runs the whole circuit at tt through the function and sfdr benches one after the other (about 40 minutes). It prints their figures, the model's among them, and then every row met or missed, each missed row with its reason from signoff/pending. A missed row leaves the exit status at 0, and only a failed simulation fails make. The log is build/sim.log |
-| `make test` | runs the pytest suite of the measurements, the gate-netlist converter, the extraction merge, the noise breakdown, the crossings script, the model's helpers, the logic runner and the summary of `make sim` |
+| `make sim` | synthesises the sequencer, draws and extracts the core, then runs the whole circuit at tt through the function and sfdr benches one after the other (about 15 minutes). It prints their figures, the model's among them, and then every row met or missed, each missed row with its reason from signoff/pending. A missed row leaves the exit status at 0, and only a failed simulation fails make. The log is build/sim.log |
+| `make test` | runs the pytest suite of the measurements, the gate-netlist converter and its logic form (ermsha/digital.py), the hold-edge spacing and held-sample comparison of two records (ermsha/edges.py), the extraction merge, the noise breakdown, the crossings script, the model's helpers, the logic runner and the summary of `make sim` |
 
 Other targets are listed below.
 
 | Target | What it does |
 |---|---|
-| `make build` | every generated file: the sequencer's gate netlist and its SPICE form, the gm/ID tables in build/gmid, the drawn core in build/gds and its extractions in build/merged |
+| `make build` | every generated file: the sequencer's gate netlist and its two SPICE forms (gate netlist and logic form), the gm/ID tables in build/gmid, the drawn core in build/gds and its extractions in build/merged |
 | `make layout`, `make extract`, `make layout-png` | the drawn core, its merged extractions and its plot |
 | `make signoff` | the whole sign-off of the models configuration |
-| `make model-sfdr CORNER=ss_hot`, `make model-sndr CORNER=ss_hot` | the model's block decks at one corner, then a 4096-sample record without or with noise (about 10 minutes). `TEMP=85` runs the corner at 85 C, as the noise row does |
-| `make sfdr-tolerance CORNER=tt RELTOL=1e-7` | the transistor record of the sfdr bench at another solver tolerance, through a copy of the configuration under build/, outside CI (20 minutes to hours) |
+| `make model-sfdr CORNER=ss_hot`, `make model-sndr CORNER=ss_hot` | every block deck of the model at one corner, through a copy of the configuration written under build/params, then a 4096-sample record without or with noise (about 10 minutes). `TEMP=85` runs the corner at 85 C, as the noise row does |
+| `make sfdr-tolerance CORNER=tt RELTOL=1e-7` | the transistor record of the sfdr bench at another solver tolerance, through a copy of the configuration under build/, outside CI (10 minutes to an hour). make ends with an error whenever a row misses, the model's agreement at another tolerance included, so read the run's figures |
 | `make logic` | the sequencer's testbench and reset test in Icarus |
 | `make flow` | the sequencer through the OpenROAD flow, timed at the slow and fast corners (about 1 minute) |
 | `make crossings` | the blocks at the crossings of the specification's ranges, outside CI (doc/crossings.md) |
-| `make plots` | the datasheet plots, from the tt sfdr and model runs and the ff_cold noise run of the last `make signoff` |
+| `make plots` | the datasheet plots, from the tt run of the sfdr bench (the record and the model's stepping transient) and the ff_cold noise run of the last `make signoff`, or of another sign-off folder given as `PLOT_RUN` |
 | `make gmid` | the gm/ID tables |
 
 ## 4 Sign-off
@@ -81,25 +80,30 @@ The sequencer has two forms, both made by `make seq` from the one Yosys netlist 
 
 ## 5 Run time
 
-The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME, timed by `/usr/bin/time -v`) took 5.24 CPU-hours (18,849 s of user and system time) and 49:40.88 on 8 cores. That is over the plan's budget of 3 CPU-hours, and the overrun stands in signoff/pending. Part of it is the machine: the flow bench, whose design and script did not change, took 94 s against 64 s in the CI before, and the other benches grew by 1.5 to 2.3 times. The rest is the model's stepping transient at reltol=1e-6, which runs in the model bench, the sfdr bench and the model fault at every corner, and the sfdr record, which takes about 1.3 times its earlier CPU once the machine's factor is taken out. doc/notes/cpu-budget.md charges the planned rows against the budget. The table below gives each bench's share, summed over its runs, before (the CI of the previous sign-off, with the 10 fF shunt on every node) and after (this CI). Each run is one ngspice thread, and its time is the time between the deck and the end of its log, with other runs on the other cores.
+The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME, timed by `/usr/bin/time -v`) took 4,553 CPU-seconds (1.26 CPU-hours of user and system time) and 15:07 on 8 cores, against the budget of 3 CPU-hours. The flow bench, whose design and script did not change, is the yardstick of the machine's speed: it took 41 s in this CI, against 94 s in the CI before and 64 s in the one before that. Scaled by the flow bench to the speed of the CI before, this sign-off would take about 10,400 s, still within the 10,800 s. The table below gives each bench's share, summed over its runs, in the CI before (the gate netlist of the sequencer in every whole-circuit deck, the model's block decks in the model bench, the sfdr bench and the model fault, every record at reltol=1e-5) and in this CI. Each run is one ngspice thread, and its time is the time between its deck and the end of its log, with other runs on the other cores. The sfdr bench's time is the CPU that it prints, record_cpu_s for the record and block_cpu_s for the block decks beside it.
 
-| Configuration | Bench | Runs | Before (s) | After (s) |
+| Configuration | Bench | Runs | CI before (s) | This CI (s) |
 |---|---|---|---|---|
-| signoff/ermsha.toml | sfdr (transistor record, block decks and model) | 4 | 4612 | 8729 |
-| signoff/ermsha.toml | offset | 30 | 1482 | 2569 |
-| signoff/ermsha.toml | settle | 4 | 765 | 1340 |
-| signoff/ermsha.toml | cm_drift | 4 | 677 | 1125 |
-| signoff/ermsha_amp.toml | settle | 4 | 677 | 1172 |
-| signoff/ermsha.toml | startup | 4 | 347 | 673 |
-| signoff/ermsha.toml | function | 4 | 290 | 672 |
-| signoff/ermsha_amp.toml | function | 4 | 272 | 589 |
-| signoff/ermsha.toml | model | 4 | 141 | 705 |
-| signoff/ermsha.toml | power | 1 | 82 | 124 |
-| signoff/ermsha.toml | flow | 1 | 64 | 94 |
-| signoff/ermsha.toml | pm, noise, logic | 9 | 32 | 49 |
-| both | faults, DRC, LVS, extraction, build and tests | | about 520 | about 1010 |
+| signoff/ermsha.toml | sfdr (record, block decks beside it, and model) | 4 | 8729 | 2851 |
+| signoff/ermsha.toml | offset | 30 | 2569 | 397 |
+| signoff/ermsha.toml | settle | 4 | 1340 | 320 |
+| signoff/ermsha.toml | cm_drift | 4 | 1125 | 288 |
+| signoff/ermsha_amp.toml | settle | 4 | 1172 | 207 |
+| signoff/ermsha.toml | function | 4 | 672 | 135 |
+| signoff/ermsha.toml | startup | 4 | 673 | 103 |
+| signoff/ermsha_amp.toml | function | 4 | 589 | 92 |
+| signoff/ermsha.toml | seq |  4 |  | 41 |
+| signoff/ermsha.toml | flow | 1 | 94 | 41 |
+| signoff/ermsha.toml | power | 1 | 124 | 37 |
+| signoff/ermsha.toml | model | 4 | 705 | 7 |
+| signoff/ermsha.toml | pm, noise, logic | 9 | 49 | 26 |
+| both | faults, DRC, LVS, extraction, build and tests | | about 1010 | about 235 |
 
-Each deck's step limit and solver tolerance are chosen for what its figure needs. The sfdr deck and the fast run of settle use reltol=1e-5 with a 2 ns step limit, because at 1e-4 the held samples carried a solver error of tens of microvolts (doc/notes/held-sample-tolerance-floor.md). function and offset use 1e-4 with 1 and 2 ns, and cm_drift and startup 1e-3 with 4 ns, whose solver error is a few percent of their limits at most (doc/notes/sequencer-timestep-stops.md, Section 6). The model's stepping transient uses 1e-6 with a 1 ns limit. The sequencer's flip-flops carry 10 fF on each of their inner nodes, which carries the runs over a Newton failure at their data input, and no deck adds capacitance to any other node (doc/notes/sequencer-timestep-stops.md, Section 7). `make sim` takes about 40 minutes on one core, most of it the sfdr run.
+The tt record at reltol=1e-6 took 642 s of CPU and the ss_cold and ff_cold records at 1e-6 664 and 672 s, against 341 s for the ss_hot record at 1e-5. Its time-out is 5,400 s and the bench's 100 minutes, which hold on a machine twice as slow as the CI before. The longest runs were the sfdr benches at ff_cold, ss_cold and tt, 12:27, 12:18 and 11:59 of the CI's 15:07.
+
+The CPU fell for three reasons, each measured side by side in doc/notes/cpu-budget.md. The whole-circuit decks run the sequencer's logic form, which takes 0.45 to 0.57 of the gate netlist's CPU. The model's block decks run once per corner, beside the record, and the model bench keeps its two DC decks (5.5 s against 70 s at tt). The rest is the machine, which ran about 2.3 times faster than in the CI before.
+
+Each deck's step limit and solver tolerance are chosen for what its figure needs. The sfdr deck uses a 2 ns step limit at reltol=1e-6 at tt, ss_cold and ff_cold and at 1e-5 at ss_hot, and the fast run of settle 1e-5 with a 2 ns limit, because at 1e-4 the held samples carried a solver error of tens of microvolts (doc/notes/held-sample-tolerance-floor.md). function and offset use 1e-4 with 1 and 2 ns, and cm_drift and startup 1e-3 with 4 ns, whose solver error is a few percent of their limits at most (doc/notes/sequencer-timestep-stops.md, Section 6). The model's stepping transient uses 1e-6 with a 1 ns limit. ngspice lowers trtol to 1 when XSPICE devices are present, so the decks with the logic form set `xtrtol` back, to 4 in the sfdr deck and 7 in the others (doc/notes/sequencer-as-logic.md, Section 5). The sequencer's flip-flops in the gate netlist carry 10 fF on each of their inner nodes, which carries the runs over a Newton failure at their data input, and no deck adds capacitance to any other node (doc/notes/sequencer-timestep-stops.md, Section 7). `make sim` takes about 15 minutes on one core, most of it the sfdr run.
 
 ## 6 Layout of the repository
 
@@ -112,8 +116,8 @@ The folders of the repository are listed below.
 | model/ | the real-number model of the whole sample-and-hold, its record testbench and the nominal parameters of the logic testbench |
 | flow/ | the sequencer's OpenROAD flow settings, constraints and run script |
 | layout/ | the gdstk script of the drawn core, its PCell generator and its plot |
-| benches/ | the sign-off benches (plain ngspice decks), the model's block decks in benches/model, the Icarus testbenches in benches/logic, and block benches in benches/blocks, run from a folder build/work/NAME |
-| ermsha/ | the measurements (SFDR, rail scan, gain, drift), the model's bench and records, the logic runner, the gm/ID sweep, the gate-netlist converter, the extraction merge, the noise breakdown, the crossings script, the summary of `make sim` and the plot script |
+| benches/ | the sign-off benches (plain ngspice decks), the model's block decks in benches/model, the Icarus testbenches in benches/logic, and block benches in benches/blocks. seq.sp there is a sign-off bench, and the others run by hand from a folder build/work/NAME |
+| ermsha/ | the measurements (SFDR, rail scan, gain, drift), the model's bench and records, the logic runner, the gm/ID sweep, the gate-netlist converter and its logic form (ermsha/digital.py), the hold-edge spacing and held-sample comparison of two records (ermsha/edges.py), the extraction merge, the noise breakdown, the crossings script, the summary of `make sim` and the plot script |
 | tests/ | pytest suite, with its own inputs in tests/cases and the planted faults in tests/faults |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, crossings, design notes and the attempts on rows |

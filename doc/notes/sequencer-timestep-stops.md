@@ -297,3 +297,5 @@ With no stop in 58 runs the stop rate per run is below 5.2 % at 95 % confidence,
 A digital form of the sequencer would make every whole-circuit deck cheaper, and it was not adopted. With the sequencer as XSPICE gates behind bridges from the analog clock, the function deck at tt took 39 s of CPU against 79 s with the transistor-level cells. A bridge reads the analog clock only at the solver's time points, so the gates switch at those points and not at the clock's crossing. In a copy of the tt sfdr deck some falling edges of hold came 150 ps late, with the gates' delays at 150 ps and again with every digital delay at 1 ps, and the sampling instants moved with them. The record read 83.0 dBc against 110.3 dBc with the transistor-level sequencer.
 
 A form generated from rtl/ermsha_seq.sv can replace the cells only when its edges are exact over a whole record: the spacing of the falling hold edges within 0.1 ps of a multiple of the clock period, and SFDR at tt and ss_hot within 0.5 dB of the transistor-level sequencer's. Until then the whole-circuit decks keep the cells, and the logic bench, the flow and the extraction of the whole IP judge the sequencer as it is built.
+
+The form that was adopted later reads the clock at a corner placed exactly at vdd/2 in the middle of each edge, and the sfdr deck sets trtol back to 4. Its hold falls lie within 0.010 ps of their multiple of the period over the tt record and within 0.058 ps at ss_hot, and its held samples lie within 0.49 and 0.77 uV rms of the gate netlist's once the phase and offset are fitted out. At reltol=1e-5 the tt figure of either form moves by several dB with trtol alone, so SFDR there cannot decide between the forms, and the held samples were compared one by one instead (doc/notes/sequencer-as-logic.md). The whole-circuit decks now run that form, and the power deck and the seq bench keep the gate netlist.
