@@ -77,25 +77,25 @@ The plot below shows the assembly, drawn from build/gds/ermsha_amp.gds by `make 
 
 ## 6 Performance
 
-The table below gives the figure of each row at each corner on two netlists and from the model. The leaves column is `bash .ci/run` in a fresh clone (signoff/ermsha.toml, with the two drawn leaves extracted and the other blocks from their schematics), the core column is the same CI (signoff/ermsha_amp.toml, the whole drawn core extracted), and the model column is the model without noise at the corner's block parameters, from the same CI. The noise row runs every corner at 85 C. The schematic of this tree was not run through the benches, so no schematic column is given.
+The table below gives the figure of each row at each corner on two netlists and from the model. The leaves column is `bash .ci/run` in a fresh clone (signoff/ermsha.toml, with the two drawn leaves extracted and the other blocks from their schematics), the core column is the same CI (signoff/ermsha_amp.toml, the whole drawn core extracted), and the model column is the model without noise at the corner's block parameters, from the sfdr bench of the same CI. The whole-circuit decks run the sequencer's logic form, and the sequencer row runs its gate netlist alone. The noise row runs every corner at 85 C. The schematic of this tree was not run through the benches, so no schematic column is given.
 
 | Row | Limit | Corner | Leaves extracted | Core extracted | Model |
 |---|---|---|---|---|---|
 | Differential gain | 1.98 to 2.02 | tt | 1.9988 | 1.9988 |  |
-| Differential gain | 1.98 to 2.02 | ss_cold | 1.9989 | 1.9989 |  |
+| Differential gain | 1.98 to 2.02 | ss_cold | 1.9988 | 1.9988 |  |
 | Differential gain | 1.98 to 2.02 | ss_hot | 1.9978 | 1.9978 |  |
-| Differential gain | 1.98 to 2.02 | ff_cold | 1.9990 | 1.9990 |  |
-| SFDR (dBc) | at least 66 | tt | 114.6 |  | 113.4 |
-| SFDR (dBc) | at least 66 | ss_cold | 110.8 |  | 108.6 |
-| SFDR (dBc) | at least 66 | ss_hot | 96.7 |  | 100.1 |
-| SFDR (dBc) | at least 66 | ff_cold | 116.5 |  | 122.2 |
-| Switch terminal beyond a rail (mV) | at most 50 | tt | 4.7 |  |  |
-| Switch terminal beyond a rail (mV) | at most 50 | ss_cold | 11.6 |  |  |
+| Differential gain | 1.98 to 2.02 | ff_cold | 1.9990 | 1.9991 |  |
+| SFDR (dBc) | at least 66 | tt | 117.6 |  | 116.4 |
+| SFDR (dBc) | at least 66 | ss_cold | 115.0 |  | 114.0 |
+| SFDR (dBc) | at least 66 | ss_hot | 96.6 |  | 97.7 |
+| SFDR (dBc) | at least 66 | ff_cold | 116.2 |  | 116.4 |
+| Switch terminal beyond a rail (mV) | at most 50 | tt | 4.8 |  |  |
+| Switch terminal beyond a rail (mV) | at most 50 | ss_cold | 11.7 |  |  |
 | Switch terminal beyond a rail (mV) | at most 50 | ss_hot | 3.0 |  |  |
-| Switch terminal beyond a rail (mV) | at most 50 | ff_cold | 20.9 |  |  |
+| Switch terminal beyond a rail (mV) | at most 50 | ff_cold | 21.0 |  |  |
 | Settling error (mV) | at most 0.4 | tt | 0.056 | 0.056 |  |
-| Settling error (mV) | at most 0.4 | ss_cold | 0.082 | 0.081 |  |
-| Settling error (mV) | at most 0.4 | ss_hot | 0.044 | 0.043 |  |
+| Settling error (mV) | at most 0.4 | ss_cold | 0.082 | 0.082 |  |
+| Settling error (mV) | at most 0.4 | ss_hot | 0.044 | 0.044 |  |
 | Settling error (mV) | at most 0.4 | ff_cold | 0.058 | 0.058 |  |
 | Noise at 85 C (uVrms) | at most 180 | tt | 156.1 |  |  |
 | Noise at 85 C (uVrms) | at most 180 | ss_cold | 147.7 |  |  |
@@ -113,18 +113,22 @@ The table below gives the figure of each row at each corner on two netlists and 
 | Phase margin, reset (deg) | at least 45 | ss_cold | 79.9 |  |  |
 | Phase margin, reset (deg) | at least 45 | ss_hot | 75.1 |  |  |
 | Phase margin, reset (deg) | at least 45 | ff_cold | 64.7 |  |  |
-| Common-mode drift (mV) | at most 10 | tt | 0.0430 |  |  |
-| Common-mode drift (mV) | at most 10 | ss_cold | 0.0507 |  |  |
-| Common-mode drift (mV) | at most 10 | ss_hot | 0.0461 |  |  |
-| Common-mode drift (mV) | at most 10 | ff_cold | 0.0189 |  |  |
-| First valid sample error (mV) | at most 1 | tt | 0.0382 |  |  |
-| First valid sample error (mV) | at most 1 | ss_cold | 0.0230 |  |  |
-| First valid sample error (mV) | at most 1 | ss_hot | 0.0073 |  |  |
-| First valid sample error (mV) | at most 1 | ff_cold | 0.0026 |  |  |
+| Common-mode drift (mV) | at most 10 | tt | 0.0413 |  |  |
+| Common-mode drift (mV) | at most 10 | ss_cold | 0.0297 |  |  |
+| Common-mode drift (mV) | at most 10 | ss_hot | 0.0207 |  |  |
+| Common-mode drift (mV) | at most 10 | ff_cold | 0.0414 |  |  |
+| First valid sample error (mV) | at most 1 | tt | 0.0237 |  |  |
+| First valid sample error (mV) | at most 1 | ss_cold | 0.0481 |  |  |
+| First valid sample error (mV) | at most 1 | ss_hot | 0.0049 |  |  |
+| First valid sample error (mV) | at most 1 | ff_cold | 0.0054 |  |  |
+| Sequencer gate netlist, failed checks | 0 | tt | 0 |  |  |
+| Sequencer gate netlist, failed checks | 0 | ss_cold | 0 |  |  |
+| Sequencer gate netlist, failed checks | 0 | ss_hot | 0 |  |  |
+| Sequencer gate netlist, failed checks | 0 | ff_cold | 0 |  |  |
 
-At tt the power is 1.759 mW against 1.8 mW on the extracted leaves. The differential output offset of 30 fixed-seed mismatch samples is 4.9 mV at 3 sigma against 30 mV. The opamp's DC gain over the output range of 0.43 to 0.88 V is 75.2 dB at worst (ss_hot) in the model bench.
+At tt the power is 1.759 mW against 1.8 mW on the extracted leaves, with the sequencer's gate netlist, and the power deck counts 4 hold falls in its averaging window. The differential output offset of 30 fixed-seed mismatch samples is 5.7 mV at 3 sigma against 30 mV. The opamp's DC gain over the output range of 0.43 to 0.88 V is 75.2 dB at worst (ss_hot) in the model bench. The model's SFDR is within 1.16 dB of the transistors' at every corner, against 3 dB.
 
-The SFDR of every corner is set by its third harmonic. With vcn decoupled, the slow settling tail that set it at ss_hot and ss_cold is gone (doc/notes/vcn-decoupling-startup.md), and SFDR rose from 86.3 to 96.7 dBc at ss_hot and from 93.7 to 110.8 dBc at ss_cold. At tt the record at reltol=1e-5 has not converged: the same record gave 117.0 dBc at 1e-6 and 117.2 dBc at 1e-7, and at ff_cold 116.7 and 117.0 dBc against 117.5 dBc at 1e-5 (doc/notes/held-sample-tolerance-floor.md, Section 4).
+The SFDR of every corner is set by its third harmonic. The record runs at reltol=1e-6 at tt, ss_cold and ff_cold and at 1e-5 at ss_hot (doc/notes/held-sample-tolerance-floor.md, Section 5). At tt the figure has converged at 1e-6, and at ss_hot at 1e-5, where its third harmonic is about 6 uV. At ss_cold and ff_cold the third harmonic is below 1 uV, and the figure moves by several dB between 1e-5, 1e-6 and 1e-7 (111.4, 116.7 and 113.6 dBc at ss_cold with the logic form), so it is read as lying between 110 and 117 dBc there, 44 dB or more above the row.
 
 ## 7 Behavioural model
 
@@ -161,13 +165,14 @@ The parameters come from five short decks (benches/model), which the sfdr bench 
 | Slew down (V/us) | 29.8 | 19.9 | 22.7 | 39.1 |
 | Amplify, pha to hold falling (ns) | 198.3 | 197.9 | 197.5 | 198.8 |
 | End-of-amplify offset over the swing (uV) | 5.0 | 5.7 | 4.9 | 4.6 |
-| Residual of its cubic (uV rms) | 0.24 | 0.31 | 0.55 | 0.14 |
+| Residual of its cubic (uV rms) | 0.74 | 0.60 | 1.64 | 0.52 |
 | Memory of the previous sample (ppm) | 13 | -111 | 48 | 14 |
-| Static cubic over its standard error | 2.9 | 3.4 | 1.6 | 5.6 |
-| Held transfer, third harmonic, transistors (dBc) | -113.3 | -108.4 | -99.8 | -122.0 |
-| Held transfer, third harmonic, model (dBc) | -113.4 | -108.4 | -99.9 | -122.0 |
+| Residual of the fit on the sine's samples (uV rms) | 0.08 | 0.12 | 0.20 | 0.22 |
+| Third harmonic of the slope terms, sine and cosine parts (uV) | 0.39, -0.17 | 1.49, -0.05 | -1.49, 2.94 | 0.30, -0.03 |
+| Held transfer, third harmonic, transistors (dBc) | -113.4 | -109.7 | -99.8 | -121.5 |
+| Held transfer, third harmonic, model (dBc) | -113.5 | -109.8 | -99.9 | -121.5 |
 | Model noise, noise deck at the corner's temperature (uVrms) | 142.0 | 122.8 | 147.7 | 139.2 |
-| Model SFDR, 64 samples (dBc) | 113.4 | 108.6 | 100.1 | 122.2 |
+| Model SFDR, 64 samples (dBc) | 116.4 | 114.0 | 97.7 | 116.4 |
 
 The long records below were run by `make model-sfdr model-sndr CORNER=X` on the same tree, 4096 samples at bin 1857 (1.1334 MHz) after three warm-up samples, without and with noise (seed 1). The noise is the noise deck's estimate at the corner's own temperature, so the SNDR at ss_cold and ff_cold is that of -20 C. None failed.
 
@@ -182,7 +187,7 @@ The long records below were run by `make model-sfdr model-sndr CORNER=X` on the 
 
 ## 8 Curves
 
-The spectrum and the output are from the tt run of the sfdr bench in the CI of Section 6, the step from the tt run of the model bench in that CI, and the noise spectra from its ff_cold run at 85 C. ermsha/plots.py draws them (`make plots`). The layout plot is in Section 5.
+The spectrum and the output are from the tt run of the sfdr bench in the CI of Section 6, the step from the model's stepping transient in the same run, and the noise spectra from its ff_cold run of the noise bench at 85 C (`make plots PLOT_RUN=` that CI's build/signoff/ermsha/spec). ermsha/plots.py draws them (`make plots`). The layout plot is in Section 5.
 
 ![Held output spectrum](img/spectrum.png)
 
@@ -257,6 +262,6 @@ The blocks were also run at the crossings of the specification's ranges, outside
 
 ## 12 Open items
 
-The model's agreement with the transistors is not met at ss_hot and ff_cold after twelve recorded attempts (doc/attempts/model_agreement.md), and stands in signoff/pending with its figures. At both corners the model holds the transistors' held transfer at DC levels within 0.1 dB, and the record's third harmonic lies 3 to 6 dB above both, so the missing term appears only with a moving input. At tt the sign-off's record at reltol=1e-5 has not converged in tolerance (114.6 dBc against 117.0 dBc at 1e-6), and running it at 1e-6 does not fit the CPU budget (doc/notes/cpu-budget.md). The stretch noise row (130 uVrms) is not met, with 167.4 uVrms at ff_cold. The whole IP is not drawn yet, so the locked function_top row has no configuration. Every design failure met so far has a note in doc/notes.
+Every locked row is met, and both configurations end SIGNOFF PASS. The stretch noise row (130 uVrms) is not met, with 167.4 uVrms at ff_cold. The whole IP is not drawn yet, so the locked function_top row has no configuration, and it stands in signoff/pending. The modes (standby and half rate) are not built. The sign-off took 1.26 CPU-hours in its last CI, and its planned rows fit the budget at that machine's speed but not on a machine as slow as the CI before (doc/notes/cpu-budget.md, Section 5). The record's figure at ss_cold and ff_cold lies at the solver's floor at every tolerance run, so the model's agreement there is read against a record whose own spread over tolerances is several dB. Every design failure met so far has a note in doc/notes.
 
 The phase generator is within the budget of Section 3, which is stated at ss and 85 C. The 9.4 ns measured there and a pha_late delay of up to 6.3 ns are accepted, with the settling row as their check (Section 6, and 0.178 mV at the ss_bcs crossing on the schematic of the earlier opamp in doc/crossings.md).
