@@ -149,3 +149,16 @@ The ten ramps of attempt 14 resolved the terms at tt (s3 = 2.9 uV at 8.4 standar
 Attempt 15 runs the record's own sine for eleven consecutive samples, so that each of the ten fitted samples follows a sample at its record's previous phase. At ss_hot the fit's residual fell to 0.20 uV, s3 = 11.7 uV at 17.4 standard errors and q = 5.9 uV at 9.0, and the slope terms give -1.49 uV of third harmonic in phase and +2.94 uV in quadrature, against the -1.73 and +3.46 uV that the static transfer misses. The fitted terms therefore reproduce the shortfall at ss_hot to within 0.6 uV, once the samples carry the record's own history. The cubic slope term of about 7 uV that a shortfall of 1.8 uV in phase would need comes out at 11.7 uV, because most of the shortfall lies in quadrature. The model's record moved from 100.1 to 97.7 dBc against 96.7 dBc.
 
 These slope terms describe the record's path with the record's own previous sample. They are not a model of the held sample for any input, because on one sine's path S L^2 cannot be told from S and S^3, and the history of each sample is that of the record.
+
+### 9.4 Against the sign-off's records
+
+The sign-off now runs the sequencer's logic form in the record, at reltol=1e-6 at tt, ss_cold and ff_cold and 1e-5 at ss_hot (doc/notes/held-sample-tolerance-floor.md, Section 5). The table below gives the model of attempt 15 against those records in the CI of the README (`bash .ci/run`, `signoff run signoff/ermsha.toml`), with the third harmonic split against the input's phase as in Section 9.2.
+
+| Corner | Record | Third, sine and cosine parts | Model | Third, sine and cosine parts | Error |
+|---|---|---|---|---|---|
+| tt | 117.59 dBc | -0.36, -0.39 uV | 116.43 dBc | -0.41, -0.44 uV | 1.16 dB |
+| ss_cold | 115.03 dBc | +0.18, -0.68 uV | 114.03 dBc | +0.39, -0.69 uV | 1.00 dB |
+| ss_hot | 96.55 dBc | -5.49, +2.20 uV | 97.71 dBc | -5.07, +1.15 uV | 1.16 dB |
+| ff_cold | 116.24 dBc | +0.60, +0.14 uV | 116.45 dBc | +0.59, +0.13 uV | 0.21 dB |
+
+The row is met at every corner. At ss_cold the record with the logic form read 111.41, 116.65 and 113.55 dBc at 1e-5, 1e-6 and 1e-7 (trtol 3), and the model's 114.03 dBc lies within 2.7 dB of each. An earlier CI, identical but for ff_cold still at 1e-5, where the record with the logic form read 113.21 dBc and the row missed by 0.24 dB (3.24 dB). That record had not converged (116.34 dBc at 1e-6 with trtol 3 and 116.24 dBc with trtol 4), and ff_cold now runs at 1e-6 by the rule of the tolerance note, which the figure of the gate netlist alone had not shown (116.5 and 116.7 dBc at 1e-5 and 1e-6).
