@@ -237,14 +237,13 @@ def test_command_line_reports_a_fault_and_writes_nothing(tmp_path, capsys):
 # Kit
 # ----------------------------------------------------------------------------
 
-@pytest.mark.skipif(not KIT.is_file(), reason="sg13g2 cell library not installed")
+# The kit is required, so a missing cell library fails these tests
 def test_fixture_ports_match_the_kit():
     kit = gates.read_cell_ports(KIT)
     for cell, ports in {**CELLS, **gates.read_cell_ports(FLOP_LIBRARY)}.items():
         assert kit[cell] == ports
 
 
-@pytest.mark.skipif(not KIT.is_file(), reason="sg13g2 cell library not installed")
 def test_kit_flip_flop_gets_a_load_on_each_inner_node():
     netlist = gates.read_cell_netlists(KIT)["sg13g2_dfrbpq_1"]
     copy = gates.loaded_cell("sg13g2_dfrbpq_1", "seq_sg13g2_dfrbpq_1", netlist, gates.FLOP_LOAD)

@@ -183,7 +183,7 @@ The long records below were run by `make model-sfdr model-sndr CORNER=X` on the 
 | ss_hot | 100.1 dBc | -100.1 dBc | 59.65 dB |
 | ff_cold | 122.2 dBc | -122.2 dBc | 60.18 dB |
 
-`make model-sndr CORNER=ff_cold TEMP=85` runs the noise row's point, ff_cold at 85 C. It gave an SNDR of 58.60 dB, which implies 166.2 uVrms at the input for the 0.4 V differential full scale and the gain of two, against 167.4 uVrms from the noise deck at that point (0.7 % apart).
+`make model-sndr CORNER=ff_cold TEMP=85` runs the noise row's point, ff_cold at 85 C. With the model of this tree it gave an SNDR of 58.61 dB, which implies 166.0 uVrms at the input for the 0.4 V differential full scale and the gain of two, against 167.4 uVrms from the noise deck at that point (0.8 % apart).
 
 ## 8 Curves
 
