@@ -159,12 +159,12 @@ The parameters come from five short decks (benches/model), which the sfdr bench 
 | Cc (pF) | 7.36 | 8.09 | 8.10 | 6.63 |
 | Cs/(Cf - Cx) | 2.0012 | 2.0011 | 2.0011 | 2.0013 |
 | Track lag at 0.4 V (ns) | 13.82 | 20.32 | 16.26 | 10.79 |
-| Difference settling, 30 to 3 mV (ns) | 11.43 | 12.36 | 15.73 | 8.77 |
-| Unity-gain frequency (MHz) | 56.9 | 52.5 | 41.3 | 74.3 |
+| Difference settling, 30 to 3 mV (ns) | 11.43 | 12.36 | 15.49 | 8.77 |
+| Unity-gain frequency (MHz) | 56.9 | 52.5 | 41.9 | 74.3 |
 | Slew up (V/us) | 68.9 | 47.2 | 42.9 | 111.7 |
 | Slew down (V/us) | 29.8 | 19.9 | 22.7 | 39.1 |
 | Amplify, pha to hold falling (ns) | 198.3 | 197.9 | 197.5 | 198.8 |
-| End-of-amplify offset over the swing (uV) | 5.0 | 5.7 | 4.9 | 4.6 |
+| End-of-amplify offset over the swing (uV) | 5.0 | 5.7 | 5.2 | 4.6 |
 | Residual of its cubic (uV rms) | 0.74 | 0.60 | 1.64 | 0.52 |
 | Memory of the previous sample (ppm) | 13 | -111 | 48 | 14 |
 | Residual of the fit on the sine's samples (uV rms) | 0.08 | 0.12 | 0.20 | 0.22 |
