@@ -174,14 +174,14 @@ The parameters come from five short decks (benches/model), which the sfdr bench 
 | Model noise, noise deck at the corner's temperature (uVrms) | 142.0 | 122.8 | 147.7 | 139.2 |
 | Model SFDR, 64 samples (dBc) | 116.4 | 114.0 | 97.7 | 116.4 |
 
-The long records below were run by `make model-sfdr model-sndr CORNER=X` on the same tree, 4096 samples at bin 1857 (1.1334 MHz) after three warm-up samples, without and with noise (seed 1). The noise is the noise deck's estimate at the corner's own temperature, so the SNDR at ss_cold and ff_cold is that of -20 C. None failed.
+The long records below were run by `make model-sfdr model-sndr CORNER=X` on the tree of Section 6, with the model's slope terms, 4096 samples at bin 1857 (1.1334 MHz) after three warm-up samples, without and with noise (seed 1). The noise is the noise deck's estimate at the corner's own temperature, so the SNDR at ss_cold and ff_cold is that of -20 C. None failed.
 
 | Corner | SFDR, no noise | Third harmonic | SNDR, with noise |
 |---|---|---|---|
-| tt | 113.4 dBc | -113.4 dBc | 60.00 dB |
-| ss_cold | 108.7 dBc | -108.7 dBc | 61.22 dB |
-| ss_hot | 100.1 dBc | -100.1 dBc | 59.65 dB |
-| ff_cold | 122.2 dBc | -122.2 dBc | 60.18 dB |
+| tt | 116.4 dBc | -116.4 dBc | 60.02 dB |
+| ss_cold | 114.0 dBc | -114.0 dBc | 61.27 dB |
+| ss_hot | 97.7 dBc | -97.7 dBc | 59.69 dB |
+| ff_cold | 116.4 dBc | -116.4 dBc | 60.19 dB |
 
 `make model-sndr CORNER=ff_cold TEMP=85` runs the noise row's point, ff_cold at 85 C. With the model of this tree it gave an SNDR of 58.61 dB, which implies 166.0 uVrms at the input for the 0.4 V differential full scale and the gain of two, against 167.4 uVrms from the noise deck at that point (0.8 % apart).
 
