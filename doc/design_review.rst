@@ -387,8 +387,8 @@ entries name.
      - Serious
      - The record runs in its own ngspice process, with the block decks in
        a second process beside it. The record's time-out is 5,400 s and the
-       bench's 100 minutes. The record at 1e-6 with the logic form took 642
-       to 672 s in the last CI, about 1,500 s at the speed of the slowest CI
+       bench's 100 minutes. The record at 1e-6 with the logic form took 654
+       to 683 s in the last CI, about 1,400 s at the speed of the slowest CI
        seen, so both limits hold on a machine twice as slow as that.
      - The README's run-time table, which gives the record's CPU and wall
        time beside the CI's.

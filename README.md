@@ -80,28 +80,28 @@ The sequencer has two forms, both made by `make seq` from the one Yosys netlist 
 
 ## 5 Run time
 
-The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME, timed by `/usr/bin/time -v`) took 4,553 CPU-seconds (1.26 CPU-hours of user and system time) and 15:07 on 8 cores, against the budget of 3 CPU-hours. The flow bench, whose design and script did not change, is the yardstick of the machine's speed: it took 41 s in this CI, against 94 s in the CI before and 64 s in the one before that. Scaled by the flow bench to the speed of the CI before, this sign-off would take about 10,400 s, still within the 10,800 s. The table below gives each bench's share, summed over its runs, in the CI before (the gate netlist of the sequencer in every whole-circuit deck, the model's block decks in the model bench, the sfdr bench and the model fault, every record at reltol=1e-5) and in this CI. Each run is one ngspice thread, and its time is the time between its deck and the end of its log, with other runs on the other cores. The sfdr bench's time is the CPU that it prints, record_cpu_s for the record and block_cpu_s for the block decks beside it.
+The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME, timed by `/usr/bin/time -v`) took 4,661 CPU-seconds (1.29 CPU-hours of user and system time) and 15:15 on 8 cores, against the budget of 3 CPU-hours. The flow bench, whose design and script did not change, is the yardstick of the machine's speed: it took 46 s in this CI, against 94 s in the CI before and 64 s in the one before that. Scaled by the flow bench to the speed of the CI before, this sign-off would take about 9,500 s, still within the 10,800 s. The table below gives each bench's share, summed over its runs, in the CI before (the gate netlist of the sequencer in every whole-circuit deck, the model's block decks in the model bench, the sfdr bench and the model fault, every record at reltol=1e-5) and in this CI. Each run is one ngspice thread, and its time is the time between its deck and the end of its log, with other runs on the other cores. The sfdr bench's time is the CPU that it prints, record_cpu_s for the record and block_cpu_s for the block decks beside it.
 
 | Configuration | Bench | Runs | CI before (s) | This CI (s) |
 |---|---|---|---|---|
-| signoff/ermsha.toml | sfdr (record, block decks beside it, and model) | 4 | 8729 | 2851 |
-| signoff/ermsha.toml | offset | 30 | 2569 | 397 |
-| signoff/ermsha.toml | settle | 4 | 1340 | 320 |
-| signoff/ermsha.toml | cm_drift | 4 | 1125 | 288 |
-| signoff/ermsha_amp.toml | settle | 4 | 1172 | 207 |
-| signoff/ermsha.toml | function | 4 | 672 | 135 |
-| signoff/ermsha.toml | startup | 4 | 673 | 103 |
-| signoff/ermsha_amp.toml | function | 4 | 589 | 92 |
-| signoff/ermsha.toml | seq |  4 |  | 41 |
-| signoff/ermsha.toml | flow | 1 | 94 | 41 |
-| signoff/ermsha.toml | power | 1 | 124 | 37 |
+| signoff/ermsha.toml | sfdr (record, block decks beside it, and model) | 4 | 8729 | 2894 |
+| signoff/ermsha.toml | offset | 30 | 2569 | 430 |
+| signoff/ermsha.toml | settle | 4 | 1340 | 325 |
+| signoff/ermsha.toml | cm_drift | 4 | 1125 | 273 |
+| signoff/ermsha_amp.toml | settle | 4 | 1172 | 206 |
+| signoff/ermsha.toml | function | 4 | 672 | 151 |
+| signoff/ermsha.toml | startup | 4 | 673 | 111 |
+| signoff/ermsha_amp.toml | function | 4 | 589 | 95 |
+| signoff/ermsha.toml | seq | 4 |  | 45 |
+| signoff/ermsha.toml | flow | 1 | 94 | 46 |
+| signoff/ermsha.toml | power | 1 | 124 | 40 |
 | signoff/ermsha.toml | model | 4 | 705 | 7 |
 | signoff/ermsha.toml | pm, noise, logic | 9 | 49 | 26 |
-| both | faults, DRC, LVS, extraction, build and tests | | about 1010 | about 235 |
+| both | faults, DRC, LVS, extraction, build and tests | | about 1010 | about 240 |
 
-The tt record at reltol=1e-6 took 642 s of CPU and the ss_cold and ff_cold records at 1e-6 664 and 672 s, against 341 s for the ss_hot record at 1e-5. Its time-out is 5,400 s and the bench's 100 minutes, which hold on a machine twice as slow as the CI before. The longest runs were the sfdr benches at ff_cold, ss_cold and tt, 12:27, 12:18 and 11:59 of the CI's 15:07.
+The tt record at reltol=1e-6 took 654 s of CPU and the ss_cold and ff_cold records at 1e-6 672 and 683 s, against 361 s for the ss_hot record at 1e-5. Its time-out is 5,400 s and the bench's 100 minutes, which hold on a machine twice as slow as the CI before. The longest runs were the sfdr benches at ff_cold, ss_cold and tt, 12:28, 12:24 and 12:08 of the CI's 15:15.
 
-The CPU fell for three reasons, each measured side by side in doc/notes/cpu-budget.md. The whole-circuit decks run the sequencer's logic form, which takes 0.45 to 0.57 of the gate netlist's CPU. The model's block decks run once per corner, beside the record, and the model bench keeps its two DC decks (5.5 s against 70 s at tt). The rest is the machine, which ran about 2.3 times faster than in the CI before.
+The CPU fell for three reasons, each measured side by side in doc/notes/cpu-budget.md. The whole-circuit decks run the sequencer's logic form, which takes 0.45 to 0.57 of the gate netlist's CPU. The model's block decks run once per corner, beside the record, and the model bench keeps its two DC decks (5.5 s against 70 s at tt). The rest is the machine, which ran about twice as fast as in the CI before.
 
 Each deck's step limit and solver tolerance are chosen for what its figure needs. The sfdr deck uses a 2 ns step limit at reltol=1e-6 at tt, ss_cold and ff_cold and at 1e-5 at ss_hot, and the fast run of settle 1e-5 with a 2 ns limit, because at 1e-4 the held samples carried a solver error of tens of microvolts (doc/notes/held-sample-tolerance-floor.md). function and offset use 1e-4 with 1 and 2 ns, and cm_drift and startup 1e-3 with 4 ns, whose solver error is a few percent of their limits at most (doc/notes/sequencer-timestep-stops.md, Section 6). The model's stepping transient uses 1e-6 with a 1 ns limit. ngspice lowers trtol to 1 when XSPICE devices are present, so the decks with the logic form set `xtrtol` back, to 4 in the sfdr deck and 7 in the others (doc/notes/sequencer-as-logic.md, Section 5). The sequencer's flip-flops in the gate netlist carry 10 fF on each of their inner nodes, which carries the runs over a Newton failure at their data input, and no deck adds capacitance to any other node (doc/notes/sequencer-timestep-stops.md, Section 7). `make sim` takes about 15 minutes on one core, most of it the sfdr run.
 

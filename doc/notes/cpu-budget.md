@@ -4,11 +4,11 @@
 
 CI runs two configurations of `signoff`: signoff/ermsha.toml (kind models, every locked row on the leaves' extractions and the other blocks' schematics) and signoff/ermsha_amp.toml (kind analog, DRC, LVS and extraction of the drawn core with function and settle on its extraction). Every simulation is one ngspice thread. The budget is 3 CPU-hours, 10,800 s of user and system time summed over every run of both configurations, which keeps CI within 120 minutes on 2 cores. A row is charged here at a measured cost before it is built.
 
-The machine's speed moves by about two between runs, so every comparison below is of runs made side by side, and the flow bench, whose design and script do not change, is given as the yardstick. It took 41 s in the CI of Section 2, 94 s in the CI before it and 64 s in the one before that.
+The machine's speed moves by about two between runs, so every comparison below is of runs made side by side, and the flow bench, whose design and script do not change, is given as the yardstick. It took 46 s in the CI of Section 2, 94 s in the CI before it and 64 s in the one before that.
 
 ## 2 The sign-off of this tree
 
-`bash .ci/run` in a fresh clone with an empty HOME, timed by `/usr/bin/time -v` on 8 cores with nothing else running, took 4,553 s of CPU (1.26 CPU-hours) and 15:07. Both configurations ended SIGNOFF PASS. Its benches' shares are in the README, Section 5. Scaled by the flow bench to the speed of the CI before, it would take about 10,400 s, within the budget.
+`bash .ci/run` in a fresh clone with an empty HOME, timed by `/usr/bin/time -v` on 8 cores with nothing else running, took 4,661 s of CPU (1.29 CPU-hours) and 15:15. Both configurations ended SIGNOFF PASS. Its benches' shares are in the README, Section 5. Scaled by the flow bench to the speed of the CI before, it would take about 9,500 s, within the budget. An earlier CI of the same code but for ff_cold's record tolerance took 4,553 s with the flow bench at 41 s.
 
 ## 3 The levers, side by side
 
@@ -28,7 +28,7 @@ Each pair below was run at the same time on one machine. The logic form's pairs 
 | record at the converged tolerance | sfdr record at ss_cold, 1e-5 against 1e-6, logic form, trtol 3 | 574.1 | 971.7 | 1.69 |
 | seq bench at a 0.5 ns step limit | seq at ss_hot | 50.7 | 15.7 | 0.31 |
 
-The model's block decks now run once per corner, beside the record, where they took 122 to 140 s of CPU each in the CI of Section 2, most of it the stepping transient (119 to 137 s). Before, they ran in the model bench, the sfdr bench and the model fault at every corner. The stepping transient grew from 8 to 19 samples for the sampled slope (doc/attempts/model_agreement.md, Section 9), about 1.4 times its earlier CPU. Three corners run the record at 1e-6 (doc/notes/held-sample-tolerance-floor.md, Section 5), which in the CI of Section 2 took 642 to 672 s against 341 s for ss_hot at 1e-5.
+The model's block decks now run once per corner, beside the record, where they took 120 to 137 s of CPU each in the CI of Section 2, most of it the stepping transient. Before, they ran in the model bench, the sfdr bench and the model fault at every corner. The stepping transient grew from 8 to 19 samples for the sampled slope (doc/attempts/model_agreement.md, Section 9), about 1.4 times its earlier CPU. Three corners run the record at 1e-6 (doc/notes/held-sample-tolerance-floor.md, Section 5), which in the CI of Section 2 took 654 to 683 s against 361 s for ss_hot at 1e-5.
 
 ## 4 Planned rows
 
@@ -49,7 +49,7 @@ The modes and the whole IP add the rows below. Each is charged at this CI's spee
 
 ## 5 What fits
 
-At this CI's speed the sign-off with every planned row comes to about 7,350 s, within the 10,800 s. On a machine as slow as the CI before (flow bench 94 s) the same rows would take about 16,800 s, and the sign-off alone about 10,400 s. The half-rate SFDR record and the half-rate settling are therefore planned as make targets outside CI, whose figures the datasheet gives with their command, which brings the plan to about 6,390 s here and 14,600 s on the slower machine.
+At this CI's speed the sign-off with every planned row comes to about 7,460 s, within the 10,800 s. On a machine as slow as the CI before (flow bench 94 s) the same rows would take about 15,200 s, and the sign-off alone about 9,500 s. The half-rate SFDR record and the half-rate settling are therefore planned as make targets outside CI, whose figures the datasheet gives with their command, which brings the plan to about 6,500 s here and 13,300 s on the slower machine.
 
 | Row | Make target | Command | CPU here (s) |
 |---|---|---|---|
