@@ -15,9 +15,11 @@ vinn   inn_src  0  sin({vcm} {-vpk} {fin})
 * At reltol=1e-4 the held samples carried a solver error of tens of uV that
 * set the largest spur near -94 dBc. At 1e-5 it falls to about 1 uV, and the
 * step limit moves the figure by less than 1 dB between 0.5 and 2 ns
-* (doc/notes/held-sample-tolerance-floor.md).
+* (doc/notes/held-sample-tolerance-floor.md). The sfdr command runs tt,
+* ss_cold and ff_cold at 1e-6, where the record at 1e-5 sits at the solver's
+* floor, and ss_hot at this deck's 1e-5.
 .option method=gear reltol=1e-5
-.save v(outp) v(outn) v(hold) v(vdd) v(xdut.xtrp.mid) v(xdut.tp) v(xdut.xtrn.mid) v(xdut.tn) v(xdut.xamp.sp) v(xdut.xamp.sn) v(outp) v(outn) v(xdut.vx) v(farp) v(farn)
+.save v(outp) v(outn) v(hold) v(vdd) v(xdut.xtrp.mid) v(xdut.tp) v(xdut.xtrn.mid) v(xdut.tn) v(xdut.xamp.sp) v(xdut.xamp.sn) v(xdut.vx) v(farp) v(farn)
 .tran 2n 26950n
 
 .control
