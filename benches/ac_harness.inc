@@ -3,20 +3,20 @@
 * ============================================================================
 * The deck sets track (1 in reset, 0 in amplify) and the injections injp
 * and injn. The opamps sit outside ermsha_amp_net, behind a zero-volt source
-* at each gate, so that the loops can be broken. In amplify each summing
+* at each output, so that the loops can be broken. In amplify each summing
 * node gets its DC path from the output through 1 GH and a 0.40 V shift,
 * which puts the outputs at mid-scale and is open at loop frequencies. In
 * reset the path is opened by its series resistor, to leave Sr and Sa alone.
 
 xbias  ibias  ibp  ibn  vx  vdd  0                        ermsha_bias
-xopp   gp  vx  outp  ibp  vdd  0                          ermsha_opamp
-xopn   gn  vx  outn  ibn  vdd  0                          ermsha_opamp
+xopp   sp  vx  opamp_p  ibp  vdd  0                       ermsha_opamp
+xopn   sn  vx  opamp_n  ibn  vdd  0                       ermsha_opamp
 xnet   tp  tn  sp  sn  outp  outn  vx  phr  phrb  0       ermsha_amp_net
 xtrp   inp  tp  pha  pha_late  0                          ermsha_tr
 xtrn   inn  tn  pha  pha_late  0                          ermsha_tr
 
-vinjp  gp  sp  dc 0  ac {injp}
-vinjn  gn  sn  dc 0  ac {injn}
+vinjp  outp  opamp_p  dc 0  ac {injp}
+vinjn  outn  opamp_n  dc 0  ac {injn}
 
 * Supply, bias and phases
 vsup   vdd  0  {vdd}

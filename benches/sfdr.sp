@@ -2,7 +2,11 @@
 * sfdr.sp  64-sample coherent SFDR and rail scan
 * ============================================================================
 * Full-scale input at 29/64 of fs. The first three samples are warm-up, the
-* next 64 form the record. Every switch terminal is written for the scan.
+* next 64 form the record. Every switch terminal is written for the scan,
+* the phase lines among them. Each phase line leaves a rail for about 0.25 ns
+* at the start of its edges, through its driver's gate-drain capacitance.
+* The record's own steps within 0.15 ns of those peaks are 35 ps or less at
+* every corner, so the scan needs no step limit of its own.
 
 .param tramp=100n trst=250n tclk=200n
 .param vcm=0.40 vpk=0.10 fin=1.1328125meg
@@ -20,6 +24,7 @@ vinn   inn_src  0  sin({vcm} {-vpk} {fin})
 * floor, and ss_hot at this deck's 1e-5.
 .option method=gear reltol=1e-5
 .save v(outp) v(outn) v(hold) v(vdd) v(xdut.xtrp.mid) v(xdut.tp) v(xdut.xtrn.mid) v(xdut.tn) v(xdut.xamp.sp) v(xdut.xamp.sn) v(xdut.vx) v(farp) v(farn)
++ v(xdut.phr) v(xdut.phrb) v(xdut.pha) v(xdut.pha_late)
 .tran 2n 26950n
 
 .control
@@ -36,6 +41,6 @@ set wr_vecnames
 set numdgt=12
 wrdata samples.dat outd strobe
 let vss = 0 * v(vdd)
-wrdata rails.dat v(vdd) vss v(xdut.xtrp.mid) v(xdut.tp) v(xdut.xtrn.mid) v(xdut.tn) v(xdut.xamp.sp) v(xdut.xamp.sn) v(outp) v(outn) v(xdut.vx) v(farp) v(farn)
+wrdata rails.dat v(vdd) vss v(xdut.xtrp.mid) v(xdut.tp) v(xdut.xtrn.mid) v(xdut.tn) v(xdut.xamp.sp) v(xdut.xamp.sn) v(outp) v(outn) v(xdut.vx) v(farp) v(farn) v(xdut.phr) v(xdut.phrb) v(xdut.pha) v(xdut.pha_late)
 .endc
 .end

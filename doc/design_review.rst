@@ -422,3 +422,24 @@ entries name.
        through a configuration under build/ for ``make model-sfdr``,
        ``make model-sndr`` and ``make plots``.
      - doc/notes/cpu-budget.md and the README's run-time table.
+
+6 Review of the datasheet's margins
+===================================
+
+The datasheet's figures were read against the benches that make them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - pm read one voltage injection at the gates, about 10 deg high in
+       amplify. The rail scan missed the phase lines.
+     - Minor
+     - Double injection at the outputs (Middlebrook). Phase lines scanned.
+     - pm and rail_excursion rows.

@@ -25,13 +25,13 @@ The table below gives each row's limit and its figure at every corner.
 | Differential gain | 1.98 to 2.02 | 1.9988 | 1.9988 | 1.9978 | 1.9990 | leaves extracted |
 | Differential gain, core | 1.98 to 2.02 | 1.9988 | 1.9988 | 1.9978 | 1.9991 | core extracted |
 | SFDR (dBc) | at least 66 | 117.6 | 115.0 | 96.6 | 116.2 | leaves extracted |
-| Switch terminal beyond a rail (mV) | at most 50 | 4.8 | 11.7 | 3.0 | 21.0 | leaves extracted |
+| Switch terminal beyond a rail (mV) | at most 50 | 42.6 | 48.3 | 40.1 | 43.6 | leaves extracted |
 | Settling error (mV) | at most 0.4 | 0.056 | 0.082 | 0.044 | 0.058 | leaves extracted |
 | Settling error, core (mV) | at most 0.4 | 0.056 | 0.082 | 0.044 | 0.058 | core extracted |
-| Input-referred noise at 85 C (uVrms) | at most 180 | 156.1 | 147.7 | 147.7 | 167.4 | leaves extracted |
+| Input-referred noise at 85 C, 1 kHz to 10 GHz (uVrms) | at most 180 | 156.1 | 147.7 | 147.7 | 167.4 | leaves extracted |
 | Track noise over node kT/C, at 85 C | at least 1 | 1.095 | 1.039 | 1.039 | 1.162 | leaves extracted |
-| Phase margin in amplify (deg) | at least 55 | 79.1 | 80.7 | 81.1 | 76.2 | leaves extracted |
-| Phase margin in reset (deg) | at least 45 | 68.3 | 79.9 | 75.1 | 64.7 | leaves extracted |
+| Phase margin in amplify (deg) | at least 55 | 70.1 | 71.8 | 72.7 | 66.7 | leaves extracted |
+| Phase margin in reset (deg) | at least 45 | 67.1 | 76.0 | 73.6 | 63.4 | leaves extracted |
 | Output common-mode drift (mV) | at most 10 | 0.041 | 0.030 | 0.021 | 0.041 | leaves extracted |
 | First valid sample error (mV) | at most 1 | 0.024 | 0.048 | 0.005 | 0.005 | leaves extracted |
 | Model SFDR (dBc) | at least 66 | 116.4 | 114.0 | 97.7 | 116.4 | block decks |
@@ -40,7 +40,9 @@ The table below gives each row's limit and its figure at every corner.
 | Top-plate leakage (%) | at most 0.3 | 0.049 | 0.040 | 0.082 | 0.045 | schematic |
 | Sequencer gate netlist, failed checks | 0 | 0 | 0 | 0 | 0 | gate netlist |
 
-At tt the power is 1.759 mW against 1.8 mW, with 4 hold falls in its averaging window as a working sequencer gives, and the differential output offset of 30 fixed-seed mismatch samples is 5.7 mV at 3 sigma against 30 mV. The sequencer's testbench and reset test in Icarus report no failure and no unknown output, and the routed sequencer has 1.820 ns of setup slack at the slow corner, 0.125 ns of hold slack at the fast corner, both with a 5 % derate, and no router violation. The stretch rows are printed and gate nothing: SFDR at tt is 117.6 dBc against 74 (met), and the noise is 167.4 uVrms at ff_cold against 130 (not met). The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis (doc/attempts/noise.md). The least opamp gain, the leakage and the sequencer row are the project's own bounds.
+At tt the power is 1.759 mW against 1.8 mW, with 4 hold falls in its averaging window as a working sequencer gives, and the differential output offset of 30 fixed-seed mismatch samples is 5.7 mV at 3 sigma against 30 mV. The sequencer's testbench and reset test in Icarus report no failure and no unknown output, and the routed sequencer has 1.820 ns of setup slack at the slow corner, 0.125 ns of hold slack at the fast corner, both with a 5 % derate, and no router violation. The stretch rows are printed and gate nothing: SFDR at tt is 117.6 dBc against 74 (met), and the noise is 167.4 uVrms at ff_cold against 130 (not met). The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis (doc/attempts/noise.md). It is integrated from 1 kHz to 10 GHz, so noise below 1 kHz, where the opamp's 1/f noise is large, is not counted. The least opamp gain, the leakage and the sequencer row are the project's own bounds.
+
+The phase margins are the worse of the common-mode and difference loops, each broken at the opamp outputs and read by a voltage and a current injection combined by Middlebrook's formula. The rail scan takes in the phase lines phr, phrb, pha and pha_late, and pha_late sets the excursion at every corner, 1.7 mV inside the limit at ss_cold. Its driver's output rises above vdd for about 0.25 ns at the start of each falling edge, through the driver's gate-drain capacitance. These figures are from `signoff sim signoff/ermsha.toml pm` at the four corners and `signoff sim signoff/ermsha.toml sfdr --corner X` at each corner, run on this tree, whose SFDR and model figures equal those of the CI above.
 
 The model's agreement with the transistors is met at every corner. The model now carries the held difference that the input's slope at the sampling edge leaves through reset, fitted from a stepping transient that follows the record's own sine (doc/attempts/model_agreement.md, Section 9). The record runs at reltol=1e-6 at tt, ss_cold and ff_cold, where its figure sits at the solver's floor at 1e-5, and at 1e-5 at ss_hot, where it has converged (doc/notes/held-sample-tolerance-floor.md, Section 5). At ss_cold and ff_cold the third harmonic is below 1 uV and the figure moves by several dB between tolerances, so the agreement there is read against a record whose own spread is of the same size.
 

@@ -89,30 +89,30 @@ The table below gives the figure of each row at each corner on two netlists and 
 | SFDR (dBc) | at least 66 | ss_cold | 115.0 |  | 114.0 |
 | SFDR (dBc) | at least 66 | ss_hot | 96.6 |  | 97.7 |
 | SFDR (dBc) | at least 66 | ff_cold | 116.2 |  | 116.4 |
-| Switch terminal beyond a rail (mV) | at most 50 | tt | 4.8 |  |  |
-| Switch terminal beyond a rail (mV) | at most 50 | ss_cold | 11.7 |  |  |
-| Switch terminal beyond a rail (mV) | at most 50 | ss_hot | 3.0 |  |  |
-| Switch terminal beyond a rail (mV) | at most 50 | ff_cold | 21.0 |  |  |
+| Switch terminal beyond a rail (mV) | at most 50 | tt | 42.6 |  |  |
+| Switch terminal beyond a rail (mV) | at most 50 | ss_cold | 48.3 |  |  |
+| Switch terminal beyond a rail (mV) | at most 50 | ss_hot | 40.1 |  |  |
+| Switch terminal beyond a rail (mV) | at most 50 | ff_cold | 43.6 |  |  |
 | Settling error (mV) | at most 0.4 | tt | 0.056 | 0.056 |  |
 | Settling error (mV) | at most 0.4 | ss_cold | 0.082 | 0.082 |  |
 | Settling error (mV) | at most 0.4 | ss_hot | 0.044 | 0.044 |  |
 | Settling error (mV) | at most 0.4 | ff_cold | 0.058 | 0.058 |  |
-| Noise at 85 C (uVrms) | at most 180 | tt | 156.1 |  |  |
-| Noise at 85 C (uVrms) | at most 180 | ss_cold | 147.7 |  |  |
-| Noise at 85 C (uVrms) | at most 180 | ss_hot | 147.7 |  |  |
-| Noise at 85 C (uVrms) | at most 180 | ff_cold | 167.4 |  |  |
+| Noise at 85 C, 1 kHz to 10 GHz (uVrms) | at most 180 | tt | 156.1 |  |  |
+| Noise at 85 C, 1 kHz to 10 GHz (uVrms) | at most 180 | ss_cold | 147.7 |  |  |
+| Noise at 85 C, 1 kHz to 10 GHz (uVrms) | at most 180 | ss_hot | 147.7 |  |  |
+| Noise at 85 C, 1 kHz to 10 GHz (uVrms) | at most 180 | ff_cold | 167.4 |  |  |
 | Track noise over node kT/C | at least 1 | tt | 1.095 |  |  |
 | Track noise over node kT/C | at least 1 | ss_cold | 1.039 |  |  |
 | Track noise over node kT/C | at least 1 | ss_hot | 1.039 |  |  |
 | Track noise over node kT/C | at least 1 | ff_cold | 1.162 |  |  |
-| Phase margin, amplify (deg) | at least 55 | tt | 79.1 |  |  |
-| Phase margin, amplify (deg) | at least 55 | ss_cold | 80.7 |  |  |
-| Phase margin, amplify (deg) | at least 55 | ss_hot | 81.1 |  |  |
-| Phase margin, amplify (deg) | at least 55 | ff_cold | 76.2 |  |  |
-| Phase margin, reset (deg) | at least 45 | tt | 68.3 |  |  |
-| Phase margin, reset (deg) | at least 45 | ss_cold | 79.9 |  |  |
-| Phase margin, reset (deg) | at least 45 | ss_hot | 75.1 |  |  |
-| Phase margin, reset (deg) | at least 45 | ff_cold | 64.7 |  |  |
+| Phase margin, amplify (deg) | at least 55 | tt | 70.1 |  |  |
+| Phase margin, amplify (deg) | at least 55 | ss_cold | 71.8 |  |  |
+| Phase margin, amplify (deg) | at least 55 | ss_hot | 72.7 |  |  |
+| Phase margin, amplify (deg) | at least 55 | ff_cold | 66.7 |  |  |
+| Phase margin, reset (deg) | at least 45 | tt | 67.1 |  |  |
+| Phase margin, reset (deg) | at least 45 | ss_cold | 76.0 |  |  |
+| Phase margin, reset (deg) | at least 45 | ss_hot | 73.6 |  |  |
+| Phase margin, reset (deg) | at least 45 | ff_cold | 63.4 |  |  |
 | Common-mode drift (mV) | at most 10 | tt | 0.0413 |  |  |
 | Common-mode drift (mV) | at most 10 | ss_cold | 0.0297 |  |  |
 | Common-mode drift (mV) | at most 10 | ss_hot | 0.0207 |  |  |
@@ -127,6 +127,19 @@ The table below gives the figure of each row at each corner on two netlists and 
 | Sequencer gate netlist, failed checks | 0 | ff_cold | 0 |  |  |
 
 At tt the power is 1.759 mW against 1.8 mW on the extracted leaves, with the sequencer's gate netlist, and the power deck counts 4 hold falls in its averaging window. The differential output offset of 30 fixed-seed mismatch samples is 5.7 mV at 3 sigma against 30 mV. The opamp's DC gain over the output range of 0.43 to 0.88 V is 75.2 dB at worst (ss_hot) in the model bench. The model's SFDR is within 1.16 dB of the transistors' at every corner, against 3 dB.
+
+The phase margins are from `signoff sim signoff/ermsha.toml pm` at the four corners, and the rail excursions from `signoff sim signoff/ermsha.toml sfdr --corner X` at each corner, both run on this tree, whose SFDR and model figures equal those above. The table below gives the margin of each loop, broken at the opamp outputs (Section 11). The common-mode loop, whose feedback factor (Cf + Cx)/Csum is twice that of the difference, sets the amplify margin at every corner.
+
+| Loop | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Amplify, common mode (deg) | 70.1 | 71.8 | 72.7 | 66.7 |
+| Amplify, difference (deg) | 82.0 | 82.9 | 83.0 | 80.4 |
+| Reset, common mode (deg) | 67.1 | 80.1 | 73.7 | 63.4 |
+| Reset, difference (deg) | 72.2 | 76.0 | 73.6 | 69.1 |
+
+The phase line pha_late sets the rail excursion at every corner. Each phase driver's output rises above vdd for about 0.25 ns at the start of its falling edge, and falls below vss at the start of its rising edge, through the driver's gate-drain capacitance. At ss_cold pha_late reaches 48.3 mV above vdd, 1.7 mV inside the limit. The sources and drains of the switches stay within 11.7 mV of the rails at ss_cold and 21.0 mV at ff_cold.
+
+The noise rows integrate both .noise runs from 1 kHz to 10 GHz, so noise below 1 kHz is not counted. The opamp's 1/f noise is a large share of the figure, and a band that starts lower gives a larger one.
 
 The SFDR of every corner is set by its third harmonic. The record runs at reltol=1e-6 at tt, ss_cold and ff_cold and at 1e-5 at ss_hot (doc/notes/held-sample-tolerance-floor.md, Section 5). At tt the figure has converged at 1e-6, and at ss_hot at 1e-5, where its third harmonic is about 6 uV. At ss_cold and ff_cold the third harmonic is below 1 uV, and the figure moves by several dB between 1e-5, 1e-6 and 1e-7 (111.4, 116.7 and 113.6 dBc at ss_cold with the logic form), so it is read as lying between 110 and 117 dBc there, 44 dB or more above the row.
 
@@ -233,10 +246,10 @@ Each row of the specification has a bench in benches/, run by `signoff run signo
 | Bench | Figures | Method |
 |---|---|---|
 | function | gain, leakage_pct | five levels, one sample each, least-squares fit of the held difference |
-| sfdr (command) | sfdr_dbc, rail_excursion_mv, model_sfdr_dbc, model_error_db | 64 coherent samples at 29/64 of fs after three warm-up samples, at reltol=1e-6 at tt and ss_cold and 1e-5 at ss_hot and ff_cold, a scan of every switch terminal once the supply is up, the block decks beside the record in a second process, then the model on the same record |
+| sfdr (command) | sfdr_dbc, rail_excursion_mv, model_sfdr_dbc, model_error_db | 64 coherent samples at 29/64 of fs after three warm-up samples, at reltol=1e-6 at tt and ss_cold and 1e-5 at ss_hot and ff_cold, a scan of every switch terminal once the supply is up, the phase lines phr, phrb, pha and pha_late among them, at the record's own time steps, 35 ps or less within 0.15 ns of each phase line's peak, the block decks beside the record in a second process, then the model on the same record |
 | settle | error_mv | full-scale steps, against the same sequence with tclk 20 times longer, at reltol=1e-5 |
-| noise | noise_uvrms | .noise of the charge frozen on each summing node in reset, plus the amplify-phase output noise over the gain, at 85 C |
-| pm | amplify_deg, reset_deg | both loops broken at the opamp gates, difference and common mode |
+| noise | noise_uvrms | .noise of the charge frozen on each summing node in reset, plus the amplify-phase output noise over the gain, at 85 C, each integrated from 1 kHz to 10 GHz, so noise below 1 kHz is not counted |
+| pm | amplify_deg, reset_deg | both loops broken at the opamp outputs, difference and common mode, each read by a voltage run and a current run at the break and combined by Middlebrook's double-injection formula |
 | cm_drift | drift_mv | output common mode over 32 samples from the first valid one, mid-scale input |
 | offset | offset_mv | fifth held sample at zero input, 30 fixed-seed mismatch samples |
 | power | power_mw, hold_falls | average supply power over four samples after four, with the gate netlist of the sequencer, and the hold falls in that window |
