@@ -1,17 +1,17 @@
 * ============================================================================
 * pm.sp  phase margins in amplify and reset
 * ============================================================================
-* Both loops are broken at the opamp outputs at once. Neither side of the
-* break is a far higher impedance than the other, so each loop is read by a
-* voltage run through the series sources and a current run into the
-* network side, combined by Middlebrook's double-injection formula
+* Both loops are broken at the opamp outputs at once. Each loop is read by a
+* voltage run through the series sources and a current run into the network
+* side, combined by Middlebrook's double-injection formula, so the figure
+* does not depend on the impedances on either side of the break
 *   T = (Tv Ti - 1) / (Tv + Ti + 2),  Tv = -v(opamp)/v(out),
 *   Ti = i(into the opamp side) / i(into the network side).
 * The break is at the outputs, not the gates, because at a gate the reset
 * common mode leaves a positive loop closed through Sa and vx, the opamps'
-* other input, so the opened circuit is itself unstable. The difference is driven
-* with opposite injections, the common mode with equal ones, and the worse
-* margin of the two is the figure of each phase.
+* other input, so the opened circuit is itself unstable. The difference is
+* driven with opposite injections, the common mode with equal ones, and the
+* worse margin of the two is the figure of each phase.
 
 .param track=0 injp=1 injn=1 curp=0 curn=0 vcm=0.40 acin=0
 .include ac_harness.inc

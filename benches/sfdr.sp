@@ -3,10 +3,11 @@
 * ============================================================================
 * Full-scale input at 29/64 of fs. The first three samples are warm-up, the
 * next 64 form the record. Every switch terminal is written for the scan,
-* the phase lines among them. Each phase line leaves a rail for about 0.25 ns
-* at the start of its edges, through its driver's gate-drain capacitance.
-* The record's own steps within 0.15 ns of those peaks are 35 ps or less at
-* every corner, so the scan needs no step limit of its own.
+* the phase lines among them. Each phase line leaves a rail at the start of
+* its edges, through its driver's gate-drain capacitance, for 0.16 ns or less
+* (phrb, whose edges are slower, for up to 0.37 ns). Over the top half of
+* every such peak the record's own steps are 10 ps or less on phr, pha and
+* pha_late and 26 ps or less on phrb, so the scan needs no step limit.
 
 .param tramp=100n trst=250n tclk=200n
 .param vcm=0.40 vpk=0.10 fin=1.1328125meg

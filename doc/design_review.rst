@@ -438,7 +438,7 @@ The datasheet's figures were read against the benches that make them.
      - Fix
      - Covered by
    * - G1
-     - pm read one voltage injection at the gates, about 10 deg high in
+     - pm read one voltage injection at the gates, 8 to 10 deg high in
        amplify. The rail scan missed the phase lines.
      - Minor
      - Double injection at the outputs (Middlebrook). Phase lines scanned.

@@ -42,7 +42,7 @@ The table below gives each row's limit and its figure at every corner.
 
 At tt the power is 1.759 mW against 1.8 mW, with 4 hold falls in its averaging window as a working sequencer gives, and the differential output offset of 30 fixed-seed mismatch samples is 5.7 mV at 3 sigma against 30 mV. The sequencer's testbench and reset test in Icarus report no failure and no unknown output, and the routed sequencer has 1.820 ns of setup slack at the slow corner, 0.125 ns of hold slack at the fast corner, both with a 5 % derate, and no router violation. The stretch rows are printed and gate nothing: SFDR at tt is 117.6 dBc against 74 (met), and the noise is 167.4 uVrms at ff_cold against 130 (not met). The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis (doc/attempts/noise.md). It is integrated from 1 kHz to 10 GHz, so noise below 1 kHz, where the opamp's 1/f noise is large, is not counted. The least opamp gain, the leakage and the sequencer row are the project's own bounds.
 
-The phase margins are the worse of the common-mode and difference loops, each broken at the opamp outputs and read by a voltage and a current injection combined by Middlebrook's formula. The rail scan takes in the phase lines phr, phrb, pha and pha_late, and pha_late sets the excursion at every corner, 1.7 mV inside the limit at ss_cold. Its driver's output rises above vdd for about 0.25 ns at the start of each falling edge, through the driver's gate-drain capacitance. These figures are from `signoff sim signoff/ermsha.toml pm` at the four corners and `signoff sim signoff/ermsha.toml sfdr --corner X` at each corner, run on this tree, whose SFDR and model figures equal those of the CI above.
+The phase margins are the worse of the common-mode and difference loops, each broken at the opamp outputs and read by a voltage and a current injection combined by Middlebrook's formula. The rail scan takes in the phase lines phr, phrb, pha and pha_late, and pha_late sets the excursion at every corner, 1.7 mV inside the limit at ss_cold. Its driver's output rises above vdd for less than 0.1 ns at the start of each falling edge, through the driver's gate-drain capacitance.
 
 The model's agreement with the transistors is met at every corner. The model now carries the held difference that the input's slope at the sampling edge leaves through reset, fitted from a stepping transient that follows the record's own sine (doc/attempts/model_agreement.md, Section 9). The record runs at reltol=1e-6 at tt, ss_cold and ff_cold, where its figure sits at the solver's floor at 1e-5, and at 1e-5 at ss_hot, where it has converged (doc/notes/held-sample-tolerance-floor.md, Section 5). At ss_cold and ff_cold the third harmonic is below 1 uV and the figure moves by several dB between tolerances, so the agreement there is read against a record whose own spread is of the same size.
 
@@ -82,28 +82,28 @@ The sequencer has two forms, both made by `make seq` from the one Yosys netlist 
 
 ## 5 Run time
 
-The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME, timed by `/usr/bin/time -v`) took 4,661 CPU-seconds (1.29 CPU-hours of user and system time) and 15:15 on 8 cores, against the budget of 3 CPU-hours. The flow bench, whose design and script did not change, is the yardstick of the machine's speed: it took 46 s in this CI, against 94 s in the CI before and 64 s in the one before that. Scaled by the flow bench to the speed of the CI before, this sign-off would take about 9,500 s, still within the 10,800 s. The table below gives each bench's share, summed over its runs, in the CI before (the gate netlist of the sequencer in every whole-circuit deck, the model's block decks in the model bench, the sfdr bench and the model fault, every record at reltol=1e-5) and in this CI. Each run is one ngspice thread, and its time is the time between its deck and the end of its log, with other runs on the other cores. The sfdr bench's time is the CPU that it prints, record_cpu_s for the record and block_cpu_s for the block decks beside it.
+The whole of CI (`bash .ci/run` in a fresh clone of 4989ef8 with an empty HOME, timed by `/usr/bin/time -v`) took 6,726 CPU-seconds (1.87 CPU-hours of user and system time) and 21:49 on 8 cores, against the budget of 3 CPU-hours. The flow bench, whose design and script did not change, is the yardstick of the machine's speed: it took 56 s in this CI, against 46 s in the CI before and 94 s in the slowest CI seen. The code of the two CIs differs only in the pm bench, which reads four more AC sweeps per corner (about 2 s each corner), so the rise from 4,661 s is the machine. The slowdown was not uniform, because the flow bench ran 1.22 times as long and the sfdr records 1.34 to 1.40 times. Scaled by the flow bench to the speed of the slowest CI, this sign-off would take about 11,300 s, above the 10,800 s, where the CI before, with nearly the same code, scaled to about 9,500 s. The yardstick is therefore good to about 20 % here, and on a machine as slow as the slowest CI the budget may be exceeded. The table below gives each bench's share, summed over its runs, in the CI before and in this CI. Each run is one ngspice thread, and its time is the time between its deck and the end of its log, with other runs on the other cores. The sfdr bench's time is the CPU that it prints, record_cpu_s for the record and block_cpu_s for the block decks beside it.
 
 | Configuration | Bench | Runs | CI before (s) | This CI (s) |
 |---|---|---|---|---|
-| signoff/ermsha.toml | sfdr (record, block decks beside it, and model) | 4 | 8729 | 2894 |
-| signoff/ermsha.toml | offset | 30 | 2569 | 430 |
-| signoff/ermsha.toml | settle | 4 | 1340 | 325 |
-| signoff/ermsha.toml | cm_drift | 4 | 1125 | 273 |
-| signoff/ermsha_amp.toml | settle | 4 | 1172 | 206 |
-| signoff/ermsha.toml | function | 4 | 672 | 151 |
-| signoff/ermsha.toml | startup | 4 | 673 | 111 |
-| signoff/ermsha_amp.toml | function | 4 | 589 | 95 |
-| signoff/ermsha.toml | seq | 4 |  | 45 |
-| signoff/ermsha.toml | flow | 1 | 94 | 46 |
-| signoff/ermsha.toml | power | 1 | 124 | 40 |
-| signoff/ermsha.toml | model | 4 | 705 | 7 |
-| signoff/ermsha.toml | pm, noise, logic | 9 | 49 | 26 |
-| both | faults, DRC, LVS, extraction, build and tests | | about 1010 | about 240 |
+| signoff/ermsha.toml | sfdr (record, block decks beside it, and model) | 4 | 2894 | 4022 |
+| signoff/ermsha.toml | offset | 30 | 430 | 593 |
+| signoff/ermsha.toml | settle | 4 | 325 | 493 |
+| signoff/ermsha.toml | cm_drift | 4 | 273 | 392 |
+| signoff/ermsha_amp.toml | settle | 4 | 206 | 384 |
+| signoff/ermsha.toml | function | 4 | 151 | 232 |
+| signoff/ermsha_amp.toml | function | 4 | 95 | 183 |
+| signoff/ermsha.toml | startup | 4 | 111 | 150 |
+| signoff/ermsha.toml | seq | 4 | 45 | 58 |
+| signoff/ermsha.toml | power | 1 | 40 | 58 |
+| signoff/ermsha.toml | flow | 1 | 46 | 56 |
+| signoff/ermsha.toml | pm, noise, logic | 9 | 26 | 52 |
+| signoff/ermsha.toml | model | 4 | 7 | 9 |
+| both | faults, DRC, LVS, extraction, build and tests | | about 240 | not measured apart |
 
-The tt record at reltol=1e-6 took 654 s of CPU and the ss_cold and ff_cold records at 1e-6 672 and 683 s, against 361 s for the ss_hot record at 1e-5. Its time-out is 5,400 s and the bench's 100 minutes, which hold on a machine twice as slow as the CI before. The longest runs were the sfdr benches at ff_cold, ss_cold and tt, 12:28, 12:24 and 12:08 of the CI's 15:15.
+The pm bench took 32 s of its row's 52 s. The benches' times add up to 6,682 s, only 44 s below the whole CI although the faults, the build and the tests are not in them, because a run's time also counts its waits beside the other runs. The faults took 84 and 9 s of wall time in the two configurations, DRC, LVS and extraction 34 s, and the tests 25 s. The tt record at reltol=1e-6 took 895 s of CPU and the ss_cold and ff_cold records at 1e-6 921 and 918 s, against 504 s for the ss_hot record at 1e-5. Its time-out is 5,400 s and the bench's 100 minutes, which hold on a machine twice as slow as the slowest CI seen. The longest runs were the sfdr benches at ss_cold, ff_cold and tt, 17:22, 16:58 and 16:46 of the CI's 21:49.
 
-The CPU fell for three reasons, each measured side by side in doc/notes/cpu-budget.md. The whole-circuit decks run the sequencer's logic form, which takes 0.45 to 0.57 of the gate netlist's CPU. The model's block decks run once per corner, beside the record, and the model bench keeps its two DC decks (5.5 s against 70 s at tt). The rest is the machine, which ran about twice as fast as in the CI before.
+Against the CI before that (18,849 s), the CPU had fallen for three reasons, each measured side by side in doc/notes/cpu-budget.md. The whole-circuit decks run the sequencer's logic form, which takes 0.45 to 0.57 of the gate netlist's CPU. The model's block decks run once per corner, beside the record, and the model bench keeps its two DC decks (5.5 s against 70 s at tt). The rest was the machine, which ran about twice as fast as in that CI.
 
 Each deck's step limit and solver tolerance are chosen for what its figure needs. The sfdr deck uses a 2 ns step limit at reltol=1e-6 at tt, ss_cold and ff_cold and at 1e-5 at ss_hot, and the fast run of settle 1e-5 with a 2 ns limit, because at 1e-4 the held samples carried a solver error of tens of microvolts (doc/notes/held-sample-tolerance-floor.md). function and offset use 1e-4 with 1 and 2 ns, and cm_drift and startup 1e-3 with 4 ns, whose solver error is a few percent of their limits at most (doc/notes/sequencer-timestep-stops.md, Section 6). The model's stepping transient uses 1e-6 with a 1 ns limit. ngspice lowers trtol to 1 when XSPICE devices are present, so the decks with the logic form set `xtrtol` back, to 4 in the sfdr deck and 7 in the others (doc/notes/sequencer-as-logic.md, Section 5). The sequencer's flip-flops in the gate netlist carry 10 fF on each of their inner nodes, which carries the runs over a Newton failure at their data input, and no deck adds capacitance to any other node (doc/notes/sequencer-timestep-stops.md, Section 7). `make sim` takes about 15 minutes on one core, most of it the sfdr run.
 

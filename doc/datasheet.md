@@ -128,7 +128,7 @@ The table below gives the figure of each row at each corner on two netlists and 
 
 At tt the power is 1.759 mW against 1.8 mW on the extracted leaves, with the sequencer's gate netlist, and the power deck counts 4 hold falls in its averaging window. The differential output offset of 30 fixed-seed mismatch samples is 5.7 mV at 3 sigma against 30 mV. The opamp's DC gain over the output range of 0.43 to 0.88 V is 75.2 dB at worst (ss_hot) in the model bench. The model's SFDR is within 1.16 dB of the transistors' at every corner, against 3 dB.
 
-The phase margins are from `signoff sim signoff/ermsha.toml pm` at the four corners, and the rail excursions from `signoff sim signoff/ermsha.toml sfdr --corner X` at each corner, both run on this tree, whose SFDR and model figures equal those above. The table below gives the margin of each loop, broken at the opamp outputs (Section 11). The common-mode loop, whose feedback factor (Cf + Cx)/Csum is twice that of the difference, sets the amplify margin at every corner.
+The table below gives the margin of each loop, broken at the opamp outputs (Section 11), from the pm bench of the same CI. The common-mode loop, whose feedback factor (Cf + Cx)/Csum is twice that of the difference, sets the amplify margin at every corner.
 
 | Loop | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -137,7 +137,7 @@ The phase margins are from `signoff sim signoff/ermsha.toml pm` at the four corn
 | Reset, common mode (deg) | 67.1 | 80.1 | 73.7 | 63.4 |
 | Reset, difference (deg) | 72.2 | 76.0 | 73.6 | 69.1 |
 
-The phase line pha_late sets the rail excursion at every corner. Each phase driver's output rises above vdd for about 0.25 ns at the start of its falling edge, and falls below vss at the start of its rising edge, through the driver's gate-drain capacitance. At ss_cold pha_late reaches 48.3 mV above vdd, 1.7 mV inside the limit. The sources and drains of the switches stay within 11.7 mV of the rails at ss_cold and 21.0 mV at ff_cold.
+The phase line pha_late sets the rail excursion at every corner. Each phase driver's output rises above vdd at the start of its falling edge, and falls below vss at the start of its rising edge, through the driver's gate-drain capacitance. On phr, pha and pha_late each excursion lasts 0.16 ns or less. At ss_cold pha_late reaches 48.3 mV above vdd, 1.7 mV inside the limit, and 40.8 mV below vss. The sources and drains of the switches stay within 11.7 mV of the rails at ss_cold and 21.0 mV at ff_cold.
 
 The noise rows integrate both .noise runs from 1 kHz to 10 GHz, so noise below 1 kHz is not counted. The opamp's 1/f noise is a large share of the figure, and a band that starts lower gives a larger one.
 
@@ -246,7 +246,7 @@ Each row of the specification has a bench in benches/, run by `signoff run signo
 | Bench | Figures | Method |
 |---|---|---|
 | function | gain, leakage_pct | five levels, one sample each, least-squares fit of the held difference |
-| sfdr (command) | sfdr_dbc, rail_excursion_mv, model_sfdr_dbc, model_error_db | 64 coherent samples at 29/64 of fs after three warm-up samples, at reltol=1e-6 at tt and ss_cold and 1e-5 at ss_hot and ff_cold, a scan of every switch terminal once the supply is up, the phase lines phr, phrb, pha and pha_late among them, at the record's own time steps, 35 ps or less within 0.15 ns of each phase line's peak, the block decks beside the record in a second process, then the model on the same record |
+| sfdr (command) | sfdr_dbc, rail_excursion_mv, model_sfdr_dbc, model_error_db | 64 coherent samples at 29/64 of fs after three warm-up samples, at reltol=1e-6 at tt and ss_cold and 1e-5 at ss_hot and ff_cold, a scan of every switch terminal once the supply is up, the phase lines phr, phrb, pha and pha_late among them, at the record's own time steps, 26 ps or less over the top half of every phase-line peak, the block decks beside the record in a second process, then the model on the same record |
 | settle | error_mv | full-scale steps, against the same sequence with tclk 20 times longer, at reltol=1e-5 |
 | noise | noise_uvrms | .noise of the charge frozen on each summing node in reset, plus the amplify-phase output noise over the gain, at 85 C, each integrated from 1 kHz to 10 GHz, so noise below 1 kHz is not counted |
 | pm | amplify_deg, reset_deg | both loops broken at the opamp outputs, difference and common mode, each read by a voltage run and a current run at the break and combined by Middlebrook's double-injection formula |
@@ -275,6 +275,6 @@ The blocks were also run at the crossings of the specification's ranges, outside
 
 ## 12 Open items
 
-Every locked row is met, and both configurations end SIGNOFF PASS. The stretch noise row (130 uVrms) is not met, with 167.4 uVrms at ff_cold. The whole IP is not drawn yet, so the locked function_top row has no configuration, and it stands in signoff/pending. The modes (standby and half rate) are not built. The sign-off took 1.29 CPU-hours in its last CI, and its planned rows fit the budget at that machine's speed but not on a machine as slow as the CI before (doc/notes/cpu-budget.md, Section 5). The record's figure at ss_cold and ff_cold lies at the solver's floor at every tolerance run, so the model's agreement there is read against a record whose own spread over tolerances is several dB. Every design failure met so far has a note in doc/notes.
+Every locked row is met, and both configurations end SIGNOFF PASS. The stretch noise row (130 uVrms) is not met, with 167.4 uVrms at ff_cold. The whole IP is not drawn yet, so the locked function_top row has no configuration, and it stands in signoff/pending. The modes (standby and half rate) are not built. The sign-off took 1.87 CPU-hours in its last CI, on a machine slower than in the CI before (flow bench 56 s against 46 s). Scaled by the flow bench to the slowest CI seen it would take about 11,300 s, above the budget, and its planned rows fit the budget only at the speed of the CI before (doc/notes/cpu-budget.md, Sections 2 and 5). The record's figure at ss_cold and ff_cold lies at the solver's floor at every tolerance run, so the model's agreement there is read against a record whose own spread over tolerances is several dB. Every design failure met so far has a note in doc/notes.
 
 The phase generator is within the budget of Section 3, which is stated at ss and 85 C. The 9.4 ns measured there and a pha_late delay of up to 6.3 ns are accepted, with the settling row as their check (Section 6, and 0.178 mV at the ss_bcs crossing on the schematic of the earlier opamp in doc/crossings.md).

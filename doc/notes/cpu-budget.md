@@ -10,6 +10,8 @@ The machine's speed moves by about two between runs, so every comparison below i
 
 `bash .ci/run` in a fresh clone with an empty HOME, timed by `/usr/bin/time -v` on 8 cores with nothing else running, took 4,661 s of CPU (1.29 CPU-hours) and 15:15. Both configurations ended SIGNOFF PASS. Its benches' shares are in the README, Section 5. Scaled by the flow bench to the speed of the CI before, it would take about 9,500 s, within the budget. An earlier CI of the same code but for ff_cold's record tolerance took 4,553 s with the flow bench at 41 s.
 
+A later CI (`bash .ci/run` in a fresh clone of 4989ef8), whose code differs only in the pm bench's four more AC sweeps per corner (32 s for its four runs), took 6,726 s and 21:49 with the flow bench at 56 s. Its sfdr records took 1.34 to 1.40 times as long as those above, against 1.22 times for the flow bench, so the yardstick is good to about 20 %. Scaled by its flow bench to the slowest CI seen (94 s), it would take about 11,300 s, above the budget. The charges below stay at the speed of the CI above.
+
 ## 3 The levers, side by side
 
 Each pair below was run at the same time on one machine. The logic form's pairs are those of doc/notes/sequencer-as-logic.md, Section 5, by `signoff sim CONFIG BENCH --corner tt -j 1`, with the gate netlist from a copy of the tree before the change. The model bench's pair is `signoff sim signoff/ermsha.toml model --corner tt` on the tree before the change and on this one. The record's pairs are the sfdr bench through a configuration under build/ at each reltol (`python3 -m ermsha.model tolerance`). The seq bench's pair is the deck at a 0.1 ns and a 0.5 ns step limit at ss_hot. CPU is user and system time.
