@@ -48,7 +48,7 @@ class ModelError(RuntimeError):
 # Decks through the sign-off's header and netlist
 # ----------------------------------------------------------------------------
 
-def _defined_cells(path: Path) -> set[str]:
+def defined_cells(path: Path) -> set[str]:
     text = path.read_text()
     return {match.lower() for match in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
 
@@ -81,7 +81,7 @@ def _expand(lines: list[str], folder: Path, listed: set[str]) -> list[str]:
         if path.suffix == ".inc":
             out += _expand(path.read_text().splitlines(), path.parent, listed)
             continue
-        cells = _defined_cells(path)
+        cells = defined_cells(path)
         if cells and cells <= listed:
             continue
         out.append(f".include {path}")
@@ -604,7 +604,7 @@ class Decks:
 
     def __init__(self, folder: Path, header: Path, netlist: Path, timeout: float = 1200):
         self.folder, self.header, self.netlist, self.timeout = folder, header, netlist, timeout
-        self.listed = _defined_cells(netlist)
+        self.listed = defined_cells(netlist)
         self.cpu = {}
         spiceinit(folder)
 
@@ -955,7 +955,7 @@ def command_sfdr(deck: Path, timeout: float, reltol: str | None = None) -> list[
     folder, header, netlist, vdd, temp = _signoff_environment()
     reltol = record_reltol(os.environ.get("SIGNOFF_CORNER"), reltol)
     spiceinit(folder)
-    listed = _defined_cells(netlist)
+    listed = defined_cells(netlist)
 
     # Transistor record in the background, block decks beside it
     text, used = deck_reltol(compose(deck, header, netlist, listed), reltol)

@@ -59,7 +59,10 @@ def spectral_figures(folder: Path, skip: int, record: int, signal_bin: int) -> l
         f"hd3_dbc = {sfdr.harmonic_dbc(held, signal_bin, 3):.3f}",
         f"fund_v = {sfdr.fundamental_amplitude(held, signal_bin):.6g}",
     ]
+    return lines + rail_figures(folder)
 
+
+def rail_figures(folder: Path) -> list[str]:
     supply = waves.read(folder / "rails.dat", columns=("vdd", "vss"))
     fixed = {supply.scale, supply.column_name("vdd"), supply.column_name("vss")}
     # The column inputs are applied before the supply ramps, so the scan
@@ -71,9 +74,8 @@ def spectral_figures(folder: Path, skip: int, record: int, signal_bin: int) -> l
 
     # a clean circuit prints 0.001 mV, never 0 or its negative margin
     excursion_mv = max(1000.0 * worst.volts, RAIL_FLOOR_MV)
-    lines.append(f"rail_excursion_mv = {excursion_mv:.3f}")
-    lines.append(f"worst rail node: {worst.node} at {worst.time:.6g} s")
-    return lines
+    return [f"rail_excursion_mv = {excursion_mv:.3f}",
+            f"worst rail node: {worst.node} at {worst.time:.6g} s"]
 
 
 # ----------------------------------------------------------------------------

@@ -4,7 +4,11 @@
 * Every gap is set by a long-channel inverter chain that senses the output pin
 * of the phase it waits for, so the gaps include the edges of the loads. The
 * chains use l of 1.05 to 1.66 um because their delay varies less with the
-* corner than a chain of short devices.
+* corner than a chain of short devices. Each line driver is sized for its own
+* line, because its gate-drain capacitance kicks the line past the rail at the
+* start of each edge by its share of the line's capacitance. The loads count
+* the wire estimates, and phr and phrb count their coupling twice, because
+* they switch in opposite directions.
 
 .subckt ermsha_phases amp phr phrb pha pha_late hold holdb vdd vss
 
@@ -19,14 +23,14 @@ xmtrack_pa          track_mid1      amp             vdd           vdd  sg13_lv_p
 xmtrack_pb          track           release_b       track_mid1    vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1  $ series pair, doubled
 xmtrack_na          track           amp             vss           vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  $ amp edge pulls track down fast
 xmtrack_nb          track           release_b       vss           vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  $ amp edge pulls track down fast
-xmphr_pre_n         phr_pre         track           vss           vss  sg13_lv_nmos  w=1.5u  l=0.13u  ng=1  $ fanout 4 into the phr driver
+xmphr_pre_n         phr_pre         track           vss           vss  sg13_lv_nmos  w=1.5u  l=0.13u  ng=1  $ fast input edge, phr in step with phrb
 xmphr_pre_p         phr_pre         track           vdd           vdd  sg13_lv_pmos  w=3u    l=0.13u  ng=2  $ twice n for equal edges
-xmphr_drv_n         phr             phr_pre         vss           vss  sg13_lv_nmos  w=4u    l=0.13u  ng=2  $ 150 fF in 0.2 ns
-xmphr_drv_p         phr             phr_pre         vdd           vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=4  $ 150 fF in 0.2 ns
+xmphr_drv_n         phr             phr_pre         vss           vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1  $ 107 fF line, 0.19 ns edges at tt
+xmphr_drv_p         phr             phr_pre         vdd           vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2  $ 107 fF line, 0.19 ns edges at tt
 xmphrb_pass_n       track           vdd             phrb_pre      vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  $ pass gate stands in for phr_pre
-xmphrb_pass_p       track           vss             phrb_pre      vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1  $ keeps phrb within 0.07 ns of phr
-xmphrb_drv_n        phrb            phrb_pre        vss           vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1  $ 80 fF, half of phr_drv
-xmphrb_drv_p        phrb            phrb_pre        vdd           vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2  $ 80 fF, half of phr_drv
+xmphrb_pass_p       track           vss             phrb_pre      vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1  $ keeps phrb within 0.1 ns of phr
+xmphrb_drv_n        phrb            phrb_pre        vss           vss  sg13_lv_nmos  w=1.3u  l=0.13u  ng=1  $ 75 fF line, 0.22 ns edges at tt
+xmphrb_drv_p        phrb            phrb_pre        vdd           vdd  sg13_lv_pmos  w=2.6u  l=0.13u  ng=1  $ 75 fF line, 0.22 ns edges at tt
 
 * Track release, pha and pha_late both low
 xmrelease_pa        release_mid1    pha             vdd           vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1  $ series pair, doubled
@@ -77,8 +81,8 @@ xmholdb_drv_p       holdb           holdb_pre       vdd           vdd  sg13_lv_p
 * Amplify phase, pha follows hold
 xmpha_pre_n         pha_pre         hold            vss           vss  sg13_lv_nmos  w=1.5u  l=0.13u  ng=1  $ sets the hold to pha lead
 xmpha_pre_p         pha_pre         hold            vdd           vdd  sg13_lv_pmos  w=3u    l=0.13u  ng=2  $ twice n for equal edges
-xmpha_drv_n         pha             pha_pre         vss           vss  sg13_lv_nmos  w=5u    l=0.13u  ng=3  $ 250 fF in 0.25 ns
-xmpha_drv_p         pha             pha_pre         vdd           vdd  sg13_lv_pmos  w=10u   l=0.13u  ng=5  $ 250 fF in 0.25 ns
+xmpha_drv_n         pha             pha_pre         vss           vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1  $ 94 fF line, 0.17 ns edges at tt
+xmpha_drv_p         pha             pha_pre         vdd           vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2  $ 94 fF line, 0.17 ns edges at tt
 
 * Late amplify phase, pha_late
 xmlate_delay1_n     late_delay1     pha             vss           vss  sg13_lv_nmos  w=0.3u  l=1.66u  ng=1  $ long channel sets 3 to 6.3 ns delay
@@ -93,11 +97,11 @@ xmlate_na           late_n          pha             late_mid      vss  sg13_lv_n
 xmlate_nb           late_mid        pha_delayed     vss           vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  $ pha fall clears pha_late
 xmlate_pa           late_n          pha             vdd           vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1  $ parallel pair
 xmlate_pb           late_n          pha_delayed     vdd           vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1  $ parallel pair
-xmlate_pre1_n       late_pre1       late_n          vss           vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  $ fanout 3 taper
-xmlate_pre1_p       late_pre1       late_n          vdd           vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1  $ twice n for equal edges
-xmlate_pre2_n       late_pre2       late_pre1       vss           vss  sg13_lv_nmos  w=2.5u  l=0.13u  ng=2  $ fanout 3 taper
-xmlate_pre2_p       late_pre2       late_pre1       vdd           vdd  sg13_lv_pmos  w=5u    l=0.13u  ng=3  $ twice n for equal edges
-xmlate_drv_n        pha_late        late_pre2       vss           vss  sg13_lv_nmos  w=5u    l=0.13u  ng=3  $ 250 fF in 0.25 ns
-xmlate_drv_p        pha_late        late_pre2       vdd           vdd  sg13_lv_pmos  w=10u   l=0.13u  ng=5  $ 250 fF in 0.25 ns
+xmlate_pre1_n       late_pre1       late_n          vss           vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  $ fanout 2 taper
+xmlate_pre1_p       late_pre1       late_n          vdd           vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1  $ twice n for equal edges
+xmlate_pre2_n       late_pre2       late_pre1       vss           vss  sg13_lv_nmos  w=0.8u  l=0.13u  ng=1  $ fanout 2 taper
+xmlate_pre2_p       late_pre2       late_pre1       vdd           vdd  sg13_lv_pmos  w=1.6u  l=0.13u  ng=1  $ twice n for equal edges
+xmlate_drv_n        pha_late        late_pre2       vss           vss  sg13_lv_nmos  w=1.5u  l=0.13u  ng=1  $ 74 fF line, 0.17 ns edges at tt
+xmlate_drv_p        pha_late        late_pre2       vdd           vdd  sg13_lv_pmos  w=3u    l=0.13u  ng=2  $ 74 fF line, 0.17 ns edges at tt
 
 .ends ermsha_phases

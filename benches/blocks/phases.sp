@@ -19,11 +19,12 @@ vsup  vdd      0    {vdd}
 vamp  amp_src  0    pulse(0 {vdd} 50n 0.2n 0.2n 199.8n 400n)
 ramp  amp_src  amp  1k
 
-* Switch loads
-cphr    phr       0  150f
-cphrb   phrb      0  80f
-cpha    pha       0  250f
-clate   pha_late  0  250f
+* Line loads, the charge that each line takes from the block at tt in the
+* whole circuit with the extracted core, over the supply
+cphr    phr       0  95f
+cphrb   phrb      0  75f
+cpha    pha       0  73f
+clate   pha_late  0  71f
 chold   hold      0  60f
 choldb  holdb     0  60f
 
