@@ -9,7 +9,7 @@ CONFIG  := signoff/ermsha.toml
 export PDK ?= ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: build gmid seq extract test sim signoff crossings model-params model-sfdr model-sndr sfdr-tolerance logic plots clean
+.PHONY: build gmid seq extract test sim signoff crossings rails model-params model-sfdr model-sndr sfdr-tolerance logic plots clean
 
 build: seq gmid layout extract
 
@@ -62,6 +62,17 @@ signoff: build
 # Crossings of the specification's ranges, outside CI (doc/crossings.md)
 crossings: seq extract
 	$(PYTHON) -m ermsha.crossings -j 2
+
+# The rail deck at the four corners with their own passives, outside CI. The
+# sign-off runs it only at the crossing with bcs passives (rails_bcs).
+RAILS_CONFIG := build/rails/ermsha_rails.toml
+
+rails: seq extract
+	@mkdir -p $(dir $(RAILS_CONFIG))
+	printf '%s\n' 'include = "$(CONFIG)"' '' '[[bench]]' 'name       = "rails"' \
+		'deck       = "benches/rails.sp"' 'post       = "python3 -m ermsha.post rails"' \
+		'as_printed = ["rail_excursion_mv"]' > $(RAILS_CONFIG)
+	$(SIGNOFF) sim $(RAILS_CONFIG) rails --corner tt,ss_cold,ss_hot,ff_cold -j 4 --out build/rails/run
 
 # Long model records at one corner's parameters, outside CI. TEMP runs the
 # corner at another temperature, as the noise row does at 85 C. The sign-off's

@@ -155,6 +155,8 @@ def main(argv=None) -> int:
     gain.add_argument("--skip", type=int, default=0)
     gain.add_argument("--levels")
 
+    kinds.add_parser("rails")
+
     drift = kinds.add_parser("drift")
     drift.add_argument("--skip", type=int, default=0)
     drift.add_argument("--record", type=int, default=32)
@@ -176,6 +178,8 @@ def main(argv=None) -> int:
         folder = Path(folder)
         if arguments.kind == "sfdr":
             lines = spectral_figures(folder, arguments.skip, arguments.record, arguments.bin)
+        elif arguments.kind == "rails":
+            lines = rail_figures(folder)
         elif arguments.kind == "drift":
             lines = drift_figures(folder, arguments.skip, arguments.record)
         else:

@@ -28,7 +28,7 @@ xmphr_pre_p         phr_pre         track           vdd           vdd  sg13_lv_p
 xmphr_drv_n         phr             phr_pre         vss           vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1  $ 107 fF line, 0.19 ns edges at tt
 xmphr_drv_p         phr             phr_pre         vdd           vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2  $ 107 fF line, 0.19 ns edges at tt
 xmphrb_pass_n       track           vdd             phrb_pre      vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  $ pass gate stands in for phr_pre
-xmphrb_pass_p       track           vss             phrb_pre      vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1  $ keeps phrb within 0.1 ns of phr
+xmphrb_pass_p       track           vss             phrb_pre      vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1  $ keeps phrb within 0.13 ns of phr
 xmphrb_drv_n        phrb            phrb_pre        vss           vss  sg13_lv_nmos  w=1.3u  l=0.13u  ng=1  $ 75 fF line, 0.22 ns edges at tt
 xmphrb_drv_p        phrb            phrb_pre        vdd           vdd  sg13_lv_pmos  w=2.6u  l=0.13u  ng=1  $ 75 fF line, 0.22 ns edges at tt
 

@@ -130,3 +130,24 @@ def test_post_garbled_rails_file_fails(tmp_path, run_post):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "rails.dat" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# post rails, the scan alone
+# ----------------------------------------------------------------------------
+
+def test_post_rails_prints_the_scan_alone(tmp_path, run_post):
+    supply = np.minimum(np.linspace(0.0, 5 * VDD, TIME.size), VDD)
+    write_wrdata(tmp_path / "rails.dat", {"time": TIME, "vdd": supply, "vss": node(0.0),
+                                          "sw_low": LOW, "sw": HIGH})
+    result = run_post("rails")
+    assert result.returncode == 0, result.stderr
+    assert list(figures(result.stdout)) == ["rail_excursion_mv"]
+    assert figures(result.stdout)["rail_excursion_mv"] == pytest.approx(30.0)
+    assert result.stdout.splitlines()[-1] == f"worst rail node: sw at {TIME[40]:.6g} s"
+
+
+def test_post_rails_without_its_file_fails(tmp_path, run_post):
+    result = run_post("rails")
+    assert result.returncode != 0
+    assert result.stdout == ""

@@ -16,33 +16,34 @@ ermsha is a 1.2 V pseudo-differential sample-and-hold amplifier in IHP SG13G2 fo
 
 ## 2 Results
 
-The figures below are from the last whole sign-off, `bash .ci/run` in a fresh clone, which runs `signoff run signoff/ermsha.toml` and `signoff run signoff/ermsha_amp.toml`. Both ended SIGNOFF PASS. In signoff/ermsha.toml the two drawn leaves of the core (ermsha_opamp and ermsha_amp_net) are simulated from their extractions and every other block from its schematic. The whole-circuit decks run the sequencer as XSPICE logic made from its gate netlist, the power deck runs the gate netlist at transistor level, and the seq bench runs the gate netlist alone (Section 4). signoff labels those rows "schematic", because the blocks around the core are not drawn. In signoff/ermsha_amp.toml the whole drawn core is simulated from its extraction. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives), ss_hot (1.08 V, 85 C, wcs) and ff_cold (1.32 V, -20 C, bcs), and the noise row runs each of them at 85 C.
+The figures below are from the last whole sign-off, `bash .ci/run` in a fresh clone of e3224be, which runs `signoff run signoff/ermsha.toml` and `signoff run signoff/ermsha_amp.toml`. Both ended SIGNOFF PASS. In signoff/ermsha.toml the two drawn leaves of the core (ermsha_opamp and ermsha_amp_net) are simulated from their extractions and every other block from its schematic. The whole-circuit decks run the sequencer as XSPICE logic made from its gate netlist, the power deck runs the gate netlist at transistor level, and the seq bench runs the gate netlist alone (Section 4). signoff labels those rows "schematic", because the blocks around the core are not drawn. In signoff/ermsha_amp.toml the whole drawn core is simulated from its extraction. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives), ss_hot (1.08 V, 85 C, wcs) and ff_cold (1.32 V, -20 C, bcs), and the noise row runs each of them at 85 C.
 
 The table below gives each row's limit and its figure at every corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
-| Differential gain | 1.98 to 2.02 | 1.9988 | 1.9988 | 1.9978 | 1.9990 | leaves extracted |
-| Differential gain, core | 1.98 to 2.02 | 1.9988 | 1.9988 | 1.9978 | 1.9991 | core extracted |
-| SFDR (dBc) | at least 66 | 117.6 | 115.0 | 96.6 | 116.2 | leaves extracted |
-| Switch terminal beyond a rail (mV) | at most 50 | 42.6 | 48.3 | 40.1 | 43.6 | leaves extracted |
-| Settling error (mV) | at most 0.4 | 0.056 | 0.082 | 0.044 | 0.058 | leaves extracted |
+| Differential gain | 1.98 to 2.02 | 1.9988 | 1.9989 | 1.9978 | 1.9990 | leaves extracted |
+| Differential gain, core | 1.98 to 2.02 | 1.9988 | 1.9989 | 1.9978 | 1.9990 | core extracted |
+| SFDR (dBc) | at least 66 | 117.3 | 115.6 | 96.5 | 116.3 | leaves extracted |
+| Switch terminal beyond a rail (mV) | at most 50 | 25.3 | 25.0 | 21.8 | 28.2 | leaves extracted |
+| Switch terminal beyond a rail, bcs passives (mV) | at most 50 | | 27.5 | | | leaves extracted |
+| Settling error (mV) | at most 0.4 | 0.055 | 0.082 | 0.043 | 0.058 | leaves extracted |
 | Settling error, core (mV) | at most 0.4 | 0.056 | 0.082 | 0.044 | 0.058 | core extracted |
 | Input-referred noise at 85 C, 1 kHz to 10 GHz (uVrms) | at most 180 | 156.1 | 147.7 | 147.7 | 167.4 | leaves extracted |
 | Track noise over node kT/C, at 85 C | at least 1 | 1.095 | 1.039 | 1.039 | 1.162 | leaves extracted |
 | Phase margin in amplify (deg) | at least 55 | 70.1 | 71.8 | 72.7 | 66.7 | leaves extracted |
 | Phase margin in reset (deg) | at least 45 | 67.1 | 76.0 | 73.6 | 63.4 | leaves extracted |
-| Output common-mode drift (mV) | at most 10 | 0.041 | 0.030 | 0.021 | 0.041 | leaves extracted |
-| First valid sample error (mV) | at most 1 | 0.024 | 0.048 | 0.005 | 0.005 | leaves extracted |
-| Model SFDR (dBc) | at least 66 | 116.4 | 114.0 | 97.7 | 116.4 | block decks |
-| Model against transistors (dB) | at most 3 | 1.16 | 1.00 | 1.16 | 0.21 | block decks |
+| Output common-mode drift (mV) | at most 10 | 0.029 | 0.022 | 0.015 | 0.051 | leaves extracted |
+| First valid sample error (mV) | at most 1 | 0.070 | 0.015 | 0.001 | 0.036 | leaves extracted |
+| Model SFDR (dBc) | at least 66 | 116.4 | 114.2 | 97.7 | 116.5 | block decks |
+| Model against transistors (dB) | at most 3 | 0.82 | 1.39 | 1.20 | 0.21 | block decks |
 | Least opamp DC gain (dB) | at least 70 | 83.0 | 81.6 | 75.2 | 85.6 | leaves extracted |
 | Top-plate leakage (%) | at most 0.3 | 0.049 | 0.040 | 0.082 | 0.045 | schematic |
 | Sequencer gate netlist, failed checks | 0 | 0 | 0 | 0 | 0 | gate netlist |
 
-At tt the power is 1.759 mW against 1.8 mW, with 4 hold falls in its averaging window as a working sequencer gives, and the differential output offset of 30 fixed-seed mismatch samples is 5.7 mV at 3 sigma against 30 mV. The sequencer's testbench and reset test in Icarus report no failure and no unknown output, and the routed sequencer has 1.820 ns of setup slack at the slow corner, 0.125 ns of hold slack at the fast corner, both with a 5 % derate, and no router violation. The stretch rows are printed and gate nothing: SFDR at tt is 117.6 dBc against 74 (met), and the noise is 167.4 uVrms at ff_cold against 130 (not met). The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis (doc/attempts/noise.md). It is integrated from 1 kHz to 10 GHz, so noise below 1 kHz, where the opamp's 1/f noise is large, is not counted. The least opamp gain, the leakage and the sequencer row are the project's own bounds.
+At tt the power is 1.759 mW against 1.8 mW, with 4 hold falls in its averaging window as a working sequencer gives, and the differential output offset of 30 fixed-seed mismatch samples is 5.7 mV at 3 sigma against 30 mV. The sequencer's testbench and reset test in Icarus report no failure and no unknown output, and the routed sequencer has 1.820 ns of setup slack at the slow corner, 0.125 ns of hold slack at the fast corner, both with a 5 % derate, and no router violation. The stretch rows are printed and gate nothing: SFDR at tt is 117.3 dBc against 74 (met), and the noise is 167.4 uVrms at ff_cold against 130 (not met). The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis (doc/attempts/noise.md). It is integrated from 1 kHz to 10 GHz, so noise below 1 kHz, where the opamp's 1/f noise is large, is not counted. The least opamp gain, the leakage and the sequencer row are the project's own bounds.
 
-The phase margins are the worse of the common-mode and difference loops, each broken at the opamp outputs and read by a voltage and a current injection combined by Middlebrook's formula. The rail scan takes in the phase lines phr, phrb, pha and pha_late, and pha_late sets the excursion at every corner, 1.7 mV inside the limit at ss_cold. Its driver's output rises above vdd for less than 0.1 ns at the start of each falling edge, through the driver's gate-drain capacitance.
+The phase margins are the worse of the common-mode and difference loops, each broken at the opamp outputs and read by a voltage and a current injection combined by Middlebrook's formula. The rail scan takes in the phase lines phr, phrb, pha and pha_late, and phr sets the excursion at every corner. Each phase driver's gate-drain capacitance kicks its line past a rail at the start of each edge, for 0.09 ns or less on phr, pha and pha_late, and the drivers are sized for their lines to keep the kick small (doc/notes/phase-driver-kick.md). The kick grows with slow, cold devices at the low supply and with fast passives, which no locked corner combines, so a row of its own, rail_excursion_ss_cold_bcs, runs benches/rails.sp there (ss, 1.08 V, -20 C, bcs passives), with every time step around the phase edges at 2.5 ps or less.
 
 The model's agreement with the transistors is met at every corner. The model now carries the held difference that the input's slope at the sampling edge leaves through reset, fitted from a stepping transient that follows the record's own sine (doc/attempts/model_agreement.md, Section 9). The record runs at reltol=1e-6 at tt, ss_cold and ff_cold, where its figure sits at the solver's floor at 1e-5, and at 1e-5 at ss_hot, where it has converged (doc/notes/held-sample-tolerance-floor.md, Section 5). At ss_cold and ff_cold the third harmonic is below 1 uV and the figure moves by several dB between tolerances, so the agreement there is read against a record whose own spread is of the same size.
 
@@ -55,7 +56,7 @@ The project needs ngspice 45, Yosys with read_slang, Icarus Verilog (`iverilog -
 | Command | What it does |
 |---|---|
 | `make sim` | synthesises the sequencer, draws and extracts the core, then runs the whole circuit at tt through the function and sfdr benches one after the other (about 15 minutes). It prints their figures, the model's among them, and then every row met or missed, each missed row with its reason from signoff/pending. A missed row leaves the exit status at 0, and only a failed simulation fails make. The log is build/sim.log |
-| `make test` | runs the pytest suite of the measurements, the gate-netlist converter and its logic form (ermsha/digital.py), the hold-edge spacing and held-sample comparison of two records (ermsha/edges.py), the extraction merge, the noise breakdown, the crossings script, the model's helpers, the logic runner and the summary of `make sim` |
+| `make test` | runs the pytest suite of the measurements, the gate-netlist converter and its logic form (ermsha/digital.py), the hold-edge spacing and held-sample comparison of two records (ermsha/edges.py), the extraction merge, the noise breakdown, the crossings script, the model's helpers, the passive-corner header of the rail deck, the logic runner and the summary of `make sim` |
 
 Other targets are listed below.
 
@@ -66,6 +67,7 @@ Other targets are listed below.
 | `make signoff` | the whole sign-off of the models configuration |
 | `make model-sfdr CORNER=ss_hot`, `make model-sndr CORNER=ss_hot` | every block deck of the model at one corner, through a copy of the configuration written under build/params, then a 4096-sample record without or with noise (about 10 minutes). `TEMP=85` runs the corner at 85 C, as the noise row does |
 | `make sfdr-tolerance CORNER=tt RELTOL=1e-7` | the transistor record of the sfdr bench at another solver tolerance, through a copy of the configuration under build/, outside CI (10 minutes to an hour). make ends with an error whenever a row misses, the model's agreement at another tolerance included, so read the run's figures |
+| `make rails` | the rail deck benches/rails.sp at the four corners with their own passives, through a configuration written under build/rails, outside CI (about 3 minutes on 4 cores). The sign-off runs it only at ss, 1.08 V and -20 C with bcs passives |
 | `make logic` | the sequencer's testbench and reset test in Icarus |
 | `make flow` | the sequencer through the OpenROAD flow, timed at the slow and fast corners (about 1 minute) |
 | `make crossings` | the blocks at the crossings of the specification's ranges, outside CI (doc/crossings.md) |
@@ -82,30 +84,30 @@ The sequencer has two forms, both made by `make seq` from the one Yosys netlist 
 
 ## 5 Run time
 
-The whole of CI (`bash .ci/run` in a fresh clone of 4989ef8 with an empty HOME, timed by `/usr/bin/time -v`) took 6,726 CPU-seconds (1.87 CPU-hours of user and system time) and 21:49 on 8 cores, against the budget of 3 CPU-hours. The flow bench, whose design and script did not change, is the yardstick of the machine's speed: it took 56 s in this CI, against 46 s in the CI before and 94 s in the slowest CI seen. The code of the two CIs differs only in the pm bench, which reads four more AC sweeps per corner (about 2 s each corner), so the rise from 4,661 s is the machine. The slowdown was not uniform, because the flow bench ran 1.22 times as long and the sfdr records 1.34 to 1.40 times. Scaled by the flow bench to the speed of the slowest CI, this sign-off would take about 11,300 s, above the 10,800 s, where the CI before, with nearly the same code, scaled to about 9,500 s. The yardstick is therefore good to about 20 % here, and on a machine as slow as the slowest CI the budget may be exceeded. The table below gives each bench's share, summed over its runs, in the CI before and in this CI. Each run is one ngspice thread, and its time is the time between its deck and the end of its log, with other runs on the other cores. The sfdr bench's time is the CPU that it prints, record_cpu_s for the record and block_cpu_s for the block decks beside it.
+The whole of CI (`bash .ci/run` in a fresh clone of e3224be with an empty HOME, timed by `/usr/bin/time -v`) took 5,298 CPU-seconds (1.47 CPU-hours of user and system time) and 16:25 on 8 cores, against the budget of 3 CPU-hours. The flow bench, whose design and script did not change, is the yardstick of the machine's speed. It took 59 s in this CI, against 56 s in the CI before and 94 s in the slowest CI seen, while the sfdr records took 0.80 of their time in the CI before, so the yardstick is good to about 25 % here. Scaled by the flow bench to the speed of the slowest CI, this sign-off would take about 8,400 s, within the 10,800 s. This CI adds the rails_bcs bench and the resized phase drivers to the code of the CI before. The table below gives each bench's share, summed over its runs, in the CI before and in this CI. Each run is one ngspice thread, and its time is the time between its deck and the end of its log, with other runs on the other cores. The sfdr bench's time is the CPU that it prints, record_cpu_s for the record and block_cpu_s for the block decks beside it.
 
 | Configuration | Bench | Runs | CI before (s) | This CI (s) |
 |---|---|---|---|---|
-| signoff/ermsha.toml | sfdr (record, block decks beside it, and model) | 4 | 2894 | 4022 |
-| signoff/ermsha.toml | offset | 30 | 430 | 593 |
-| signoff/ermsha.toml | settle | 4 | 325 | 493 |
-| signoff/ermsha.toml | cm_drift | 4 | 273 | 392 |
-| signoff/ermsha_amp.toml | settle | 4 | 206 | 384 |
-| signoff/ermsha.toml | function | 4 | 151 | 232 |
-| signoff/ermsha_amp.toml | function | 4 | 95 | 183 |
-| signoff/ermsha.toml | startup | 4 | 111 | 150 |
-| signoff/ermsha.toml | seq | 4 | 45 | 58 |
-| signoff/ermsha.toml | power | 1 | 40 | 58 |
-| signoff/ermsha.toml | flow | 1 | 46 | 56 |
-| signoff/ermsha.toml | pm, noise, logic | 9 | 26 | 52 |
-| signoff/ermsha.toml | model | 4 | 7 | 9 |
-| both | faults, DRC, LVS, extraction, build and tests | | about 240 | not measured apart |
+| signoff/ermsha.toml | sfdr (record, block decks beside it, and model) | 4 | 4022 | 3191 |
+| signoff/ermsha.toml | offset | 30 | 593 | 463 |
+| signoff/ermsha.toml | settle | 4 | 493 | 357 |
+| signoff/ermsha.toml | cm_drift | 4 | 392 | 325 |
+| signoff/ermsha_amp.toml | settle | 4 | 384 | 203 |
+| signoff/ermsha.toml | function | 4 | 232 | 177 |
+| signoff/ermsha.toml | rails_bcs | 1 | | 176 |
+| signoff/ermsha.toml | startup | 4 | 150 | 127 |
+| signoff/ermsha_amp.toml | function | 4 | 183 | 95 |
+| signoff/ermsha.toml | flow | 1 | 56 | 59 |
+| signoff/ermsha.toml | seq | 4 | 58 | 57 |
+| signoff/ermsha.toml | power | 1 | 58 | 51 |
+| signoff/ermsha.toml | pm, noise, logic | 9 | 52 | 43 |
+| signoff/ermsha.toml | model | 4 | 9 | 9 |
 
-The pm bench took 32 s of its row's 52 s. The benches' times add up to 6,682 s, only 44 s below the whole CI although the faults, the build and the tests are not in them, because a run's time also counts its waits beside the other runs. The faults took 84 and 9 s of wall time in the two configurations, DRC, LVS and extraction 34 s, and the tests 25 s. The tt record at reltol=1e-6 took 895 s of CPU and the ss_cold and ff_cold records at 1e-6 921 and 918 s, against 504 s for the ss_hot record at 1e-5. Its time-out is 5,400 s and the bench's 100 minutes, which hold on a machine twice as slow as the slowest CI seen. The longest runs were the sfdr benches at ss_cold, ff_cold and tt, 17:22, 16:58 and 16:46 of the CI's 21:49.
+The rails_bcs bench printed 174 s of its own CPU. The benches' times add up to 5,333 s, 35 s above the whole CI although the faults, the build and the tests are not in them, because a run's time also counts its waits beside the other runs. The faults took 52 and 6 s of wall time in the two configurations, DRC, LVS and extraction 19 s, and the tests 16 s. The tt record at reltol=1e-6 took 713 s of CPU and the ss_cold and ff_cold records at 1e-6 721 and 735 s, against 393 s for the ss_hot record at 1e-5. Its time-out is 5,400 s and the bench's 100 minutes, which hold on a machine twice as slow as the slowest CI seen. The longest runs were the sfdr benches at ff_cold, ss_cold and tt, 13:44, 13:31 and 13:16 of the CI's 16:25.
 
-Against the CI before that (18,849 s), the CPU had fallen for three reasons, each measured side by side in doc/notes/cpu-budget.md. The whole-circuit decks run the sequencer's logic form, which takes 0.45 to 0.57 of the gate netlist's CPU. The model's block decks run once per corner, beside the record, and the model bench keeps its two DC decks (5.5 s against 70 s at tt). The rest was the machine, which ran about twice as fast as in that CI.
+Against the CI of 18,849 s before these two, the CPU had fallen for three reasons, each measured side by side in doc/notes/cpu-budget.md. The whole-circuit decks run the sequencer's logic form, which takes 0.45 to 0.57 of the gate netlist's CPU. The model's block decks run once per corner, beside the record, and the model bench keeps its two DC decks (5.5 s against 70 s at tt). The rest was the machine, which ran about twice as fast as in that CI.
 
-Each deck's step limit and solver tolerance are chosen for what its figure needs. The sfdr deck uses a 2 ns step limit at reltol=1e-6 at tt, ss_cold and ff_cold and at 1e-5 at ss_hot, and the fast run of settle 1e-5 with a 2 ns limit, because at 1e-4 the held samples carried a solver error of tens of microvolts (doc/notes/held-sample-tolerance-floor.md). function and offset use 1e-4 with 1 and 2 ns, and cm_drift and startup 1e-3 with 4 ns, whose solver error is a few percent of their limits at most (doc/notes/sequencer-timestep-stops.md, Section 6). The model's stepping transient uses 1e-6 with a 1 ns limit. ngspice lowers trtol to 1 when XSPICE devices are present, so the decks with the logic form set `xtrtol` back, to 4 in the sfdr deck and 7 in the others (doc/notes/sequencer-as-logic.md, Section 5). The sequencer's flip-flops in the gate netlist carry 10 fF on each of their inner nodes, which carries the runs over a Newton failure at their data input, and no deck adds capacitance to any other node (doc/notes/sequencer-timestep-stops.md, Section 7). `make sim` takes about 15 minutes on one core, most of it the sfdr run.
+Each deck's step limit and solver tolerance are chosen for what its figure needs. The sfdr deck uses a 2 ns step limit at reltol=1e-6 at tt, ss_cold and ff_cold and at 1e-5 at ss_hot, and the fast run of settle 1e-5 with a 2 ns limit, because at 1e-4 the held samples carried a solver error of tens of microvolts (doc/notes/held-sample-tolerance-floor.md). function and offset use 1e-4 with 1 and 2 ns, and cm_drift and startup 1e-3 with 4 ns, whose solver error is a few percent of their limits at most (doc/notes/sequencer-timestep-stops.md, Section 6). The model's stepping transient uses 1e-6 with a 1 ns limit. The rails deck runs at 1e-5 with a 2 ns limit, and its zero-volt pulse sources force a time point every 6.25 ps from 0.8 to 12.8 ns after each clock edge, so that no step around a phase edge exceeds 2.5 ps. A run at half that step read the crossing's peak 0.1 mV higher. ngspice lowers trtol to 1 when XSPICE devices are present, so the decks with the logic form set `xtrtol` back, to 4 in the sfdr deck and 7 in the others (doc/notes/sequencer-as-logic.md, Section 5). The sequencer's flip-flops in the gate netlist carry 10 fF on each of their inner nodes, which carries the runs over a Newton failure at their data input, and no deck adds capacitance to any other node (doc/notes/sequencer-timestep-stops.md, Section 7). `make sim` takes about 15 minutes on one core, most of it the sfdr run.
 
 ## 6 Layout of the repository
 
@@ -119,7 +121,7 @@ The folders of the repository are listed below.
 | flow/ | the sequencer's OpenROAD flow settings, constraints and run script |
 | layout/ | the gdstk script of the drawn core, its PCell generator and its plot |
 | benches/ | the sign-off benches (plain ngspice decks), the model's block decks in benches/model, the Icarus testbenches in benches/logic, and block benches in benches/blocks. seq.sp there is a sign-off bench, and the others run by hand from a folder build/work/NAME |
-| ermsha/ | the measurements (SFDR, rail scan, gain, drift), the model's bench and records, the logic runner, the gm/ID sweep, the gate-netlist converter and its logic form (ermsha/digital.py), the hold-edge spacing and held-sample comparison of two records (ermsha/edges.py), the extraction merge, the noise breakdown, the crossings script, the summary of `make sim` and the plot script |
+| ermsha/ | the measurements (SFDR, rail scan, gain, drift), the rail deck's run at other passives (ermsha/passives.py), the model's bench and records, the logic runner, the gm/ID sweep, the gate-netlist converter and its logic form (ermsha/digital.py), the hold-edge spacing and held-sample comparison of two records (ermsha/edges.py), the extraction merge, the noise breakdown, the crossings script, the summary of `make sim` and the plot script |
 | tests/ | pytest suite, with its own inputs in tests/cases and the planted faults in tests/faults |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, crossings, design notes and the attempts on rows |

@@ -16,7 +16,7 @@ The crossings are listed in the table below. The passive corner sets the res, ca
 
 The slow and cold crossing equals the locked ss_cold corner. It is run under a name of its own so that the table is complete.
 
-The whole-circuit benches function, settle, pm, noise, power and startup run at the first four crossings. The noise bench runs at 85 C at each of them, as its row's `at` sets. The rail scan that covers design review item R2 (rail_excursion of the sfdr bench, at most 50 mV) runs at ff_cold_vx_low, where the summing node starts its dip from the lowest vx. The six block decks of benches/blocks run at all five crossings.
+The whole-circuit benches function, settle, pm, noise, power and startup run at the first four crossings. The noise bench runs at 85 C at each of them, as its row's `at` sets. The rail scan that covers design review item R2 (rail_excursion of the sfdr bench, at most 50 mV) runs at ff_cold_vx_low, where the summing node starts its dip from the lowest vx. The crossing of ss devices, 1.08 V and -20 C with bcs passives, where the phase drivers' kick grows and no locked corner goes, is a row of the sign-off itself (rail_excursion_ss_cold_bcs) and is not run here. The six block decks of benches/blocks run at all five crossings.
 
 ## 2 Running the crossings
 
@@ -47,7 +47,7 @@ The configuration names layouts for ermsha_opamp and ermsha_amp_net, which were 
 
 All 55 jobs ran to the end and none failed. The run took 3781 s of CPU over its jobs and 31.5 minutes on two cores. The rail scan at ff_cold_vx_low took 19.5 minutes of it on one core.
 
-The crossings were not run again after vcn got its decoupling and twice its current (doc/notes/vcn-decoupling-startup.md), nor after the node shunt left the whole-circuit decks. The figures below are those of the earlier opamp.
+The crossings were not run again after vcn got its decoupling and twice its current (doc/notes/vcn-decoupling-startup.md), nor after the node shunt left the whole-circuit decks. The figures below are those of the earlier opamp, except the three phase rows of Section 5. The phase deck alone was run again after the phase generator's line drivers were sized for their lines and the deck's loads set to the charge that each line takes in the whole circuit (doc/notes/phase-driver-kick.md), by `python3 -m ermsha.crossings --bench phases -j 2 --schematic`, and those rows are from that run.
 
 ## 4 Whole-circuit figures
 
@@ -87,9 +87,9 @@ The block decks give the figures in the table below, from the run of Section 3. 
 | S1 on-resistance (switches), ohm | near 100 | 77.7 | 81.8 | 90.7 | 53.7 | 68.8 |
 | Sr, Sa on-resistance (switches), ohm | | 3817, 3047 | 2375, 1931 | 3592, 2881 | 1262, 1029 | 2321, 1883 |
 | betar (switches) | 0.45 | 0.444 | 0.448 | 0.445 | 0.449 | 0.448 |
-| smallest non-overlap gap (phases), ns | at least 1 | 1.93 | 1.88 | 2.39 | 1.17 | 1.52 |
-| longest delay from amp (phases), ns | at most 10 | 7.45 | 7.47 | 9.38 | 4.55 | 5.85 |
-| pha_late after pha (phases), ns | 3 to 6.3 | 4.76 | 5.10 | 6.23 | 3.04 | 3.84 |
+| smallest non-overlap gap (phases), ns | at least 1 | 1.94 | 1.89 | 2.40 | 1.17 | 1.53 |
+| longest delay from amp (phases), ns | at most 10 | 7.33 | 7.38 | 9.25 | 4.49 | 5.76 |
+| pha_late after pha (phases), ns | 3 to 6.3 | 4.70 | 5.06 | 6.16 | 3.01 | 3.79 |
 | clk to amp (seq), ns | | 0.46 to 0.49 | 0.29 to 0.30 | 0.44 to 0.46 | 0.21 to 0.22 | 0.31 to 0.32 |
 | sequencer checks pass (seq) | 1 | 1 | 1 | 1 | 1 | 1 |
 | opamp DC gain at 0.43, 0.66, 0.88 V (opamp_ol), dB | at least 70 | 84.0, 84.5, 80.9 | 78.5, 79.5, 74.1 | 78.7, 79.8, 74.5 | 85.0, 86.3, 86.1 | 83.9, 84.3, 80.8 |
@@ -104,7 +104,7 @@ The phase and switch decks load no passive devices, so at ss_bcs they run exactl
 
 No block stopped working at a crossing, and no row was missed there apart from the noise stretch row. The items below are what the crossings showed beyond the rows.
 
-**Phase-generator delay at ss and 85 C.** The longest delay from the amp edge is 9.38 ns at ss_bcs, and pha_late follows pha by 6.23 ns there. The inverter chains are slowest at ss and 85 C, not at -20 C, because their drive falls with mobility as the temperature rises. The phase deck loads no passive devices, so the locked ss_hot corner runs the same deck and gives the same figures. The budget is therefore stated at ss and 85 C, where the phases take no more than 10 ns in all from the amp edge. The 9.4 ns and a pha_late delay of up to 6.3 ns are accepted there, with the settling row as their check, because these delays cut into its time. It holds at ss_bcs with 0.178 mV against 0.4 mV, so the item is closed. No [[spec]] row is added, because signoff runs no bench on the phase generator alone and the settling row already covers its effect.
+**Phase-generator delay at ss and 85 C.** The longest delay from the amp edge is 9.25 ns at ss_bcs, and pha_late follows pha by 6.16 ns there. The inverter chains are slowest at ss and 85 C, not at -20 C, because their drive falls with mobility as the temperature rises. The phase deck loads no passive devices, so the locked ss_hot corner runs the same deck and gives the same figures. The budget is therefore stated at ss and 85 C, where the phases take no more than 10 ns in all from the amp edge. The 9.3 ns and a pha_late delay of up to 6.2 ns are accepted there, with the settling row as their check, because these delays cut into its time. It holds at ss_bcs with 0.178 mV against 0.4 mV, so the item is closed. No [[spec]] row is added, because signoff runs no bench on the phase generator alone and the settling row already covers its effect.
 
 **Opamp gain at ff_hot_low.** The opamp's DC gain with the output at 0.88 V falls to 74.1 dB at ff_hot_low, below the 74.5 dB at ss_hot quoted in doc/notes/opamp-gain-headroom.md. Fast devices at 85 C and 1.08 V have the lowest output resistance with the least headroom. This is above the 70 dB of the architecture, and the SFDR row judges the effect on the whole circuit, so no row is proposed. The gain note should name ff_hot_low as the worst case.
 

@@ -33,7 +33,7 @@ One sample takes two clock periods. The sequencer divides clk by two into `amp`,
 | pha_late | amplify, 3 to 6.3 ns after pha | the strong S2b |
 | phrb, holdb | complements | dummies on the summing nodes, the next stage's second switch |
 
-The phases take no more than 10 ns in all from the amp edge at ss and 85 C, where the inverter chains are slowest. There the longest delay is 9.4 ns and pha_late follows pha by 6.2 ns (benches/blocks/phases.sp at the ss_bcs crossing, `python3 -m ermsha.crossings -j 2 --schematic`, doc/crossings.md Section 5). That time comes out of amplify, and the settling row is its check.
+The phases take no more than 10 ns in all from the amp edge at ss and 85 C, where the inverter chains are slowest. There the longest delay is 9.3 ns and pha_late follows pha by 6.2 ns (benches/blocks/phases.sp at the ss_bcs crossing, `python3 -m ermsha.crossings --bench phases -j 2 --schematic`, doc/crossings.md Section 5). That time comes out of amplify, and the settling row is its check.
 
 The sample is taken when phr falls, at the summing node, so its charge injection does not depend on the signal. When pha rises the top plates fall over about 5 ns and Cf dVo + Cx dVo' = -Cs dVtop on each side. This gives a differential gain of Cs/(Cf - Cx) = 2 and a common-mode gain of Cs/(Cf + Cx) = 1, with Cs = 4 Cu, Cf = 3 Cu and Cx = Cu (Cu = 0.6 pF). The outputs reset to vx in every cycle, so the output common mode cannot walk.
 
@@ -51,7 +51,7 @@ The blocks are hand-written SPICE subcircuits, sized from the gm/ID tables that 
 | Amplifier core | spice/ermsha_amp.sp, spice/ermsha_amp_net.sp | 16 units of cap_cmim 20 x 20 um (0.6 pF), Sr w=0.68u (1.9 k at tt), Sa w=0.82u (1.6 k at tt), dummies w=0.75u |
 | Opamp | spice/ermsha_opamp.sp | PMOS pair 240u/0.4u at 236 uA (gm/ID 19), sinks of 192 uA at L = 4 um, NMOS cascodes 900u/0.8u at 74 uA with their gate line vcn at 10 uA and 2000 um2 of NMOS gate, output stage 266 uA, Cc = 7.3 pF to the NMOS cascode source, DC gain of 74.5 to 86 dB over the output range at the four corners (benches/blocks/opamp_ol.sp) |
 | Bias | spice/ermsha_bias.sp | 10 uA to each opamp, vx = 0.217 vdd from an rhigh divider, regulated follower with 2 pF |
-| Phases | spice/ermsha_phases.sp | inverter chains in sg13_lv devices, long-channel delay stages for the gaps |
+| Phases | spice/ermsha_phases.sp | inverter chains in sg13_lv devices, long-channel delay stages for the gaps, line drivers sized for their lines (2u/4u on phr and pha, 1.3u/2.6u on phrb, 1.5u/3u on pha_late) so that their gate-drain kick stays small |
 | Sequencer | rtl/ermsha_seq.sv | toggle flip-flop and a two-bit count, 11 sg13g2 cells in the SPICE netlist, 4 registers and 7 logic cells after the OpenROAD flow |
 | Model | model/ermsha_model.sv | real-number model of the whole sample-and-hold, parameters from the block decks in benches/model at each corner |
 
@@ -77,25 +77,26 @@ The plot below shows the assembly, drawn from build/gds/ermsha_amp.gds by `make 
 
 ## 6 Performance
 
-The table below gives the figure of each row at each corner on two netlists and from the model. The leaves column is `bash .ci/run` in a fresh clone (signoff/ermsha.toml, with the two drawn leaves extracted and the other blocks from their schematics), the core column is the same CI (signoff/ermsha_amp.toml, the whole drawn core extracted), and the model column is the model without noise at the corner's block parameters, from the sfdr bench of the same CI. The whole-circuit decks run the sequencer's logic form, and the sequencer row runs its gate netlist alone. The noise row runs every corner at 85 C. The schematic of this tree was not run through the benches, so no schematic column is given.
+The table below gives the figure of each row at each corner on two netlists and from the model. The leaves column is `bash .ci/run` in a fresh clone of e3224be (signoff/ermsha.toml, with the two drawn leaves extracted and the other blocks from their schematics), the core column is the same CI (signoff/ermsha_amp.toml, the whole drawn core extracted), and the model column is the model without noise at the corner's block parameters, from the sfdr bench of the same CI. The whole-circuit decks run the sequencer's logic form, and the sequencer row runs its gate netlist alone. The noise row runs every corner at 85 C. The schematic of this tree was not run through the benches, so no schematic column is given.
 
 | Row | Limit | Corner | Leaves extracted | Core extracted | Model |
 |---|---|---|---|---|---|
 | Differential gain | 1.98 to 2.02 | tt | 1.9988 | 1.9988 |  |
-| Differential gain | 1.98 to 2.02 | ss_cold | 1.9988 | 1.9988 |  |
+| Differential gain | 1.98 to 2.02 | ss_cold | 1.9989 | 1.9989 |  |
 | Differential gain | 1.98 to 2.02 | ss_hot | 1.9978 | 1.9978 |  |
-| Differential gain | 1.98 to 2.02 | ff_cold | 1.9990 | 1.9991 |  |
-| SFDR (dBc) | at least 66 | tt | 117.6 |  | 116.4 |
-| SFDR (dBc) | at least 66 | ss_cold | 115.0 |  | 114.0 |
-| SFDR (dBc) | at least 66 | ss_hot | 96.6 |  | 97.7 |
-| SFDR (dBc) | at least 66 | ff_cold | 116.2 |  | 116.4 |
-| Switch terminal beyond a rail (mV) | at most 50 | tt | 42.6 |  |  |
-| Switch terminal beyond a rail (mV) | at most 50 | ss_cold | 48.3 |  |  |
-| Switch terminal beyond a rail (mV) | at most 50 | ss_hot | 40.1 |  |  |
-| Switch terminal beyond a rail (mV) | at most 50 | ff_cold | 43.6 |  |  |
-| Settling error (mV) | at most 0.4 | tt | 0.056 | 0.056 |  |
+| Differential gain | 1.98 to 2.02 | ff_cold | 1.9990 | 1.9990 |  |
+| SFDR (dBc) | at least 66 | tt | 117.3 |  | 116.4 |
+| SFDR (dBc) | at least 66 | ss_cold | 115.6 |  | 114.2 |
+| SFDR (dBc) | at least 66 | ss_hot | 96.5 |  | 97.7 |
+| SFDR (dBc) | at least 66 | ff_cold | 116.3 |  | 116.5 |
+| Switch terminal beyond a rail (mV) | at most 50 | tt | 25.3 |  |  |
+| Switch terminal beyond a rail (mV) | at most 50 | ss_cold | 25.0 |  |  |
+| Switch terminal beyond a rail (mV) | at most 50 | ss_hot | 21.8 |  |  |
+| Switch terminal beyond a rail (mV) | at most 50 | ff_cold | 28.2 |  |  |
+| Switch terminal beyond a rail, bcs passives (mV) | at most 50 | ss_cold | 27.5 |  |  |
+| Settling error (mV) | at most 0.4 | tt | 0.055 | 0.056 |  |
 | Settling error (mV) | at most 0.4 | ss_cold | 0.082 | 0.082 |  |
-| Settling error (mV) | at most 0.4 | ss_hot | 0.044 | 0.044 |  |
+| Settling error (mV) | at most 0.4 | ss_hot | 0.043 | 0.044 |  |
 | Settling error (mV) | at most 0.4 | ff_cold | 0.058 | 0.058 |  |
 | Noise at 85 C, 1 kHz to 10 GHz (uVrms) | at most 180 | tt | 156.1 |  |  |
 | Noise at 85 C, 1 kHz to 10 GHz (uVrms) | at most 180 | ss_cold | 147.7 |  |  |
@@ -113,20 +114,20 @@ The table below gives the figure of each row at each corner on two netlists and 
 | Phase margin, reset (deg) | at least 45 | ss_cold | 76.0 |  |  |
 | Phase margin, reset (deg) | at least 45 | ss_hot | 73.6 |  |  |
 | Phase margin, reset (deg) | at least 45 | ff_cold | 63.4 |  |  |
-| Common-mode drift (mV) | at most 10 | tt | 0.0413 |  |  |
-| Common-mode drift (mV) | at most 10 | ss_cold | 0.0297 |  |  |
-| Common-mode drift (mV) | at most 10 | ss_hot | 0.0207 |  |  |
-| Common-mode drift (mV) | at most 10 | ff_cold | 0.0414 |  |  |
-| First valid sample error (mV) | at most 1 | tt | 0.0237 |  |  |
-| First valid sample error (mV) | at most 1 | ss_cold | 0.0481 |  |  |
-| First valid sample error (mV) | at most 1 | ss_hot | 0.0049 |  |  |
-| First valid sample error (mV) | at most 1 | ff_cold | 0.0054 |  |  |
+| Common-mode drift (mV) | at most 10 | tt | 0.0287 |  |  |
+| Common-mode drift (mV) | at most 10 | ss_cold | 0.0223 |  |  |
+| Common-mode drift (mV) | at most 10 | ss_hot | 0.0152 |  |  |
+| Common-mode drift (mV) | at most 10 | ff_cold | 0.0508 |  |  |
+| First valid sample error (mV) | at most 1 | tt | 0.0705 |  |  |
+| First valid sample error (mV) | at most 1 | ss_cold | 0.0149 |  |  |
+| First valid sample error (mV) | at most 1 | ss_hot | 0.0006 |  |  |
+| First valid sample error (mV) | at most 1 | ff_cold | 0.0360 |  |  |
 | Sequencer gate netlist, failed checks | 0 | tt | 0 |  |  |
 | Sequencer gate netlist, failed checks | 0 | ss_cold | 0 |  |  |
 | Sequencer gate netlist, failed checks | 0 | ss_hot | 0 |  |  |
 | Sequencer gate netlist, failed checks | 0 | ff_cold | 0 |  |  |
 
-At tt the power is 1.759 mW against 1.8 mW on the extracted leaves, with the sequencer's gate netlist, and the power deck counts 4 hold falls in its averaging window. The differential output offset of 30 fixed-seed mismatch samples is 5.7 mV at 3 sigma against 30 mV. The opamp's DC gain over the output range of 0.43 to 0.88 V is 75.2 dB at worst (ss_hot) in the model bench. The model's SFDR is within 1.16 dB of the transistors' at every corner, against 3 dB.
+At tt the power is 1.759 mW against 1.8 mW on the extracted leaves, with the sequencer's gate netlist, and the power deck counts 4 hold falls in its averaging window. The differential output offset of 30 fixed-seed mismatch samples is 5.7 mV at 3 sigma against 30 mV. The opamp's DC gain over the output range of 0.43 to 0.88 V is 75.2 dB at worst (ss_hot) in the model bench. The model's SFDR is within 1.39 dB of the transistors' at every corner, against 3 dB.
 
 The table below gives the margin of each loop, broken at the opamp outputs (Section 11), from the pm bench of the same CI. The common-mode loop, whose feedback factor (Cf + Cx)/Csum is twice that of the difference, sets the amplify margin at every corner.
 
@@ -137,7 +138,7 @@ The table below gives the margin of each loop, broken at the opamp outputs (Sect
 | Reset, common mode (deg) | 67.1 | 80.1 | 73.7 | 63.4 |
 | Reset, difference (deg) | 72.2 | 76.0 | 73.6 | 69.1 |
 
-The phase line pha_late sets the rail excursion at every corner. Each phase driver's output rises above vdd at the start of its falling edge, and falls below vss at the start of its rising edge, through the driver's gate-drain capacitance. On phr, pha and pha_late each excursion lasts 0.16 ns or less. At ss_cold pha_late reaches 48.3 mV above vdd, 1.7 mV inside the limit, and 40.8 mV below vss. The sources and drains of the switches stay within 11.7 mV of the rails at ss_cold and 21.0 mV at ff_cold.
+The phase line phr sets the rail excursion at every corner. Each phase driver's output rises above vdd at the start of its falling edge, and falls below vss at the start of its rising edge, through the driver's gate-drain capacitance, and phr is also lifted by phrb, which runs beside it in the drawn core. The drivers are sized for their lines to keep the kick small (doc/notes/phase-driver-kick.md). On phr, pha and pha_late each excursion lasts 0.09 ns or less, and over the top half of every peak the record's own steps are 15 ps or less. The kick grows with slow, cold devices at 1.08 V and with fast passives, which no locked corner combines. There the row rail_excursion_ss_cold_bcs reads 27.5 mV on phr from benches/rails.sp, whose steps around every phase edge are 2.5 ps or less. The same deck at the four corners' own passives (`make rails`) reads 25.2, 25.0, 22.2 and 27.2 mV, within 1.1 mV of the record's scan. The sources and drains of the switches stay within 11.7 mV of the rails, at ss_cold.
 
 The noise rows integrate both .noise runs from 1 kHz to 10 GHz, so noise below 1 kHz is not counted. The opamp's 1/f noise is a large share of the figure, and a band that starts lower gives a larger one.
 
@@ -157,7 +158,7 @@ The model (model/ermsha_model.sv) is a real-number SystemVerilog module of the w
 
 u_dc is the opamp's DC transfer, and u_tail is a least-squares cubic in vo for the input difference that remains at the end of amplify beyond it. SR is the slew rate, upward in amplify and downward in reset, and wu the unity-gain frequency, taken from the difference settling of a full-scale step between 30 and 3 mV of its final value, with beta = (Cf - Cx)/Csum. The memory m and the static cubic c3 are what the held difference of the whole analog path keeps beyond the opamp's end-of-amplify input difference, fitted as a + b L + c L^3 + m x over the input level L and half the previous held difference x (doc/attempts/model_agreement.md, Sections 4 and 7). The noise is the noise deck's own .noise estimate at the same corner and temperature, and it is switched off in every SFDR comparison.
 
-The parameters come from five short decks (benches/model), which the sfdr bench runs through the corner's header and netlists, the extracted leaves among them, in a second process beside its transistor record. caps.sp reads Cs, Cf, Cx and Cp of the network at 1 MHz, betar in reset and Cc. opamp_dc.sp sweeps the opamp's input difference in 0.5 uV steps with its bias block. tr_leak.sp sweeps the leakage of the track-and-reset network against input level in amplify and its track lag at the input frequency. amp_step.sp runs the analog path without the sequencer, with an ideal amp, as one stepping transient at reltol=1e-6. Its first eight samples take seven DC levels out of order after a full-scale warm-up sample, and give the phase delays, the top plate's fall, the slew rates and the settling from its full-scale step, the end-of-amplify input difference of 14 output levels, and the held difference of each sample. Its next eleven samples follow the record's own sine, and give the held difference that the input's slope at the sampling edge leaves (doc/attempts/model_agreement.md, Section 9). benches/noise.sp gives the noise. The bench also runs the model at the seven DC levels and prints the third harmonic that each held transfer gives for the record's sine. The model bench of the sign-off runs only opamp_dc.sp and tr_leak.sp, whose figures the model's own rows bound, and `make model-params CORNER=X` runs every deck through a configuration written under build/. The table below gives the parameters at each corner, from the sfdr bench's run folders of the CI of Section 6.
+The parameters come from five short decks (benches/model), which the sfdr bench runs through the corner's header and netlists, the extracted leaves among them, in a second process beside its transistor record. caps.sp reads Cs, Cf, Cx and Cp of the network at 1 MHz, betar in reset and Cc. opamp_dc.sp sweeps the opamp's input difference in 0.5 uV steps with its bias block. tr_leak.sp sweeps the leakage of the track-and-reset network against input level in amplify and its track lag at the input frequency. amp_step.sp runs the analog path without the sequencer, with an ideal amp, as one stepping transient at reltol=1e-6. Its first eight samples take seven DC levels out of order after a full-scale warm-up sample, and give the phase delays, the top plate's fall, the slew rates and the settling from its full-scale step, the end-of-amplify input difference of 14 output levels, and the held difference of each sample. Its next eleven samples follow the record's own sine, and give the held difference that the input's slope at the sampling edge leaves (doc/attempts/model_agreement.md, Section 9). benches/noise.sp gives the noise. The bench also runs the model at the seven DC levels and prints the third harmonic that each held transfer gives for the record's sine. The model bench of the sign-off runs only opamp_dc.sp and tr_leak.sp, whose figures the model's own rows bound, and `make model-params CORNER=X` runs every deck through a configuration written under build/. The table below gives the parameters at each corner, from the sfdr bench's run folders of the CI of Section 6. The figures that the sfdr bench does not print are from `make model-params CORNER=X` on the same tree, whose model.params equals that of the CI at every corner.
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -172,29 +173,29 @@ The parameters come from five short decks (benches/model), which the sfdr bench 
 | Cc (pF) | 7.36 | 8.09 | 8.10 | 6.63 |
 | Cs/(Cf - Cx) | 2.0012 | 2.0011 | 2.0011 | 2.0013 |
 | Track lag at 0.4 V (ns) | 13.82 | 20.32 | 16.26 | 10.79 |
-| Difference settling, 30 to 3 mV (ns) | 11.43 | 12.36 | 15.49 | 8.77 |
-| Unity-gain frequency (MHz) | 56.9 | 52.5 | 41.9 | 74.3 |
-| Slew up (V/us) | 68.9 | 47.2 | 42.9 | 111.7 |
-| Slew down (V/us) | 29.8 | 19.9 | 22.7 | 39.1 |
-| Amplify, pha to hold falling (ns) | 198.3 | 197.9 | 197.5 | 198.8 |
+| Difference settling, 30 to 3 mV (ns) | 11.43 | 12.36 | 15.37 | 8.73 |
+| Unity-gain frequency (MHz) | 56.9 | 52.5 | 42.3 | 74.7 |
+| Slew up (V/us) | 43.4 | 45.4 | 31.1 | 64.4 |
+| Slew down (V/us) | 24.8 | 16.3 | 19.1 | 31.8 |
+| Amplify, pha to hold falling (ns) | 198.2 | 197.9 | 197.4 | 198.7 |
 | End-of-amplify offset over the swing (uV) | 5.0 | 5.7 | 5.2 | 4.6 |
 | Residual of its cubic (uV rms) | 0.74 | 0.60 | 1.64 | 0.52 |
-| Memory of the previous sample (ppm) | 13 | -111 | 48 | 14 |
-| Residual of the fit on the sine's samples (uV rms) | 0.08 | 0.12 | 0.20 | 0.22 |
-| Third harmonic of the slope terms, sine and cosine parts (uV) | 0.39, -0.17 | 1.49, -0.05 | -1.49, 2.94 | 0.30, -0.03 |
-| Held transfer, third harmonic, transistors (dBc) | -113.4 | -109.7 | -99.8 | -121.5 |
-| Held transfer, third harmonic, model (dBc) | -113.5 | -109.8 | -99.9 | -121.5 |
+| Memory of the previous sample (ppm) | 13 | -112 | 48 | 14 |
+| Residual of the fit on the sine's samples (uV rms) | 0.07 | 0.14 | 0.19 | 0.21 |
+| Third harmonic of the slope terms, sine and cosine parts (uV) | 0.41, -0.18 | 1.51, -0.02 | -1.49, 2.92 | 0.29, -0.03 |
+| Held transfer, third harmonic, transistors (dBc) | -113.3 | -109.7 | -99.8 | -121.4 |
+| Held transfer, third harmonic, model (dBc) | -113.4 | -109.8 | -99.9 | -121.4 |
 | Model noise, noise deck at the corner's temperature (uVrms) | 142.0 | 122.8 | 147.7 | 139.2 |
-| Model SFDR, 64 samples (dBc) | 116.4 | 114.0 | 97.7 | 116.4 |
+| Model SFDR, 64 samples (dBc) | 116.4 | 114.2 | 97.7 | 116.5 |
 
 The long records below were run by `make model-sfdr model-sndr CORNER=X` on the tree of Section 6, with the model's slope terms, 4096 samples at bin 1857 (1.1334 MHz) after three warm-up samples, without and with noise (seed 1). The noise is the noise deck's estimate at the corner's own temperature, so the SNDR at ss_cold and ff_cold is that of -20 C. None failed.
 
 | Corner | SFDR, no noise | Third harmonic | SNDR, with noise |
 |---|---|---|---|
 | tt | 116.4 dBc | -116.4 dBc | 60.02 dB |
-| ss_cold | 114.0 dBc | -114.0 dBc | 61.27 dB |
+| ss_cold | 114.2 dBc | -114.2 dBc | 61.27 dB |
 | ss_hot | 97.7 dBc | -97.7 dBc | 59.69 dB |
-| ff_cold | 116.4 dBc | -116.4 dBc | 60.19 dB |
+| ff_cold | 116.5 dBc | -116.5 dBc | 60.19 dB |
 
 `make model-sndr CORNER=ff_cold TEMP=85` runs the noise row's point, ff_cold at 85 C. With the model of this tree it gave an SNDR of 58.61 dB, which implies 166.0 uVrms at the input for the 0.4 V differential full scale and the gain of two, against 167.4 uVrms from the noise deck at that point (0.8 % apart).
 
@@ -246,7 +247,8 @@ Each row of the specification has a bench in benches/, run by `signoff run signo
 | Bench | Figures | Method |
 |---|---|---|
 | function | gain, leakage_pct | five levels, one sample each, least-squares fit of the held difference |
-| sfdr (command) | sfdr_dbc, rail_excursion_mv, model_sfdr_dbc, model_error_db | 64 coherent samples at 29/64 of fs after three warm-up samples, at reltol=1e-6 at tt and ss_cold and 1e-5 at ss_hot and ff_cold, a scan of every switch terminal once the supply is up, the phase lines phr, phrb, pha and pha_late among them, at the record's own time steps, 26 ps or less over the top half of every phase-line peak, the block decks beside the record in a second process, then the model on the same record |
+| sfdr (command) | sfdr_dbc, rail_excursion_mv, model_sfdr_dbc, model_error_db | 64 coherent samples at 29/64 of fs after three warm-up samples, at reltol=1e-6 at tt and ss_cold and 1e-5 at ss_hot and ff_cold, a scan of every switch terminal once the supply is up, the phase lines phr, phrb, pha and pha_late among them, at the record's own time steps, 28 ps or less over the top half of every phase-line peak, the block decks beside the record in a second process, then the model on the same record |
+| rails_bcs (command) | rail_excursion_mv | benches/rails.sp at ss, 1.08 V and -20 C with the header's res, cap and hbt sections set to bcs, the full-scale steps of settle, every switch terminal of the sfdr scan, time steps of 2.5 ps or less from 0.8 to 12.8 ns after every clock edge |
 | settle | error_mv | full-scale steps, against the same sequence with tclk 20 times longer, at reltol=1e-5 |
 | noise | noise_uvrms | .noise of the charge frozen on each summing node in reset, plus the amplify-phase output noise over the gain, at 85 C, each integrated from 1 kHz to 10 GHz, so noise below 1 kHz is not counted |
 | pm | amplify_deg, reset_deg | both loops broken at the opamp outputs, difference and common mode, each read by a voltage run and a current run at the break and combined by Middlebrook's double-injection formula |
@@ -275,6 +277,6 @@ The blocks were also run at the crossings of the specification's ranges, outside
 
 ## 12 Open items
 
-Every locked row is met, and both configurations end SIGNOFF PASS. The stretch noise row (130 uVrms) is not met, with 167.4 uVrms at ff_cold. The whole IP is not drawn yet, so the locked function_top row has no configuration, and it stands in signoff/pending. The modes (standby and half rate) are not built. The sign-off took 1.87 CPU-hours in its last CI, on a machine slower than in the CI before (flow bench 56 s against 46 s). Scaled by the flow bench to the slowest CI seen it would take about 11,300 s, above the budget, and its planned rows fit the budget only at the speed of the CI before (doc/notes/cpu-budget.md, Sections 2 and 5). The record's figure at ss_cold and ff_cold lies at the solver's floor at every tolerance run, so the model's agreement there is read against a record whose own spread over tolerances is several dB. Every design failure met so far has a note in doc/notes.
+Every locked row is met, and both configurations end SIGNOFF PASS. The stretch noise row (130 uVrms) is not met, with 167.4 uVrms at ff_cold. The whole IP is not drawn yet, so the locked function_top row has no configuration, and it stands in signoff/pending. The modes (standby and half rate) are not built. The sign-off took 1.47 CPU-hours in its last CI, with the flow bench at 59 s. Scaled by the flow bench to the slowest CI seen (94 s) it would take about 8,400 s, within the budget, and its planned rows fit the budget only at the speed of the CI of doc/notes/cpu-budget.md, Section 2 (Sections 2 and 5 there). The record's figure at ss_cold and ff_cold lies at the solver's floor at every tolerance run, so the model's agreement there is read against a record whose own spread over tolerances is several dB. Every design failure met so far has a note in doc/notes.
 
-The phase generator is within the budget of Section 3, which is stated at ss and 85 C. The 9.4 ns measured there and a pha_late delay of up to 6.3 ns are accepted, with the settling row as their check (Section 6, and 0.178 mV at the ss_bcs crossing on the schematic of the earlier opamp in doc/crossings.md).
+The phase generator is within the budget of Section 3, which is stated at ss and 85 C. The 9.3 ns measured there and a pha_late delay of up to 6.2 ns are accepted, with the settling row as their check (Section 6, and 0.178 mV at the ss_bcs crossing on the schematic of the earlier opamp in doc/crossings.md).

@@ -12,6 +12,8 @@ The machine's speed moves by about two between runs, so every comparison below i
 
 A later CI (`bash .ci/run` in a fresh clone of 4989ef8), whose code differs only in the pm bench's four more AC sweeps per corner (32 s for its four runs), took 6,726 s and 21:49 with the flow bench at 56 s. Its sfdr records took 1.34 to 1.40 times as long as those above, against 1.22 times for the flow bench, so the yardstick is good to about 20 %. Scaled by its flow bench to the slowest CI seen (94 s), it would take about 11,300 s, above the budget. The charges below stay at the speed of the CI above.
 
+The CI of e3224be, which adds the rails_bcs bench and the resized phase drivers, took 5,298 s and 16:25 with the flow bench at 59 s, while its sfdr records took 0.78 to 0.80 of their time in the CI of 4989ef8, so the yardstick was off by about 25 % again. Scaled by its flow bench to the slowest CI seen, it would take about 8,400 s. The rails_bcs row was charged at 155 to 187 s before it was built, from two runs of `signoff sim signoff/ermsha.toml rails_bcs --corner ss_cold`, and it printed 174 s of CPU in that CI.
+
 ## 3 The levers, side by side
 
 Each pair below was run at the same time on one machine. The logic form's pairs are those of doc/notes/sequencer-as-logic.md, Section 5, by `signoff sim CONFIG BENCH --corner tt -j 1`, with the gate netlist from a copy of the tree before the change. The model bench's pair is `signoff sim signoff/ermsha.toml model --corner tt` on the tree before the change and on this one. The record's pairs are the sfdr bench through a configuration under build/ at each reltol (`python3 -m ermsha.model tolerance`). The seq bench's pair is the deck at a 0.1 ns and a 0.5 ns step limit at ss_hot. CPU is user and system time.
@@ -51,7 +53,7 @@ The modes and the whole IP add the rows below. Each is charged at this CI's spee
 
 ## 5 What fits
 
-At this CI's speed the sign-off with every planned row comes to about 7,460 s, within the 10,800 s. On a machine as slow as the CI before (flow bench 94 s) the same rows would take about 15,200 s, and the sign-off alone about 9,500 s. The half-rate SFDR record and the half-rate settling are therefore planned as make targets outside CI, whose figures the datasheet gives with their command, which brings the plan to about 6,500 s here and 13,300 s on the slower machine.
+At this CI's speed the sign-off with every planned row comes to about 7,460 s, within the 10,800 s, and the rails_bcs row adds about 175 s to it and to each figure below. On a machine as slow as the CI before (flow bench 94 s) the same rows would take about 15,200 s, and the sign-off alone about 9,500 s. The half-rate SFDR record and the half-rate settling are therefore planned as make targets outside CI, whose figures the datasheet gives with their command, which brings the plan to about 6,500 s here and 13,300 s on the slower machine.
 
 | Row | Make target | Command | CPU here (s) |
 |---|---|---|---|
