@@ -66,12 +66,14 @@ crossings: seq extract
 # The rail deck at the four corners with their own passives, outside CI. The
 # sign-off runs it only at the crossing with bcs passives (rails_bcs).
 RAILS_CONFIG := build/rails/ermsha_rails.toml
+RAILS_LINES  := v(xdut.phr),v(xdut.phrb),v(xdut.pha),v(xdut.pha_late)
 
 rails: seq extract
 	@mkdir -p $(dir $(RAILS_CONFIG))
 	printf '%s\n' 'include = "$(CONFIG)"' '' '[[bench]]' 'name       = "rails"' \
-		'deck       = "benches/rails.sp"' 'post       = "python3 -m ermsha.post rails"' \
-		'as_printed = ["rail_excursion_mv"]' > $(RAILS_CONFIG)
+		'deck       = "benches/rails.sp"' \
+		'post       = "python3 -m ermsha.post rails --lines \"$(RAILS_LINES)\" --fine-step 6.25e-12"' \
+		'as_printed = ["rail_excursion_mv", "coarse_points", "peak_step_ps"]' > $(RAILS_CONFIG)
 	$(SIGNOFF) sim $(RAILS_CONFIG) rails --corner tt,ss_cold,ss_hot,ff_cold -j 4 --out build/rails/run
 
 # Long model records at one corner's parameters, outside CI. TEMP runs the

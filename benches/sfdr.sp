@@ -7,8 +7,8 @@
 * its edges, through its driver's gate-drain capacitance, for 0.09 ns or less
 * (phrb, whose edges are slower, for up to 0.37 ns). Over the top half of
 * every such peak the record's own steps are 15 ps or less on phr, pha and
-* pha_late and 28 ps or less on phrb, and rails.sp at 2.5 ps reads the same
-* lines within 1.1 mV, so the scan needs no step limit.
+* pha_late and 28 ps or less on phrb, and rails.sp at 3.4 ps reads the same
+* lines within 0.4 mV, so the scan needs no step limit.
 
 .param tramp=100n trst=250n tclk=200n
 .param vcm=0.40 vpk=0.10 fin=1.1328125meg

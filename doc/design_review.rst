@@ -445,7 +445,7 @@ The datasheet's figures were read against the benches that make them.
      - pm and rail_excursion rows.
    * - G2
      - Phase drivers sized for budget loads up to 3.4 times their lines. At
-       ss, 1.08 V, -20 C with bcs passives pha_late rose 51.7 mV above vdd.
+       ss, 1.08 V, -20 C with bcs passives pha_late rose 51.6 mV above vdd.
      - Minor
      - Each driver sized for its own line.
      - rail_excursion_ss_cold_bcs row.

@@ -39,7 +39,8 @@ def swap_passives(header: str, corner: str) -> str:
 # Command
 # ----------------------------------------------------------------------------
 
-def command_rails(deck: Path, corner: str, timeout: float) -> list[str]:
+def command_rails(deck: Path, corner: str, timeout: float, lines: list[str],
+                  fine_step: float) -> list[str]:
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"])
@@ -49,12 +50,14 @@ def command_rails(deck: Path, corner: str, timeout: float) -> list[str]:
     folder.mkdir(parents=True, exist_ok=True)
 
     swapped = folder / f"header_{corner}.spice"
-    swapped.write_text(swap_passives(header.read_text(), corner))
+    note = f"* res, cap and hbt sections set to {corner} by ermsha.passives\n"
+    swapped.write_text(note + swap_passives(header.read_text(), corner))
     model.spiceinit(folder)
     text = model.compose(deck, swapped, netlist, model.defined_cells(netlist))
     run = model.DeckRun("rails", text, folder, timeout)
     run.wait()
-    return post.rail_figures(folder) + [f"rails_cpu_s = {run.cpu:.1f}"]
+    return (post.rail_figures(folder) + post.step_figures(folder, lines, fine_step)
+            + [f"rails_cpu_s = {run.cpu:.1f}"])
 
 
 def main(argv=None) -> int:
@@ -62,9 +65,13 @@ def main(argv=None) -> int:
     parser.add_argument("corner", help="bcs, wcs or typ")
     parser.add_argument("deck", type=Path)
     parser.add_argument("--timeout", type=float, default=1800)
+    parser.add_argument("--lines", required=True,
+                        help="columns whose excursions must be finely sampled, comma-separated")
+    parser.add_argument("--fine-step", type=float, default=6.25e-12)
     arguments = parser.parse_args(argv)
     try:
-        lines = command_rails(arguments.deck, arguments.corner, arguments.timeout)
+        lines = command_rails(arguments.deck, arguments.corner, arguments.timeout,
+                              arguments.lines.split(","), arguments.fine_step)
     except (ValueError, OSError, model.ModelError) as error:
         print(f"ermsha.passives: {' '.join(str(error).split())}", file=sys.stderr)
         return 1

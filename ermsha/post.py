@@ -12,6 +12,7 @@ import numpy as np
 from ermsha import rails, sfdr, waves
 
 RAIL_FLOOR_MV = 0.001
+RAIL_STEP_BEYOND = 0.001
 
 
 class UsageError(ValueError):
@@ -76,6 +77,24 @@ def rail_figures(folder: Path) -> list[str]:
     excursion_mv = max(1000.0 * worst.volts, RAIL_FLOOR_MV)
     return [f"rail_excursion_mv = {excursion_mv:.3f}",
             f"worst rail node: {worst.node} at {worst.time:.6g} s"]
+
+
+def step_figures(folder: Path, lines: list[str], fine_step: float) -> list[str]:
+    """How finely the solver sampled the named lines wherever they left a rail by over 1 mV."""
+    if not lines:
+        raise ValueError("no line named for the step check")
+    if not fine_step > 0:
+        raise ValueError(f"fine step of {fine_step:g} s is not positive")
+    supply = waves.read(folder / "rails.dat", columns=("vdd", "vss", *lines))
+    powered = _powered(supply["vdd"])
+    coarse, largest = 0, 0.0
+    for name in lines:
+        count, step = rails.coarse_steps(supply.time[powered], supply[name][powered],
+                                         supply["vdd"][powered], supply["vss"][powered],
+                                         RAIL_STEP_BEYOND, fine_step)
+        coarse += count
+        largest = max(largest, step)
+    return [f"coarse_points = {coarse}", f"peak_step_ps = {largest * 1e12:.2f}"]
 
 
 # ----------------------------------------------------------------------------
@@ -155,7 +174,9 @@ def main(argv=None) -> int:
     gain.add_argument("--skip", type=int, default=0)
     gain.add_argument("--levels")
 
-    kinds.add_parser("rails")
+    scan = kinds.add_parser("rails")
+    scan.add_argument("--lines", help="columns whose excursions must be finely sampled, comma-separated")
+    scan.add_argument("--fine-step", type=float, default=6.25e-12)
 
     drift = kinds.add_parser("drift")
     drift.add_argument("--skip", type=int, default=0)
@@ -180,6 +201,8 @@ def main(argv=None) -> int:
             lines = spectral_figures(folder, arguments.skip, arguments.record, arguments.bin)
         elif arguments.kind == "rails":
             lines = rail_figures(folder)
+            if arguments.lines is not None:
+                lines += step_figures(folder, arguments.lines.split(","), arguments.fine_step)
         elif arguments.kind == "drift":
             lines = drift_figures(folder, arguments.skip, arguments.record)
         else:

@@ -56,3 +56,25 @@ def rail_excursion(time, nodes, vdd, vss) -> Excursion:
             if worst is None or excess[index] > worst.volts:
                 worst = Excursion(float(excess[index]), name, float(time[index]), rail)
     return worst
+
+
+def coarse_steps(time, trace, vdd, vss, beyond: float, step: float) -> tuple[int, float]:
+    """Samples of ``trace`` beyond a rail by more than ``beyond`` next to a step over ``step``.
+
+    Returns their count and the largest step next to any sample beyond the
+    rail, or zero when no sample is.
+    """
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2:
+        raise RailError("time must be a 1-D array of two or more points")
+    length = time.size
+    voltage = _trace("trace", trace, length)
+    excess = np.maximum(voltage - _trace("vdd", vdd, length), _trace("vss", vss, length) - voltage)
+    gaps = np.diff(time)
+    if np.any(gaps <= 0):
+        raise RailError("time does not increase")
+    around = np.maximum(np.append(gaps, 0.0), np.insert(gaps, 0, 0.0))
+    outside = excess > beyond
+    if not outside.any():
+        return 0, 0.0
+    return int(np.count_nonzero(around[outside] > step)), float(np.max(around[outside]))

@@ -151,3 +151,63 @@ def test_post_rails_without_its_file_fails(tmp_path, run_post):
     result = run_post("rails")
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# ----------------------------------------------------------------------------
+# step check
+# ----------------------------------------------------------------------------
+
+FINE = np.concatenate([np.linspace(0.0, 1e-9, 11), np.linspace(1.001e-9, 1.1e-9, 100),
+                       np.linspace(1.2e-9, 2e-9, 9)])
+
+
+def kicked(centre, height=0.010, width=20e-12):
+    return VDD + height * np.exp(-((FINE - centre) / width) ** 2) - 0.002
+
+
+def test_kick_in_the_fine_steps_passes():
+    count, step = rails.coarse_steps(FINE, kicked(1.05e-9), VDD, 0.0, 0.001, 2e-12)
+    assert count == 0
+    assert step == pytest.approx(1e-12, rel=1e-6)
+
+
+def test_kick_in_the_coarse_steps_is_counted():
+    count, step = rails.coarse_steps(FINE, kicked(0.5e-9, width=60e-12), VDD, 0.0, 0.001, 2e-12)
+    assert count == 1
+    assert step == pytest.approx(1e-10)
+
+
+def test_kick_below_vss_is_counted():
+    trace = VDD - kicked(0.5e-9, width=60e-12)
+    count, _ = rails.coarse_steps(FINE, trace, VDD, 0.0, 0.001, 2e-12)
+    assert count == 1
+
+
+def test_line_inside_the_rails_has_nothing_to_check():
+    assert rails.coarse_steps(FINE, np.full(FINE.size, 0.6), VDD, 0.0, 0.001, 2e-12) == (0, 0.0)
+
+
+def test_time_that_does_not_increase_raises():
+    with pytest.raises(rails.RailError):
+        rails.coarse_steps(FINE[::-1], kicked(1.05e-9), VDD, 0.0, 0.001, 2e-12)
+
+
+def test_post_rails_step_figures(tmp_path, run_post):
+    write_wrdata(tmp_path / "rails.dat", {"time": FINE, "vdd": np.full(FINE.size, VDD),
+                                          "vss": np.zeros(FINE.size), "fine": kicked(1.05e-9),
+                                          "coarse": kicked(0.5e-9, width=60e-12)})
+    result = run_post("rails", "--lines", "fine,coarse", "--fine-step", "2e-12")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["coarse_points"] == 1
+    assert values["peak_step_ps"] == pytest.approx(100.0)
+    result = run_post("rails", "--lines", "fine", "--fine-step", "2e-12")
+    assert figures(result.stdout)["coarse_points"] == 0
+
+
+def test_post_rails_unknown_line_fails(tmp_path, run_post):
+    write_wrdata(tmp_path / "rails.dat", {"time": FINE, "vdd": np.full(FINE.size, VDD),
+                                          "vss": np.zeros(FINE.size), "fine": kicked(1.05e-9)})
+    result = run_post("rails", "--lines", "fine,missing")
+    assert result.returncode != 0
+    assert result.stdout == ""

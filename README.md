@@ -43,7 +43,7 @@ The table below gives each row's limit and its figure at every corner.
 
 At tt the power is 1.759 mW against 1.8 mW, with 4 hold falls in its averaging window as a working sequencer gives, and the differential output offset of 30 fixed-seed mismatch samples is 5.7 mV at 3 sigma against 30 mV. The sequencer's testbench and reset test in Icarus report no failure and no unknown output, and the routed sequencer has 1.820 ns of setup slack at the slow corner, 0.125 ns of hold slack at the fast corner, both with a 5 % derate, and no router violation. The stretch rows are printed and gate nothing: SFDR at tt is 117.3 dBc against 74 (met), and the noise is 167.4 uVrms at ff_cold against 130 (not met). The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis (doc/attempts/noise.md). It is integrated from 1 kHz to 10 GHz, so noise below 1 kHz, where the opamp's 1/f noise is large, is not counted. The least opamp gain, the leakage and the sequencer row are the project's own bounds.
 
-The phase margins are the worse of the common-mode and difference loops, each broken at the opamp outputs and read by a voltage and a current injection combined by Middlebrook's formula. The rail scan takes in the phase lines phr, phrb, pha and pha_late, and phr sets the excursion at every corner. Each phase driver's gate-drain capacitance kicks its line past a rail at the start of each edge, for 0.09 ns or less on phr, pha and pha_late, and the drivers are sized for their lines to keep the kick small (doc/notes/phase-driver-kick.md). The kick grows with slow, cold devices at the low supply and with fast passives, which no locked corner combines, so a row of its own, rail_excursion_ss_cold_bcs, runs benches/rails.sp there (ss, 1.08 V, -20 C, bcs passives), with every time step around the phase edges at 2.5 ps or less.
+The phase margins are the worse of the common-mode and difference loops, each broken at the opamp outputs and read by a voltage and a current injection combined by Middlebrook's formula. The rail scan takes in the phase lines phr, phrb, pha and pha_late, and phr sets the excursion at every corner. Each phase driver's gate-drain capacitance kicks its line past a rail at the start of each edge, for 0.09 ns or less on phr, pha and pha_late, and the drivers are sized for their lines to keep the kick small (doc/notes/phase-driver-kick.md). The kick grows with slow, cold devices at the low supply and with fast passives, which no locked corner combines, so a row of its own, rail_excursion_ss_cold_bcs, runs benches/rails.sp there (ss, 1.08 V, -20 C, bcs passives), with time steps of 3.4 ps or less wherever a phase line is beyond a rail, and rail_steps_ss_cold_bcs checks that no such step exceeds the deck's breakpoint spacing.
 
 The model's agreement with the transistors is met at every corner. The model now carries the held difference that the input's slope at the sampling edge leaves through reset, fitted from a stepping transient that follows the record's own sine (doc/attempts/model_agreement.md, Section 9). The record runs at reltol=1e-6 at tt, ss_cold and ff_cold, where its figure sits at the solver's floor at 1e-5, and at 1e-5 at ss_hot, where it has converged (doc/notes/held-sample-tolerance-floor.md, Section 5). At ss_cold and ff_cold the third harmonic is below 1 uV and the figure moves by several dB between tolerances, so the agreement there is read against a record whose own spread is of the same size.
 
@@ -107,7 +107,7 @@ The rails_bcs bench printed 174 s of its own CPU. The benches' times add up to 5
 
 Against the CI of 18,849 s before these two, the CPU had fallen for three reasons, each measured side by side in doc/notes/cpu-budget.md. The whole-circuit decks run the sequencer's logic form, which takes 0.45 to 0.57 of the gate netlist's CPU. The model's block decks run once per corner, beside the record, and the model bench keeps its two DC decks (5.5 s against 70 s at tt). The rest was the machine, which ran about twice as fast as in that CI.
 
-Each deck's step limit and solver tolerance are chosen for what its figure needs. The sfdr deck uses a 2 ns step limit at reltol=1e-6 at tt, ss_cold and ff_cold and at 1e-5 at ss_hot, and the fast run of settle 1e-5 with a 2 ns limit, because at 1e-4 the held samples carried a solver error of tens of microvolts (doc/notes/held-sample-tolerance-floor.md). function and offset use 1e-4 with 1 and 2 ns, and cm_drift and startup 1e-3 with 4 ns, whose solver error is a few percent of their limits at most (doc/notes/sequencer-timestep-stops.md, Section 6). The model's stepping transient uses 1e-6 with a 1 ns limit. The rails deck runs at 1e-5 with a 2 ns limit, and its zero-volt pulse sources force a time point every 6.25 ps from 0.8 to 12.8 ns after each clock edge, so that no step around a phase edge exceeds 2.5 ps. A run at half that step read the crossing's peak 0.1 mV higher. ngspice lowers trtol to 1 when XSPICE devices are present, so the decks with the logic form set `xtrtol` back, to 4 in the sfdr deck and 7 in the others (doc/notes/sequencer-as-logic.md, Section 5). The sequencer's flip-flops in the gate netlist carry 10 fF on each of their inner nodes, which carries the runs over a Newton failure at their data input, and no deck adds capacitance to any other node (doc/notes/sequencer-timestep-stops.md, Section 7). `make sim` takes about 15 minutes on one core, most of it the sfdr run.
+Each deck's step limit and solver tolerance are chosen for what its figure needs. The sfdr deck uses a 2 ns step limit at reltol=1e-6 at tt, ss_cold and ff_cold and at 1e-5 at ss_hot, and the fast run of settle 1e-5 with a 2 ns limit, because at 1e-4 the held samples carried a solver error of tens of microvolts (doc/notes/held-sample-tolerance-floor.md). function and offset use 1e-4 with 1 and 2 ns, and cm_drift and startup 1e-3 with 4 ns, whose solver error is a few percent of their limits at most (doc/notes/sequencer-timestep-stops.md, Section 6). The model's stepping transient uses 1e-6 with a 1 ns limit. The rails deck runs at 1e-5 with a 2 ns limit, and its zero-volt pulse sources set a breakpoint every 6.25 ps from each clock edge's mid-level to 12 ns later, where its steps stay at 3.4 ps or less. A run at half that spacing read the crossing's peak 0.1 mV higher. ngspice lowers trtol to 1 when XSPICE devices are present, so the decks with the logic form set `xtrtol` back, to 4 in the sfdr deck and 7 in the others (doc/notes/sequencer-as-logic.md, Section 5). The sequencer's flip-flops in the gate netlist carry 10 fF on each of their inner nodes, which carries the runs over a Newton failure at their data input, and no deck adds capacitance to any other node (doc/notes/sequencer-timestep-stops.md, Section 7). `make sim` takes about 15 minutes on one core, most of it the sfdr run.
 
 ## 6 Layout of the repository
 

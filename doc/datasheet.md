@@ -138,7 +138,7 @@ The table below gives the margin of each loop, broken at the opamp outputs (Sect
 | Reset, common mode (deg) | 67.1 | 80.1 | 73.7 | 63.4 |
 | Reset, difference (deg) | 72.2 | 76.0 | 73.6 | 69.1 |
 
-The phase line phr sets the rail excursion at every corner. Each phase driver's output rises above vdd at the start of its falling edge, and falls below vss at the start of its rising edge, through the driver's gate-drain capacitance, and phr is also lifted by phrb, which runs beside it in the drawn core. The drivers are sized for their lines to keep the kick small (doc/notes/phase-driver-kick.md). On phr, pha and pha_late each excursion lasts 0.09 ns or less, and over the top half of every peak the record's own steps are 15 ps or less. The kick grows with slow, cold devices at 1.08 V and with fast passives, which no locked corner combines. There the row rail_excursion_ss_cold_bcs reads 27.5 mV on phr from benches/rails.sp, whose steps around every phase edge are 2.5 ps or less. The same deck at the four corners' own passives (`make rails`) reads 25.2, 25.0, 22.2 and 27.2 mV, within 1.1 mV of the record's scan. The sources and drains of the switches stay within 11.7 mV of the rails, at ss_cold.
+The phase line phr sets the rail excursion at every corner. Each phase driver's output rises above vdd at the start of its falling edge, and falls below vss at the start of its rising edge, through the driver's gate-drain capacitance, and phr is also lifted by phrb, which runs beside it in the drawn core. The drivers are sized for their lines to keep the kick small (doc/notes/phase-driver-kick.md). On phr, pha and pha_late each excursion lasts 0.09 ns or less, and over the top half of every peak the record's own steps are 15 ps or less. The kick grows with slow, cold devices at 1.08 V and with fast passives, which no locked corner combines. There the row rail_excursion_ss_cold_bcs reads 27.5 mV on phr from benches/rails.sp, whose steps are 3.4 ps or less wherever a phase line is beyond a rail by over 1 mV, and the row rail_steps_ss_cold_bcs holds every such step to the deck's breakpoint spacing of 6.25 ps. The same deck at the four corners' own passives (`make rails`) reads 25.2, 25.0, 22.2 and 27.8 mV, within 0.4 mV of the record's scan. The sources and drains of the switches stay within 11.7 mV of the rails, at ss_cold.
 
 The noise rows integrate both .noise runs from 1 kHz to 10 GHz, so noise below 1 kHz is not counted. The opamp's 1/f noise is a large share of the figure, and a band that starts lower gives a larger one.
 
@@ -248,7 +248,7 @@ Each row of the specification has a bench in benches/, run by `signoff run signo
 |---|---|---|
 | function | gain, leakage_pct | five levels, one sample each, least-squares fit of the held difference |
 | sfdr (command) | sfdr_dbc, rail_excursion_mv, model_sfdr_dbc, model_error_db | 64 coherent samples at 29/64 of fs after three warm-up samples, at reltol=1e-6 at tt and ss_cold and 1e-5 at ss_hot and ff_cold, a scan of every switch terminal once the supply is up, the phase lines phr, phrb, pha and pha_late among them, at the record's own time steps, 28 ps or less over the top half of every phase-line peak, the block decks beside the record in a second process, then the model on the same record |
-| rails_bcs (command) | rail_excursion_mv | benches/rails.sp at ss, 1.08 V and -20 C with the header's res, cap and hbt sections set to bcs, the full-scale steps of settle, every switch terminal of the sfdr scan, time steps of 2.5 ps or less from 0.8 to 12.8 ns after every clock edge |
+| rails_bcs (command) | rail_excursion_mv, coarse_points, peak_step_ps | benches/rails.sp at ss, 1.08 V and -20 C with the header's res, cap and hbt sections set to bcs, the full-scale steps of settle, every switch terminal of the sfdr scan, a breakpoint every 6.25 ps from each clock edge's mid-level to 12 ns later, and a count of the phase-line samples beyond a rail by over 1 mV whose step exceeds that spacing |
 | settle | error_mv | full-scale steps, against the same sequence with tclk 20 times longer, at reltol=1e-5 |
 | noise | noise_uvrms | .noise of the charge frozen on each summing node in reset, plus the amplify-phase output noise over the gain, at 85 C, each integrated from 1 kHz to 10 GHz, so noise below 1 kHz is not counted |
 | pm | amplify_deg, reset_deg | both loops broken at the opamp outputs, difference and common mode, each read by a voltage run and a current run at the break and combined by Middlebrook's double-injection formula |

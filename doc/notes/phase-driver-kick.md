@@ -2,7 +2,7 @@
 
 ## 1 Failure
 
-At ss devices, 1.08 V and -20 C with bcs passives, pha_late rose 51.7 mV above vdd at the start of every falling edge, for 31 ps above half that peak, against the 50 mV of the rail row. phr reached 43.7 mV and pha 40.9 mV. The figures are from benches/rails.sp, whose time steps are 2.5 ps or less around every phase edge, on the drivers before the fix (`signoff sim signoff/ermsha.toml rails_bcs --corner ss_cold` on a copy of the tree with the earlier spice/ermsha_phases.sp).
+At ss devices, 1.08 V and -20 C with bcs passives, pha_late rose 51.6 mV above vdd at the start of every falling edge, for 28 ps above half that peak, against the 50 mV of the rail row. phr reached 43.7 mV and pha 40.9 mV. The figures are from benches/rails.sp, whose time steps are 3.4 ps or less wherever a phase line is beyond a rail, on the drivers before the fix (`signoff sim signoff/ermsha.toml rails_bcs --corner ss_cold` on a copy of the tree with the earlier spice/ermsha_phases.sp).
 
 ## 2 Cause
 
@@ -14,11 +14,11 @@ phr and phrb run beside each other in the drawn core with 16.4 fF between them. 
 
 Each driver is sized for its own line: 2u/4u on phr, 1.3u/2.6u on phrb, 2u/4u on pha and 1.5u/3u on pha_late, with the pha_late taper at 0.5u/1u and 0.8u/1.6u. phr keeps its 1.5u/3u pre-driver, so that phr and phrb still cross mid-supply within 0.13 ns of each other. The edges at tt are 0.14 to 0.22 ns, and the phase timing stays within the budget of the datasheet's Section 3.
 
-The crossing is a sign-off row of its own, rail_excursion_ss_cold_bcs, which runs benches/rails.sp through `python3 -m ermsha.passives bcs` with the ss_cold header's res, cap and hbt sections set to bcs. The table below gives the largest excursion of each phase line from benches/rails.sp with the fixed drivers, by `signoff sim signoff/ermsha.toml rails_bcs --corner ss_cold` at the crossing and `make rails` at the four corners. phr is the worst terminal at every point. The sfdr record's own scan in the CI of e3224be read 25.3, 25.0, 21.8 and 28.2 mV at the four corners, within 1.1 mV of this deck.
+The crossing is a sign-off row of its own, rail_excursion_ss_cold_bcs, which runs benches/rails.sp through `python3 -m ermsha.passives bcs` with the ss_cold header's res, cap and hbt sections set to bcs. The table below gives the largest excursion of each phase line from benches/rails.sp with the fixed drivers, by `signoff sim signoff/ermsha.toml rails_bcs --corner ss_cold` at the crossing and `make rails` at the four corners. phr is the worst terminal at every point. No phase-line sample beyond a rail by over 1 mV has a step above 3.33 ps at any of these points. The sfdr record's own scan in the CI of e3224be read 25.3, 25.0, 21.8 and 28.2 mV at the four corners, within 0.4 mV of this deck.
 
 | Line | tt | ss_cold | ss_hot | ff_cold | crossing |
 |---|---|---|---|---|---|
-| phr (mV) | 25.2 | 25.0 | 22.2 | 27.2 | 27.5 |
-| phrb (mV) | 9.3 | 10.8 | 8.7 | 9.8 | 11.3 |
-| pha (mV) | 22.8 | 23.7 | 21.0 | 23.8 | 25.5 |
-| pha_late (mV) | 21.2 | 21.3 | 19.3 | 22.6 | 23.4 |
+| phr (mV) | 25.2 | 25.0 | 22.2 | 27.8 | 27.5 |
+| phrb (mV) | 9.3 | 10.8 | 8.7 | 9.9 | 11.3 |
+| pha (mV) | 22.8 | 23.7 | 21.0 | 23.8 | 25.6 |
+| pha_late (mV) | 21.2 | 21.3 | 19.2 | 22.7 | 23.4 |
