@@ -16,7 +16,7 @@ ermsha is a 1.2 V pseudo-differential sample-and-hold amplifier in IHP SG13G2 fo
 
 ## 2 Results
 
-The figures below are from the last whole sign-off, `bash .ci/run` in a fresh clone of e3224be, which runs `signoff run signoff/ermsha.toml` and `signoff run signoff/ermsha_amp.toml`. Both ended SIGNOFF PASS. In signoff/ermsha.toml the two drawn leaves of the core (ermsha_opamp and ermsha_amp_net) are simulated from their extractions and every other block from its schematic. The whole-circuit decks run the sequencer as XSPICE logic made from its gate netlist, the power deck runs the gate netlist at transistor level, and the seq bench runs the gate netlist alone (Section 4). signoff labels those rows "schematic", because the blocks around the core are not drawn. In signoff/ermsha_amp.toml the whole drawn core is simulated from its extraction. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives), ss_hot (1.08 V, 85 C, wcs) and ff_cold (1.32 V, -20 C, bcs), and the noise row runs each of them at 85 C.
+The figures below are from the last whole sign-off, `bash .ci/run` in a fresh clone of cbfb662, which runs `signoff run signoff/ermsha.toml` and `signoff run signoff/ermsha_amp.toml`. Both ended SIGNOFF PASS. In signoff/ermsha.toml the two drawn leaves of the core (ermsha_opamp and ermsha_amp_net) are simulated from their extractions and every other block from its schematic. The whole-circuit decks run the sequencer as XSPICE logic made from its gate netlist, the power deck runs the gate netlist at transistor level, and the seq bench runs the gate netlist alone (Section 4). signoff labels those rows "schematic", because the blocks around the core are not drawn. In signoff/ermsha_amp.toml the whole drawn core is simulated from its extraction. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives), ss_hot (1.08 V, 85 C, wcs) and ff_cold (1.32 V, -20 C, bcs), and the noise row runs each of them at 85 C.
 
 The table below gives each row's limit and its figure at every corner.
 
@@ -84,28 +84,28 @@ The sequencer has two forms, both made by `make seq` from the one Yosys netlist 
 
 ## 5 Run time
 
-The whole of CI (`bash .ci/run` in a fresh clone of e3224be with an empty HOME, timed by `/usr/bin/time -v`) took 5,298 CPU-seconds (1.47 CPU-hours of user and system time) and 16:25 on 8 cores, against the budget of 3 CPU-hours. The flow bench, whose design and script did not change, is the yardstick of the machine's speed. It took 59 s in this CI, against 56 s in the CI before and 94 s in the slowest CI seen, while the sfdr records took 0.80 of their time in the CI before, so the yardstick is good to about 25 % here. Scaled by the flow bench to the speed of the slowest CI, this sign-off would take about 8,400 s, within the 10,800 s. This CI adds the rails_bcs bench and the resized phase drivers to the code of the CI before. The table below gives each bench's share, summed over its runs, in the CI before and in this CI. Each run is one ngspice thread, and its time is the time between its deck and the end of its log, with other runs on the other cores. The sfdr bench's time is the CPU that it prints, record_cpu_s for the record and block_cpu_s for the block decks beside it.
+The whole of CI (`bash .ci/run` in a fresh clone of cbfb662 with an empty HOME, timed by `/usr/bin/time -v`) took 5,037 CPU-seconds (1.40 CPU-hours of user and system time) and 16:29 on 8 cores, against the budget of 3 CPU-hours. The flow bench, whose design and script did not change, is the yardstick of the machine's speed. It took 47 s in this CI, against 59 s in the CI before (e3224be) and 94 s in the slowest CI seen, while the sfdr records took 0.94 to 0.98 of their time in the CI before, against 0.80 for the flow bench, so the yardstick is good to about 20 % here. Scaled by the flow bench to the speed of the slowest CI, this sign-off would take about 10,100 s, within the 10,800 s. The CI before added the rails_bcs bench and the resized phase drivers, and this CI adds the step check of the rail deck. The table below gives each bench's share, summed over its runs, in the CI of 4989ef8, before the phase drivers changed, and in this CI. Each run is one ngspice thread, and its time is the time between its deck and the end of its log, with other runs on the other cores. The sfdr bench's time is the CPU that it prints, record_cpu_s for the record and block_cpu_s for the block decks beside it.
 
-| Configuration | Bench | Runs | CI before (s) | This CI (s) |
+| Configuration | Bench | Runs | CI of 4989ef8 (s) | This CI (s) |
 |---|---|---|---|---|
-| signoff/ermsha.toml | sfdr (record, block decks beside it, and model) | 4 | 4022 | 3191 |
-| signoff/ermsha.toml | offset | 30 | 593 | 463 |
-| signoff/ermsha.toml | settle | 4 | 493 | 357 |
-| signoff/ermsha.toml | cm_drift | 4 | 392 | 325 |
-| signoff/ermsha_amp.toml | settle | 4 | 384 | 203 |
-| signoff/ermsha.toml | function | 4 | 232 | 177 |
-| signoff/ermsha.toml | rails_bcs | 1 | | 176 |
-| signoff/ermsha.toml | startup | 4 | 150 | 127 |
-| signoff/ermsha_amp.toml | function | 4 | 183 | 95 |
-| signoff/ermsha.toml | flow | 1 | 56 | 59 |
-| signoff/ermsha.toml | seq | 4 | 58 | 57 |
-| signoff/ermsha.toml | power | 1 | 58 | 51 |
-| signoff/ermsha.toml | pm, noise, logic | 9 | 52 | 43 |
-| signoff/ermsha.toml | model | 4 | 9 | 9 |
+| signoff/ermsha.toml | sfdr (record, block decks beside it, and model) | 4 | 4022 | 2987 |
+| signoff/ermsha.toml | offset | 30 | 593 | 413 |
+| signoff/ermsha.toml | settle | 4 | 493 | 311 |
+| signoff/ermsha.toml | cm_drift | 4 | 392 | 277 |
+| signoff/ermsha_amp.toml | settle | 4 | 384 | 252 |
+| signoff/ermsha.toml | rails_bcs | 1 | | 169 |
+| signoff/ermsha.toml | function | 4 | 232 | 142 |
+| signoff/ermsha_amp.toml | function | 4 | 183 | 116 |
+| signoff/ermsha.toml | startup | 4 | 150 | 110 |
+| signoff/ermsha.toml | flow | 1 | 56 | 47 |
+| signoff/ermsha.toml | seq | 4 | 58 | 46 |
+| signoff/ermsha.toml | power | 1 | 58 | 41 |
+| signoff/ermsha.toml | pm, noise, logic | 9 | 52 | 42 |
+| signoff/ermsha.toml | model | 4 | 9 | 7 |
 
-The rails_bcs bench printed 174 s of its own CPU. The benches' times add up to 5,333 s, 35 s above the whole CI although the faults, the build and the tests are not in them, because a run's time also counts its waits beside the other runs. The faults took 52 and 6 s of wall time in the two configurations, DRC, LVS and extraction 19 s, and the tests 16 s. The tt record at reltol=1e-6 took 713 s of CPU and the ss_cold and ff_cold records at 1e-6 721 and 735 s, against 393 s for the ss_hot record at 1e-5. Its time-out is 5,400 s and the bench's 100 minutes, which hold on a machine twice as slow as the slowest CI seen. The longest runs were the sfdr benches at ff_cold, ss_cold and tt, 13:44, 13:31 and 13:16 of the CI's 16:25.
+The rails_bcs bench printed 167 s of its own CPU. The benches' times add up to 4,960 s. The faults took 59 and 8 s of wall time in the two configurations, DRC, LVS and extraction 26 s, and the tests 17 s. The tt record at reltol=1e-6 took 668 s of CPU and the ss_cold and ff_cold records at 1e-6 705 s each, against 373 s for the ss_hot record at 1e-5. Its time-out is 5,400 s and the bench's 100 minutes, which hold on a machine twice as slow as the slowest CI seen. The longest runs were the sfdr benches at ff_cold, ss_cold and tt, 13:14, 13:13 and 12:25 of the CI's 16:29.
 
-Against the CI of 18,849 s before these two, the CPU had fallen for three reasons, each measured side by side in doc/notes/cpu-budget.md. The whole-circuit decks run the sequencer's logic form, which takes 0.45 to 0.57 of the gate netlist's CPU. The model's block decks run once per corner, beside the record, and the model bench keeps its two DC decks (5.5 s against 70 s at tt). The rest was the machine, which ran about twice as fast as in that CI.
+Against the CI of 18,849 s before 4989ef8's, the CPU had fallen for three reasons, each measured side by side in doc/notes/cpu-budget.md. The whole-circuit decks run the sequencer's logic form, which takes 0.45 to 0.57 of the gate netlist's CPU. The model's block decks run once per corner, beside the record, and the model bench keeps its two DC decks (5.5 s against 70 s at tt). The rest was the machine, which ran about twice as fast as in that CI.
 
 Each deck's step limit and solver tolerance are chosen for what its figure needs. The sfdr deck uses a 2 ns step limit at reltol=1e-6 at tt, ss_cold and ff_cold and at 1e-5 at ss_hot, and the fast run of settle 1e-5 with a 2 ns limit, because at 1e-4 the held samples carried a solver error of tens of microvolts (doc/notes/held-sample-tolerance-floor.md). function and offset use 1e-4 with 1 and 2 ns, and cm_drift and startup 1e-3 with 4 ns, whose solver error is a few percent of their limits at most (doc/notes/sequencer-timestep-stops.md, Section 6). The model's stepping transient uses 1e-6 with a 1 ns limit. The rails deck runs at 1e-5 with a 2 ns limit, and its zero-volt pulse sources set a breakpoint every 6.25 ps from each clock edge's mid-level to 12 ns later, where its steps stay at 3.4 ps or less. A run at half that spacing read the crossing's peak 0.1 mV higher. ngspice lowers trtol to 1 when XSPICE devices are present, so the decks with the logic form set `xtrtol` back, to 4 in the sfdr deck and 7 in the others (doc/notes/sequencer-as-logic.md, Section 5). The sequencer's flip-flops in the gate netlist carry 10 fF on each of their inner nodes, which carries the runs over a Newton failure at their data input, and no deck adds capacitance to any other node (doc/notes/sequencer-timestep-stops.md, Section 7). `make sim` takes about 15 minutes on one core, most of it the sfdr run.
 
