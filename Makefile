@@ -66,7 +66,7 @@ crossings: seq extract
 # The rail deck at the four corners with their own passives, outside CI. The
 # sign-off runs it only at the crossing with bcs passives (rails_bcs).
 RAILS_CONFIG := build/rails/ermsha_rails.toml
-RAILS_LINES  := v(xdut.phr),v(xdut.phrb),v(xdut.pha),v(xdut.pha_late)
+RAILS_LINES  := v(xdut.phr),v(xdut.phrb),v(xdut.pha),v(xdut.pha_late),v(hold),v(holdb)
 
 rails: seq extract
 	@mkdir -p $(dir $(RAILS_CONFIG))

@@ -43,3 +43,10 @@ xlbp   farp  holdb  vref  0  sg13_lv_nmos  w=2u  l=0.13u
 xlhn   farn  hold   vref  0  sg13_lv_nmos  w=2u  l=0.13u
 xlbn   farn  holdb  vref  0  sg13_lv_nmos  w=2u  l=0.13u
 cvl    valid  0  20f
+* The least wire that hold and holdb must carry besides the switch gates
+* (datasheet Section 2). Each driver's gate-drain capacitance kicks its line
+* beyond a rail at the start of each edge, and the two 2u gates on each line
+* alone leave holdb 81 mV above vdd at ss_cold. 20 fF divides the kick to
+* 44 mV there.
+cwh    hold   0  20f
+cwhb   holdb  0  20f

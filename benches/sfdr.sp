@@ -3,12 +3,13 @@
 * ============================================================================
 * Full-scale input at 29/64 of fs. The first three samples are warm-up, the
 * next 64 form the record. Every switch terminal is written for the scan,
-* the phase lines among them. Each phase line leaves a rail at the start of
-* its edges, through its driver's gate-drain capacitance, for 0.09 ns or less
-* (phrb, whose edges are slower, for up to 0.37 ns). Over the top half of
-* every such peak the record's own steps are 15 ps or less on phr, pha and
-* pha_late and 28 ps or less on phrb, and rails.sp at 3.4 ps reads the same
-* lines within 0.4 mV, so the scan needs no step limit.
+* the phase lines and the next stage's hold and holdb among them. Each of
+* these lines leaves a rail at the start of its edges, through its driver's
+* gate-drain capacitance, by over 1 mV for 0.12 ns or less (phrb and
+* pha_late, whose edges are slower, for up to 0.33 and 0.47 ns). Over the top
+* half of every such peak the record's own steps are 15 ps or less, and 28 ps
+* or less on phrb, and rails.sp at 3.4 ps reads the same lines within 0.7 mV,
+* so the scan needs no step limit.
 
 .param tramp=100n trst=250n tclk=200n
 .param vcm=0.40 vpk=0.10 fin=1.1328125meg
@@ -26,7 +27,7 @@ vinn   inn_src  0  sin({vcm} {-vpk} {fin})
 * floor, and ss_hot at this deck's 1e-5.
 .option method=gear reltol=1e-5
 .save v(outp) v(outn) v(hold) v(vdd) v(xdut.xtrp.mid) v(xdut.tp) v(xdut.xtrn.mid) v(xdut.tn) v(xdut.xamp.sp) v(xdut.xamp.sn) v(xdut.vx) v(farp) v(farn)
-+ v(xdut.phr) v(xdut.phrb) v(xdut.pha) v(xdut.pha_late)
++ v(xdut.phr) v(xdut.phrb) v(xdut.pha) v(xdut.pha_late) v(holdb)
 .tran 2n 26950n
 
 .control
@@ -43,6 +44,6 @@ set wr_vecnames
 set numdgt=12
 wrdata samples.dat outd strobe
 let vss = 0 * v(vdd)
-wrdata rails.dat v(vdd) vss v(xdut.xtrp.mid) v(xdut.tp) v(xdut.xtrn.mid) v(xdut.tn) v(xdut.xamp.sp) v(xdut.xamp.sn) v(outp) v(outn) v(xdut.vx) v(farp) v(farn) v(xdut.phr) v(xdut.phrb) v(xdut.pha) v(xdut.pha_late)
+wrdata rails.dat v(vdd) vss v(xdut.xtrp.mid) v(xdut.tp) v(xdut.xtrn.mid) v(xdut.tn) v(xdut.xamp.sp) v(xdut.xamp.sn) v(outp) v(outn) v(xdut.vx) v(farp) v(farn) v(xdut.phr) v(xdut.phrb) v(xdut.pha) v(xdut.pha_late) v(hold) v(holdb)
 .endc
 .end

@@ -61,7 +61,7 @@ binn   inn_src  0  v = {vcm} - v(dif)
 rsp    inp_src  inp  500
 rsn    inn_src  inn  500
 
-* Next stage
+* Next stage, as benches/harness.inc builds it
 vref   vref  0  0.26
 xclp   outp  farp  cap_cmim  w=25.8u  l=25.8u
 xcln   outn  farn  cap_cmim  w=25.8u  l=25.8u
@@ -69,6 +69,8 @@ xlhp   farp  hold   vref  0  sg13_lv_nmos  w=2u  l=0.13u
 xlbp   farp  holdb  vref  0  sg13_lv_nmos  w=2u  l=0.13u
 xlhn   farn  hold   vref  0  sg13_lv_nmos  w=2u  l=0.13u
 xlbn   farn  holdb  vref  0  sg13_lv_nmos  w=2u  l=0.13u
+cwh    hold   0  20f
+cwhb   holdb  0  20f
 
 * The end-of-amplify input difference is tens of microvolts, so the node
 * error of reltol=1e-5 (about 3 uV) would be of the order of its cubic.

@@ -18,8 +18,10 @@ The top cell `ermsha` (spice/ermsha.sp) has the following ports.
 | clk | input | 5 MHz, 50 % duty, 0.5 ns edges |
 | rst_n | input | asynchronous reset, active low |
 | ibias | input | 10 uA sunk by the user, pin at 0.42 to 0.76 V over the corners, within 0.4 to 0.8 V (benches/blocks/bias.sp) |
-| hold, holdb | output | non-overlapping phases for the next stage, hold falls first |
+| hold, holdb | output | non-overlapping phases for the next stage, hold falls first, each carrying at least 20 fF besides the next stage's switch gates (below) |
 | valid | output | high from the fourth amplify phase after reset |
+
+Each driver of hold and holdb kicks its line beyond a rail at the start of each edge through its gate-drain capacitance, and the next stage's switch gates alone give the kick little to divide into. With the next stage of the benches (benches/harness.inc, a 2u NMOS on hold and one on holdb per side) and nothing else on the lines, holdb left vdd by 58.7, 81.4, 61.4 and 56.8 mV at tt, ss_cold, ss_hot and ff_cold (`make rails` with the wire of the harness set to 1e-18 F), and by 81.4 mV at ss, 1.08 V and -20 C with bcs passives (the rails_bcs bench so changed). So each line must carry at least 20 fF to vss besides the switch gates, as wire or as a capacitor, and the harness carries 20 fF on each. At that crossing the rails_bcs bench reads 56.9, 49.4, 43.6 and 39.0 mV with 10, 15, 20 and 25 fF on each line. With 20 fF the rail scan reads holdb at most 43.5 mV at the corners and 43.6 mV at the crossing (Section 6). The phase generator's delays and gaps of Section 3 are checked with 60 fF on each line (benches/blocks/phases.sp), so a load from 20 to 60 fF is within what was run.
 
 ## 3 Operation
 
@@ -242,13 +244,13 @@ The technique comes from the 0.9 V, 5 MS/s two-stage algorithmic ADC in 0.18 um 
 
 ## 11 Verification
 
-Each row of the specification has a bench in benches/, run by `signoff run signoff/ermsha.toml` at tt, ss_cold, ss_hot and ff_cold, with the two drawn leaves of the core simulated from their extractions and the other blocks from their schematics. `signoff run signoff/ermsha_amp.toml` checks the drawn core for DRC and LVS and runs the function and settle benches on the extraction of the whole core. The whole-circuit benches drive the top cell through 500 ohm per side, with the clock through 50 ohm and its 0.5 ns edges, the 10 uA bias sink, and the next stage's 1.0 pF per side whose far plate is switched to 0.26 V on hold and on holdb. The benches are listed below.
+Each row of the specification has a bench in benches/, run by `signoff run signoff/ermsha.toml` at tt, ss_cold, ss_hot and ff_cold, with the two drawn leaves of the core simulated from their extractions and the other blocks from their schematics. `signoff run signoff/ermsha_amp.toml` checks the drawn core for DRC and LVS and runs the function and settle benches on the extraction of the whole core. The whole-circuit benches drive the top cell through 500 ohm per side, with the clock through 50 ohm and its 0.5 ns edges, the 10 uA bias sink, and the next stage's 1.0 pF per side whose far plate is switched to 0.26 V on hold and on holdb, with 20 fF on each of hold and holdb (Section 2). The benches are listed below.
 
 | Bench | Figures | Method |
 |---|---|---|
 | function | gain, leakage_pct | five levels, one sample each, least-squares fit of the held difference |
-| sfdr (command) | sfdr_dbc, rail_excursion_mv, model_sfdr_dbc, model_error_db | 64 coherent samples at 29/64 of fs after three warm-up samples, at reltol=1e-6 at tt and ss_cold and 1e-5 at ss_hot and ff_cold, a scan of every switch terminal once the supply is up, the phase lines phr, phrb, pha and pha_late among them, at the record's own time steps, 28 ps or less over the top half of every phase-line peak, the block decks beside the record in a second process, then the model on the same record |
-| rails_bcs (command) | rail_excursion_mv, coarse_points, peak_step_ps | benches/rails.sp at ss, 1.08 V and -20 C with the header's res, cap and hbt sections set to bcs, the full-scale steps of settle, every switch terminal of the sfdr scan, a breakpoint every 6.25 ps from each clock edge's mid-level to 12 ns later, and a count of the phase-line samples beyond a rail by over 1 mV whose step exceeds that spacing |
+| sfdr (command) | sfdr_dbc, rail_excursion_mv, model_sfdr_dbc, model_error_db | 64 coherent samples at 29/64 of fs after three warm-up samples, at reltol=1e-6 at tt, ss_cold and ff_cold and 1e-5 at ss_hot, a scan of every switch terminal once the supply is up, the phase lines phr, phrb, pha and pha_late and the next stage's hold and holdb among them, at the record's own time steps, 28 ps or less over the top half of every peak on these lines, the block decks beside the record in a second process, then the model on the same record |
+| rails_bcs (command) | rail_excursion_mv, coarse_points, peak_step_ps | benches/rails.sp at ss, 1.08 V and -20 C with the header's res, cap and hbt sections set to bcs, the full-scale steps of settle, every switch terminal of the sfdr scan, a breakpoint every 6.25 ps from each clock edge's mid-level to 12 ns later, and a count of the samples of the phase lines, hold and holdb beyond a rail by over 1 mV whose step exceeds that spacing |
 | settle | error_mv | full-scale steps, against the same sequence with tclk 20 times longer, at reltol=1e-5 |
 | noise | noise_uvrms | .noise of the charge frozen on each summing node in reset, plus the amplify-phase output noise over the gain, at 85 C, each integrated from 1 kHz to 10 GHz, so noise below 1 kHz is not counted |
 | pm | amplify_deg, reset_deg | both loops broken at the opamp outputs, difference and common mode, each read by a voltage run and a current run at the break and combined by Middlebrook's double-injection formula |
@@ -261,7 +263,7 @@ Each row of the specification has a bench in benches/, run by `signoff run signo
 | logic (command) | failures, unknown_outputs | the Icarus testbench and reset test |
 | flow (command) | setup_slack_ns, hold_slack_ns, route_violations | the stock OpenROAD flow, then each corner timed alone on the routed result |
 
-The decks' step limits and tolerances are set by what their figures need: the model's stepping transient at reltol=1e-6 with a 1 ns limit, sfdr at reltol=1e-6 at tt and ss_cold and 1e-5 at the other corners, and settle at 1e-5, both with a 2 ns limit, function and offset at 1e-4 with 1 and 2 ns, cm_drift and startup at 1e-3 with 4 ns (doc/notes/held-sample-tolerance-floor.md, doc/notes/sequencer-timestep-stops.md). ngspice lowers trtol to 1 for the whole circuit when XSPICE devices are present, so the decks with the logic form set it back with `set xtrtol`, 4 in the sfdr deck and 7 in the others (doc/notes/sequencer-as-logic.md). At 1e-3 the drift and first-sample figures carry up to 0.05 and 0.08 mV of solver error, against limits of 10 and 1 mV. ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise figure is an estimate from two .noise runs. It adds the two phases as if they were uncorrelated, which overstates the opamp noise below the sample rate.
+The decks' step limits and tolerances are set by what their figures need: the model's stepping transient at reltol=1e-6 with a 1 ns limit, sfdr at reltol=1e-6 at tt, ss_cold and ff_cold and 1e-5 at ss_hot, and settle at 1e-5, both with a 2 ns limit, function and offset at 1e-4 with 1 and 2 ns, cm_drift and startup at 1e-3 with 4 ns (doc/notes/held-sample-tolerance-floor.md, doc/notes/sequencer-timestep-stops.md). ngspice lowers trtol to 1 for the whole circuit when XSPICE devices are present, so the decks with the logic form set it back with `set xtrtol`, 4 in the sfdr deck and 7 in the others (doc/notes/sequencer-as-logic.md). At 1e-3 the drift and first-sample figures carry up to 0.05 and 0.08 mV of solver error, against limits of 10 and 1 mV. ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise figure is an estimate from two .noise runs. It adds the two phases as if they were uncorrelated, which overstates the opamp noise below the sample rate.
 
 Five planted faults check that the sign-off sees a slip. Each is a patch that signoff applies to a copy.
 
