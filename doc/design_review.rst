@@ -449,3 +449,10 @@ The datasheet's figures were read against the benches that make them.
      - Minor
      - Each driver sized for its own line.
      - rail_excursion_ss_cold_bcs row.
+   * - G3
+     - hold and holdb were outside the rail scan. With bare next-stage
+       switch gates holdb rose 81 mV above vdd at ss_cold.
+     - Minor
+     - Both scanned. At least 20 fF per line stated, and carried by the
+       harness.
+     - rail rows.

@@ -16,34 +16,34 @@ ermsha is a 1.2 V pseudo-differential sample-and-hold amplifier in IHP SG13G2 fo
 
 ## 2 Results
 
-The figures below are from the last whole sign-off, `bash .ci/run` in a fresh clone of cbfb662, which runs `signoff run signoff/ermsha.toml` and `signoff run signoff/ermsha_amp.toml`. Both ended SIGNOFF PASS. In signoff/ermsha.toml the two drawn leaves of the core (ermsha_opamp and ermsha_amp_net) are simulated from their extractions and every other block from its schematic. The whole-circuit decks run the sequencer as XSPICE logic made from its gate netlist, the power deck runs the gate netlist at transistor level, and the seq bench runs the gate netlist alone (Section 4). signoff labels those rows "schematic", because the blocks around the core are not drawn. In signoff/ermsha_amp.toml the whole drawn core is simulated from its extraction. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives), ss_hot (1.08 V, 85 C, wcs) and ff_cold (1.32 V, -20 C, bcs), and the noise row runs each of them at 85 C.
+The figures below are from the last whole sign-off, `bash .ci/run` in a fresh clone of ff66748, which runs `signoff run signoff/ermsha.toml` and `signoff run signoff/ermsha_amp.toml`. Both ended SIGNOFF PASS. In signoff/ermsha.toml the two drawn leaves of the core (ermsha_opamp and ermsha_amp_net) are simulated from their extractions and every other block from its schematic. The whole-circuit decks run the sequencer as XSPICE logic made from its gate netlist, the power deck runs the gate netlist at transistor level, and the seq bench runs the gate netlist alone (Section 4). signoff labels those rows "schematic", because the blocks around the core are not drawn. In signoff/ermsha_amp.toml the whole drawn core is simulated from its extraction. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives), ss_hot (1.08 V, 85 C, wcs) and ff_cold (1.32 V, -20 C, bcs), and the noise row runs each of them at 85 C.
 
 The table below gives each row's limit and its figure at every corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
-| Differential gain | 1.98 to 2.02 | 1.9988 | 1.9989 | 1.9978 | 1.9990 | leaves extracted |
-| Differential gain, core | 1.98 to 2.02 | 1.9988 | 1.9989 | 1.9978 | 1.9990 | core extracted |
-| SFDR (dBc) | at least 66 | 117.3 | 115.6 | 96.5 | 116.3 | leaves extracted |
-| Switch terminal beyond a rail (mV) | at most 50 | 25.3 | 25.0 | 21.8 | 28.2 | leaves extracted |
-| Switch terminal beyond a rail, bcs passives (mV) | at most 50 | | 27.5 | | | leaves extracted |
-| Settling error (mV) | at most 0.4 | 0.055 | 0.082 | 0.043 | 0.058 | leaves extracted |
+| Differential gain | 1.98 to 2.02 | 1.9988 | 1.9988 | 1.9978 | 1.9990 | leaves extracted |
+| Differential gain, core | 1.98 to 2.02 | 1.9988 | 1.9988 | 1.9978 | 1.9990 | core extracted |
+| SFDR (dBc) | at least 66 | 117.4 | 115.5 | 96.5 | 116.4 | leaves extracted |
+| Switch terminal beyond a rail (mV) | at most 50 | 37.1 | 43.5 | 35.6 | 37.6 | leaves extracted |
+| Switch terminal beyond a rail, bcs passives (mV) | at most 50 | | 43.6 | | | leaves extracted |
+| Settling error (mV) | at most 0.4 | 0.056 | 0.083 | 0.043 | 0.058 | leaves extracted |
 | Settling error, core (mV) | at most 0.4 | 0.056 | 0.082 | 0.044 | 0.058 | core extracted |
 | Input-referred noise at 85 C, 1 kHz to 10 GHz (uVrms) | at most 180 | 156.1 | 147.7 | 147.7 | 167.4 | leaves extracted |
 | Track noise over node kT/C, at 85 C | at least 1 | 1.095 | 1.039 | 1.039 | 1.162 | leaves extracted |
 | Phase margin in amplify (deg) | at least 55 | 70.1 | 71.8 | 72.7 | 66.7 | leaves extracted |
 | Phase margin in reset (deg) | at least 45 | 67.1 | 76.0 | 73.6 | 63.4 | leaves extracted |
-| Output common-mode drift (mV) | at most 10 | 0.029 | 0.022 | 0.015 | 0.051 | leaves extracted |
-| First valid sample error (mV) | at most 1 | 0.070 | 0.015 | 0.001 | 0.036 | leaves extracted |
-| Model SFDR (dBc) | at least 66 | 116.4 | 114.2 | 97.7 | 116.5 | block decks |
-| Model against transistors (dB) | at most 3 | 0.82 | 1.39 | 1.20 | 0.21 | block decks |
+| Output common-mode drift (mV) | at most 10 | 0.029 | 0.038 | 0.017 | 0.052 | leaves extracted |
+| First valid sample error (mV) | at most 1 | 0.062 | 0.003 | 0.009 | 0.013 | leaves extracted |
+| Model SFDR (dBc) | at least 66 | 116.4 | 114.0 | 97.7 | 116.5 | block decks |
+| Model against transistors (dB) | at most 3 | 0.97 | 1.44 | 1.19 | 0.12 | block decks |
 | Least opamp DC gain (dB) | at least 70 | 83.0 | 81.6 | 75.2 | 85.6 | leaves extracted |
 | Top-plate leakage (%) | at most 0.3 | 0.049 | 0.040 | 0.082 | 0.045 | schematic |
 | Sequencer gate netlist, failed checks | 0 | 0 | 0 | 0 | 0 | gate netlist |
 
-At tt the power is 1.759 mW against 1.8 mW, with 4 hold falls in its averaging window as a working sequencer gives, and the differential output offset of 30 fixed-seed mismatch samples is 5.7 mV at 3 sigma against 30 mV. The sequencer's testbench and reset test in Icarus report no failure and no unknown output, and the routed sequencer has 1.820 ns of setup slack at the slow corner, 0.125 ns of hold slack at the fast corner, both with a 5 % derate, and no router violation. The stretch rows are printed and gate nothing: SFDR at tt is 117.3 dBc against 74 (met), and the noise is 167.4 uVrms at ff_cold against 130 (not met). The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis (doc/attempts/noise.md). It is integrated from 1 kHz to 10 GHz, so noise below 1 kHz, where the opamp's 1/f noise is large, is not counted. The least opamp gain, the leakage and the sequencer row are the project's own bounds.
+At tt the power is 1.759 mW against 1.8 mW, with 4 hold falls in its averaging window as a working sequencer gives, and the differential output offset of 30 fixed-seed mismatch samples is 5.7 mV at 3 sigma against 30 mV. The sequencer's testbench and reset test in Icarus report no failure and no unknown output, and the routed sequencer has 1.820 ns of setup slack at the slow corner, 0.125 ns of hold slack at the fast corner, both with a 5 % derate, and no router violation. The stretch rows are printed and gate nothing: SFDR at tt is 117.4 dBc against 74 (met), and the noise is 167.4 uVrms at ff_cold against 130 (not met). The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis (doc/attempts/noise.md). It is integrated from 1 kHz to 10 GHz, so noise below 1 kHz, where the opamp's 1/f noise is large, is not counted. The least opamp gain, the leakage and the sequencer row are the project's own bounds.
 
-The phase margins are the worse of the common-mode and difference loops, each broken at the opamp outputs and read by a voltage and a current injection combined by Middlebrook's formula. The rail scan takes in the phase lines phr, phrb, pha and pha_late, and phr sets the excursion at every corner. Each phase driver's gate-drain capacitance kicks its line past a rail at the start of each edge, for 0.09 ns or less on phr, pha and pha_late, and the drivers are sized for their lines to keep the kick small (doc/notes/phase-driver-kick.md). The kick grows with slow, cold devices at the low supply and with fast passives, which no locked corner combines, so a row of its own, rail_excursion_ss_cold_bcs, runs benches/rails.sp there (ss, 1.08 V, -20 C, bcs passives), with time steps of 3.4 ps or less wherever a phase line is beyond a rail, and rail_steps_ss_cold_bcs checks that no such step exceeds the deck's breakpoint spacing.
+The phase margins are the worse of the common-mode and difference loops, each broken at the opamp outputs and read by a voltage and a current injection combined by Middlebrook's formula. The rail scan takes in the phase lines phr, phrb, pha and pha_late and the next stage's hold and holdb. holdb sets the excursion at every corner, with the 20 fF that each of hold and holdb must carry besides the next stage's switch gates (datasheet Section 2), and the phase lines stay within 28.2 mV. Each driver's gate-drain capacitance kicks its line past a rail at the start of each edge, by over 1 mV for 0.12 ns or less on all but phrb and pha_late, and the phase drivers are sized for their lines to keep the kick small (doc/notes/phase-driver-kick.md). The kick grows with slow, cold devices at the low supply and with fast passives, which no locked corner combines, so a row of its own, rail_excursion_ss_cold_bcs, runs benches/rails.sp there (ss, 1.08 V, -20 C, bcs passives), with time steps of 3.4 ps or less wherever a phase line, hold or holdb is beyond a rail, and rail_steps_ss_cold_bcs checks that no such step exceeds the deck's breakpoint spacing.
 
 The model's agreement with the transistors is met at every corner. The model now carries the held difference that the input's slope at the sampling edge leaves through reset, fitted from a stepping transient that follows the record's own sine (doc/attempts/model_agreement.md, Section 9). The record runs at reltol=1e-6 at tt, ss_cold and ff_cold, where its figure sits at the solver's floor at 1e-5, and at 1e-5 at ss_hot, where it has converged (doc/notes/held-sample-tolerance-floor.md, Section 5). At ss_cold and ff_cold the third harmonic is below 1 uV and the figure moves by several dB between tolerances, so the agreement there is read against a record whose own spread is of the same size.
 
@@ -84,30 +84,30 @@ The sequencer has two forms, both made by `make seq` from the one Yosys netlist 
 
 ## 5 Run time
 
-The whole of CI (`bash .ci/run` in a fresh clone of cbfb662 with an empty HOME, timed by `/usr/bin/time -v`) took 5,037 CPU-seconds (1.40 CPU-hours of user and system time) and 16:29 on 8 cores, against the budget of 3 CPU-hours. The flow bench, whose design and script did not change, is the yardstick of the machine's speed. It took 47 s in this CI, against 59 s in the CI before (e3224be) and 94 s in the slowest CI seen, while the sfdr records took 0.94 to 0.98 of their time in the CI before, against 0.80 for the flow bench, so the yardstick is good to about 20 % here. Scaled by the flow bench to the speed of the slowest CI, this sign-off would take about 10,100 s, within the 10,800 s. The CI before added the rails_bcs bench and the resized phase drivers, and this CI adds the step check of the rail deck. The table below gives each bench's share, summed over its runs, in the CI of 4989ef8, before the phase drivers changed, and in this CI. Each run is one ngspice thread, and its time is the time between its deck and the end of its log, with other runs on the other cores. The sfdr bench's time is the CPU that it prints, record_cpu_s for the record and block_cpu_s for the block decks beside it.
+The whole of CI (`bash .ci/run` in a fresh clone of ff66748 with an empty HOME, timed by `/usr/bin/time -v`) took 5,104 CPU-seconds (1.42 CPU-hours of user and system time) and 16:44 on 8 cores, against the budget of 3 CPU-hours. The flow bench, whose design and script did not change, is the yardstick of the machine's speed. It took 49 s in this CI, against 47 s in the CI before (cbfb662) and 94 s in the slowest CI seen, while the sfdr records took 0.98 to 1.02 of their time in the CI before, against 1.04 for the flow bench. Scaled by the flow bench to the speed of the slowest CI, this sign-off would take about 9,800 s, within the 10,800 s. This CI adds hold and holdb to the rail scan and 20 fF on each of them to the harness. The table below gives each bench's share, summed over its runs, in the CI before and in this CI. Each run is one ngspice thread, and its time is the time between its deck and the end of its log, with other runs on the other cores. The sfdr bench's time is the CPU that it prints, record_cpu_s for the record and block_cpu_s for the block decks beside it.
 
-| Configuration | Bench | Runs | CI of 4989ef8 (s) | This CI (s) |
+| Configuration | Bench | Runs | CI of cbfb662 (s) | This CI (s) |
 |---|---|---|---|---|
-| signoff/ermsha.toml | sfdr (record, block decks beside it, and model) | 4 | 4022 | 2987 |
-| signoff/ermsha.toml | offset | 30 | 593 | 413 |
-| signoff/ermsha.toml | settle | 4 | 493 | 311 |
-| signoff/ermsha.toml | cm_drift | 4 | 392 | 277 |
-| signoff/ermsha_amp.toml | settle | 4 | 384 | 252 |
-| signoff/ermsha.toml | rails_bcs | 1 | | 169 |
-| signoff/ermsha.toml | function | 4 | 232 | 142 |
-| signoff/ermsha_amp.toml | function | 4 | 183 | 116 |
-| signoff/ermsha.toml | startup | 4 | 150 | 110 |
-| signoff/ermsha.toml | flow | 1 | 56 | 47 |
-| signoff/ermsha.toml | seq | 4 | 58 | 46 |
-| signoff/ermsha.toml | power | 1 | 58 | 41 |
-| signoff/ermsha.toml | pm, noise, logic | 9 | 52 | 42 |
-| signoff/ermsha.toml | model | 4 | 9 | 7 |
+| signoff/ermsha.toml | sfdr (record, block decks beside it, and model) | 4 | 2987 | 3017 |
+| signoff/ermsha.toml | offset | 30 | 413 | 435 |
+| signoff/ermsha.toml | settle | 4 | 311 | 361 |
+| signoff/ermsha.toml | cm_drift | 4 | 277 | 272 |
+| signoff/ermsha_amp.toml | settle | 4 | 252 | 245 |
+| signoff/ermsha.toml | rails_bcs | 1 | 169 | 156 |
+| signoff/ermsha.toml | function | 4 | 142 | 188 |
+| signoff/ermsha_amp.toml | function | 4 | 116 | 106 |
+| signoff/ermsha.toml | startup | 4 | 110 | 120 |
+| signoff/ermsha.toml | flow | 1 | 47 | 49 |
+| signoff/ermsha.toml | seq | 4 | 46 | 49 |
+| signoff/ermsha.toml | power | 1 | 41 | 44 |
+| signoff/ermsha.toml | pm, noise, logic | 9 | 42 | 46 |
+| signoff/ermsha.toml | model | 4 | 7 | 8 |
 
-The rails_bcs bench printed 167 s of its own CPU. The benches' times add up to 4,960 s. The faults took 59 and 8 s of wall time in the two configurations, DRC, LVS and extraction 26 s, and the tests 17 s. The tt record at reltol=1e-6 took 668 s of CPU and the ss_cold and ff_cold records at 1e-6 705 s each, against 373 s for the ss_hot record at 1e-5. Its time-out is 5,400 s and the bench's 100 minutes, which hold on a machine twice as slow as the slowest CI seen. The longest runs were the sfdr benches at ff_cold, ss_cold and tt, 13:14, 13:13 and 12:25 of the CI's 16:29.
+The rails_bcs bench printed 153 s of its own CPU. The benches' times add up to 5,096 s. The faults took 64 and 6 s of wall time in the two configurations, DRC, LVS and extraction 22 s, and the tests 18 s. The tt record at reltol=1e-6 took 680 s of CPU and the ss_cold and ff_cold records at 1e-6 711 and 712 s, against 364 s for the ss_hot record at 1e-5. Its time-out is 5,400 s and the bench's 100 minutes, which hold on a machine twice as slow as the slowest CI seen. The longest runs were the sfdr benches at ff_cold, ss_cold and tt, 13:35, 13:32 and 12:53 of the CI's 16:44.
 
 Against the CI of 18,849 s before 4989ef8's, the CPU had fallen for three reasons, each measured side by side in doc/notes/cpu-budget.md. The whole-circuit decks run the sequencer's logic form, which takes 0.45 to 0.57 of the gate netlist's CPU. The model's block decks run once per corner, beside the record, and the model bench keeps its two DC decks (5.5 s against 70 s at tt). The rest was the machine, which ran about twice as fast as in that CI.
 
-Each deck's step limit and solver tolerance are chosen for what its figure needs. The sfdr deck uses a 2 ns step limit at reltol=1e-6 at tt, ss_cold and ff_cold and at 1e-5 at ss_hot, and the fast run of settle 1e-5 with a 2 ns limit, because at 1e-4 the held samples carried a solver error of tens of microvolts (doc/notes/held-sample-tolerance-floor.md). function and offset use 1e-4 with 1 and 2 ns, and cm_drift and startup 1e-3 with 4 ns, whose solver error is a few percent of their limits at most (doc/notes/sequencer-timestep-stops.md, Section 6). The model's stepping transient uses 1e-6 with a 1 ns limit. The rails deck runs at 1e-5 with a 2 ns limit, and its zero-volt pulse sources set a breakpoint every 6.25 ps from each clock edge's mid-level to 12 ns later, where its steps stay at 3.4 ps or less. A run at half that spacing read the crossing's peak 0.1 mV higher. ngspice lowers trtol to 1 when XSPICE devices are present, so the decks with the logic form set `xtrtol` back, to 4 in the sfdr deck and 7 in the others (doc/notes/sequencer-as-logic.md, Section 5). The sequencer's flip-flops in the gate netlist carry 10 fF on each of their inner nodes, which carries the runs over a Newton failure at their data input, and no deck adds capacitance to any other node (doc/notes/sequencer-timestep-stops.md, Section 7). `make sim` takes about 15 minutes on one core, most of it the sfdr run.
+Each deck's step limit and solver tolerance are chosen for what its figure needs. The sfdr deck uses a 2 ns step limit at reltol=1e-6 at tt, ss_cold and ff_cold and at 1e-5 at ss_hot, and the fast run of settle 1e-5 with a 2 ns limit, because at 1e-4 the held samples carried a solver error of tens of microvolts (doc/notes/held-sample-tolerance-floor.md). function and offset use 1e-4 with 1 and 2 ns, and cm_drift and startup 1e-3 with 4 ns, whose solver error is a few percent of their limits at most (doc/notes/sequencer-timestep-stops.md, Section 6). The model's stepping transient uses 1e-6 with a 1 ns limit. The rails deck runs at 1e-5 with a 2 ns limit, and its zero-volt pulse sources set a breakpoint every 6.25 ps from each clock edge's mid-level to 12 ns later, where its steps stay at 3.4 ps or less. A run at half that spacing read the crossing's peak 0.1 mV higher. ngspice lowers trtol to 1 when XSPICE devices are present, so the decks with the logic form set `xtrtol` back, to 4 in the sfdr deck and 7 in the others (doc/notes/sequencer-as-logic.md, Section 5). The sequencer's flip-flops in the gate netlist carry 10 fF on each of their inner nodes, which carries the runs over a Newton failure at their data input, and no deck adds capacitance for the solver to any other node (doc/notes/sequencer-timestep-stops.md, Section 7). `make sim` takes about 15 minutes on one core, most of it the sfdr run.
 
 ## 6 Layout of the repository
 

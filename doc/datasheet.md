@@ -21,7 +21,7 @@ The top cell `ermsha` (spice/ermsha.sp) has the following ports.
 | hold, holdb | output | non-overlapping phases for the next stage, hold falls first, each carrying at least 20 fF besides the next stage's switch gates (below) |
 | valid | output | high from the fourth amplify phase after reset |
 
-Each driver of hold and holdb kicks its line beyond a rail at the start of each edge through its gate-drain capacitance, and the next stage's switch gates alone give the kick little to divide into. With the next stage of the benches (benches/harness.inc, a 2u NMOS on hold and one on holdb per side) and nothing else on the lines, holdb left vdd by 58.7, 81.4, 61.4 and 56.8 mV at tt, ss_cold, ss_hot and ff_cold (`make rails` with the wire of the harness set to 1e-18 F), and by 81.4 mV at ss, 1.08 V and -20 C with bcs passives (the rails_bcs bench so changed). So each line must carry at least 20 fF to vss besides the switch gates, as wire or as a capacitor, and the harness carries 20 fF on each. At that crossing the rails_bcs bench reads 56.9, 49.4, 43.6 and 39.0 mV with 10, 15, 20 and 25 fF on each line. With 20 fF the rail scan reads holdb at most 43.5 mV at the corners and 43.6 mV at the crossing (Section 6). The phase generator's delays and gaps of Section 3 are checked with 60 fF on each line (benches/blocks/phases.sp), so a load from 20 to 60 fF is within what was run.
+Each driver of hold and holdb kicks its line beyond a rail at the start of each edge through its gate-drain capacitance, and the next stage's switch gates alone give the kick little to divide into. With the next stage of the benches (benches/harness.inc, a 2u NMOS on hold and one on holdb per side) and nothing else on the lines, holdb rose above vdd by 58.7, 81.4, 61.4 and 56.8 mV at tt, ss_cold, ss_hot and ff_cold, and by 81.4 mV at ss, 1.08 V and -20 C with bcs passives (the `make rails` bench and the rails_bcs bench, with the harness's two 20 fF capacitors set to 1e-18 F). At that crossing the rails_bcs bench reads 56.9, 49.4, 43.6 and 39.0 mV with the capacitors at 10, 15, 20 and 25 fF. So each line must carry at least 20 fF to vss besides the switch gates, as wire or as a capacitor, and the harness carries 20 fF on each. With 20 fF the sfdr record's rail scan reads holdb at 37.1, 43.5, 35.6 and 37.6 mV at tt, ss_cold, ss_hot and ff_cold, and the rails_bcs bench 43.6 mV at the crossing, in the CI of Section 6. The phase generator's delays and gaps of Section 3 are checked with 60 fF on each of these lines (benches/blocks/phases.sp), so the load should lie between 20 and 60 fF.
 
 ## 3 Operation
 
@@ -79,25 +79,25 @@ The plot below shows the assembly, drawn from build/gds/ermsha_amp.gds by `make 
 
 ## 6 Performance
 
-The table below gives the figure of each row at each corner on two netlists and from the model. The leaves column is `bash .ci/run` in a fresh clone of cbfb662 (signoff/ermsha.toml, with the two drawn leaves extracted and the other blocks from their schematics), the core column is the same CI (signoff/ermsha_amp.toml, the whole drawn core extracted), and the model column is the model without noise at the corner's block parameters, from the sfdr bench of the same CI. The whole-circuit decks run the sequencer's logic form, and the sequencer row runs its gate netlist alone. The noise row runs every corner at 85 C. The schematic of this tree was not run through the benches, so no schematic column is given.
+The table below gives the figure of each row at each corner on two netlists and from the model. The leaves column is `bash .ci/run` in a fresh clone of ff66748 (signoff/ermsha.toml, with the two drawn leaves extracted and the other blocks from their schematics), the core column is the same CI (signoff/ermsha_amp.toml, the whole drawn core extracted), and the model column is the model without noise at the corner's block parameters, from the sfdr bench of the same CI. The whole-circuit decks run the sequencer's logic form, and the sequencer row runs its gate netlist alone. The noise row runs every corner at 85 C. The schematic of this tree was not run through the benches, so no schematic column is given.
 
 | Row | Limit | Corner | Leaves extracted | Core extracted | Model |
 |---|---|---|---|---|---|
 | Differential gain | 1.98 to 2.02 | tt | 1.9988 | 1.9988 |  |
-| Differential gain | 1.98 to 2.02 | ss_cold | 1.9989 | 1.9989 |  |
+| Differential gain | 1.98 to 2.02 | ss_cold | 1.9988 | 1.9988 |  |
 | Differential gain | 1.98 to 2.02 | ss_hot | 1.9978 | 1.9978 |  |
 | Differential gain | 1.98 to 2.02 | ff_cold | 1.9990 | 1.9990 |  |
-| SFDR (dBc) | at least 66 | tt | 117.3 |  | 116.4 |
-| SFDR (dBc) | at least 66 | ss_cold | 115.6 |  | 114.2 |
+| SFDR (dBc) | at least 66 | tt | 117.4 |  | 116.4 |
+| SFDR (dBc) | at least 66 | ss_cold | 115.5 |  | 114.0 |
 | SFDR (dBc) | at least 66 | ss_hot | 96.5 |  | 97.7 |
-| SFDR (dBc) | at least 66 | ff_cold | 116.3 |  | 116.5 |
-| Switch terminal beyond a rail (mV) | at most 50 | tt | 25.3 |  |  |
-| Switch terminal beyond a rail (mV) | at most 50 | ss_cold | 25.0 |  |  |
-| Switch terminal beyond a rail (mV) | at most 50 | ss_hot | 21.8 |  |  |
-| Switch terminal beyond a rail (mV) | at most 50 | ff_cold | 28.2 |  |  |
-| Switch terminal beyond a rail, bcs passives (mV) | at most 50 | ss_cold | 27.5 |  |  |
-| Settling error (mV) | at most 0.4 | tt | 0.055 | 0.056 |  |
-| Settling error (mV) | at most 0.4 | ss_cold | 0.082 | 0.082 |  |
+| SFDR (dBc) | at least 66 | ff_cold | 116.4 |  | 116.5 |
+| Switch terminal beyond a rail (mV) | at most 50 | tt | 37.1 |  |  |
+| Switch terminal beyond a rail (mV) | at most 50 | ss_cold | 43.5 |  |  |
+| Switch terminal beyond a rail (mV) | at most 50 | ss_hot | 35.6 |  |  |
+| Switch terminal beyond a rail (mV) | at most 50 | ff_cold | 37.6 |  |  |
+| Switch terminal beyond a rail, bcs passives (mV) | at most 50 | ss_cold | 43.6 |  |  |
+| Settling error (mV) | at most 0.4 | tt | 0.056 | 0.056 |  |
+| Settling error (mV) | at most 0.4 | ss_cold | 0.083 | 0.082 |  |
 | Settling error (mV) | at most 0.4 | ss_hot | 0.043 | 0.044 |  |
 | Settling error (mV) | at most 0.4 | ff_cold | 0.058 | 0.058 |  |
 | Noise at 85 C, 1 kHz to 10 GHz (uVrms) | at most 180 | tt | 156.1 |  |  |
@@ -117,19 +117,19 @@ The table below gives the figure of each row at each corner on two netlists and 
 | Phase margin, reset (deg) | at least 45 | ss_hot | 73.6 |  |  |
 | Phase margin, reset (deg) | at least 45 | ff_cold | 63.4 |  |  |
 | Common-mode drift (mV) | at most 10 | tt | 0.0287 |  |  |
-| Common-mode drift (mV) | at most 10 | ss_cold | 0.0223 |  |  |
-| Common-mode drift (mV) | at most 10 | ss_hot | 0.0152 |  |  |
-| Common-mode drift (mV) | at most 10 | ff_cold | 0.0508 |  |  |
-| First valid sample error (mV) | at most 1 | tt | 0.0705 |  |  |
-| First valid sample error (mV) | at most 1 | ss_cold | 0.0149 |  |  |
-| First valid sample error (mV) | at most 1 | ss_hot | 0.0006 |  |  |
-| First valid sample error (mV) | at most 1 | ff_cold | 0.0360 |  |  |
+| Common-mode drift (mV) | at most 10 | ss_cold | 0.0380 |  |  |
+| Common-mode drift (mV) | at most 10 | ss_hot | 0.0166 |  |  |
+| Common-mode drift (mV) | at most 10 | ff_cold | 0.0519 |  |  |
+| First valid sample error (mV) | at most 1 | tt | 0.0619 |  |  |
+| First valid sample error (mV) | at most 1 | ss_cold | 0.0029 |  |  |
+| First valid sample error (mV) | at most 1 | ss_hot | 0.0087 |  |  |
+| First valid sample error (mV) | at most 1 | ff_cold | 0.0128 |  |  |
 | Sequencer gate netlist, failed checks | 0 | tt | 0 |  |  |
 | Sequencer gate netlist, failed checks | 0 | ss_cold | 0 |  |  |
 | Sequencer gate netlist, failed checks | 0 | ss_hot | 0 |  |  |
 | Sequencer gate netlist, failed checks | 0 | ff_cold | 0 |  |  |
 
-At tt the power is 1.759 mW against 1.8 mW on the extracted leaves, with the sequencer's gate netlist, and the power deck counts 4 hold falls in its averaging window. The differential output offset of 30 fixed-seed mismatch samples is 5.7 mV at 3 sigma against 30 mV. The opamp's DC gain over the output range of 0.43 to 0.88 V is 75.2 dB at worst (ss_hot) in the model bench. The model's SFDR is within 1.39 dB of the transistors' at every corner, against 3 dB.
+At tt the power is 1.759 mW against 1.8 mW on the extracted leaves, with the sequencer's gate netlist, and the power deck counts 4 hold falls in its averaging window. The differential output offset of 30 fixed-seed mismatch samples is 5.7 mV at 3 sigma against 30 mV. The opamp's DC gain over the output range of 0.43 to 0.88 V is 75.2 dB at worst (ss_hot) in the model bench. The model's SFDR is within 1.44 dB of the transistors' at every corner, against 3 dB.
 
 The table below gives the margin of each loop, broken at the opamp outputs (Section 11), from the pm bench of the same CI. The common-mode loop, whose feedback factor (Cf + Cx)/Csum is twice that of the difference, sets the amplify margin at every corner.
 
@@ -140,7 +140,7 @@ The table below gives the margin of each loop, broken at the opamp outputs (Sect
 | Reset, common mode (deg) | 67.1 | 80.1 | 73.7 | 63.4 |
 | Reset, difference (deg) | 72.2 | 76.0 | 73.6 | 69.1 |
 
-The phase line phr sets the rail excursion at every corner. Each phase driver's output rises above vdd at the start of its falling edge, and falls below vss at the start of its rising edge, through the driver's gate-drain capacitance, and phr is also lifted by phrb, which runs beside it in the drawn core. The drivers are sized for their lines to keep the kick small (doc/notes/phase-driver-kick.md). On phr, pha and pha_late each excursion lasts 0.09 ns or less, and over the top half of every peak the record's own steps are 15 ps or less. The kick grows with slow, cold devices at 1.08 V and with fast passives, which no locked corner combines. There the row rail_excursion_ss_cold_bcs reads 27.5 mV on phr from benches/rails.sp, whose steps are 3.4 ps or less wherever a phase line is beyond a rail by over 1 mV, and the row rail_steps_ss_cold_bcs holds every such step to the deck's breakpoint spacing of 6.25 ps. The same deck at the four corners' own passives (`make rails`) reads 25.2, 25.0, 22.2 and 27.8 mV, within 0.4 mV of the record's scan. The sources and drains of the switches stay within 11.7 mV of the rails, at ss_cold.
+The next stage's holdb sets the rail excursion at every corner, with the 20 fF of Section 2 on each of hold and holdb. Each driver of a phase line or of hold and holdb rises above vdd at the start of its falling edge, and falls below vss at the start of its rising edge, through the driver's gate-drain capacitance, and phr is also lifted by phrb, which runs beside it in the drawn core. The phase drivers are sized for their lines to keep the kick small (doc/notes/phase-driver-kick.md), and hold and holdb need the load of Section 2. In the record each line is beyond a rail by over 1 mV for 0.12 ns or less at a time, phrb and pha_late, whose edges are slower, for up to 0.33 and 0.47 ns, and over the top half of every peak the record's own steps are 15 ps or less, 28 ps on phrb. The four phase lines stay within 28.2 mV of the rails (phr at ff_cold) and hold within 33.1 mV (ss_cold). The kick grows with slow, cold devices at 1.08 V and with fast passives, which no locked corner combines. There the row rail_excursion_ss_cold_bcs reads 43.6 mV on holdb from benches/rails.sp, whose steps are 3.4 ps or less wherever a phase line, hold or holdb is beyond a rail by over 1 mV, and the row rail_steps_ss_cold_bcs holds every such step to the deck's breakpoint spacing of 6.25 ps. The same deck at the four corners' own passives (`make rails`) reads 37.0, 43.6, 36.3 and 37.4 mV, within 0.7 mV of the record's scan. The sources and drains of the switches stay within 11.7 mV of the rails, at ss_cold.
 
 The noise rows integrate both .noise runs from 1 kHz to 10 GHz, so noise below 1 kHz is not counted. The opamp's 1/f noise is a large share of the figure, and a band that starts lower gives a larger one.
 
@@ -175,27 +175,27 @@ The parameters come from five short decks (benches/model), which the sfdr bench 
 | Cc (pF) | 7.36 | 8.09 | 8.10 | 6.63 |
 | Cs/(Cf - Cx) | 2.0012 | 2.0011 | 2.0011 | 2.0013 |
 | Track lag at 0.4 V (ns) | 13.82 | 20.32 | 16.26 | 10.79 |
-| Difference settling, 30 to 3 mV (ns) | 11.43 | 12.36 | 15.37 | 8.73 |
-| Unity-gain frequency (MHz) | 56.9 | 52.5 | 42.3 | 74.7 |
+| Difference settling, 30 to 3 mV (ns) | 11.63 | 12.36 | 15.28 | 8.72 |
+| Unity-gain frequency (MHz) | 55.9 | 52.5 | 42.5 | 74.8 |
 | Slew up (V/us) | 43.4 | 45.4 | 31.1 | 64.4 |
-| Slew down (V/us) | 24.8 | 16.3 | 19.1 | 31.8 |
-| Amplify, pha to hold falling (ns) | 198.2 | 197.9 | 197.4 | 198.7 |
+| Slew down (V/us) | 25.2 | 16.5 | 19.3 | 32.4 |
+| Amplify, pha to hold falling (ns) | 198.2 | 197.8 | 197.4 | 198.7 |
 | End-of-amplify offset over the swing (uV) | 5.0 | 5.7 | 5.2 | 4.6 |
 | Residual of its cubic (uV rms) | 0.74 | 0.60 | 1.64 | 0.52 |
-| Memory of the previous sample (ppm) | 13 | -112 | 48 | 14 |
-| Residual of the fit on the sine's samples (uV rms) | 0.07 | 0.14 | 0.19 | 0.21 |
-| Third harmonic of the slope terms, sine and cosine parts (uV) | 0.41, -0.18 | 1.51, -0.02 | -1.49, 2.92 | 0.29, -0.03 |
-| Held transfer, third harmonic, transistors (dBc) | -113.3 | -109.7 | -99.8 | -121.4 |
-| Held transfer, third harmonic, model (dBc) | -113.4 | -109.8 | -99.9 | -121.4 |
+| Memory of the previous sample (ppm) | 13 | -113 | 48 | 14 |
+| Residual of the fit on the sine's samples (uV rms) | 0.08 | 0.13 | 0.19 | 0.21 |
+| Third harmonic of the slope terms, sine and cosine parts (uV) | 0.39, -0.17 | 1.51, -0.03 | -1.48, 2.91 | 0.32, -0.03 |
+| Held transfer, third harmonic, transistors (dBc) | -113.4 | -109.7 | -99.8 | -122.1 |
+| Held transfer, third harmonic, model (dBc) | -113.5 | -109.7 | -99.9 | -122.1 |
 | Model noise, noise deck at the corner's temperature (uVrms) | 142.0 | 122.8 | 147.7 | 139.2 |
-| Model SFDR, 64 samples (dBc) | 116.4 | 114.2 | 97.7 | 116.5 |
+| Model SFDR, 64 samples (dBc) | 116.4 | 114.0 | 97.7 | 116.5 |
 
 The long records below were run by `make model-sfdr model-sndr CORNER=X` on the tree of Section 6, with the model's slope terms, 4096 samples at bin 1857 (1.1334 MHz) after three warm-up samples, without and with noise (seed 1). The noise is the noise deck's estimate at the corner's own temperature, so the SNDR at ss_cold and ff_cold is that of -20 C. None failed.
 
 | Corner | SFDR, no noise | Third harmonic | SNDR, with noise |
 |---|---|---|---|
 | tt | 116.4 dBc | -116.4 dBc | 60.02 dB |
-| ss_cold | 114.2 dBc | -114.2 dBc | 61.27 dB |
+| ss_cold | 114.0 dBc | -114.0 dBc | 61.27 dB |
 | ss_hot | 97.7 dBc | -97.7 dBc | 59.69 dB |
 | ff_cold | 116.5 dBc | -116.5 dBc | 60.19 dB |
 
@@ -215,7 +215,7 @@ The spectrum and the output are from the tt run of the sfdr bench in the CI of S
 
 ## 9 Sequencer
 
-The sequencer (rtl/ermsha_seq.sv) is synthesised by Yosys to the kit's cells, and `make seq` turns that one netlist into two forms. The gate netlist (ermsha/gates.py) holds the kit's cells at transistor level. Its four flip-flops are a copy of the kit's sg13g2_dfrbpq_1 with 10 fF of the kit's cparasitic on each of its 15 inner nodes, because without them the solver stopped at the amp flip-flop's data input in 2 of 15 runs (doc/notes/sequencer-timestep-stops.md, Section 7). The power deck runs it in the whole circuit, because the power row must count the sequencer's clock power, and the seq bench runs it alone at every corner. The logic form (ermsha/digital.py) holds XSPICE gates and flip-flops whose logic is read from the kit's Liberty functions. Its bridges read the clock at a corner placed exactly at vdd/2 in the middle of each edge, so that every hold fall lies on its multiple of the clock period, and kit cells on the circuit's supply drive amp and valid, so that the delay from the clock follows the corner. The function, sfdr, settle, cm_drift, offset and startup decks run it (doc/notes/sequencer-as-logic.md). No node of any deck carries added capacitance beyond the flip-flops' loads. The loads delay the hold edge at tt from 0.74 to 0.96 ns after the clock edge, by the same amount in every cycle, and the routed timing of the flow below does not include them. Its Icarus testbench (benches/logic/ermsha_logic_tb.sv) drives the model's phases from clk and rst_n, and checks the divide by two, valid on the fourth amplify phase after each of two resets, the order and complements of the phases, and each held difference against twice the input within 1 mV, with the model at its nominal parameters (model/nominal.params). The reset test (benches/logic/ermsha_reset_tb.sv) checks every output for x, z or NaN at 60 instants through two resets. The table below gives their figures and those of the OpenROAD flow (flow/run.sh), from the CI of Section 6.
+The sequencer (rtl/ermsha_seq.sv) is synthesised by Yosys to the kit's cells, and `make seq` turns that one netlist into two forms. The gate netlist (ermsha/gates.py) holds the kit's cells at transistor level. Its four flip-flops are a copy of the kit's sg13g2_dfrbpq_1 with 10 fF of the kit's cparasitic on each of its 15 inner nodes, because without them the solver stopped at the amp flip-flop's data input in 2 of 15 runs (doc/notes/sequencer-timestep-stops.md, Section 7). The power deck runs it in the whole circuit, because the power row must count the sequencer's clock power, and the seq bench runs it alone at every corner. The logic form (ermsha/digital.py) holds XSPICE gates and flip-flops whose logic is read from the kit's Liberty functions. Its bridges read the clock at a corner placed exactly at vdd/2 in the middle of each edge, so that every hold fall lies on its multiple of the clock period, and kit cells on the circuit's supply drive amp and valid, so that the delay from the clock follows the corner. The function, sfdr, settle, cm_drift, offset and startup decks run it (doc/notes/sequencer-as-logic.md). No deck adds capacitance for the solver at any other node. The loads delay the hold edge at tt from 0.74 to 0.96 ns after the clock edge, by the same amount in every cycle, and the routed timing of the flow below does not include them. The 20 fF that hold carries (Section 2) adds 0.02 ns to that delay (a copy of the power deck of the CI of Section 6, run with and without it). Its Icarus testbench (benches/logic/ermsha_logic_tb.sv) drives the model's phases from clk and rst_n, and checks the divide by two, valid on the fourth amplify phase after each of two resets, the order and complements of the phases, and each held difference against twice the input within 1 mV, with the model at its nominal parameters (model/nominal.params). The reset test (benches/logic/ermsha_reset_tb.sv) checks every output for x, z or NaN at 60 instants through two resets. The table below gives their figures and those of the OpenROAD flow (flow/run.sh), from the CI of Section 6.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -279,6 +279,6 @@ The blocks were also run at the crossings of the specification's ranges, outside
 
 ## 12 Open items
 
-Every locked row is met, and both configurations end SIGNOFF PASS. The stretch noise row (130 uVrms) is not met, with 167.4 uVrms at ff_cold. The whole IP is not drawn yet, so the locked function_top row has no configuration, and it stands in signoff/pending. The modes (standby and half rate) are not built. The sign-off took 1.40 CPU-hours in its last CI, with the flow bench at 47 s. Scaled by the flow bench to the slowest CI seen (94 s) it would take about 10,100 s, within the budget, and its planned rows fit the budget only at the speed of the CI of doc/notes/cpu-budget.md, Section 2 (Sections 2 and 5 there). The record's figure at ss_cold and ff_cold lies at the solver's floor at every tolerance run, so the model's agreement there is read against a record whose own spread over tolerances is several dB. Every design failure met so far has a note in doc/notes.
+Every locked row is met, and both configurations end SIGNOFF PASS. The stretch noise row (130 uVrms) is not met, with 167.4 uVrms at ff_cold. The whole IP is not drawn yet, so the locked function_top row has no configuration, and it stands in signoff/pending. The modes (standby and half rate) are not built. The sign-off took 1.42 CPU-hours in its last CI, with the flow bench at 49 s. Scaled by the flow bench to the slowest CI seen (94 s) it would take about 9,800 s, within the budget, and its planned rows fit the budget only at the speed of the CI of doc/notes/cpu-budget.md, Section 2 (Sections 2 and 5 there). The record's figure at ss_cold and ff_cold lies at the solver's floor at every tolerance run, so the model's agreement there is read against a record whose own spread over tolerances is several dB. Every design failure met so far has a note in doc/notes.
 
 The phase generator is within the budget of Section 3, which is stated at ss and 85 C. The 9.3 ns measured there and a pha_late delay of up to 6.2 ns are accepted, with the settling row as their check (Section 6, and 0.178 mV at the ss_bcs crossing on the schematic of the earlier opamp in doc/crossings.md).
