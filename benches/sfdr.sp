@@ -5,11 +5,13 @@
 * next 64 form the record. Every switch terminal is written for the scan,
 * the phase lines and the next stage's hold and holdb among them. Each of
 * these lines leaves a rail at the start of its edges, through its driver's
-* gate-drain capacitance, by over 1 mV for 0.12 ns or less (phrb and
-* pha_late, whose edges are slower, for up to 0.33 and 0.47 ns). Over the top
-* half of every such peak the record's own steps are 15 ps or less, and 28 ps
-* or less on phrb, and rails.sp at 3.4 ps reads the same lines within 0.7 mV,
-* so the scan needs no step limit.
+* gate-drain capacitance, by over 1 mV for 0.12 ns or less (phrb, whose edges
+* are slower, for up to 0.33 ns). pha_late also dips below vss by up to
+* 9.2 mV for up to 0.47 ns when pha rises, 4 ns before its own edge at tt,
+* because release_n falls then and pha_late is the gate of its release pair.
+* Over the top half of every such peak the record's own steps are 15 ps or
+* less, and 28 ps or less on phrb, and rails.sp at 3.4 ps reads the same
+* lines within 0.7 mV, so the scan needs no step limit.
 
 .param tramp=100n trst=250n tclk=200n
 .param vcm=0.40 vpk=0.10 fin=1.1328125meg

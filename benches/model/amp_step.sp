@@ -69,6 +69,7 @@ xlhp   farp  hold   vref  0  sg13_lv_nmos  w=2u  l=0.13u
 xlbp   farp  holdb  vref  0  sg13_lv_nmos  w=2u  l=0.13u
 xlhn   farn  hold   vref  0  sg13_lv_nmos  w=2u  l=0.13u
 xlbn   farn  holdb  vref  0  sg13_lv_nmos  w=2u  l=0.13u
+* the least wire on hold and holdb (datasheet Section 2), as in the harness
 cwh    hold   0  20f
 cwhb   holdb  0  20f
 

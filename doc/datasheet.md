@@ -79,7 +79,7 @@ The plot below shows the assembly, drawn from build/gds/ermsha_amp.gds by `make 
 
 ## 6 Performance
 
-The table below gives the figure of each row at each corner on two netlists and from the model. The leaves column is `bash .ci/run` in a fresh clone of ff66748 (signoff/ermsha.toml, with the two drawn leaves extracted and the other blocks from their schematics), the core column is the same CI (signoff/ermsha_amp.toml, the whole drawn core extracted), and the model column is the model without noise at the corner's block parameters, from the sfdr bench of the same CI. The whole-circuit decks run the sequencer's logic form, and the sequencer row runs its gate netlist alone. The noise row runs every corner at 85 C. The schematic of this tree was not run through the benches, so no schematic column is given.
+The table below gives the figure of each row at each corner on two netlists and from the model. The leaves column is `bash .ci/run` in a fresh clone of 024a9ed (signoff/ermsha.toml, with the two drawn leaves extracted and the other blocks from their schematics), the core column is the same CI (signoff/ermsha_amp.toml, the whole drawn core extracted), and the model column is the model without noise at the corner's block parameters, from the sfdr bench of the same CI. The whole-circuit decks run the sequencer's logic form, and the sequencer row runs its gate netlist alone. The noise row runs every corner at 85 C. The schematic of this tree was not run through the benches, so no schematic column is given.
 
 | Row | Limit | Corner | Leaves extracted | Core extracted | Model |
 |---|---|---|---|---|---|
@@ -140,7 +140,7 @@ The table below gives the margin of each loop, broken at the opamp outputs (Sect
 | Reset, common mode (deg) | 67.1 | 80.1 | 73.7 | 63.4 |
 | Reset, difference (deg) | 72.2 | 76.0 | 73.6 | 69.1 |
 
-The next stage's holdb sets the rail excursion at every corner, with the 20 fF of Section 2 on each of hold and holdb. Each driver of a phase line or of hold and holdb rises above vdd at the start of its falling edge, and falls below vss at the start of its rising edge, through the driver's gate-drain capacitance, and phr is also lifted by phrb, which runs beside it in the drawn core. The phase drivers are sized for their lines to keep the kick small (doc/notes/phase-driver-kick.md), and hold and holdb need the load of Section 2. In the record each line is beyond a rail by over 1 mV for 0.12 ns or less at a time, phrb and pha_late, whose edges are slower, for up to 0.33 and 0.47 ns, and over the top half of every peak the record's own steps are 15 ps or less, 28 ps on phrb. The four phase lines stay within 28.2 mV of the rails (phr at ff_cold) and hold within 33.1 mV (ss_cold). The kick grows with slow, cold devices at 1.08 V and with fast passives, which no locked corner combines. There the row rail_excursion_ss_cold_bcs reads 43.6 mV on holdb from benches/rails.sp, whose steps are 3.4 ps or less wherever a phase line, hold or holdb is beyond a rail by over 1 mV, and the row rail_steps_ss_cold_bcs holds every such step to the deck's breakpoint spacing of 6.25 ps. The same deck at the four corners' own passives (`make rails`) reads 37.0, 43.6, 36.3 and 37.4 mV, within 0.7 mV of the record's scan. The sources and drains of the switches stay within 11.7 mV of the rails, at ss_cold.
+The next stage's holdb sets the rail excursion at every corner, with the 20 fF of Section 2 on each of hold and holdb. The output of each driver of a phase line, hold or holdb rises above vdd at the start of its falling edge, and falls below vss at the start of its rising edge, through the driver's gate-drain capacitance, and phr is also lifted by phrb, which runs beside it in the drawn core. The phase drivers are sized for their lines to keep the kick small (doc/notes/phase-driver-kick.md), and hold and holdb need the load of Section 2. In the record each line is beyond a rail by over 1 mV at the start of its edges for 0.12 ns or less at a time, and phrb, whose edges are slower, for up to 0.33 ns. pha_late also dips below vss by up to 9.2 mV for up to 0.47 ns when pha rises, before its own edge, because release_n falls then and pha_late is the gate of its release pair. Over the top half of every peak the record's own steps are 15 ps or less, 28 ps on phrb. The four phase lines stay within 28.2 mV of the rails (phr at ff_cold) and hold within 33.1 mV (ss_cold). The kick grows with slow, cold devices at 1.08 V and with fast passives, which no locked corner combines. There the row rail_excursion_ss_cold_bcs reads 43.6 mV on holdb from benches/rails.sp, whose steps are 3.4 ps or less wherever a phase line, hold or holdb is beyond a rail by over 1 mV, and the row rail_steps_ss_cold_bcs holds every such step to the deck's breakpoint spacing of 6.25 ps. The same deck at the four corners' own passives (`make rails`) reads 37.0, 43.6, 36.3 and 37.4 mV, within 0.7 mV of the record's scan. The sources and drains of the switches stay within 11.7 mV of the rails, at ss_cold.
 
 The noise rows integrate both .noise runs from 1 kHz to 10 GHz, so noise below 1 kHz is not counted. The opamp's 1/f noise is a large share of the figure, and a band that starts lower gives a larger one.
 
@@ -279,6 +279,6 @@ The blocks were also run at the crossings of the specification's ranges, outside
 
 ## 12 Open items
 
-Every locked row is met, and both configurations end SIGNOFF PASS. The stretch noise row (130 uVrms) is not met, with 167.4 uVrms at ff_cold. The whole IP is not drawn yet, so the locked function_top row has no configuration, and it stands in signoff/pending. The modes (standby and half rate) are not built. The sign-off took 1.42 CPU-hours in its last CI, with the flow bench at 49 s. Scaled by the flow bench to the slowest CI seen (94 s) it would take about 9,800 s, within the budget, and its planned rows fit the budget only at the speed of the CI of doc/notes/cpu-budget.md, Section 2 (Sections 2 and 5 there). The record's figure at ss_cold and ff_cold lies at the solver's floor at every tolerance run, so the model's agreement there is read against a record whose own spread over tolerances is several dB. Every design failure met so far has a note in doc/notes.
+Every locked row is met, and both configurations end SIGNOFF PASS. The stretch noise row (130 uVrms) is not met, with 167.4 uVrms at ff_cold. The whole IP is not drawn yet, so the locked function_top row has no configuration, and it stands in signoff/pending. The modes (standby and half rate) are not built. The sign-off took 1.37 CPU-hours in its last CI, with the flow bench at 44 s. Scaled by the flow bench to the slowest CI seen (94 s) it would take about 10,500 s, within the budget, and its planned rows fit the budget only at the speed of the CI of doc/notes/cpu-budget.md, Section 2 (Sections 2 and 5 there). The record's figure at ss_cold and ff_cold lies at the solver's floor at every tolerance run, so the model's agreement there is read against a record whose own spread over tolerances is several dB. Every design failure met so far has a note in doc/notes.
 
 The phase generator is within the budget of Section 3, which is stated at ss and 85 C. The 9.3 ns measured there and a pha_late delay of up to 6.2 ns are accepted, with the settling row as their check (Section 6, and 0.178 mV at the ss_bcs crossing on the schematic of the earlier opamp in doc/crossings.md).
