@@ -25,6 +25,7 @@ VIAS = {"M1": ("V1", 0.19, 0.05, 0.05), "M2": ("V2", 0.19, 0.05, 0.05),
         "M5": ("TV1", 0.42, 0.10, 0.61), "TM1": ("TV2", 0.9, 0.50, 0.55)}
 PITCH = 0.8          # band and riser pitch
 BAND = 0.4           # band and riser width
+TAP_SPAN = 36.0      # taps of a bank at most this far apart, 18 um to either
 
 
 # ----------------------------------------------------------------------------
@@ -172,6 +173,7 @@ class Chunk:
         self.finger_width = netlist.finger_width(inst if like is None else like)
         self.l = um(d["l"])
         self.k = k
+        self.inst = inst
         if dummy_net is None:                          # d g s b
             netlist.drawn[inst] += k
             self.d, self.g, self.s = d["nodes"][0], d["nodes"][1], d["nodes"][2]
@@ -230,9 +232,14 @@ class Cell:
         H = max(chunk.finger_width for chunk in chunks)
         yg = {n: yd + H + 1.0 + i * PITCH for i, n in enumerate(gates)}
         top = yd + H + 1.0 + len(gates) * PITCH
-        # Taps stand at both ends and between chunks, so that no device lies
-        # 20 um from one (LU.a, LU.b).
+        # Taps stand at both ends and between chunks, at most TAP_SPAN apart,
+        # so that no part of a device lies 20 um from one (LU.a, LU.b).  A
+        # chunk too long to fit between two taps stops the script.
         tapcell = device("ntap1" if well else "ptap1", w=1.0, l=round(max(H, 1.0), 3))
+        for chunk in chunks:
+            if chunk.width + 1.6 > TAP_SPAN:
+                sys.exit("ermsha_layout: a chunk of %s is %.1f um long, too long to stand "
+                         "between two taps" % (chunk.inst, chunk.width))
 
         def tap_at(x):
             c.add(gdstk.Reference(tapcell, (snap(x), snap(yd))))
@@ -243,7 +250,7 @@ class Cell:
         last = tap_at(x0)
         x = last + 1.3
         for chunk in chunks:
-            if x + chunk.width - last > 36.0 and x > last + 1.31:
+            if x + chunk.width - last > TAP_SPAN and x > last + 1.31:
                 last = tap_at(x + 0.3)
                 x = last + 1.3
             c.add(gdstk.Reference(chunk.cell, (snap(x), snap(yd))))
@@ -529,14 +536,16 @@ def opamp(pins):
     dummy = lambda: Chunk(net, "xmpim", 1, dummy_net="tail", like="xmpim")
     tails = split("xmptl", 2)
     im, ip = split("xmpim", 4), split("xmpip", 4)
-    sd, sx = split("xmnsd", 4), split("xmnsx", 4)
+    sd, sx = split("xmnsd", 8), split("xmnsx", 8)
     groups = [
         # NMOS bias and output sink
         (split("xmnib", 1) + split("xmnbp", 1) + split("xmncp", 1) + split("xmnbo", 1) + split("xmncn", 1)
          + split("xmno", 1), "vss", None)]
-    # folding sinks over four rows, swapped row by row
+    # folding sinks over four rows, a b b a in each row and swapped row by row,
+    # in chunks of five fingers that fit between two taps
     for i in range(4):
-        groups.append(([sd[i], sx[i]] if i % 2 == 0 else [sx[i], sd[i]], "vss", None))
+        a, b = sd[2 * i:2 * i + 2], sx[2 * i:2 * i + 2]
+        groups.append((alternate(a, b) if i % 2 == 0 else alternate(b, a), "vss", None))
     groups += [
         # NMOS cascodes
         (alternate(split("xmncd", 4), split("xmncx", 4)), "vss", None),

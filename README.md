@@ -47,7 +47,7 @@ The phase margins are the worse of the common-mode and difference loops, each br
 
 The model's agreement with the transistors is met at every corner. The model now carries the held difference that the input's slope at the sampling edge leaves through reset, fitted from a stepping transient that follows the record's own sine (doc/attempts/model_agreement.md, Section 9). The record runs at reltol=1e-6 at tt, ss_cold and ff_cold, where its figure sits at the solver's floor at 1e-5, and at 1e-5 at ss_hot, where it has converged (doc/notes/held-sample-tolerance-floor.md, Section 5). At ss_cold and ff_cold the third harmonic is below 1 uV and the figure moves by several dB between tolerances, so the agreement there is read against a record whose own spread is of the same size.
 
-The drawn core passes DRC with zero errors and LVS against its schematic, with an area of 153,290 um2 and 4606 fF of extracted wiring capacitance. The five planted faults are caught: R2 of the track-and-reset network wired from the input fails the function row, S1 drawn at a tenth of its width fails the model's leakage row, valid one amplify phase early fails the logic testbench, the amp flip-flop's reset tied to vss in the gate netlist fails the sequencer row, and a Cx top plate on the other side's summing node fails LVS.
+The drawn core passes DRC with zero errors and LVS against its schematic, with an area of 157,501 um2 and 4707 fF of extracted wiring capacitance. Every part of N+Activ in its three cells lies within 20 um of a substrate tie (LU.b), which `make latchup` checks part by part, because the kit's deck flags only a shape that no tie reaches at all. The five planted faults are caught: R2 of the track-and-reset network wired from the input fails the function row, S1 drawn at a tenth of its width fails the model's leakage row, valid one amplify phase early fails the logic testbench, the amp flip-flop's reset tied to vss in the gate netlist fails the sequencer row, and a Cx top plate on the other side's summing node fails LVS.
 
 ## 3 Set-up and use
 
@@ -56,7 +56,7 @@ The project needs ngspice 45, Yosys with read_slang, Icarus Verilog (`iverilog -
 | Command | What it does |
 |---|---|
 | `make sim` | synthesises the sequencer, draws and extracts the core, then runs the whole circuit at tt through the function and sfdr benches one after the other (about 15 minutes). It prints their figures, the model's among them, and then every row met or missed, each missed row with its reason from signoff/pending. A missed row leaves the exit status at 0, and only a failed simulation fails make. The log is build/sim.log |
-| `make test` | runs the pytest suite of the measurements, the gate-netlist converter and its logic form (ermsha/digital.py), the hold-edge spacing and held-sample comparison of two records (ermsha/edges.py), the extraction merge, the noise breakdown, the crossings script, the model's helpers, the passive-corner header of the rail deck, the logic runner and the summary of `make sim` |
+| `make test` | runs the pytest suite of the measurements, the gate-netlist converter and its logic form (ermsha/digital.py), the hold-edge spacing and held-sample comparison of two records (ermsha/edges.py), the extraction merge, the noise breakdown, the crossings script, the model's helpers, the passive-corner header of the rail deck, the logic runner, the summary of `make sim` and the LU.b check of the drawn cells (`make latchup`) |
 
 Other targets are listed below.
 
@@ -64,6 +64,7 @@ Other targets are listed below.
 |---|---|
 | `make build` | every generated file: the sequencer's gate netlist and its two SPICE forms (gate netlist and logic form), the gm/ID tables in build/gmid, the drawn core in build/gds and its extractions in build/merged |
 | `make layout`, `make extract`, `make layout-png` | the drawn core, its merged extractions and its plot |
+| `make latchup` | every part of N+Activ in PWell of the three drawn cells beyond 20 um of a substrate tie (LU.b), with layout/latchup.py in `$PYTHON_EXE` |
 | `make signoff` | the whole sign-off of the models configuration |
 | `make model-sfdr CORNER=ss_hot`, `make model-sndr CORNER=ss_hot` | every block deck of the model at one corner, through a copy of the configuration written under build/params, then a 4096-sample record without or with noise (about 10 minutes). `TEMP=85` runs the corner at 85 C, as the noise row does |
 | `make sfdr-tolerance CORNER=tt RELTOL=1e-7` | the transistor record of the sfdr bench at another solver tolerance, through a copy of the configuration under build/, outside CI (10 minutes to an hour). make ends with an error whenever a row misses, the model's agreement at another tolerance included, so read the run's figures |
@@ -119,7 +120,7 @@ The folders of the repository are listed below.
 | rtl/, synth/ | the sequencer in SystemVerilog and its Yosys script |
 | model/ | the real-number model of the whole sample-and-hold, its record testbench and the nominal parameters of the logic testbench |
 | flow/ | the sequencer's OpenROAD flow settings, constraints and run script |
-| layout/ | the gdstk script of the drawn core, its PCell generator and its plot |
+| layout/ | the gdstk script of the drawn core, its PCell generator, its plot and the LU.b check of its cells |
 | benches/ | the sign-off benches (plain ngspice decks), the model's block decks in benches/model, the Icarus testbenches in benches/logic, and block benches in benches/blocks. seq.sp there is a sign-off bench, and the others run by hand from a folder build/work/NAME |
 | ermsha/ | the measurements (SFDR, rail scan, gain, drift), the rail deck's run at other passives (ermsha/passives.py), the model's bench and records, the logic runner, the gm/ID sweep, the gate-netlist converter and its logic form (ermsha/digital.py), the hold-edge spacing and held-sample comparison of two records (ermsha/edges.py), the extraction merge, the noise breakdown, the crossings script, the summary of `make sim` and the plot script |
 | tests/ | pytest suite, with its own inputs in tests/cases and the planted faults in tests/faults |

@@ -61,17 +61,18 @@ The blocks are hand-written SPICE subcircuits, sized from the gm/ID tables that 
 
 The drawn core ermsha_amp holds both opamps, the capacitor array of both sides and every switch at the summing nodes. It is drawn by a gdstk script (layout/ermsha_layout.py, `make layout`) from the kit's PCells, as two leaf cells joined by abutment: ermsha_opamp, placed twice and mirrored, and ermsha_amp_net between them. layout/README.md describes the floorplan and the wiring.
 
-The array has 6 x 6 units of 0.6 pF. The 16 units of both sides fill the 4 x 4 core, and a ring of 20 dummy units with both plates at vss surrounds it. Cs of each side is placed in common centroid about the array's centre, and Cf and Cx of the two sides are mirrored about the array's vertical axis, because with 4, 3 and 1 units per side only Cs can share the centre of an even array. Every unit is wired alike, and the summing nodes take the top plates. The input pair is placed in common centroid with a dummy finger at each end, and the folding sinks, the mirror load and both cascode pairs are interdigitated.
+The array has 6 x 6 units of 0.6 pF. The 16 units of both sides fill the 4 x 4 core, and a ring of 20 dummy units with both plates at vss surrounds it. Cs of each side is placed in common centroid about the array's centre, and Cf and Cx of the two sides are mirrored about the array's vertical axis, because with 4, 3 and 1 units per side only Cs can share the centre of an even array. Every unit is wired alike, and the summing nodes take the top plates. The input pair is placed in common centroid with a dummy finger at each end, and the folding sinks, the mirror load and both cascode pairs are interdigitated. Substrate ties stand at both ends of every bank and at most 36 um apart along it, so that every part of N+Activ lies within 20 um of a tie (LU.b).
 
-The figures of the drawn core are listed below. They are from the analog configuration (`signoff run signoff/ermsha_amp.toml`), whose extraction signoff also simulates.
+The figures of the drawn core are listed below. They are from the analog configuration (`signoff run signoff/ermsha_amp.toml`), whose extraction signoff also simulates, except the LU.b row. The kit's deck flags for LU.b only an N+Activ shape that no grown tie reaches at all, so `make latchup` grows the ties as the deck does and counts every part of N+Activ in PWell that they leave uncovered.
 
 | Figure | Value |
 |---|---|
 | DRC errors, kit KLayout deck | 0 |
+| Parts of N+Activ beyond 20 um of a substrate tie, each drawn cell (`make latchup`) | 0 |
 | LVS of ermsha_amp against its schematic | match |
-| Area of ermsha_amp (563.1 x 273.9 um) | 153,290 um2 |
-| Wiring capacitance of the extraction (ermsha_amp.wiring_fF) | 4606 fF |
-| Wiring that the assembly adds to its leaves | about 14 fF, the vdd line over the top |
+| Area of ermsha_amp (578.5 x 273.9 um) | 157,501 um2 |
+| Wiring capacitance of the extraction (ermsha_amp.wiring_fF) | 4707 fF |
+| Wiring that the assembly adds to its leaves | about 15 fF, the vdd line over the top |
 
 The plot below shows the assembly, drawn from build/gds/ermsha_amp.gds by `make layout-png`.
 

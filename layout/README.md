@@ -10,9 +10,9 @@ The three cells are listed below with the sizes that `make layout` prints.
 
 | Cell | Size | Contents |
 |---|---|---|
-| ermsha_opamp | 188.3 x 271.9 um | one opamp with its Cc and the vcn decoupling |
+| ermsha_opamp | 196.0 x 271.9 um | one opamp with its Cc and the vcn decoupling |
 | ermsha_amp_net | 186.5 x 175.0 um | 16 capacitor units, 20 dummy units, Sr, Sa and the dummy switch of both sides |
-| ermsha_amp | 563.1 x 273.9 um | the network between the two opamps |
+| ermsha_amp | 578.5 x 273.9 um | the network between the two opamps |
 
 ## 2 Devices
 
@@ -28,11 +28,11 @@ The devices below are drawn with fewer, wider fingers than the schematic has. Th
 
 ## 3 Wiring
 
-A bank is a row of chunks on one substrate or well. Each net of a bank is a horizontal Metal2 band, the sources and drains below the devices and the gates above (poly bar, contacts and a Metal1 tab up to the band). Vertical Metal3 risers, one per net, stand in a column beside the banks and take the bands with Via2. Metal4 carries the pins to the cell's edge. Taps stand at both ends of each bank and between chunks, with no device more than 20 um from one (LU.a, LU.b).
+A bank is a row of chunks on one substrate or well. Each net of a bank is a horizontal Metal2 band, the sources and drains below the devices and the gates above (poly bar, contacts and a Metal1 tab up to the band). Vertical Metal3 risers, one per net, stand in a column beside the banks and take the bands with Via2. Metal4 carries the pins to the cell's edge. Taps stand at both ends of each bank and between chunks, at most 36 um apart, so that every part of a device lies within 20 um of one (LU.a, LU.b). A chunk too long to stand between two taps stops the script with its device's name. The kit's KLayout deck flags for LU.b only an N+Activ shape that no grown tie reaches at all, so `make latchup` runs layout/latchup.py, which grows the ties as the deck does and reports every part of N+Activ in PWell that they do not cover, on the three cells. The pytest suite runs it too.
 
 ## 4 ermsha_opamp
 
-From the bottom up, the banks hold the NMOS bias devices and the output sink, the folding sinks over four banks (interdigitated and swapped bank by bank), the NMOS cascodes (A B B A A B B A), the input pair, the tail in two halves around the PMOS bias devices, the mirror load and the PMOS cascodes (each pair A B B A A B B A), the output source, and on top the 2000 um2 NMOS gate that decouples vcn, in three chunks with taps between them.
+From the bottom up, the banks hold the NMOS bias devices and the output sink, the folding sinks over four banks (A B B A in chunks of five fingers, swapped bank by bank), the NMOS cascodes (A B B A A B B A), the input pair, the tail in two halves around the PMOS bias devices, the mirror load and the PMOS cascodes (each pair A B B A A B B A), the output source, and on top the 2000 um2 NMOS gate that decouples vcn, in three chunks with taps between them.
 
 The input pair is placed A B B A A B B A in its own well, which is tied to the tail, with a dummy finger at each end whose terminals are all on the tail. A ring of well ties encloses the pair and its bands, and a ring of substrate ties, tied to vss, encloses the well. Cc stands at the left. The pins inm, inp, out and vss leave on Metal4 at the right edge, and ib and vdd are labelled on their risers.
 
@@ -59,17 +59,18 @@ Opamp p stands at the left of the network and opamp n, mirrored, at its right. T
 
 ## 7 Results
 
-Every figure below is from the present layout. The figures of ermsha_amp come from `signoff run signoff/ermsha_amp.toml --only drc,lvs,pex`, and the couplings are read from the netlist that it extracts. DRC and LVS of the two leaves come from `signoff run --only drc,lvs` on a configuration that lists them with their layouts, as signoff/ermsha.toml does, and their transistor counts from `signoff extract`.
+Every figure below is from the present layout. The figures of ermsha_amp come from `signoff run signoff/ermsha_amp.toml --only drc,lvs,pex`, and the couplings are read from the netlist that it extracts. DRC and LVS of the two leaves come from `signoff run --only drc,lvs` on a configuration that lists them with their layouts, as signoff/ermsha.toml does. The transistor counts are the fingers that `make extract` merges, as it prints them, and the LU.b parts are from `make latchup`.
 
 | Figure | Value |
 |---|---|
 | DRC, ermsha_opamp, ermsha_amp_net and ermsha_amp | zero errors |
+| Parts of N+Activ beyond 20 um of a substrate tie (`make latchup`), each cell | 0 |
 | LVS, ermsha_opamp, ermsha_amp_net and ermsha_amp | match |
-| ermsha_amp.area_um2 | 135591 |
-| ermsha_amp.wiring_fF | 4140 |
-| Extracted MOS, ermsha_opamp | 272 |
+| ermsha_amp.area_um2 | 157501 |
+| ermsha_amp.wiring_fF | 4707 |
+| Extracted MOS, ermsha_opamp | 284 |
 | Extracted MOS, ermsha_amp_net | 6 |
-| Extracted MOS, ermsha_amp | 550 |
+| Extracted MOS, ermsha_amp | 574 |
 | Coupling sp to tp, tn, outp and outn | 8.50, 1.35, 5.93 and 2.26 fF |
 | Coupling sn to tn, tp, outn and outp | 8.39, 1.32, 5.76 and 2.33 fF |
 
@@ -77,6 +78,6 @@ The simulated figures are from the runs named in the table below.
 
 | Figure | Value | Run |
 |---|---|---|
-| function.gain | 1.99925 | `signoff sim signoff/ermsha_amp.toml function --corner tt -j 1` |
+| function.gain | 1.99878 | `signoff sim signoff/ermsha_amp.toml function --corner tt -j 1` |
 | CPU time of that run | 448 s with a transistor per finger, 148 s with the fingers merged | the same run, user and system time |
-| settle.error_mv | 0.136 mV | `signoff sim signoff/ermsha_amp.toml settle --corner ss_hot -j 1` |
+| settle.error_mv | 0.042 mV | `signoff sim signoff/ermsha_amp.toml settle --corner ss_hot -j 1` |
