@@ -16,32 +16,32 @@ ermsha is a 1.2 V pseudo-differential sample-and-hold amplifier in IHP SG13G2 fo
 
 ## 2 Results
 
-The figures below are from the last whole sign-off, `bash .ci/run` in a fresh clone of 024a9ed, which runs `signoff run signoff/ermsha.toml` and `signoff run signoff/ermsha_amp.toml`. Both ended SIGNOFF PASS. In signoff/ermsha.toml the two drawn leaves of the core (ermsha_opamp and ermsha_amp_net) are simulated from their extractions and every other block from its schematic. The whole-circuit decks run the sequencer as XSPICE logic made from its gate netlist, the power deck runs the gate netlist at transistor level, and the seq bench runs the gate netlist alone (Section 4). signoff labels those rows "schematic", because the blocks around the core are not drawn. In signoff/ermsha_amp.toml the whole drawn core is simulated from its extraction. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives), ss_hot (1.08 V, 85 C, wcs) and ff_cold (1.32 V, -20 C, bcs), and the noise row runs each of them at 85 C.
+The figures below are from the last whole sign-off, `bash .ci/run` in a fresh clone of 0765c88, which runs `signoff run signoff/ermsha.toml` and `signoff run signoff/ermsha_amp.toml`. Both ended SIGNOFF PASS. In signoff/ermsha.toml the two drawn leaves of the core (ermsha_opamp and ermsha_amp_net) are simulated from their extractions and every other block from its schematic. The whole-circuit decks run the sequencer as XSPICE logic made from its gate netlist, the power deck runs the gate netlist at transistor level, and the seq bench runs the gate netlist alone (Section 4). signoff labels those rows "schematic", because the blocks around the core are not drawn. In signoff/ermsha_amp.toml the whole drawn core is simulated from its extraction. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives), ss_hot (1.08 V, 85 C, wcs) and ff_cold (1.32 V, -20 C, bcs), and the noise row runs each of them at 85 C.
 
 The table below gives each row's limit and its figure at every corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
 | Differential gain | 1.98 to 2.02 | 1.9988 | 1.9988 | 1.9978 | 1.9990 | leaves extracted |
-| Differential gain, core | 1.98 to 2.02 | 1.9988 | 1.9988 | 1.9978 | 1.9990 | core extracted |
-| SFDR (dBc) | at least 66 | 117.4 | 115.5 | 96.5 | 116.4 | leaves extracted |
+| Differential gain, core | 1.98 to 2.02 | 1.9988 | 1.9988 | 1.9978 | 1.9991 | core extracted |
+| SFDR (dBc) | at least 66 | 117.4 | 115.4 | 96.8 | 116.5 | leaves extracted |
 | Switch terminal beyond a rail (mV) | at most 50 | 37.1 | 43.5 | 35.6 | 37.6 | leaves extracted |
 | Switch terminal beyond a rail, bcs passives (mV) | at most 50 | | 43.6 | | | leaves extracted |
-| Settling error (mV) | at most 0.4 | 0.056 | 0.083 | 0.043 | 0.058 | leaves extracted |
-| Settling error, core (mV) | at most 0.4 | 0.056 | 0.082 | 0.044 | 0.058 | core extracted |
+| Settling error (mV) | at most 0.4 | 0.055 | 0.082 | 0.041 | 0.057 | leaves extracted |
+| Settling error, core (mV) | at most 0.4 | 0.055 | 0.082 | 0.042 | 0.058 | core extracted |
 | Input-referred noise at 85 C, 1 kHz to 10 GHz (uVrms) | at most 180 | 156.1 | 147.7 | 147.7 | 167.4 | leaves extracted |
 | Track noise over node kT/C, at 85 C | at least 1 | 1.095 | 1.039 | 1.039 | 1.162 | leaves extracted |
-| Phase margin in amplify (deg) | at least 55 | 70.1 | 71.8 | 72.7 | 66.7 | leaves extracted |
-| Phase margin in reset (deg) | at least 45 | 67.1 | 76.0 | 73.6 | 63.4 | leaves extracted |
-| Output common-mode drift (mV) | at most 10 | 0.029 | 0.038 | 0.017 | 0.052 | leaves extracted |
-| First valid sample error (mV) | at most 1 | 0.062 | 0.003 | 0.009 | 0.013 | leaves extracted |
-| Model SFDR (dBc) | at least 66 | 116.4 | 114.0 | 97.7 | 116.5 | block decks |
-| Model against transistors (dB) | at most 3 | 0.97 | 1.44 | 1.19 | 0.12 | block decks |
+| Phase margin in amplify (deg) | at least 55 | 70.0 | 71.8 | 72.7 | 66.6 | leaves extracted |
+| Phase margin in reset (deg) | at least 45 | 67.0 | 76.0 | 73.5 | 63.3 | leaves extracted |
+| Output common-mode drift (mV) | at most 10 | 0.034 | 0.038 | 0.016 | 0.023 | leaves extracted |
+| First valid sample error (mV) | at most 1 | 0.063 | 0.025 | 0.042 | 0.010 | leaves extracted |
+| Model SFDR (dBc) | at least 66 | 116.6 | 114.0 | 97.7 | 116.3 | block decks |
+| Model against transistors (dB) | at most 3 | 0.78 | 1.40 | 0.84 | 0.22 | block decks |
 | Least opamp DC gain (dB) | at least 70 | 83.0 | 81.6 | 75.2 | 85.6 | leaves extracted |
 | Top-plate leakage (%) | at most 0.3 | 0.049 | 0.040 | 0.082 | 0.045 | schematic |
 | Sequencer gate netlist, failed checks | 0 | 0 | 0 | 0 | 0 | gate netlist |
 
-At tt the power is 1.759 mW against 1.8 mW, with 4 hold falls in its averaging window as a working sequencer gives, and the differential output offset of 30 fixed-seed mismatch samples is 5.7 mV at 3 sigma against 30 mV. The sequencer's testbench and reset test in Icarus report no failure and no unknown output, and the routed sequencer has 1.820 ns of setup slack at the slow corner, 0.125 ns of hold slack at the fast corner, both with a 5 % derate, and no router violation. The stretch rows are printed and gate nothing: SFDR at tt is 117.4 dBc against 74 (met), and the noise is 167.4 uVrms at ff_cold against 130 (not met). The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis (doc/attempts/noise.md). It is integrated from 1 kHz to 10 GHz, so noise below 1 kHz, where the opamp's 1/f noise is large, is not counted. The least opamp gain, the leakage and the sequencer row are the project's own bounds.
+At tt the power is 1.759 mW against 1.8 mW, with 4 hold falls in its averaging window as a working sequencer gives, and the differential output offset of 30 fixed-seed mismatch samples is 5.2 mV at 3 sigma against 30 mV. The sequencer's testbench and reset test in Icarus report no failure and no unknown output, and the routed sequencer has 1.820 ns of setup slack at the slow corner, 0.125 ns of hold slack at the fast corner, both with a 5 % derate, and no router violation. The stretch rows are printed and gate nothing: SFDR at tt is 117.4 dBc against 74 (met), and the noise is 167.4 uVrms at ff_cold against 130 (not met). The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis (doc/attempts/noise.md). It is integrated from 1 kHz to 10 GHz, so noise below 1 kHz, where the opamp's 1/f noise is large, is not counted. The least opamp gain, the leakage and the sequencer row are the project's own bounds.
 
 The phase margins are the worse of the common-mode and difference loops, each broken at the opamp outputs and read by a voltage and a current injection combined by Middlebrook's formula. The rail scan takes in the phase lines phr, phrb, pha and pha_late and the next stage's hold and holdb. holdb sets the excursion at every corner, with the 20 fF that each of hold and holdb must carry besides the next stage's switch gates (datasheet Section 2), and the phase lines stay within 28.2 mV. Each driver's gate-drain capacitance kicks its line past a rail at the start of each edge, by over 1 mV for 0.12 ns or less on all but phrb, and the phase drivers are sized for their lines to keep the kick small (doc/notes/phase-driver-kick.md). The kick grows with slow, cold devices at the low supply and with fast passives, which no locked corner combines, so a row of its own, rail_excursion_ss_cold_bcs, runs benches/rails.sp there (ss, 1.08 V, -20 C, bcs passives), with time steps of 3.4 ps or less wherever a phase line, hold or holdb is beyond a rail, and rail_steps_ss_cold_bcs checks that no such step exceeds the deck's breakpoint spacing.
 
@@ -85,26 +85,26 @@ The sequencer has two forms, both made by `make seq` from the one Yosys netlist 
 
 ## 5 Run time
 
-The whole of CI (`bash .ci/run` in a fresh clone of 024a9ed with an empty HOME, timed by `/usr/bin/time -v`) took 4,932 CPU-seconds (1.37 CPU-hours of user and system time) and 15:31 on 8 cores, against the budget of 3 CPU-hours. The flow bench, whose design and script did not change, is the yardstick of the machine's speed. It took 44 s in this CI, against 47 s in the CI of cbfb662 and 94 s in the slowest CI seen, while the sfdr records took 0.95 to 0.98 of their time in the CI of cbfb662, against 0.94 for the flow bench. Scaled by the flow bench to the speed of the slowest CI, this sign-off would take about 10,500 s, within the 10,800 s. The CI of ff66748, whose benches and circuit are the same, took 5,104 s with the flow bench at 49 s, which scales to about 9,800 s, so the yardstick is good to about 7 % here. Since the CI of cbfb662 the rail scan takes in hold and holdb, and the harness carries 20 fF on each of them. The table below gives each bench's share, summed over its runs, in the CI of cbfb662 and in this CI. Each run is one ngspice thread, and its time is the time between its deck and the end of its log, with other runs on the other cores. The sfdr bench's time is the CPU that it prints, record_cpu_s for the record and block_cpu_s for the block decks beside it.
+The whole of CI (`bash .ci/run` in a fresh clone of 0765c88 with an empty HOME, timed by `/usr/bin/time -v`) took 5,464 CPU-seconds (1.52 CPU-hours of user and system time) and 17:22 on 8 cores, against the budget of 3 CPU-hours. The flow bench, whose design and script did not change, is the yardstick of the machine's speed. It took 50 s in this CI, against 44 s in the CI of 024a9ed and 94 s in the slowest CI seen, while the sfdr records took 1.11 to 1.14 of their time in the CI of 024a9ed, against 1.14 for the flow bench. Scaled by the flow bench to the speed of the slowest CI, this sign-off would take about 10,300 s, within the 10,800 s, and the CI of 024a9ed scales to about 10,500 s. Since the CI of 024a9ed the opamp's folding sinks are drawn in chunks of five fingers with substrate ties between them, so every deck with the extracted leaves runs a slightly different netlist. The table below gives each bench's share, summed over its runs, in the CI of 024a9ed and in this CI. Each run is one ngspice thread, and its time is the time between its deck and the end of its log, with other runs on the other cores. The sfdr bench's time is the CPU that it prints, record_cpu_s for the record and block_cpu_s for the block decks beside it.
 
-| Configuration | Bench | Runs | CI of cbfb662 (s) | This CI (s) |
+| Configuration | Bench | Runs | CI of 024a9ed (s) | This CI (s) |
 |---|---|---|---|---|
-| signoff/ermsha.toml | sfdr (record, block decks beside it, and model) | 4 | 2987 | 2931 |
-| signoff/ermsha.toml | offset | 30 | 413 | 437 |
-| signoff/ermsha.toml | settle | 4 | 311 | 327 |
-| signoff/ermsha.toml | cm_drift | 4 | 277 | 308 |
-| signoff/ermsha_amp.toml | settle | 4 | 252 | 202 |
-| signoff/ermsha.toml | rails_bcs | 1 | 169 | 148 |
-| signoff/ermsha.toml | function | 4 | 142 | 158 |
-| signoff/ermsha_amp.toml | function | 4 | 116 | 94 |
-| signoff/ermsha.toml | startup | 4 | 110 | 116 |
-| signoff/ermsha.toml | flow | 1 | 47 | 44 |
-| signoff/ermsha.toml | seq | 4 | 46 | 43 |
-| signoff/ermsha.toml | power | 1 | 41 | 40 |
-| signoff/ermsha.toml | pm, noise, logic | 9 | 42 | 46 |
-| signoff/ermsha.toml | model | 4 | 7 | 6 |
+| signoff/ermsha.toml | sfdr (record, block decks beside it, and model) | 4 | 2931 | 3242 |
+| signoff/ermsha.toml | offset | 30 | 437 | 511 |
+| signoff/ermsha.toml | settle | 4 | 327 | 361 |
+| signoff/ermsha.toml | cm_drift | 4 | 308 | 294 |
+| signoff/ermsha_amp.toml | settle | 4 | 202 | 237 |
+| signoff/ermsha.toml | rails_bcs | 1 | 148 | 163 |
+| signoff/ermsha.toml | function | 4 | 158 | 169 |
+| signoff/ermsha_amp.toml | function | 4 | 94 | 107 |
+| signoff/ermsha.toml | startup | 4 | 116 | 143 |
+| signoff/ermsha.toml | flow | 1 | 44 | 50 |
+| signoff/ermsha.toml | seq | 4 | 43 | 51 |
+| signoff/ermsha.toml | power | 1 | 40 | 52 |
+| signoff/ermsha.toml | pm, noise, logic | 9 | 46 | 35 |
+| signoff/ermsha.toml | model | 4 | 6 | 7 |
 
-The rails_bcs bench printed 145 s of its own CPU. The benches' times add up to 4,900 s. The faults took 53 and 6 s of wall time in the two configurations, DRC, LVS and extraction 20 s, and the tests 16 s. The tt record at reltol=1e-6 took 655 s of CPU and the ss_cold and ff_cold records at 1e-6 669 and 681 s, against 362 s for the ss_hot record at 1e-5. Its time-out is 5,400 s and the bench's 100 minutes, which hold on a machine twice as slow as the slowest CI seen. The longest runs were the sfdr benches at ff_cold, ss_cold and tt, 12:44, 12:26 and 12:26 of the CI's 15:31.
+The rails_bcs bench printed 159 s of its own CPU. The benches' times add up to 5,420 s. The faults took 62 and 7 s of wall time in the two configurations, DRC, LVS and extraction 22 s, and the tests 19 s. The tt record at reltol=1e-6 took 739 s of CPU and the ss_cold and ff_cold records at 1e-6 763 and 758 s, against 405 s for the ss_hot record at 1e-5. Its time-out is 5,400 s and the bench's 100 minutes, which hold on a machine twice as slow as the slowest CI seen. The longest runs were the sfdr benches at ss_cold, ff_cold and tt, 14:03, 14:03 and 13:45 of the CI's 17:22.
 
 Against the CI of 18,849 s before 4989ef8's, the CPU had fallen for three reasons, each measured side by side in doc/notes/cpu-budget.md. The whole-circuit decks run the sequencer's logic form, which takes 0.45 to 0.57 of the gate netlist's CPU. The model's block decks run once per corner, beside the record, and the model bench keeps its two DC decks (5.5 s against 70 s at tt). The rest was the machine, which ran about twice as fast as in that CI.
 

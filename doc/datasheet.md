@@ -80,27 +80,27 @@ The plot below shows the assembly, drawn from build/gds/ermsha_amp.gds by `make 
 
 ## 6 Performance
 
-The table below gives the figure of each row at each corner on two netlists and from the model. The leaves column is `bash .ci/run` in a fresh clone of 024a9ed (signoff/ermsha.toml, with the two drawn leaves extracted and the other blocks from their schematics), the core column is the same CI (signoff/ermsha_amp.toml, the whole drawn core extracted), and the model column is the model without noise at the corner's block parameters, from the sfdr bench of the same CI. The whole-circuit decks run the sequencer's logic form, and the sequencer row runs its gate netlist alone. The noise row runs every corner at 85 C. The schematic of this tree was not run through the benches, so no schematic column is given.
+The table below gives the figure of each row at each corner on two netlists and from the model. The leaves column is `bash .ci/run` in a fresh clone of 0765c88 (signoff/ermsha.toml, with the two drawn leaves extracted and the other blocks from their schematics), the core column is the same CI (signoff/ermsha_amp.toml, the whole drawn core extracted), and the model column is the model without noise at the corner's block parameters, from the sfdr bench of the same CI. The whole-circuit decks run the sequencer's logic form, and the sequencer row runs its gate netlist alone. The noise row runs every corner at 85 C. The schematic of this tree was not run through the benches, so no schematic column is given.
 
 | Row | Limit | Corner | Leaves extracted | Core extracted | Model |
 |---|---|---|---|---|---|
 | Differential gain | 1.98 to 2.02 | tt | 1.9988 | 1.9988 |  |
 | Differential gain | 1.98 to 2.02 | ss_cold | 1.9988 | 1.9988 |  |
 | Differential gain | 1.98 to 2.02 | ss_hot | 1.9978 | 1.9978 |  |
-| Differential gain | 1.98 to 2.02 | ff_cold | 1.9990 | 1.9990 |  |
-| SFDR (dBc) | at least 66 | tt | 117.4 |  | 116.4 |
-| SFDR (dBc) | at least 66 | ss_cold | 115.5 |  | 114.0 |
-| SFDR (dBc) | at least 66 | ss_hot | 96.5 |  | 97.7 |
-| SFDR (dBc) | at least 66 | ff_cold | 116.4 |  | 116.5 |
+| Differential gain | 1.98 to 2.02 | ff_cold | 1.9990 | 1.9991 |  |
+| SFDR (dBc) | at least 66 | tt | 117.4 |  | 116.6 |
+| SFDR (dBc) | at least 66 | ss_cold | 115.4 |  | 114.0 |
+| SFDR (dBc) | at least 66 | ss_hot | 96.8 |  | 97.7 |
+| SFDR (dBc) | at least 66 | ff_cold | 116.5 |  | 116.3 |
 | Switch terminal beyond a rail (mV) | at most 50 | tt | 37.1 |  |  |
 | Switch terminal beyond a rail (mV) | at most 50 | ss_cold | 43.5 |  |  |
 | Switch terminal beyond a rail (mV) | at most 50 | ss_hot | 35.6 |  |  |
 | Switch terminal beyond a rail (mV) | at most 50 | ff_cold | 37.6 |  |  |
 | Switch terminal beyond a rail, bcs passives (mV) | at most 50 | ss_cold | 43.6 |  |  |
-| Settling error (mV) | at most 0.4 | tt | 0.056 | 0.056 |  |
-| Settling error (mV) | at most 0.4 | ss_cold | 0.083 | 0.082 |  |
-| Settling error (mV) | at most 0.4 | ss_hot | 0.043 | 0.044 |  |
-| Settling error (mV) | at most 0.4 | ff_cold | 0.058 | 0.058 |  |
+| Settling error (mV) | at most 0.4 | tt | 0.055 | 0.055 |  |
+| Settling error (mV) | at most 0.4 | ss_cold | 0.082 | 0.082 |  |
+| Settling error (mV) | at most 0.4 | ss_hot | 0.041 | 0.042 |  |
+| Settling error (mV) | at most 0.4 | ff_cold | 0.057 | 0.058 |  |
 | Noise at 85 C, 1 kHz to 10 GHz (uVrms) | at most 180 | tt | 156.1 |  |  |
 | Noise at 85 C, 1 kHz to 10 GHz (uVrms) | at most 180 | ss_cold | 147.7 |  |  |
 | Noise at 85 C, 1 kHz to 10 GHz (uVrms) | at most 180 | ss_hot | 147.7 |  |  |
@@ -109,37 +109,37 @@ The table below gives the figure of each row at each corner on two netlists and 
 | Track noise over node kT/C | at least 1 | ss_cold | 1.039 |  |  |
 | Track noise over node kT/C | at least 1 | ss_hot | 1.039 |  |  |
 | Track noise over node kT/C | at least 1 | ff_cold | 1.162 |  |  |
-| Phase margin, amplify (deg) | at least 55 | tt | 70.1 |  |  |
+| Phase margin, amplify (deg) | at least 55 | tt | 70.0 |  |  |
 | Phase margin, amplify (deg) | at least 55 | ss_cold | 71.8 |  |  |
 | Phase margin, amplify (deg) | at least 55 | ss_hot | 72.7 |  |  |
-| Phase margin, amplify (deg) | at least 55 | ff_cold | 66.7 |  |  |
-| Phase margin, reset (deg) | at least 45 | tt | 67.1 |  |  |
+| Phase margin, amplify (deg) | at least 55 | ff_cold | 66.6 |  |  |
+| Phase margin, reset (deg) | at least 45 | tt | 67.0 |  |  |
 | Phase margin, reset (deg) | at least 45 | ss_cold | 76.0 |  |  |
-| Phase margin, reset (deg) | at least 45 | ss_hot | 73.6 |  |  |
-| Phase margin, reset (deg) | at least 45 | ff_cold | 63.4 |  |  |
-| Common-mode drift (mV) | at most 10 | tt | 0.0287 |  |  |
-| Common-mode drift (mV) | at most 10 | ss_cold | 0.0380 |  |  |
-| Common-mode drift (mV) | at most 10 | ss_hot | 0.0166 |  |  |
-| Common-mode drift (mV) | at most 10 | ff_cold | 0.0519 |  |  |
-| First valid sample error (mV) | at most 1 | tt | 0.0619 |  |  |
-| First valid sample error (mV) | at most 1 | ss_cold | 0.0029 |  |  |
-| First valid sample error (mV) | at most 1 | ss_hot | 0.0087 |  |  |
-| First valid sample error (mV) | at most 1 | ff_cold | 0.0128 |  |  |
+| Phase margin, reset (deg) | at least 45 | ss_hot | 73.5 |  |  |
+| Phase margin, reset (deg) | at least 45 | ff_cold | 63.3 |  |  |
+| Common-mode drift (mV) | at most 10 | tt | 0.0340 |  |  |
+| Common-mode drift (mV) | at most 10 | ss_cold | 0.0377 |  |  |
+| Common-mode drift (mV) | at most 10 | ss_hot | 0.0159 |  |  |
+| Common-mode drift (mV) | at most 10 | ff_cold | 0.0233 |  |  |
+| First valid sample error (mV) | at most 1 | tt | 0.0626 |  |  |
+| First valid sample error (mV) | at most 1 | ss_cold | 0.0251 |  |  |
+| First valid sample error (mV) | at most 1 | ss_hot | 0.0422 |  |  |
+| First valid sample error (mV) | at most 1 | ff_cold | 0.0098 |  |  |
 | Sequencer gate netlist, failed checks | 0 | tt | 0 |  |  |
 | Sequencer gate netlist, failed checks | 0 | ss_cold | 0 |  |  |
 | Sequencer gate netlist, failed checks | 0 | ss_hot | 0 |  |  |
 | Sequencer gate netlist, failed checks | 0 | ff_cold | 0 |  |  |
 
-At tt the power is 1.759 mW against 1.8 mW on the extracted leaves, with the sequencer's gate netlist, and the power deck counts 4 hold falls in its averaging window. The differential output offset of 30 fixed-seed mismatch samples is 5.7 mV at 3 sigma against 30 mV. The opamp's DC gain over the output range of 0.43 to 0.88 V is 75.2 dB at worst (ss_hot) in the model bench. The model's SFDR is within 1.44 dB of the transistors' at every corner, against 3 dB.
+At tt the power is 1.759 mW against 1.8 mW on the extracted leaves, with the sequencer's gate netlist, and the power deck counts 4 hold falls in its averaging window. The differential output offset of 30 fixed-seed mismatch samples is 5.2 mV at 3 sigma against 30 mV. The opamp's DC gain over the output range of 0.43 to 0.88 V is 75.2 dB at worst (ss_hot) in the model bench. The model's SFDR is within 1.40 dB of the transistors' at every corner, against 3 dB.
 
 The table below gives the margin of each loop, broken at the opamp outputs (Section 11), from the pm bench of the same CI. The common-mode loop, whose feedback factor (Cf + Cx)/Csum is twice that of the difference, sets the amplify margin at every corner.
 
 | Loop | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Amplify, common mode (deg) | 70.1 | 71.8 | 72.7 | 66.7 |
+| Amplify, common mode (deg) | 70.0 | 71.8 | 72.7 | 66.6 |
 | Amplify, difference (deg) | 82.0 | 82.9 | 83.0 | 80.4 |
-| Reset, common mode (deg) | 67.1 | 80.1 | 73.7 | 63.4 |
-| Reset, difference (deg) | 72.2 | 76.0 | 73.6 | 69.1 |
+| Reset, common mode (deg) | 67.0 | 80.0 | 73.6 | 63.3 |
+| Reset, difference (deg) | 72.2 | 76.0 | 73.5 | 69.1 |
 
 The next stage's holdb sets the rail excursion at every corner, with the 20 fF of Section 2 on each of hold and holdb. The output of each driver of a phase line, hold or holdb rises above vdd at the start of its falling edge, and falls below vss at the start of its rising edge, through the driver's gate-drain capacitance, and phr is also lifted by phrb, which runs beside it in the drawn core. The phase drivers are sized for their lines to keep the kick small (doc/notes/phase-driver-kick.md), and hold and holdb need the load of Section 2. In the record each line is beyond a rail by over 1 mV at the start of its edges for 0.12 ns or less at a time, and phrb, whose edges are slower, for up to 0.33 ns. pha_late also dips below vss by up to 9.2 mV for up to 0.47 ns when pha rises, before its own edge, because release_n falls then and pha_late is the gate of its release pair. Over the top half of every peak the record's own steps are 15 ps or less, 28 ps on phrb. The four phase lines stay within 28.2 mV of the rails (phr at ff_cold) and hold within 33.1 mV (ss_cold). The kick grows with slow, cold devices at 1.08 V and with fast passives, which no locked corner combines. There the row rail_excursion_ss_cold_bcs reads 43.6 mV on holdb from benches/rails.sp, whose steps are 3.4 ps or less wherever a phase line, hold or holdb is beyond a rail by over 1 mV, and the row rail_steps_ss_cold_bcs holds every such step to the deck's breakpoint spacing of 6.25 ps. The same deck at the four corners' own passives (`make rails`) reads 37.0, 43.6, 36.3 and 37.4 mV, within 0.7 mV of the record's scan. The sources and drains of the switches stay within 11.7 mV of the rails, at ss_cold.
 
@@ -176,29 +176,29 @@ The parameters come from five short decks (benches/model), which the sfdr bench 
 | Cc (pF) | 7.36 | 8.09 | 8.10 | 6.63 |
 | Cs/(Cf - Cx) | 2.0012 | 2.0011 | 2.0011 | 2.0013 |
 | Track lag at 0.4 V (ns) | 13.82 | 20.32 | 16.26 | 10.79 |
-| Difference settling, 30 to 3 mV (ns) | 11.63 | 12.36 | 15.28 | 8.72 |
-| Unity-gain frequency (MHz) | 55.9 | 52.5 | 42.5 | 74.8 |
-| Slew up (V/us) | 43.4 | 45.4 | 31.1 | 64.4 |
-| Slew down (V/us) | 25.2 | 16.5 | 19.3 | 32.4 |
+| Difference settling, 30 to 3 mV (ns) | 11.69 | 12.60 | 15.31 | 8.50 |
+| Unity-gain frequency (MHz) | 55.7 | 51.5 | 42.4 | 76.7 |
+| Slew up (V/us) | 43.3 | 45.3 | 31.0 | 64.2 |
+| Slew down (V/us) | 25.1 | 16.5 | 19.3 | 32.1 |
 | Amplify, pha to hold falling (ns) | 198.2 | 197.8 | 197.4 | 198.7 |
-| End-of-amplify offset over the swing (uV) | 5.0 | 5.7 | 5.2 | 4.6 |
+| End-of-amplify offset over the swing (uV) | 4.8 | 5.5 | 5.4 | 4.5 |
 | Residual of its cubic (uV rms) | 0.74 | 0.60 | 1.64 | 0.52 |
-| Memory of the previous sample (ppm) | 13 | -113 | 48 | 14 |
-| Residual of the fit on the sine's samples (uV rms) | 0.08 | 0.13 | 0.19 | 0.21 |
-| Third harmonic of the slope terms, sine and cosine parts (uV) | 0.39, -0.17 | 1.51, -0.03 | -1.48, 2.91 | 0.32, -0.03 |
-| Held transfer, third harmonic, transistors (dBc) | -113.4 | -109.7 | -99.8 | -122.1 |
-| Held transfer, third harmonic, model (dBc) | -113.5 | -109.7 | -99.9 | -122.1 |
+| Memory of the previous sample (ppm) | 12 | -114 | 47 | 13 |
+| Residual of the fit on the sine's samples (uV rms) | 0.08 | 0.13 | 0.18 | 0.20 |
+| Third harmonic of the slope terms, sine and cosine parts (uV) | 0.37, -0.16 | 1.51, -0.04 | -1.51, 2.92 | 0.28, -0.01 |
+| Held transfer, third harmonic, transistors (dBc) | -113.5 | -109.7 | -99.8 | -120.9 |
+| Held transfer, third harmonic, model (dBc) | -113.6 | -109.8 | -99.9 | -120.9 |
 | Model noise, noise deck at the corner's temperature (uVrms) | 142.0 | 122.8 | 147.7 | 139.2 |
-| Model SFDR, 64 samples (dBc) | 116.4 | 114.0 | 97.7 | 116.5 |
+| Model SFDR, 64 samples (dBc) | 116.6 | 114.0 | 97.7 | 116.3 |
 
 The long records below were run by `make model-sfdr model-sndr CORNER=X` on the tree of Section 6, with the model's slope terms, 4096 samples at bin 1857 (1.1334 MHz) after three warm-up samples, without and with noise (seed 1). The noise is the noise deck's estimate at the corner's own temperature, so the SNDR at ss_cold and ff_cold is that of -20 C. None failed.
 
 | Corner | SFDR, no noise | Third harmonic | SNDR, with noise |
 |---|---|---|---|
-| tt | 116.4 dBc | -116.4 dBc | 60.02 dB |
+| tt | 116.6 dBc | -116.6 dBc | 60.02 dB |
 | ss_cold | 114.0 dBc | -114.0 dBc | 61.27 dB |
 | ss_hot | 97.7 dBc | -97.7 dBc | 59.69 dB |
-| ff_cold | 116.5 dBc | -116.5 dBc | 60.19 dB |
+| ff_cold | 116.2 dBc | -116.2 dBc | 60.19 dB |
 
 `make model-sndr CORNER=ff_cold TEMP=85` runs the noise row's point, ff_cold at 85 C. With the model of this tree it gave an SNDR of 58.61 dB, which implies 166.0 uVrms at the input for the 0.4 V differential full scale and the gain of two, against 167.4 uVrms from the noise deck at that point (0.8 % apart).
 
@@ -276,10 +276,12 @@ Five planted faults check that the sign-off sees a slip. Each is a patch that si
 | tests/faults/seq_valid_early.patch | valid one amplify phase early | logic testbench |
 | tests/faults/seq_amp_reset_low.patch | the amp flip-flop's reset tied to vss in the gate-netlist converter | seq_bench (16 failures at every corner) |
 
+The kit's KLayout deck flags for LU.b only an N+Activ shape that no grown substrate tie reaches at all. `make latchup` (layout/latchup.py) grows the ties as the deck does and reports every part of N+Activ in PWell that they leave uncovered in each of the three drawn cells, and the pytest suite runs it too. A strip of 44.1 um of N+Activ between two ties in tests/test_latchup.py shows that it flags the strip's middle.
+
 The blocks were also run at the crossings of the specification's ranges, outside CI (doc/crossings.md).
 
 ## 12 Open items
 
-Every locked row is met, and both configurations end SIGNOFF PASS. The stretch noise row (130 uVrms) is not met, with 167.4 uVrms at ff_cold. The whole IP is not drawn yet, so the locked function_top row has no configuration, and it stands in signoff/pending. The modes (standby and half rate) are not built. The sign-off took 1.37 CPU-hours in its last CI, with the flow bench at 44 s. Scaled by the flow bench to the slowest CI seen (94 s) it would take about 10,500 s, within the budget, and its planned rows fit the budget only at the speed of the CI of doc/notes/cpu-budget.md, Section 2 (Sections 2 and 5 there). The record's figure at ss_cold and ff_cold lies at the solver's floor at every tolerance run, so the model's agreement there is read against a record whose own spread over tolerances is several dB. Every design failure met so far has a note in doc/notes.
+Every locked row is met, and both configurations end SIGNOFF PASS. The stretch noise row (130 uVrms) is not met, with 167.4 uVrms at ff_cold. The whole IP is not drawn yet, so the locked function_top row has no configuration, and it stands in signoff/pending. The modes (standby and half rate) are not built. The sign-off took 1.52 CPU-hours in its last CI, with the flow bench at 50 s. Scaled by the flow bench to the slowest CI seen (94 s) it would take about 10,300 s, within the budget, and its planned rows fit the budget only at the speed of the CI of doc/notes/cpu-budget.md, Section 2 (Sections 2 and 5 there). The record's figure at ss_cold and ff_cold lies at the solver's floor at every tolerance run, so the model's agreement there is read against a record whose own spread over tolerances is several dB. Every design failure met so far has a note in doc/notes.
 
 The phase generator is within the budget of Section 3, which is stated at ss and 85 C. The 9.3 ns measured there and a pha_late delay of up to 6.2 ns are accepted, with the settling row as their check (Section 6, and 0.178 mV at the ss_bcs crossing on the schematic of the earlier opamp in doc/crossings.md).

@@ -79,5 +79,5 @@ The simulated figures are from the runs named in the table below.
 | Figure | Value | Run |
 |---|---|---|
 | function.gain | 1.99878 | `signoff sim signoff/ermsha_amp.toml function --corner tt -j 1` |
-| CPU time of that run | 448 s with a transistor per finger, 148 s with the fingers merged | the same run, user and system time |
+| CPU time of that run | 117 s with a transistor per finger, 34 s with the fingers merged | the same run, user and system time, and the same with `-D core_netlist=` for a transistor per finger |
 | settle.error_mv | 0.042 mV | `signoff sim signoff/ermsha_amp.toml settle --corner ss_hot -j 1` |

@@ -14,7 +14,7 @@ phr and phrb run beside each other in the drawn core with 16.4 fF between them. 
 
 Each driver is sized for its own line: 2u/4u on phr, 1.3u/2.6u on phrb, 2u/4u on pha and 1.5u/3u on pha_late, with the pha_late taper at 0.5u/1u and 0.8u/1.6u. phr keeps its 1.5u/3u pre-driver, so that phr and phrb still cross mid-supply within 0.13 ns of each other. The edges at tt are 0.14 to 0.22 ns, and the phase timing stays within the budget of the datasheet's Section 3.
 
-The crossing is a sign-off row of its own, rail_excursion_ss_cold_bcs, which runs benches/rails.sp through `python3 -m ermsha.passives bcs` with the ss_cold header's res, cap and hbt sections set to bcs. The table below gives the largest excursion of each phase line and of hold and holdb from benches/rails.sp with the fixed drivers and the 20 fF on hold and on holdb of Section 4, from the rails_bcs bench of the CI of 024a9ed at the crossing and `make rails` at the four corners. phr is the worst phase line at every point. No sample of these lines beyond a rail by over 1 mV has a step above 3.33 ps at any of these points. The sfdr record's own scan in the same CI read phr at 25.3, 25.0, 21.8 and 28.2 mV at the four corners, within 0.4 mV of this deck.
+The crossing is a sign-off row of its own, rail_excursion_ss_cold_bcs, which runs benches/rails.sp through `python3 -m ermsha.passives bcs` with the ss_cold header's res, cap and hbt sections set to bcs. The table below gives the largest excursion of each phase line and of hold and holdb from benches/rails.sp with the fixed drivers and the 20 fF on hold and on holdb of Section 4, from the rails_bcs bench of the CI of 0765c88 at the crossing and `make rails` at the four corners. phr is the worst phase line at every point. No sample of these lines beyond a rail by over 1 mV has a step above 3.33 ps at any of these points. The sfdr record's own scan in the same CI read phr at 25.3, 25.0, 21.8 and 28.2 mV at the four corners, within 0.4 mV of this deck.
 
 | Line | tt | ss_cold | ss_hot | ff_cold | crossing |
 |---|---|---|---|---|---|
