@@ -63,7 +63,7 @@ The drawn core ermsha_amp holds both opamps, the capacitor array of both sides a
 
 The array has 6 x 6 units of 0.6 pF. The 16 units of both sides fill the 4 x 4 core, and a ring of 20 dummy units with both plates at vss surrounds it. Cs of each side is placed in common centroid about the array's centre, and Cf and Cx of the two sides are mirrored about the array's vertical axis, because with 4, 3 and 1 units per side only Cs can share the centre of an even array. Every unit is wired alike, and the summing nodes take the top plates. The input pair is placed in common centroid with a dummy finger at each end, and the folding sinks, the mirror load and both cascode pairs are interdigitated. Substrate ties stand at both ends of every bank and at most 36 um apart along it, so that every part of N+Activ lies within 20 um of a tie (LU.b).
 
-The figures of the drawn core are listed below. They are from the analog configuration (`signoff run signoff/ermsha_amp.toml`), whose extraction signoff also simulates, except the LU.b row. The kit's deck flags for LU.b only an N+Activ shape that no grown tie reaches at all, so `make latchup` grows the ties as the deck does and counts every part of N+Activ in PWell that they leave uncovered.
+The figures of the drawn core are listed below. They are from the analog configuration (`signoff run signoff/ermsha_amp.toml`), whose extraction signoff also simulates, except the LU.b row, which is from `make latchup` (Section 11).
 
 | Figure | Value |
 |---|---|
