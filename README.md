@@ -85,7 +85,7 @@ The sequencer has two forms, both made by `make seq` from the one Yosys netlist 
 
 ## 5 Run time
 
-The whole of CI (`bash .ci/run` in a fresh clone of 0765c88 with an empty HOME, timed by `/usr/bin/time -v`) took 5,464 CPU-seconds (1.52 CPU-hours of user and system time) and 17:22 on 8 cores, against the budget of 3 CPU-hours. The flow bench, whose design and script did not change, is the yardstick of the machine's speed. It took 50 s in this CI, against 44 s in the CI of 024a9ed and 94 s in the slowest CI seen, while the sfdr records took 1.11 to 1.14 of their time in the CI of 024a9ed, against 1.14 for the flow bench. Scaled by the flow bench to the speed of the slowest CI, this sign-off would take about 10,300 s, within the 10,800 s, and the CI of 024a9ed scales to about 10,500 s. Since the CI of 024a9ed the opamp's folding sinks are drawn in chunks of five fingers with substrate ties between them, so every deck with the extracted leaves runs a slightly different netlist. The table below gives each bench's share, summed over its runs, in the CI of 024a9ed and in this CI. Each run is one ngspice thread, and its time is the time between its deck and the end of its log, with other runs on the other cores. The sfdr bench's time is the CPU that it prints, record_cpu_s for the record and block_cpu_s for the block decks beside it.
+The whole of CI (`bash .ci/run` in a fresh clone of 0765c88 with an empty HOME, timed by `/usr/bin/time -v`) took 5,464 CPU-seconds (1.52 CPU-hours of user and system time) and 17:22 on 8 cores, against the budget of 3 CPU-hours. The flow bench, whose design and script did not change, is the yardstick of the machine's speed. It took 50 s in this CI, against 44 s in the CI of 024a9ed and 94 s in the slowest CI seen, while the sfdr records took 1.11 to 1.14 of their time in the CI of 024a9ed, against 1.14 for the flow bench. Scaled by the flow bench to the speed of the slowest CI, this sign-off would take about 10,300 s, within the 10,800 s, and the CI of 024a9ed scales to about 10,500 s. The CI of 4dc7cc1, whose benches and circuit are those of 0765c88, took 6,312 s and 20:31 with the flow bench at 54 s, which scales to about 11,000 s, over the 10,800 s. Its records took 1.12 to 1.19 of their time in this CI, against 1.08 for the flow bench, so the yardstick is good to about 10 %, and the scaled sign-off lies at the budget. Since the CI of 024a9ed the opamp's folding sinks are drawn in chunks of five fingers with substrate ties between them, so every deck with the extracted leaves runs a slightly different netlist. The table below gives each bench's share, summed over its runs, in the CI of 024a9ed and in this CI. Each run is one ngspice thread, and its time is the time between its deck and the end of its log, with other runs on the other cores. The sfdr bench's time is the CPU that it prints, record_cpu_s for the record and block_cpu_s for the block decks beside it.
 
 | Configuration | Bench | Runs | CI of 024a9ed (s) | This CI (s) |
 |---|---|---|---|---|

@@ -282,6 +282,6 @@ The blocks were also run at the crossings of the specification's ranges, outside
 
 ## 12 Open items
 
-Every locked row is met, and both configurations end SIGNOFF PASS. The stretch noise row (130 uVrms) is not met, with 167.4 uVrms at ff_cold. The whole IP is not drawn yet, so the locked function_top row has no configuration, and it stands in signoff/pending. The modes (standby and half rate) are not built. The sign-off took 1.52 CPU-hours in its last CI, with the flow bench at 50 s. Scaled by the flow bench to the slowest CI seen (94 s) it would take about 10,300 s, within the budget, and its planned rows fit the budget only at the speed of the CI of doc/notes/cpu-budget.md, Section 2 (Sections 2 and 5 there). The record's figure at ss_cold and ff_cold lies at the solver's floor at every tolerance run, so the model's agreement there is read against a record whose own spread over tolerances is several dB. Every design failure met so far has a note in doc/notes.
+Every locked row is met, and both configurations end SIGNOFF PASS. The stretch noise row (130 uVrms) is not met, with 167.4 uVrms at ff_cold. The whole IP is not drawn yet, so the locked function_top row has no configuration, and it stands in signoff/pending. The modes (standby and half rate) are not built. The sign-off took 1.52 CPU-hours in the CI of Section 6, with the flow bench at 50 s. Scaled by the flow bench to the slowest CI seen (94 s) it would take about 10,300 s, within the budget, but a later CI of the same benches scales to about 11,000 s, over it (README, Section 5). Its planned rows fit the budget only at the speed of the CI of doc/notes/cpu-budget.md, Section 2 (Sections 2 and 5 there). The record's figure at ss_cold and ff_cold lies at the solver's floor at every tolerance run, so the model's agreement there is read against a record whose own spread over tolerances is several dB. Every design failure met so far has a note in doc/notes.
 
 The phase generator is within the budget of Section 3, which is stated at ss and 85 C. The 9.3 ns measured there and a pha_late delay of up to 6.2 ns are accepted, with the settling row as their check (Section 6, and 0.178 mV at the ss_bcs crossing on the schematic of the earlier opamp in doc/crossings.md).

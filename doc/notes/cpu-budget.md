@@ -12,7 +12,7 @@ The machine's speed moves by about two between runs, so every comparison below i
 
 A later CI (`bash .ci/run` in a fresh clone of 4989ef8), whose code differs only in the pm bench's four more AC sweeps per corner (32 s for its four runs), took 6,726 s and 21:49 with the flow bench at 56 s. Its sfdr records took 1.34 to 1.40 times as long as those above, against 1.22 times for the flow bench, so the yardstick is good to about 20 %. Scaled by its flow bench to the slowest CI seen (94 s), it would take about 11,300 s, above the budget. The charges below stay at the speed of the CI above.
 
-The CI of e3224be, which adds the rails_bcs bench and the resized phase drivers, took 5,298 s and 16:25 with the flow bench at 59 s, while its sfdr records took 0.78 to 0.80 of their time in the CI of 4989ef8, so the yardstick was off by about 25 % again. Scaled by its flow bench to the slowest CI seen, it would take about 8,400 s. The rails_bcs row was charged at 155 to 187 s before it was built, from two runs of `signoff sim signoff/ermsha.toml rails_bcs --corner ss_cold`, and it printed 174 s of CPU in that CI. The CI of cbfb662, which adds the rail deck's step check, took 5,037 s and 16:29 with the flow bench at 47 s, and its records took 0.94 to 0.98 of their time in the CI of e3224be, against 0.80 for the flow bench. Scaled by its flow bench to the slowest CI seen, it would take about 10,100 s, within the budget but close to it. rails_bcs printed 167 s there. The CI of ff66748, which adds hold and holdb to the rail scan and 20 fF on each of them to the harness, took 5,104 s and 16:44 with the flow bench at 49 s, and its records took 0.98 to 1.02 of their time in the CI of cbfb662, against 1.04 for the flow bench. Scaled by its flow bench to the slowest CI seen, it would take about 9,800 s. rails_bcs printed 153 s there. The CI of 024a9ed, whose benches and circuit are the same, took 4,932 s and 15:31 with the flow bench at 44 s, which scales to about 10,500 s; its records took 0.95 to 0.98 of their time in the CI of cbfb662, against 0.94 for the flow bench. rails_bcs printed 145 s there. The CI of 0765c88, which draws the opamp's folding sinks in chunks of five fingers with substrate ties between them, took 5,464 s and 17:22 with the flow bench at 50 s, which scales to about 10,300 s. Its records took 1.11 to 1.14 of their time in the CI of 024a9ed, against 1.14 for the flow bench. rails_bcs printed 159 s there.
+The CI of e3224be, which adds the rails_bcs bench and the resized phase drivers, took 5,298 s and 16:25 with the flow bench at 59 s, while its sfdr records took 0.78 to 0.80 of their time in the CI of 4989ef8, so the yardstick was off by about 25 % again. Scaled by its flow bench to the slowest CI seen, it would take about 8,400 s. The rails_bcs row was charged at 155 to 187 s before it was built, from two runs of `signoff sim signoff/ermsha.toml rails_bcs --corner ss_cold`, and it printed 174 s of CPU in that CI. The CI of cbfb662, which adds the rail deck's step check, took 5,037 s and 16:29 with the flow bench at 47 s, and its records took 0.94 to 0.98 of their time in the CI of e3224be, against 0.80 for the flow bench. Scaled by its flow bench to the slowest CI seen, it would take about 10,100 s, within the budget but close to it. rails_bcs printed 167 s there. The CI of ff66748, which adds hold and holdb to the rail scan and 20 fF on each of them to the harness, took 5,104 s and 16:44 with the flow bench at 49 s, and its records took 0.98 to 1.02 of their time in the CI of cbfb662, against 1.04 for the flow bench. Scaled by its flow bench to the slowest CI seen, it would take about 9,800 s. rails_bcs printed 153 s there. The CI of 024a9ed, whose benches and circuit are the same, took 4,932 s and 15:31 with the flow bench at 44 s, which scales to about 10,500 s; its records took 0.95 to 0.98 of their time in the CI of cbfb662, against 0.94 for the flow bench. rails_bcs printed 145 s there. The CI of 0765c88, which draws the opamp's folding sinks in chunks of five fingers with substrate ties between them, took 5,464 s and 17:22 with the flow bench at 50 s, which scales to about 10,300 s. Its records took 1.11 to 1.14 of their time in the CI of 024a9ed, against 1.14 for the flow bench. rails_bcs printed 159 s there. The CI of 4dc7cc1, with the same benches and circuit, took 6,312 s and 20:31 with the flow bench at 54 s, which scales to about 11,000 s, over the budget. Its records took 1.12 to 1.19 of their time in the CI of 0765c88, against 1.08 for the flow bench. rails_bcs printed 187 s there.
 
 ## 3 The levers, side by side
 
