@@ -25,7 +25,7 @@ VIAS = {"M1": ("V1", 0.19, 0.05, 0.05), "M2": ("V2", 0.19, 0.05, 0.05),
         "M5": ("TV1", 0.42, 0.10, 0.61), "TM1": ("TV2", 0.9, 0.50, 0.55)}
 PITCH = 0.8          # band and riser pitch
 BAND = 0.4           # band and riser width
-TAP_SPAN = 36.0      # taps of a bank at most this far apart, 18 um to either
+TAP_SPAN = 36.0      # from a tap to the far end of the chunks after it
 
 
 # ----------------------------------------------------------------------------
@@ -232,12 +232,13 @@ class Cell:
         H = max(chunk.finger_width for chunk in chunks)
         yg = {n: yd + H + 1.0 + i * PITCH for i, n in enumerate(gates)}
         top = yd + H + 1.0 + len(gates) * PITCH
-        # Taps stand at both ends and between chunks, at most TAP_SPAN apart,
-        # so that no part of a device lies 20 um from one (LU.a, LU.b).  A
-        # chunk too long to fit between two taps stops the script.
+        # Taps stand at both ends and between chunks, so that two taps are at
+        # most TAP_SPAN + 1.3 um apart and no part of a device lies 20 um from
+        # one (LU.a, LU.b).  A chunk too long to fit between two taps stops the
+        # script.
         tapcell = device("ntap1" if well else "ptap1", w=1.0, l=round(max(H, 1.0), 3))
         for chunk in chunks:
-            if chunk.width + 1.6 > TAP_SPAN:
+            if chunk.width + 1.3 > TAP_SPAN:
                 sys.exit("ermsha_layout: a chunk of %s is %.1f um long, too long to stand "
                          "between two taps" % (chunk.inst, chunk.width))
 

@@ -55,7 +55,14 @@ def misses(path, name):
         box = polygon.bbox()
         out.append((box.center().x * layout.dbu, box.center().y * layout.dbu,
                     polygon.area() * layout.dbu ** 2))
-    return nact_fet.count(), ptap.count(), sorted(out)
+
+    # farthest part from a tie, to 0.1 um
+    reach, grown = 0.0, ptap.dup()
+    fine = int(round(0.1 / layout.dbu))
+    while not (nact_fet - grown).is_empty() and reach < 2 * LU_B:
+        grown = grown.sized(fine, fine, OCTAGON)
+        reach += 0.1
+    return nact_fet.count(), ptap.count(), sorted(out), reach
 
 
 def main():
@@ -63,11 +70,11 @@ def main():
         sys.exit("usage: latchup.py GDS CELL [GDS CELL ...]")
     failed = False
     for path, name in zip(sys.argv[1::2], sys.argv[2::2]):
-        nact, ties, found = misses(path, name)
+        nact, ties, found, reach = misses(path, name)
         if nact == 0:
             sys.exit("latchup: %s has no N+Activ in PWell" % name)
-        print("latchup: %s  %d N+Activ shapes, %d ties, %d parts beyond %g um"
-              % (name, nact, ties, len(found), LU_B))
+        print("latchup: %s  %d N+Activ shapes, %d ties, %d parts beyond %g um, farthest %.1f um"
+              % (name, nact, ties, len(found), LU_B, reach))
         for x, y, area in found:
             print("latchup: %s  LU.b at (%.3f, %.3f), %.2f um2" % (name, x, y, area))
         failed = failed or bool(found)

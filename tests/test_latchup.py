@@ -44,7 +44,7 @@ def test_long_strip_has_its_middle_flagged(tmp_path):
 def test_strip_between_taps_passes(tmp_path):
     result = run(bank(tmp_path / "short.gds", 36.0), "bank")
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "0 parts beyond 20 um" in result.stdout
+    assert "0 parts beyond 20 um, farthest 19.3 um" in result.stdout
 
 
 def test_ties_in_a_well_do_not_count(tmp_path):

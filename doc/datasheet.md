@@ -61,7 +61,7 @@ The blocks are hand-written SPICE subcircuits, sized from the gm/ID tables that 
 
 The drawn core ermsha_amp holds both opamps, the capacitor array of both sides and every switch at the summing nodes. It is drawn by a gdstk script (layout/ermsha_layout.py, `make layout`) from the kit's PCells, as two leaf cells joined by abutment: ermsha_opamp, placed twice and mirrored, and ermsha_amp_net between them. layout/README.md describes the floorplan and the wiring.
 
-The array has 6 x 6 units of 0.6 pF. The 16 units of both sides fill the 4 x 4 core, and a ring of 20 dummy units with both plates at vss surrounds it. Cs of each side is placed in common centroid about the array's centre, and Cf and Cx of the two sides are mirrored about the array's vertical axis, because with 4, 3 and 1 units per side only Cs can share the centre of an even array. Every unit is wired alike, and the summing nodes take the top plates. The input pair is placed in common centroid with a dummy finger at each end, and the folding sinks, the mirror load and both cascode pairs are interdigitated. Substrate ties stand at both ends of every bank and at most 36 um apart along it, so that every part of N+Activ lies within 20 um of a tie (LU.b).
+The array has 6 x 6 units of 0.6 pF. The 16 units of both sides fill the 4 x 4 core, and a ring of 20 dummy units with both plates at vss surrounds it. Cs of each side is placed in common centroid about the array's centre, and Cf and Cx of the two sides are mirrored about the array's vertical axis, because with 4, 3 and 1 units per side only Cs can share the centre of an even array. Every unit is wired alike, and the summing nodes take the top plates. The input pair is placed in common centroid with a dummy finger at each end, and the folding sinks, the mirror load and both cascode pairs are interdigitated. Substrate ties stand at both ends of every bank and between its chunks, so that no part of N+Activ lies more than 18.3 um from a tie, against the 20 um of LU.b (`make latchup`).
 
 The figures of the drawn core are listed below. They are from the analog configuration (`signoff run signoff/ermsha_amp.toml`), whose extraction signoff also simulates, except the LU.b row, which is from `make latchup` (Section 11).
 
@@ -69,6 +69,7 @@ The figures of the drawn core are listed below. They are from the analog configu
 |---|---|
 | DRC errors, kit KLayout deck | 0 |
 | Parts of N+Activ beyond 20 um of a substrate tie, each drawn cell (`make latchup`) | 0 |
+| Farthest part of N+Activ from a substrate tie (`make latchup`) | 18.3 um |
 | LVS of ermsha_amp against its schematic | match |
 | Area of ermsha_amp (578.5 x 273.9 um) | 157,501 um2 |
 | Wiring capacitance of the extraction (ermsha_amp.wiring_fF) | 4707 fF |
@@ -130,7 +131,7 @@ The table below gives the figure of each row at each corner on two netlists and 
 | Sequencer gate netlist, failed checks | 0 | ss_hot | 0 |  |  |
 | Sequencer gate netlist, failed checks | 0 | ff_cold | 0 |  |  |
 
-At tt the power is 1.759 mW against 1.8 mW on the extracted leaves, with the sequencer's gate netlist, and the power deck counts 4 hold falls in its averaging window. The differential output offset of 30 fixed-seed mismatch samples is 5.2 mV at 3 sigma against 30 mV. The opamp's DC gain over the output range of 0.43 to 0.88 V is 75.2 dB at worst (ss_hot) in the model bench. The model's SFDR is within 1.40 dB of the transistors' at every corner, against 3 dB.
+At tt the power is 1.759 mW against 1.8 mW on the extracted leaves, with the sequencer's gate netlist, and the power deck counts 4 hold falls in its averaging window. The differential output offset of 30 fixed-seed mismatch samples is 5.2 mV at 3 sigma against 30 mV. The draws follow the order of the devices in the extracted netlists, and another order has given 5.7 mV, so the figure is good to about 10 % (doc/notes/folding-sink-substrate-ties.md). The opamp's DC gain over the output range of 0.43 to 0.88 V is 75.2 dB at worst (ss_hot) in the model bench. The model's SFDR is within 1.40 dB of the transistors' at every corner, against 3 dB.
 
 The table below gives the margin of each loop, broken at the opamp outputs (Section 11), from the pm bench of the same CI. The common-mode loop, whose feedback factor (Cf + Cx)/Csum is twice that of the difference, sets the amplify margin at every corner.
 

@@ -28,7 +28,7 @@ The devices below are drawn with fewer, wider fingers than the schematic has. Th
 
 ## 3 Wiring
 
-A bank is a row of chunks on one substrate or well. Each net of a bank is a horizontal Metal2 band, the sources and drains below the devices and the gates above (poly bar, contacts and a Metal1 tab up to the band). Vertical Metal3 risers, one per net, stand in a column beside the banks and take the bands with Via2. Metal4 carries the pins to the cell's edge. Taps stand at both ends of each bank and between chunks, at most 36 um apart, so that every part of a device lies within 20 um of one (LU.a, LU.b). A chunk too long to stand between two taps stops the script with its device's name. The kit's KLayout deck flags for LU.b only an N+Activ shape that no grown tie reaches at all, so `make latchup` runs layout/latchup.py, which grows the ties as the deck does and reports every part of N+Activ in PWell that they do not cover, on the three cells. The pytest suite runs it too.
+A bank is a row of chunks on one substrate or well. Each net of a bank is a horizontal Metal2 band, the sources and drains below the devices and the gates above (poly bar, contacts and a Metal1 tab up to the band). Vertical Metal3 risers, one per net, stand in a column beside the banks and take the bands with Via2. Metal4 carries the pins to the cell's edge. Taps stand at both ends of each bank and between chunks, at most 37.3 um apart, so that every part of a device lies within 20 um of one (LU.a, LU.b). A chunk too long to stand between two taps stops the script with its device's name. The kit's KLayout deck flags for LU.b only an N+Activ shape that no grown tie reaches at all, so `make latchup` runs layout/latchup.py, which grows the ties as the deck does and reports every part of N+Activ in PWell that they do not cover, on the three cells. The pytest suite runs it too.
 
 ## 4 ermsha_opamp
 
@@ -65,6 +65,7 @@ Every figure below is from the present layout. The figures of ermsha_amp come fr
 |---|---|
 | DRC, ermsha_opamp, ermsha_amp_net and ermsha_amp | zero errors |
 | Parts of N+Activ beyond 20 um of a substrate tie (`make latchup`), each cell | 0 |
+| Farthest part of N+Activ from a substrate tie (`make latchup`), ermsha_opamp and ermsha_amp, ermsha_amp_net | 18.3 and 3.6 um |
 | LVS, ermsha_opamp, ermsha_amp_net and ermsha_amp | match |
 | ermsha_amp.area_um2 | 157501 |
 | ermsha_amp.wiring_fF | 4707 |
